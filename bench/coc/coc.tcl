@@ -39,22 +39,9 @@ set lib [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
 if {![file readable $lib]} { fail "model library $lib not found (PDK_ROOT=$env(PDK_ROOT))" }
 if {[auto_execok ngspice] eq ""} { fail "ngspice not on PATH" }
 
-# Bench settings.  Values from the EFLAB specification: L grid 5 nm from the type's minimum
-# (0.15 um for both types here) to 2.0 um (§5.1, §2.2); flat band 2 % (§5.2); typical corner
-# tt at 25 C (§4.2); simulator options (§4.4 and the project rules).
-set vdd      0.20
-set corner   tt
-set cornname typical
-set temp     25
-set band_frac 0.02
-set lgrid    [coc::lgrid_nm 150 2000 5]
-# {type W_nm}: nfet minimum W and the nfet W of eflab__inv_1; pfet minimum W (= inv_1's pfet W).
-set devices  {{n 420} {n 840} {p 420}}
-set acchk    {{n 420 150 a} {n 420 150 b} {n 420 2000 a} {n 420 2000 b}
-              {p 420 150 a} {p 420 150 b} {p 420 2000 a} {p 420 2000 b}}
-set ac_rel   1e-3
-set options  "gmin=1e-18 abstol=1e-17 chgtol=1e-20 reltol=1e-4 vntol=1e-7 method=gear"
-set typename {n sky130_fd_pr__nfet_01v8 p sky130_fd_pr__pfet_01v8}
+# Bench settings: coc::settings in coclib.tcl (values and their sources are listed there).
+dict with coc::settings {}
+set lgrid [coc::lgrid_nm $l_min_nm $l_max_nm $l_step_nm]
 
 set t0 [clock milliseconds]
 file mkdir $out

@@ -13,6 +13,21 @@ namespace eval ::coc {
     variable columns {type w_um vdd_v corner l_coc_um l_imax_um band_lo_um band_hi_um coc_best_A_per_F seconds}
     # Drawn drain/source region length (um) used for AD/PD/AS/PS.
     variable diff_len_um 0.305
+    # Bench settings of the spine run (bench/coc/coc.tcl).  Values from the EFLAB specification:
+    # L on the 5 nm grid from the type's minimum (0.15 um for both types here, §2.2) to 2.0 um
+    # (§5.1); flat band 2 % (§5.2); 0.20 V design supply (§4.1); typical corner = tt at 25 C
+    # (§4.2); simulator options as §4.4 and the project rules.  devices: {type W_nm}: nfet at
+    # minimum W and at the nfet W of eflab__inv_1, pfet at minimum W (= inv_1's pfet W).
+    # acchk: {type W_nm L_nm bias} devices of the AC gate-capacitance check.
+    variable settings [dict create \
+        vdd 0.20  corner tt  cornname typical  temp 25  band_frac 0.02 \
+        l_min_nm 150  l_max_nm 2000  l_step_nm 5 \
+        devices {{n 420} {n 840} {p 420}} \
+        acchk {{n 420 150 a} {n 420 150 b} {n 420 2000 a} {n 420 2000 b}
+               {p 420 150 a} {p 420 150 b} {p 420 2000 a} {p 420 2000 b}} \
+        ac_rel 1e-3 \
+        options "gmin=1e-18 abstol=1e-17 chgtol=1e-20 reltol=1e-4 vntol=1e-7 method=gear" \
+        typename {n sky130_fd_pr__nfet_01v8 p sky130_fd_pr__pfet_01v8}]
 }
 
 # ---------------------------------------------------------------- numbers and grid
@@ -139,12 +154,12 @@ proc ::coc::deck {cfg} {
 proc ::coc::benign_line {line} {
     foreach re {
         {^\s*$}
-        {^Note: Compatibility modes selected:}
-        {^Circuit: }
-        {^option SCALE: Scale is set to }
-        {^Doing analysis at TEMP = }
+        {^Note: Compatibility modes selected:[ a-z]*$}
+        {^Circuit: \* eflab coc bench }
+        {^option SCALE: Scale is set to [-+0-9.eE]+ for instance and model parameters$}
+        {^Doing analysis at TEMP = [-0-9.]+ and TNOM = [-0-9.]+$}
         {^Using SPARSE [0-9.]+ as Direct Linear Solver$}
-        {^\s*Reference value\s*:\s*}
+        {^\s*Reference value\s*:\s*[-+0-9.eE]+\s*$}
         {^No\. of Data Rows\s*:\s*[0-9]+\s*$}
         {^Note: Simulation executed from \.control section\s*$}
         {^coc-begin-op$}

@@ -1,0 +1,75 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< checkpaint >>
+rect -1260 -1308 1536 2328
+<< nwell >>
+rect 0 510 276 1020
+<< pwell >>
+rect 0 0 276 510
+<< nmos >>
+rect 108 220 168 388
+<< pmos >>
+rect 123 580 153 664
+<< ndiff >>
+rect 47 220 108 388
+rect 168 220 229 388
+<< pdiff >>
+rect 62 580 123 664
+rect 153 580 214 664
+<< poly >>
+rect 123 664 153 694
+rect 123 513 153 580
+rect 108 388 168 513
+rect 108 190 168 220
+<< locali >>
+rect 0 1037 276 1054
+rect 0 1003 29 1037
+rect 63 1003 121 1037
+rect 155 1003 213 1037
+rect 247 1003 276 1037
+rect 0 986 276 1003
+rect 0 17 276 34
+rect 0 -17 29 17
+rect 63 -17 121 17
+rect 155 -17 213 17
+rect 247 -17 276 17
+rect 0 -34 276 -17
+<< viali >>
+rect 29 1003 63 1037
+rect 121 1003 155 1037
+rect 213 1003 247 1037
+rect 29 -17 63 17
+rect 121 -17 155 17
+rect 213 -17 247 17
+<< metal1 >>
+rect 0 1037 276 1068
+rect 0 1003 29 1037
+rect 63 1003 121 1037
+rect 155 1003 213 1037
+rect 247 1003 276 1037
+rect 0 972 276 1003
+rect 0 17 276 48
+rect 0 -17 29 17
+rect 63 -17 121 17
+rect 155 -17 213 17
+rect 247 -17 276 17
+rect 0 -48 276 -17
+<< labels >>
+flabel metal1 0 -48 276 48 0 FreeSans 160 0 0 0 VGND
+port 1 nsew ground bidirectional
+flabel metal1 0 972 276 1068 0 FreeSans 160 0 0 0 VPWR
+port 2 nsew power bidirectional
+flabel pwell 29 20 63 54 0 FreeSans 160 0 0 0 VNB
+port 3 nsew ground bidirectional
+flabel nwell 29 966 63 1000 0 FreeSans 160 0 0 0 VPB
+port 4 nsew power bidirectional
+<< properties >>
+string MASKHINTS_NSDM 0 152 276 510 0 868 276 1020
+string MASKHINTS_PSDM 0 0 276 152 0 510 276 868
+string FIXED_BBOX 0 0 276 1020
+string LEFclass CORE
+string LEFsite eflab15t
+string LEFsymmetry X Y
+<< end >>
