@@ -45,6 +45,7 @@ proc template_frame {w} {
     # MASKHINTS set through "property" came out empty in Magic 8.3.629; end_cell writes them
     # into the saved .mag as "string MASKHINTS_<layer> x0 y0 x1 y1 ..." in .mag units.
     set ::eflab_maskhints [list NSDM $nsdm PSDM $psdm]
+    set ::eflab_npc {}
     property FIXED_BBOX "0 0 [expr {int(round($w/0.005))}] [expr {int(round($h/0.005))}]"
     property LEFsite $eflab::tpl::site_name
     property LEFclass CORE
@@ -70,7 +71,13 @@ proc end_cell {name dir} {
     save $f
     set h [open $f]; set s [read $h]; close $h
     set add ""
-    foreach {k v} $::eflab_maskhints { append add "string MASKHINTS_$k $v\n" }
+    set hints $::eflab_maskhints
+    if {[llength $::eflab_npc]} {
+        set r {}
+        foreach v $::eflab_npc { lappend r [expr {int(round($v/0.005))}] }
+        lappend hints NPC $r
+    }
+    foreach {k v} $hints { append add "string MASKHINTS_$k $v\n" }
     regsub -all -line {^string MASKHINTS_\S+\s*\n} $s "" s
     regsub -all -line {^string FIXED_BBOX } $s "${add}string FIXED_BBOX " s
     regsub -line {^timestamp \d+$} $s "timestamp 0" s

@@ -9,42 +9,50 @@ rect 0 510 276 1020
 << pwell >>
 rect 0 0 276 510
 << nmos >>
-rect 108 220 168 388
+rect 97 220 180 388
 << pmos >>
-rect 123 580 153 664
+rect 122 580 156 668
 << ndiff >>
-rect 47 376 108 388
-rect 47 232 59 376
-rect 93 232 108 376
-rect 47 220 108 232
-rect 168 376 229 388
-rect 168 232 183 376
-rect 217 232 229 376
-rect 168 220 229 232
+rect 36 372 97 388
+rect 36 338 48 372
+rect 82 338 97 372
+rect 36 270 97 338
+rect 36 236 48 270
+rect 82 236 97 270
+rect 36 220 97 236
+rect 180 372 241 388
+rect 180 338 195 372
+rect 229 338 241 372
+rect 180 270 241 338
+rect 180 236 195 270
+rect 229 236 241 270
+rect 180 220 241 236
 << pdiff >>
-rect 62 652 123 664
-rect 62 592 74 652
-rect 108 592 123 652
-rect 62 580 123 592
-rect 153 652 214 664
-rect 153 592 168 652
-rect 202 592 214 652
-rect 153 580 214 592
+rect 61 641 122 668
+rect 61 607 73 641
+rect 107 607 122 641
+rect 61 580 122 607
+rect 156 641 217 668
+rect 156 607 171 641
+rect 205 607 217 641
+rect 156 580 217 607
 << ndiffc >>
-rect 59 232 93 376
-rect 183 232 217 376
+rect 48 338 82 372
+rect 48 236 82 270
+rect 195 338 229 372
+rect 195 236 229 270
 << pdiffc >>
-rect 74 592 108 652
-rect 168 592 202 652
+rect 73 607 107 641
+rect 171 607 205 641
 << poly >>
-rect 123 664 153 694
-rect 123 513 153 580
-rect 66 493 168 513
+rect 122 668 156 698
+rect 122 513 156 580
+rect 66 493 180 513
 rect 66 459 80 493
-rect 114 459 168 493
-rect 66 439 168 459
-rect 108 388 168 439
-rect 108 190 168 220
+rect 114 459 180 493
+rect 66 439 180 459
+rect 97 388 180 439
+rect 97 190 180 220
 << polycont >>
 rect 80 459 114 493
 << locali >>
@@ -54,26 +62,32 @@ rect 63 1003 121 1037
 rect 155 1003 213 1037
 rect 247 1003 276 1037
 rect 0 986 276 1003
-rect 70 652 112 986
-rect 70 592 74 652
-rect 108 592 112 652
-rect 70 572 112 592
-rect 164 652 247 672
-rect 164 592 168 652
-rect 202 592 247 652
-rect 164 572 247 592
+rect 69 641 111 986
+rect 69 607 73 641
+rect 107 607 111 641
+rect 69 572 111 607
+rect 167 641 247 676
+rect 167 607 171 641
+rect 205 607 247 641
+rect 167 572 247 607
 rect 28 493 134 513
 rect 28 459 80 493
 rect 114 459 134 493
 rect 28 439 134 459
-rect 55 376 97 396
-rect 55 232 59 376
-rect 93 232 97 376
-rect 55 34 97 232
-rect 179 376 247 572
-rect 179 232 183 376
-rect 217 232 247 376
-rect 179 212 247 232
+rect 44 372 86 396
+rect 44 338 48 372
+rect 82 338 86 372
+rect 44 270 86 338
+rect 44 236 48 270
+rect 82 236 86 270
+rect 44 34 86 236
+rect 191 372 247 572
+rect 191 338 195 372
+rect 229 338 247 372
+rect 191 270 247 338
+rect 191 236 195 270
+rect 229 236 247 270
+rect 191 212 247 236
 rect 0 17 276 34
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -116,6 +130,7 @@ port 6 nsew power bidirectional
 << properties >>
 string MASKHINTS_NSDM 0 152 276 510 0 868 276 1020
 string MASKHINTS_PSDM 0 0 276 152 0 510 276 868
+string MASKHINTS_NPC 56 435 138 517
 string FIXED_BBOX 0 0 276 1020
 string LEFclass CORE
 string LEFsite eflab15t

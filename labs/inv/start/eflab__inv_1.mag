@@ -9,20 +9,20 @@ rect 0 510 276 1020
 << pwell >>
 rect 0 0 276 510
 << nmos >>
-rect 108 220 168 388
+rect 97 220 180 388
 << pmos >>
-rect 123 580 153 664
+rect 122 580 156 668
 << ndiff >>
-rect 47 220 108 388
-rect 168 220 229 388
+rect 36 220 97 388
+rect 180 220 241 388
 << pdiff >>
-rect 62 580 123 664
-rect 153 580 214 664
+rect 61 580 122 668
+rect 156 580 217 668
 << poly >>
-rect 123 664 153 694
-rect 123 513 153 580
-rect 108 388 168 513
-rect 108 190 168 220
+rect 122 668 156 698
+rect 122 513 156 580
+rect 97 388 180 513
+rect 97 190 180 220
 << locali >>
 rect 0 1037 276 1054
 rect 0 1003 29 1037

@@ -1,0 +1,75 @@
+# Grader check coc_length (EFLAB specification §5.1, §10.2): every transistor of a logic cell is
+# drawn at the CoC length that the project's CoC bench found for its device type and width, at the
+# design supply (0.20 V) and the typical corner.  The lengths are read from the committed CoC report
+# reports/coc.tsv (rebuilt and compared by the CoC tests), the devices from the extracted LVS netlist.
+namespace eval eflab::check {}
+
+# Read a CoC table: a dict {type,w} -> l_coc for the given vdd and corner.  Errors on a missing file,
+# a missing column or an unparsed line.
+proc eflab::check::coc_table {file {vdd 0.20} {corner typical}} {
+    set s [eflab::grade::readfile $file]
+    set lines [split [string trim $s] \n]
+    set hdr [split [lindex $lines 0] \t]
+    foreach col {type w_um vdd_v corner l_coc_um} {
+        if {[lsearch -exact $hdr $col] < 0} { error "$file has no column $col" }
+    }
+    set t [dict create]
+    set n 1
+    foreach line [lrange $lines 1 end] {
+        incr n
+        set f [split $line \t]
+        if {[llength $f] != [llength $hdr]} { error "$file line $n: unparsed: $line" }
+        foreach col $hdr v $f { set r($col) $v }
+        foreach col {w_um vdd_v l_coc_um} {
+            if {![string is double -strict $r($col)]} { error "$file line $n: $col is not a number: $r($col)" }
+        }
+        if {abs($r(vdd_v) - $vdd) < 1e-9 && $r(corner) eq $corner} {
+            dict set t [list $r(type) [format %.3f $r(w_um)]] $r(l_coc_um)
+        }
+    }
+    if {![dict size $t]} { error "$file has no row at $vdd V, $corner corner" }
+    return $t
+}
+
+# Devices of an ngspice netlist written by ext2spice: a list of {name type w l}.
+proc eflab::check::spice_devices {file} {
+    set s [eflab::grade::readfile $file]
+    set devs {}
+    foreach line [split [string map {"\n+" " "} $s] \n] {
+        if {![regexp -nocase {^\s*[xm](\S+)\s+(.*)$} $line -> name rest]} continue
+        if {![regexp {(sky130_fd_pr__[a-z0-9_]+)} $rest -> type]} continue
+        if {![regexp {(?:^|\s)w=([0-9.eE+-]+)} $rest -> w] || ![regexp {(?:^|\s)l=([0-9.eE+-]+)} $rest -> l]} {
+            error "$file: device $name has no w= or l=: $line"
+        }
+        lappend devs [list $name $type $w $l]
+    }
+    return $devs
+}
+
+proc eflab::check::coc_length {ctx} {
+    set root [dict get $ctx root]
+    set table [coc_table [eflab::grade::env EFLAB_COC_TABLE [file join $root reports coc.tsv]]]
+    set devs [spice_devices [dict get $ctx spice_lvs]]
+    if {![llength $devs]} { return [list FAIL "no transistor in [file tail [dict get $ctx spice_lvs]]"] }
+    set bad {}
+    foreach d $devs {
+        lassign $d name type w l
+        set key [list $type [format %.3f $w]]
+        if {![dict exists $table $key]} {
+            lappend bad "$name $type W=$w: no CoC length for this type and width"
+            continue
+        }
+        set want [dict get $table $key]
+        if {abs($l - $want) > 1e-6} { lappend bad "$name $type W=$w L=$l, CoC length $want" }
+    }
+    if {[llength $bad]} { return [list FAIL [join $bad {; }]] }
+    return [list PASS "[llength $devs] devices at their CoC lengths (reports/coc.tsv, 0.20 V typical)"]
+}
+
+if {[llength [info commands eflab::grade::register]]} {
+    # A cell not in template/cells.tcl (a student's) is graded as a logic cell.
+    set _k logic
+    if {[info exists ::env(EFLAB_MAG)]} { catch {set _k [eflab::cells::get [file rootname [file tail $::env(EFLAB_MAG)]] kind]} }
+    if {$_k eq "logic"} { eflab::grade::register coc_length 10 eflab::check::coc_length }
+    unset _k
+}

@@ -1,0 +1,32 @@
+# Lab inv: the sub-threshold inverter `eflab__inv_1`
+
+## Goal
+Complete the starting layout `start/eflab__inv_1.mag` into an inverter Y = !A on the EFLAB
+template (`template/template.md`) that the grader scores in full. The reference answer is
+`eflab__inv_1.mag`; the schematic you must match is `eflab__inv_1.spice` (written by hand).
+
+## What the starting layout holds
+The template frame (met1 and li1 rails with their mcon, n-well, implant bands, the fixed outline
+of 3 sites = 1.38 um), the n-channel device (sky130_fd_pr__nfet_01v8, W = 0.84 um) and the
+p-channel device (sky130_fd_pr__pfet_01v8, W = 0.42 um) with their gates, and the power pins.
+
+## What you add
+1. Diffusion contacts (ndiffc, pdiffc) on both sides of each gate: two cuts wherever two fit
+   (EFLAB specification §3.4), every spacing and enclosure at the relaxed value of
+   `template/rules.tcl` (kit value + 0.02 um, §3.3).
+2. The input: a poly pad joining both gates with a polycont, and a li1 pad over it.
+3. li1 wiring: n-channel source to the VGND rail, p-channel source to the VPWR rail, both drains
+   to the output.
+4. The pins A and Y on li1 (`port make`, class input/output), each containing a point of the li1
+   grid x = 0.23 + 0.46k, y = 0.17 + 0.34k. Port order: A, Y, VGND, VPWR, VNB, VPB.
+5. Check that both channel lengths are the CoC lengths of `reports/coc.tsv` for their device type
+   and width at 0.20 V (typical corner): the grader's `coc_length` check fails a cell drawn at
+   minimum length where a longer CoC length is required.
+
+## Grading
+    EFLAB_MAG=$PWD/my/eflab__inv_1.mag EFLAB_LAB=$PWD/labs/inv \
+      magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc grader/grade.tcl
+
+The grader rebuilds GDS, LEF and the extracted netlists from your .mag and prints one CHECK line per
+check with its points, then SCORE. `grader/README.md` lists the checks. The starting layout, graded
+as it is, fails most checks and scores below full.
