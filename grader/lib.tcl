@@ -1,14 +1,35 @@
 # EFLAB grader: shared procs (sourced in Magic and in tclsh).
 namespace eval eflab::grade {
-    variable checks {}     ;# list of {name points proc}
+    variable checks {}     ;# list of {name points proc kinds}
     variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable kit sky130A   ;# the only kit (EFLAB specification §2.1)
 }
 
 # Register a check: NAME is printed in the CHECK line, POINTS its weight, PROC is called with the
 # context dict and returns {PASS|FAIL detail}.  Registration order is the print order.
-proc eflab::grade::register {name points proc} {
+# KINDS: the cell kinds (template/cells.tcl: logic, tap, fill) the check applies to, or * for all;
+# a check is not run for a cell of another kind (grader/README.md lists which check runs where).
+proc eflab::grade::register {name points proc {kinds *}} {
     variable checks
-    lappend checks [list $name $points $proc]
+    lappend checks [list $name $points $proc $kinds]
+}
+
+# The kind of the graded cell: ctx key "kind" when set, else the cell's entry in
+# template/cells.tcl; a cell that is not listed there is graded as "logic" (every check).
+proc eflab::grade::kind {ctx} {
+    if {[dict exists $ctx kind] && [dict get $ctx kind] ne ""} { return [dict get $ctx kind] }
+    set cell [dict get $ctx cell]
+    if {[namespace exists ::eflab::cells] && [eflab::cells::of_mag $cell.mag] ne ""} {
+        return [eflab::cells::get $cell kind]
+    }
+    return logic
+}
+
+# Run an external command under coreutils timeout (SECS seconds); return {exitcode output}.
+# Exit code 124 is a time-out.  Never throws.
+proc eflab::grade::run_timed {log secs args} {
+    if {[auto_execok timeout] eq ""} { return [list 127 "tool timeout not found on PATH"] }
+    eflab::grade::run $log timeout $secs {*}$args
 }
 
 # Need an environment variable; error naming it otherwise.
@@ -52,12 +73,25 @@ proc eflab::grade::result {id status detail} {
     close $h
 }
 
+# Call one check proc; returns {PASS|FAIL detail} and never throws: an error or an answer other
+# than PASS/FAIL is a FAIL.
+proc eflab::grade::call_check {proc ctx} {
+    if {[catch {$proc $ctx} r]} {
+        return [list FAIL "check could not run: [lindex [split $r \n] 0]"]
+    }
+    lassign $r status detail
+    if {$status ni {PASS FAIL}} { return [list FAIL "check returned '$status': $detail"] }
+    list $status $detail
+}
+
 # Run every registered check selected by EFLAB_CHECKS (comma list or "all"); print
 # CHECK lines and SCORE; return the number of failed checks.
 proc eflab::grade::run_checks {ctx} {
     variable checks
     set sel [split [eflab::grade::env EFLAB_CHECKS all] ,]
     set got 0; set max 0; set nfail 0
+    set kind [eflab::grade::kind $ctx]
+    dict set ctx kind $kind
     set known {}
     foreach c $checks { lappend known [lindex $c 0] }
     foreach s $sel {
@@ -67,14 +101,18 @@ proc eflab::grade::run_checks {ctx} {
         }
     }
     foreach c $checks {
-        lassign $c name pts proc
+        lassign $c name pts proc kinds
         if {"all" ni $sel && $name ni $sel} continue
-        incr max $pts
-        if {[catch {$proc $ctx} r]} {
-            set r [list FAIL "check could not run: [lindex [split $r \n] 0]"]
+        if {$kinds ne "*" && $kind ni $kinds} {
+            # Not part of this kind's grade; asked for by name, that is a selection error.
+            if {"all" ni $sel} {
+                puts "CHECK $name FAIL 0/1 does not apply to a cell of kind $kind (applies to: [join $kinds {, }])"
+                incr max; incr nfail
+            }
+            continue
         }
-        lassign $r status detail
-        if {$status ni {PASS FAIL}} { set detail "check returned '$status': $detail"; set status FAIL }
+        incr max $pts
+        lassign [eflab::grade::call_check $proc $ctx] status detail
         set p [expr {$status eq "PASS" ? $pts : 0}]
         incr got $p
         if {$status ne "PASS"} { incr nfail }

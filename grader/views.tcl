@@ -100,14 +100,28 @@ proc eflab::views::build {mag out} {
     ext2spice cthresh 0
     ext2spice -o [file join $out c.spice]
     dict set ctx spice_c [file join $out c.spice]
-    # Netlist with resistance and capacitance
-    extresist tolerance 10
-    extresist all
-    ext2spice lvs
-    ext2spice cthresh 0
-    ext2spice extresist on
-    ext2spice -o [file join $out rc.spice]
-    ext2spice extresist off
+    # Netlist with resistance and capacitance.  Magic 8.3.629's "extresist all" ended in a
+    # segmentation fault on eflab__tap_1 (no device, substrate taps): a cell whose .ext holds no
+    # device line gets its rc.spice from the capacitance-only extraction (nothing to resist-extract).
+    set ndev 0
+    foreach e [glob -nocomplain [file join $src *.ext]] {
+        if {[string match *.res.ext $e]} continue
+        incr ndev [regexp -all -line {^device } [eflab::grade::readfile $e]]
+    }
+    dict set ctx devices $ndev
+    if {$ndev > 0} {
+        extresist tolerance 10
+        extresist all
+        ext2spice lvs
+        ext2spice cthresh 0
+        ext2spice extresist on
+        ext2spice -o [file join $out rc.spice]
+        ext2spice extresist off
+    } else {
+        ext2spice lvs
+        ext2spice cthresh 0
+        ext2spice -o [file join $out rc.spice]
+    }
     dict set ctx spice_rc [file join $out rc.spice]
     foreach f {lvs.spice c.spice rc.spice} {
         if {![file exists [file join $out $f]]} { error "extraction wrote no $f" }

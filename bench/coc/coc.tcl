@@ -6,14 +6,14 @@
 #
 # Writes ONE ngspice deck (DIR/coc.sp) and runs ONE ngspice session (one thread, DIR/.spiceinit)
 # that holds every (type, W, L, bias point) device as its own instance on two shared ideal
-# sources, runs one `op` and prints the op-point parameters of every instance, then one
+# sources, runs one `op` with the op-point parameters of every instance saved and printed, then one
 # single-frequency `ac` on eight extra check devices whose AC gate capacitance must equal
 # cgg+cgso+cgdo+cgbo (the Cgg sum used below).  Parses the printout (DIR/ngspice.log), then
 # writes DIR/sweep.tsv (per L) and DIR/coc.tsv (per type, W, VDD, corner).  Any fault (missing,
 # non-numeric or NaN value, an ngspice error line, a non-zero exit, a failed check) ends with a
 # message and exit status 1, and no table is written.
 #
-# Spine scope: sky130_fd_pr__nfet_01v8 W 0.42/0.84 and sky130_fd_pr__pfet_01v8 W 0.42 at
+# Spine scope: sky130_fd_pr__nfet_01v8 W 0.42/0.84 and sky130_fd_pr__pfet_01v8 W 0.42/0.44 at
 # 0.20 V, typical corner (tt, 25 C).  The lvt types, 0.40/0.60 V and slow/fast corners are
 # not run here.
 
@@ -49,7 +49,7 @@ file mkdir $out
 foreach f {coc.tsv sweep.tsv ngspice.log coc.sp} { file delete -force [file join $out $f] }
 
 lassign [coc::deck [dict create lib $lib corner $corner temp $temp vdd $vdd \
-    devices $devices lgrid $lgrid acchk $acchk options $options]] deck expect
+    devices $devices lgrid $lgrid acchk $acchk options $options solver $solver]] deck expect
 set h [open [file join $out coc.sp] w]; puts -nonewline $h $deck; close $h
 set h [open [file join $out .spiceinit] w]
 puts $h "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
@@ -81,6 +81,13 @@ foreach chk $acchk {
     set acdev($k) $d
 }
 
+# The shortest length a cell may draw: the relaxed poly width (poly.1a) of the rule table,
+# EFLAB specification §3.3.  Lengths below it are swept and reported (§5.1) but not drawn.
+namespace eval eflab {}
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] template rules.tcl]
+if {[catch {dict get [eflab::rules::get poly.1a] relaxed} draw_min_um]} { fail "no relaxed poly.1a in template/rules.tcl: $draw_min_um" }
+set draw_min_nm [expr {round($draw_min_um * 1000)}]
+
 # Sweeps and summary.
 set sweeprows {}
 set table {}
@@ -88,7 +95,7 @@ set summaries {}
 foreach dev $devices {
     lassign $dev t w_nm
     if {[catch {coc::sweep $vals $t $w_nm $lgrid} rows]} { fail $rows }
-    if {[catch {coc::summarise $rows $band_frac} s]} { fail $s }
+    if {[catch {coc::summarise $rows $band_frac $draw_min_nm} s]} { fail $s }
     set tn [dict get $typename $t]
     foreach r $rows {
         lappend sweeprows [list $tn [coc::um $w_nm] [format %.2f $vdd] $cornname [coc::um [dict get $r l_nm]] \
@@ -102,7 +109,8 @@ foreach sm $summaries {
     lappend table [list $tn [coc::um $w_nm] [format %.2f $vdd] $cornname \
         [coc::um [dict get $s l_coc_nm]] [coc::um [dict get $s l_imax_nm]] \
         [coc::um [dict get $s band_lo_nm]] [coc::um [dict get $s band_hi_nm]] \
-        [format %.6g [dict get $s coc_best]] $secs]
+        [format %.6g [dict get $s coc_best]] [coc::um $draw_min_nm] [coc::um [dict get $s l_drawn_nm]] \
+        [format %.3f [dict get $s coc_drawn_frac]] $secs]
 }
 
 coc::write_tsv [file join $out sweep.tsv] \

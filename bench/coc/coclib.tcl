@@ -10,23 +10,25 @@ namespace eval ::coc {
     # Op-point parameters printed per instance (BSIM4 names in ngspice).
     variable params {id cgg cgso cgdo cgbo capbd}
     # Table columns (build/coc/coc.tsv, reports/coc.tsv).
-    variable columns {type w_um vdd_v corner l_coc_um l_imax_um band_lo_um band_hi_um coc_best_A_per_F seconds}
+    variable columns {type w_um vdd_v corner l_coc_um l_imax_um band_lo_um band_hi_um coc_best_A_per_F l_draw_min_um l_coc_drawn_um coc_drawn_frac seconds}
     # Drawn drain/source region length (um) used for AD/PD/AS/PS.
     variable diff_len_um 0.305
     # Bench settings of the spine run (bench/coc/coc.tcl).  Values from the EFLAB specification:
     # L on the 5 nm grid from the type's minimum (0.15 um for both types here, §2.2) to 2.0 um
     # (§5.1); flat band 2 % (§5.2); 0.20 V design supply (§4.1); typical corner = tt at 25 C
     # (§4.2); simulator options as §4.4 and the project rules.  devices: {type W_nm}: nfet at
-    # minimum W and at the nfet W of eflab__inv_1, pfet at minimum W (= inv_1's pfet W).
+    # minimum W and at the nfet W of eflab__inv_1 (0.84), pfet at minimum W and at the pfet W
+    # of eflab__inv_1 as committed (0.44; labs/inv/eflab__inv_1.spice).
     # acchk: {type W_nm L_nm bias} devices of the AC gate-capacitance check.
     variable settings [dict create \
         vdd 0.20  corner tt  cornname typical  temp 25  band_frac 0.02 \
         l_min_nm 150  l_max_nm 2000  l_step_nm 5 \
-        devices {{n 420} {n 840} {p 420}} \
+        devices {{n 420} {n 840} {p 420} {p 440}} \
         acchk {{n 420 150 a} {n 420 150 b} {n 420 2000 a} {n 420 2000 b}
                {p 420 150 a} {p 420 150 b} {p 420 2000 a} {p 420 2000 b}} \
         ac_rel 1e-3 \
         options "gmin=1e-18 abstol=1e-17 chgtol=1e-20 reltol=1e-4 vntol=1e-7 method=gear" \
+        solver klu \
         typename {n sky130_fd_pr__nfet_01v8 p sky130_fd_pr__pfet_01v8}]
 }
 
@@ -82,6 +84,9 @@ proc ::coc::deck {cfg} {
     lappend lines ".lib [dict get $cfg lib] [dict get $cfg corner]"
     lappend lines ".temp [dict get $cfg temp]"
     lappend lines ".options [dict get $cfg options]"
+    # KLU instead of Sparse 1.3: the 2968-device deck ran in 32 s against 78 s, and its printed
+    # values (10 digits) were identical to those of the Sparse run of the same deck.
+    if {[dict exists $cfg solver] && [dict get $cfg solver] ne ""} { lappend lines ".options [dict get $cfg solver]" }
     # Ideal shared sources.  nfet: source/bulk 0.  pfet: source/bulk vdd (mirrored).
     lappend lines "vdd vdd 0 $vdd"
     lappend lines "vhalf vh 0 $vh"
@@ -89,7 +94,7 @@ proc ::coc::deck {cfg} {
     set conn [dict create \
         n,a {vdd vh 0 0}   n,b {vh vdd 0 0} \
         p,a {0 vh vdd vdd} p,b {vh 0 vdd vdd}]
-    set prints {}
+    set saves {}
     foreach dev [dict get $cfg devices] {
         lassign $dev t w_nm
         set w  [um $w_nm]
@@ -101,13 +106,14 @@ proc ::coc::deck {cfg} {
                 lappend lines "[inst $t $w_nm $l_nm $b] [dict get $conn $t,$b] $model w=$w l=[um $l_nm] ad=$ad as=$ad pd=$pd ps=$pd"
                 set vs {}
                 foreach p $params { lappend vs [vec $t $w_nm $l_nm $b $p]; lappend expect [vec $t $w_nm $l_nm $b $p] }
-                lappend prints "print [join $vs { }]"
+                lappend saves "save [join $vs { }]"
             }
         }
     }
     # AC check devices: own gate source with an AC stimulus; drain/source/bulk on the ideal
     # shared nodes (AC ground).  The AC gate current gives the total gate capacitance.
     set acprints {}
+    set acsaves {}
     set k 0
     foreach chk [dict get $cfg acchk] {
         lassign $chk t w_nm l_nm b
@@ -128,17 +134,24 @@ proc ::coc::deck {cfg} {
             set v "@m.$name.m${model}\[$p\]"
             lappend vs $v; lappend expect $v
         }
-        lappend prints "print [join $vs { }]"
+        lappend saves "save [join $vs { }]"
+        lappend acsaves "save vgchk$k#branch"
         lappend acprints "let cac$k = -imag(i(vgchk$k))/(2*pi*1e6)" "print cac$k"
         lappend expect "cac$k"
     }
     lappend lines ".control"
     lappend lines "set numdgt=10"
+    # Save only the op-point parameters (and the check sources' currents), then print them all
+    # once: one `print all` was measured faster than one `print` per instance, same values.
+    lappend lines {*}$saves
     lappend lines "echo coc-begin-op"
     lappend lines "op"
-    lappend lines {*}$prints
+    lappend lines "print all"
     if {[llength $acprints]} {
         lappend lines "echo coc-begin-ac"
+        # Drop the op-parameter saves before the ac (they were measured to cost as much again).
+        lappend lines "delete all"
+        lappend lines {*}$acsaves
         lappend lines "ac lin 1 1e6 1e6"
         lappend lines {*}$acprints
     }
@@ -158,7 +171,7 @@ proc ::coc::benign_line {line} {
         {^Circuit: \* eflab coc bench }
         {^option SCALE: Scale is set to [-+0-9.eE]+ for instance and model parameters$}
         {^Doing analysis at TEMP = [-0-9.]+ and TNOM = [-0-9.]+$}
-        {^Using SPARSE [0-9.]+ as Direct Linear Solver$}
+        {^Using (SPARSE [0-9.]+|KLU) as Direct Linear Solver$}
         {^\s*Reference value\s*:\s*[-+0-9.eE]+\s*$}
         {^No\. of Data Rows\s*:\s*[0-9]+\s*$}
         {^Note: Simulation executed from \.control section\s*$}
@@ -282,15 +295,23 @@ proc ::coc::sweep {vals t w_nm lgrid} {
     return $rows
 }
 
-# Summary of one sweep: dict l_coc_nm l_imax_nm band_lo_nm band_hi_nm coc_best band_nout.
-proc ::coc::summarise {rows frac} {
+# Summary of one sweep: dict l_coc_nm l_imax_nm band_lo_nm band_hi_nm coc_best band_nout
+# l_drawn_nm coc_drawn_frac.  l_drawn_nm is the CoC length among the lengths a cell may draw,
+# L >= DRAW_MIN_NM (the relaxed poly width of template/rules.tcl, EFLAB specification §3.3);
+# coc_drawn_frac its CoC as a fraction of the best over the whole sweep.
+proc ::coc::summarise {rows frac {draw_min_nm 0}} {
     set cocs {}; set is {}; set ls {}
     foreach r $rows { lappend cocs [dict get $r coc]; lappend is [dict get $r i]; lappend ls [dict get $r l_nm] }
     lassign [band $cocs $frac] ib lo hi nout
+    set dc {}; set dl {}
+    foreach c $cocs l $ls { if {$l >= $draw_min_nm} { lappend dc $c; lappend dl $l } }
+    if {![llength $dc]} { error "summarise: no swept length at or above the drawable minimum $draw_min_nm nm" }
+    set id [argmax $dc]
     return [dict create \
         l_coc_nm [lindex $ls $ib] l_imax_nm [lindex $ls [argmax $is]] \
         band_lo_nm [lindex $ls $lo] band_hi_nm [lindex $ls $hi] \
-        coc_best [lindex $cocs $ib] band_nout $nout]
+        coc_best [lindex $cocs $ib] band_nout $nout \
+        l_drawn_nm [lindex $dl $id] coc_drawn_frac [expr {[lindex $dc $id] / double([lindex $cocs $ib])}]]
 }
 
 # AC check: the AC gate capacitance must equal cgg+cgso+cgdo+cgbo within REL (relative).

@@ -1,6 +1,8 @@
 # Grader check coc_length (EFLAB specification §5.1, §10.2): every transistor of a logic cell is
 # drawn at the CoC length that the project's CoC bench found for its device type and width, at the
-# design supply (0.20 V) and the typical corner.  The lengths are read from the committed CoC report
+# design supply (0.20 V) and the typical corner, among the lengths a cell may draw (column
+# l_coc_drawn_um: L at or above the relaxed poly width of §3.3; where the unconstrained CoC length
+# l_coc_um is shorter, the report says so).  The lengths are read from the committed CoC report
 # reports/coc.tsv (rebuilt and compared by the CoC tests), the devices from the extracted LVS netlist.
 namespace eval eflab::check {}
 
@@ -10,7 +12,7 @@ proc eflab::check::coc_table {file {vdd 0.20} {corner typical}} {
     set s [eflab::grade::readfile $file]
     set lines [split [string trim $s] \n]
     set hdr [split [lindex $lines 0] \t]
-    foreach col {type w_um vdd_v corner l_coc_um} {
+    foreach col {type w_um vdd_v corner l_coc_drawn_um} {
         if {[lsearch -exact $hdr $col] < 0} { error "$file has no column $col" }
     }
     set t [dict create]
@@ -20,11 +22,11 @@ proc eflab::check::coc_table {file {vdd 0.20} {corner typical}} {
         set f [split $line \t]
         if {[llength $f] != [llength $hdr]} { error "$file line $n: unparsed: $line" }
         foreach col $hdr v $f { set r($col) $v }
-        foreach col {w_um vdd_v l_coc_um} {
+        foreach col {w_um vdd_v l_coc_drawn_um} {
             if {![string is double -strict $r($col)]} { error "$file line $n: $col is not a number: $r($col)" }
         }
         if {abs($r(vdd_v) - $vdd) < 1e-9 && $r(corner) eq $corner} {
-            dict set t [list $r(type) [format %.3f $r(w_um)]] $r(l_coc_um)
+            dict set t [list $r(type) [format %.3f $r(w_um)]] $r(l_coc_drawn_um)
         }
     }
     if {![dict size $t]} { error "$file has no row at $vdd V, $corner corner" }
@@ -56,11 +58,11 @@ proc eflab::check::coc_length {ctx} {
         lassign $d name type w l
         set key [list $type [format %.3f $w]]
         if {![dict exists $table $key]} {
-            lappend bad "$name $type W=$w: no CoC length for this type and width"
+            lappend bad "X$name $type W=$w: no CoC length for this type and width"
             continue
         }
         set want [dict get $table $key]
-        if {abs($l - $want) > 1e-6} { lappend bad "$name $type W=$w L=$l, CoC length $want" }
+        if {abs($l - $want) > 1e-6} { lappend bad "X$name $type W=$w L=$l, CoC length $want" }
     }
     if {[llength $bad]} { return [list FAIL [join $bad {; }]] }
     return [list PASS "[llength $devs] devices at their CoC lengths (reports/coc.tsv, 0.20 V typical)"]

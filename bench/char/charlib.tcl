@@ -1,0 +1,1002 @@
+# EFLAB characteriser library: ngspice deck writers, a job pool (at most 3 ngspice processes,
+# one thread each), a strict parser of ngspice's measure printout, the table arithmetic and the
+# Liberty writer.  EFLAB specification, §4.4 (simulator options), §8.5 and §8.7 (Liberty).
+#
+# Every proc that finds a problem raises a Tcl error naming it; the command-line scripts turn it
+# into a message and exit status 1.  Nothing here passes, skips or guesses on a fault.
+#
+# Method (written into each Liberty file's header as well):
+#  * Netlists: the RC-extracted netlist of each logic cell (views rebuilt from the .mag, §8.1).
+#  * Index values, per corner, from a probe of the basis cell (the reference eflab__inv_1, its
+#    RC-extracted netlist; the hand schematic has no junction areas and leaks 100 times more at
+#    the slow corner) so that every cell of a library shares one grid:
+#      loads  = Cin x {1, 2, 4, 8, 16} (load index 3 = a fan-out of 4), Cin = the basis cell's
+#               input capacitance;
+#      slews  = 5 values spaced geometrically from the faster output transition at load index 1
+#               to twice the slower output transition at load index 5 (step input), so that the
+#               range spans ring (fan-out 1) and heavily loaded conditions at that corner.
+#    Every index value is rounded to 2 significant digits.
+#  * Tables: one transient per (cell, arc, corner, slew): the arc's input ramps up, holds until
+#    every output has settled, ramps down and holds again; 5 copies of the cell, one per load
+#    index value (an ideal capacitor on the output), each with its own input and supply sources.
+#    A linear ramp of (slew / 0.6) gives the slew index value between 20 % and 80 % of VDD.
+#    Delay 50 % in to 50 % out, transition 20 % to 80 %.
+#  * Internal energy: VDD x the charge drawn from VPWR (VPWR and VPB tied to one source) over the
+#    integration window (below), less the DC leakage over it (the initial input state's up to
+#    the output's 50 % crossing, the final state's after it), less, for a rising output, the
+#    charge put on the load capacitor (C_load x VDD x dV_out).
+#    The switching energy of the load is left to the timer (OpenSTA: C V^2 / 2 per transition).
+#  * Integration window of each copy: from the input edge to 10 output transitions after the
+#    later of the output's 50 % crossing and the end of the input ramp (shorter windows keep the
+#    leakage subtracted small; at the slow corner leakage over a whole hold would swamp the
+#    energy).  Settling: at that point and at the end of the hold the output must lie within
+#    0.5 % of VDD of its DC level, and the point must lie inside the hold; else the run fails.
+#  * Options per corner: see corner_options (abstol and gmin lowered below the off-currents).
+#  * Leakage per input state: VDD x the DC current drawn from VPWR, output unloaded.
+#  * Pin capacitance: the charge delivered by the ideal input source over the rising (falling)
+#    integration window, less the DC input current over the window (split as for the energy),
+#    divided by VDD, at slew index 3
+#    and load index 3; capacitance = the mean of rise_capacitance and fall_capacitance.
+
+namespace eval ::eflab::char {
+    variable here [file dirname [file normalize [info script]]]
+    variable root [file dirname [file dirname $here]]
+    # Simulator options (project rules; EFLAB specification, §4.4: gmin at most 1e-15 S).
+    variable options [dict create gmin 1e-18 abstol 1e-17 chgtol 1e-20 reltol 1e-4 vntol 1e-7]
+    variable method gear
+    # Corner models and temperatures (EFLAB specification, §4.2).
+    variable corner_model {tt 25 ss -40 ff 125}
+    # Thresholds in % of VDD.
+    variable thr [dict create in 50 out 50 slew_lo 20 slew_hi 80]
+    # Liberty units.  Delays are microseconds at 0.2 V (milliseconds at the slow corner).
+    variable units [dict create time 1e-6 time_name 1us cap 1e-15 cap_name ff \
+        energy 1e-15 leak 1e-12 leak_name 1pW]
+    variable basis eflab__inv_1
+    variable load_mult {1 2 4 8 16}
+    variable probe_loads {1e-15 10e-15}
+    variable maxjobs 3
+    variable timeout_s 1200
+    # Settling limits (fraction of VDD; fraction of leakage, floor in A).
+    variable settle_v 0.005
+    # Integration window of a copy: from the input edge to settle_k output transitions after the
+    # later of the output's 50 % crossing and the input ramp's end.
+    variable settle_k 10
+    # Holds: the window after each input edge is (ramp + hold_mult x t_resp), t_resp = the largest
+    # (50 % delay + 2 x transition) at load index 5 seen by the probe.
+    variable hold_mult 10
+    variable pdk_lib ""
+}
+
+# ---------------------------------------------------------------- small helpers
+
+proc ::eflab::char::readfile {f} {
+    if {![file exists $f]} { error "missing file $f" }
+    set h [open $f]; set s [read $h]; close $h; return $s
+}
+proc ::eflab::char::writefile {f s} {
+    file mkdir [file dirname $f]
+    set h [open $f.tmp w]; puts -nonewline $h $s; close $h
+    file rename -force $f.tmp $f
+}
+
+proc ::eflab::char::pdk_lib {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} { error "PDK_ROOT is not set" }
+    set lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    if {![file readable $lib]} { error "model library $lib not found (PDK_ROOT=$::env(PDK_ROOT))" }
+    return $lib
+}
+
+proc ::eflab::char::need_tool {name} {
+    if {[auto_execok $name] eq ""} { error "tool $name not found on PATH" }
+}
+
+# Options string for .options; OPTS a dict as ::eflab::char::options.
+proc ::eflab::char::optstring {opts} {
+    variable method
+    set s {}
+    foreach k {gmin abstol chgtol reltol vntol} { lappend s "$k=[dict get $opts $k]" }
+    lappend s "method=$method"
+    join $s " "
+}
+
+# Options tightened FACTOR-fold (EFLAB specification, §4.4).
+proc ::eflab::char::tightened {opts factor} {
+    set o [dict create]
+    dict for {k v} $opts { dict set o $k [format %.6g [expr {$v / double($factor)}]] }
+    return $o
+}
+
+# A finite number as ngspice or a Liberty file prints it; anything else is refused.
+proc ::eflab::char::is_number {s} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $s
+}
+proc ::eflab::char::number {s what} {
+    if {![is_number $s]} { error "non-numeric value '$s' for $what" }
+    set v [expr {double($s)}]
+    if {$v != $v || abs($v) > 1e300} { error "non-finite value '$s' for $what" }
+    return $v
+}
+
+# Round to N significant digits (deterministic: through a %e string).
+proc ::eflab::char::round_sig {x {n 2}} {
+    if {$x == 0} { return 0.0 }
+    return [expr {double([format %.[expr {$n-1}]e $x])}]
+}
+
+# Liberty/SPICE number: 6 significant digits, deterministic text.
+proc ::eflab::char::fmt {x} {
+    set s [format %.6g $x]
+    if {$s eq "-0"} { set s 0 }
+    return $s
+}
+
+# Deck time value: 12 significant digits (a short ramp after a long hold stays distinct).
+proc ::eflab::char::ft {x} { format %.12g $x }
+
+# The largest and smallest of a list (for limits; never the last or first element).
+proc ::eflab::char::maxof {l} {
+    if {![llength $l]} { error "maxof: empty list" }
+    set m [lindex $l 0]
+    foreach v $l { if {$v > $m} { set m $v } }
+    return $m
+}
+proc ::eflab::char::minof {l} {
+    if {![llength $l]} { error "minof: empty list" }
+    set m [lindex $l 0]
+    foreach v $l { if {$v < $m} { set m $v } }
+    return $m
+}
+
+# Options for one corner (EFLAB specification, §4.4: the options resolve currents well below the
+# cells' off-currents).  From the base options, abstol and gmin x VDD are lowered by whole decades
+# until each is at most 1/1000 of IOFF, the smallest DC supply current of the basis cell over
+# its input states at this corner (never raised above the base values).
+proc ::eflab::char::corner_options {base ioff vdd} {
+    set o $base
+    set ioff [expr {abs($ioff)}]
+    if {$ioff <= 0} { error "corner options: zero off-current" }
+    set lim [expr {$ioff / 1000.0}]
+    foreach {k x} [list abstol $lim gmin [expr {$lim / $vdd}]] {
+        set dec [expr {pow(10, floor(log10($x)))}]
+        set v [dict get $base $k]
+        if {$dec < $v} { set v [format %.0e $dec] }
+        dict set o $k $v
+    }
+    return $o
+}
+
+# Corner name tt_025C_0v20 -> dict model tt temp 25 vdd 0.2 name tt_025C_0v20.
+proc ::eflab::char::corner {name} {
+    variable corner_model
+    if {![regexp {^(tt|ss|ff)_(n?)([0-9]{2,3})C_([0-9])v([0-9]{2})$} $name -> m neg t vi vf]} {
+        error "bad corner name '$name' (want e.g. tt_025C_0v20)"
+    }
+    set temp [expr {($neg eq "n" ? -1 : 1) * [scan $t %d]}]
+    if {[dict get $corner_model $m] != $temp} {
+        error "corner $name: model $m goes with [dict get $corner_model $m] C (EFLAB specification, §4.2)"
+    }
+    set vdd [expr {[scan $vi %d] + [scan $vf %d] / 100.0}]
+    dict create name $name model $m temp $temp vdd $vdd
+}
+
+# ---------------------------------------------------------------- cells and netlists
+
+# Ports of .subckt CELL in netlist file F (continuation lines joined).
+proc ::eflab::char::subckt_ports {f cell} {
+    set s [readfile $f]
+    regsub -all {\n\+} $s " " s
+    foreach line [split $s \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s+(.*)$} $line -> name rest]} {
+            if {$name ne $cell} continue
+            set ports {}
+            foreach p $rest {
+                if {[string first = $p] >= 0} break
+                lappend ports $p
+            }
+            return $ports
+        }
+    }
+    error "netlist $f has no .subckt $cell"
+}
+
+# Tcl function expression of the cell (cells.tcl) -> value for an assignment dict.
+proc ::eflab::char::evalfn {expr assign} {
+    dict with assign {}
+    expr $expr
+}
+
+# Function of output OUT of CELL as a Liberty string: "(!A)".
+proc ::eflab::char::liberty_function {expr} {
+    set s [string map {$ "" && & || | " " ""} $expr]
+    return "($s)"
+}
+
+# The timing arcs of a logic cell: list of dicts
+#   in OUT out OUT sense negative_unate|positive_unate side {pin value ...}
+# side = the first assignment of the other inputs (binary count, inputs in order) under which the
+# output follows the input.
+proc ::eflab::char::arcs {inputs outputs functions} {
+    set arcs {}
+    foreach o $outputs {
+        set fx [dict get $functions $o]
+        foreach i $inputs {
+            set others [lsearch -all -inline -not -exact $inputs $i]
+            set n [llength $others]
+            set senses {}
+            set first ""
+            for {set k 0} {$k < (1 << $n)} {incr k} {
+                set side [dict create]
+                set j 0
+                foreach p $others { dict set side $p [expr {($k >> ($n-1-$j)) & 1}]; incr j }
+                set a0 [dict merge $side [dict create $i 0]]
+                set a1 [dict merge $side [dict create $i 1]]
+                set y0 [expr {[evalfn $fx $a0] ? 1 : 0}]
+                set y1 [expr {[evalfn $fx $a1] ? 1 : 0}]
+                if {$y0 == $y1} continue
+                set s [expr {$y1 ? "positive_unate" : "negative_unate"}]
+                if {$s ni $senses} { lappend senses $s }
+                if {$first eq ""} { set first [list $side $s] }
+            }
+            if {$first eq ""} continue
+            if {[llength $senses] > 1} { error "arc $i -> $o is not unate: not supported by this characteriser" }
+            lappend arcs [dict create in $i out $o sense [lindex $first 1] side [lindex $first 0]]
+        }
+    }
+    return $arcs
+}
+
+# Every input state of INPUTS, in binary count order: list of assignment dicts.
+proc ::eflab::char::states {inputs} {
+    set n [llength $inputs]
+    set r {}
+    for {set k 0} {$k < (1 << $n)} {incr k} {
+        set a [dict create]
+        set j 0
+        foreach p $inputs { dict set a $p [expr {($k >> ($n-1-$j)) & 1}]; incr j }
+        lappend r $a
+    }
+    return $r
+}
+
+# Liberty "when" string of a state: A&!B.
+proc ::eflab::char::when {state} {
+    set t {}
+    dict for {p v} $state { lappend t [expr {$v ? $p : "!$p"}] }
+    join $t &
+}
+
+# Cell record from cells.tcl: dict kind inputs outputs functions (out -> Tcl expr).
+proc ::eflab::char::cellinfo {cell} {
+    variable root
+    if {![namespace exists ::eflab::cells]} { uplevel #0 [list source [file join $root template cells.tcl]] }
+    set kind [::eflab::cells::get $cell kind]
+    set d [dict create kind $kind]
+    if {$kind eq "logic"} {
+        dict set d inputs [::eflab::cells::get $cell inputs]
+        dict set d outputs [::eflab::cells::get $cell outputs]
+        dict set d functions [::eflab::cells::get $cell function]
+        foreach o [dict get $d outputs] {
+            if {![dict exists $d functions $o]} { error "cell $cell: no function for output $o in template/cells.tcl" }
+        }
+    }
+    return $d
+}
+
+# Area in um^2 from the FIXED_BBOX of a .mag (units 0.005 um under magscale 1 2).
+proc ::eflab::char::mag_area {magfile} {
+    set s [readfile $magfile]
+    if {![regexp -line {^magscale 1 2$} $s]} { error "$magfile: not under 'magscale 1 2'" }
+    if {![regexp -line {^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $s -> x0 y0 x1 y1]} {
+        error "$magfile has no FIXED_BBOX property"
+    }
+    return [expr {($x1-$x0) * ($y1-$y0) * 0.005 * 0.005}]
+}
+
+# Instance line of CELL (ports from its netlist): map pin -> node.
+proc ::eflab::char::inst {name cell ports map} {
+    set nodes {}
+    foreach p $ports {
+        if {![dict exists $map $p]} { error "no connection for pin $p of $cell" }
+        lappend nodes [dict get $map $p]
+    }
+    return "$name [join $nodes { }] $cell"
+}
+
+# ---------------------------------------------------------------- decks
+
+proc ::eflab::char::header {title corner netlist opts} {
+    set l {}
+    lappend l "* $title"
+    lappend l "* EFLAB characteriser (bench/char); corner [dict get $corner name]"
+    lappend l ".lib [pdk_lib] [dict get $corner model]"
+    lappend l ".include $netlist"
+    lappend l ".temp [dict get $corner temp]"
+    lappend l ".options [optstring $opts]"
+    return $l
+}
+
+# DC deck: one copy of CELL, output(s) unloaded; for each input state an op printing the
+# supply current, the input source currents and the output voltages.  With DRIVE, a second copy
+# has each output held at VDD/2 by a source: its current is the output drive of the state.
+# Returns {deck expect}: expect = the printed names.
+proc ::eflab::char::dc_deck {cell netlist info corner opts {drive 0}} {
+    set vdd [dict get $corner vdd]
+    set ports [subckt_ports $netlist $cell]
+    set l [header "DC: leakage per input state of $cell" $corner $netlist $opts]
+    set inputs [dict get $info inputs]
+    set outputs [dict get $info outputs]
+    lappend l "vdd1 vp1 0 $vdd"
+    set map [dict create VPWR vp1 VPB vp1 VGND 0 VNB 0]
+    foreach p $inputs { lappend l "vi_$p in_$p 0 0"; dict set map $p in_$p }
+    foreach o $outputs { dict set map $o out_$o }
+    lappend l [inst x1 $cell $ports $map]
+    if {$drive} {
+        lappend l "vdd2 vp2 0 $vdd"
+        set map2 [dict create VPWR vp2 VPB vp2 VGND 0 VNB 0]
+        foreach p $inputs { dict set map2 $p in_$p }
+        foreach o $outputs {
+            lappend l "vf_$o dr_$o 0 [expr {$vdd / 2.0}]"
+            dict set map2 $o dr_$o
+        }
+        lappend l [inst x2 $cell $ports $map2]
+    }
+    lappend l ".control" "set numdgt=10" "echo eflab-meas-begin"
+    set expect {}
+    set k 0
+    foreach st [states $inputs] {
+        foreach p $inputs { lappend l "alter vi_$p dc = [expr {[dict get $st $p] ? $vdd : 0}]" }
+        lappend l "op"
+        set pr [list "s${k}_idd = i(vdd1)"]
+        foreach p $inputs { lappend pr "s${k}_iin_$p = i(vi_$p)" }
+        foreach o $outputs { lappend pr "s${k}_v_$o = v(out_$o)" }
+        if {$drive} {
+            foreach o $outputs { lappend pr "s${k}_idr_$o = i(vf_$o)" }
+        }
+        foreach p $pr {
+            lassign [split $p =] n e
+            set n [string trim $n]
+            lappend l "let $n = [string trim $e]" "print $n"
+            lappend expect $n
+        }
+        incr k
+    }
+    lappend l "echo eflab-meas-end" ".endc" ".end"
+    return [list [join $l \n]\n $expect]
+}
+
+# Transient deck for one arc and one input slew, one copy of the cell per load.
+#   arc:   dict in out sense side
+#   slew:  input transition (s, 20-80 %); loads: list of F; hold: s after each ramp
+# Returns {deck expect timing} where timing = dict t1 t2 tstop ramp.
+proc ::eflab::char::tran_deck {cell netlist info corner opts arc slew loads hold} {
+    variable thr
+    variable settle_k
+    set vdd [dict get $corner vdd]
+    set ports [subckt_ports $netlist $cell]
+    set lo [expr {[dict get $thr slew_lo] / 100.0}]
+    set hi [expr {[dict get $thr slew_hi] / 100.0}]
+    set ramp [expr {$slew / ($hi - $lo)}]
+    set t1 [expr {$ramp}]
+    set t2 [expr {$t1 + $ramp + $hold}]
+    set tstop [expr {$t2 + $ramp + $hold}]
+    set l [header "TRAN: [dict get $arc in] -> [dict get $arc out] of $cell, slew [fmt $slew] s" $corner $netlist $opts]
+    set in [dict get $arc in]
+    set out [dict get $arc out]
+    set inputs [dict get $info inputs]
+    set outputs [dict get $info outputs]
+    set pwl "pwl(0 0 [ft $t1] 0 [ft [expr {$t1+$ramp}]] $vdd [ft $t2] $vdd [ft [expr {$t2+$ramp}]] 0)"
+    set k 0
+    foreach c $loads {
+        incr k
+        lappend l "vdd$k vp$k 0 $vdd"
+        lappend l "va$k a$k 0 $pwl"
+        set map [dict create VPWR vp$k VPB vp$k VGND 0 VNB 0 $in a$k]
+        dict for {p v} [dict get $arc side] {
+            lappend l "vs${k}_$p s${k}_$p 0 [expr {$v ? $vdd : 0}]"
+            dict set map $p s${k}_$p
+        }
+        foreach o $outputs { dict set map $o y${k}_$o }
+        lappend l [inst x$k $cell $ports $map]
+        lappend l "cl$k y${k}_$out 0 [fmt $c]"
+    }
+    # The run goes 1 % of a hold past the last window end, so that every "at=" lies inside it.
+    set tsim [expr {$tstop + 0.01 * $hold}]
+    set tstep [expr {$tsim / 2000.0}]
+    lappend l ".control" "set numdgt=10"
+    lappend l "tran [ft $tstep] [ft $tsim]"
+    lappend l "echo eflab-meas-begin"
+    set expect {}
+    set vm [fmt [expr {$vdd * [dict get $thr in] / 100.0}]]
+    set vo [fmt [expr {$vdd * [dict get $thr out] / 100.0}]]
+    set vl [fmt [expr {$vdd * $lo}]]
+    set vh [fmt [expr {$vdd * $hi}]]
+    set neg [expr {[dict get $arc sense] eq "negative_unate"}]
+    for {set k 1} {$k <= [llength $loads]} {incr k} {
+        set y "v(y${k}_$out)"
+        # window 1: input rises at t1; window 2: input falls at t2.
+        foreach w {1 2} ts [list $t1 $t2] te [list $t2 $tstop] indir {rise fall} {
+            set outdir [expr {($indir eq "rise") != $neg ? "rise" : "fall"}]
+            set tsf [ft $ts]; set tef [ft $te]
+            set m {}
+            lappend m "meas tran d${w}_$k trig v(a$k) val=$vm $indir=1 td=$tsf targ $y val=$vo $outdir=1 td=$tsf"
+            if {$outdir eq "rise"} {
+                lappend m "meas tran t${w}_$k trig $y val=$vl rise=1 td=$tsf targ $y val=$vh rise=1 td=$tsf"
+            } else {
+                lappend m "meas tran t${w}_$k trig $y val=$vh fall=1 td=$tsf targ $y val=$vl fall=1 td=$tsf"
+            }
+            # Integration end of this copy: settle_k output transitions after the later of the
+            # output's 50 % crossing and the end of the input ramp.
+            set ea "ea${w}_$k"; set eb "eb${w}_$k"; set te "te${w}_$k"
+            lappend m "let $ea = [ft [expr {$ts + $ramp * [dict get $thr in] / 100.0}]] + d${w}_$k"
+            lappend m "let $eb = [ft [expr {$ts + $ramp}]]"
+            lappend m "let $te = ($ea + $eb + abs($ea - $eb)) / 2 + $settle_k * t${w}_$k"
+            lappend m "print $te"
+            lappend m "meas tran q${w}_$k integ i(vdd$k) from=$tsf to= \$&$te"
+            lappend m "meas tran qi${w}_$k integ i(va$k) from=$tsf to= \$&$te"
+            lappend m "meas tran vt${w}_$k find $y at= \$&$te"
+            lappend m "meas tran vs${w}_$k find $y at=$tsf"
+            lappend m "meas tran ve${w}_$k find $y at=$tef"
+            foreach x $m {
+                lappend l $x
+                switch -- [lindex $x 0] {
+                    meas { lappend expect [lindex $x 2] }
+                    print { lappend expect [lindex $x 1] }
+                }
+            }
+        }
+    }
+    lappend l "echo eflab-meas-end" ".endc" ".end"
+    return [list [join $l \n]\n $expect [dict create t1 $t1 t2 $t2 tstop $tstop ramp $ramp]]
+}
+
+# ---------------------------------------------------------------- parser
+
+# Lines ngspice prints around a batch run that carry no result and no fault.
+proc ::eflab::char::benign {line} {
+    foreach re {
+        {^\s*$}
+        {^Note: Compatibility modes selected:[ a-z]*$}
+        {^Circuit: \* }
+        {^option SCALE: Scale is set to [-+0-9.eE]+ for instance and model parameters$}
+        {^Doing analysis at TEMP = [-0-9.]+ and TNOM = [-0-9.]+$}
+        {^Using SPARSE [0-9.]+ as Direct Linear Solver$}
+        {^(\s*Reference value\s*:\s*[-+0-9.eE]+)+\s*$}
+        {^No\. of Data Rows\s*:\s*[0-9]+\s*$}
+        {^Note: Simulation executed from \.control section\s*$}
+        {^Initial Transient Solution$}
+        {^-+$}
+        {^Node\s+Voltage$}
+        {^----\s+-------$}
+        {^\s*binary raw file\s}
+    } {
+        if {[regexp $re $line]} { return 1 }
+    }
+    return 0
+}
+
+# Parse the output of one deck.  Between the markers only "name = number ..." lines; before them
+# only benign lines and the initial-solution table ("node value").  Errors on: a fault word
+# (error, warning, failed, ...), an unparsed line, a non-numeric value, a repeated or missing name,
+# a missing marker.  Returns dict name -> double.
+proc ::eflab::char::parse {text expect} {
+    set out [dict create]
+    set state pre
+    set n 0
+    foreach line [split $text \n] {
+        incr n
+        set line [string trimright $line \r]
+        if {[regexp -nocase {(\merror|\mwarning|failed|\mfatal|\mabort|singular|too small|no convergence|\mnan\M|\minf\M|cannot|can't|could not|not found|unknown)} $line]} {
+            error "ngspice reported a fault at line $n: [string trim $line]"
+        }
+        switch -- $state {
+            pre {
+                if {$line eq "eflab-meas-begin"} { set state meas; continue }
+                if {[benign $line]} continue
+                if {[regexp {^[A-Za-z0-9_.#:\[\]]+\s+[-+0-9.eE]+$} $line]} continue
+                error "unparsed ngspice output line $n: $line"
+            }
+            meas {
+                if {$line eq "eflab-meas-end"} { set state post; continue }
+                if {[benign $line]} continue
+                if {[regexp {^\s*([A-Za-z0-9_]+)\s*=\s*(\S+)(\s+(targ|from|at)=.*)?$} $line -> name val]} {
+                    set name [string tolower $name]
+                    if {[dict exists $out $name]} { error "ngspice output line $n: $name printed twice" }
+                    dict set out $name [number $val "$name (ngspice output line $n)"]
+                    continue
+                }
+                error "unparsed ngspice output line $n: $line"
+            }
+            post {
+                if {[benign $line]} continue
+                error "ngspice output line $n after the end marker: $line"
+            }
+        }
+    }
+    if {$state ne "post"} { error "ngspice output has no [expr {$state eq "pre" ? "begin" : "end"}] marker (run cut short?)" }
+    foreach e $expect {
+        if {![dict exists $out [string tolower $e]]} { error "ngspice printed no value for $e" }
+    }
+    return $out
+}
+
+# A value of a parsed result (names are case-folded, as ngspice prints them).
+proc ::eflab::char::getv {res name} {
+    set n [string tolower $name]
+    if {![dict exists $res $n]} { error "no ngspice value $name" }
+    dict get $res $n
+}
+
+# ---------------------------------------------------------------- job pool
+
+# Run JOBS (list of dicts: name dir deck expect) with at most maxjobs ngspice processes at once,
+# one thread each (.spiceinit in each dir).  Writes DIR/NAME.sp and DIR/NAME.log.  Returns dict
+# name -> parsed values.  Any failure (exit status, timeout, parse error) raises an error naming
+# every failed job, after all running jobs have ended.
+proc ::eflab::char::run_jobs {jobs} {
+    variable maxjobs
+    variable timeout_s
+    need_tool ngspice
+    variable P
+    array unset P
+    set P(queue) $jobs
+    set P(running) 0
+    set P(results) [dict create]
+    set P(errors) {}
+    set P(done) 0
+    set P(total) [llength $jobs]
+    if {!$P(total)} { return [dict create] }
+    while {$P(done) < $P(total)} {
+        while {$P(running) < $maxjobs && [llength $P(queue)]} {
+            set P(queue) [lassign $P(queue) job]
+            start_job $job
+        }
+        vwait ::eflab::char::P(tick)
+    }
+    if {[llength $P(errors)]} { error [join $P(errors) "; "] }
+    return $P(results)
+}
+
+proc ::eflab::char::start_job {job} {
+    variable P
+    variable timeout_s
+    set name [dict get $job name]
+    set dir [dict get $job dir]
+    file mkdir $dir
+    writefile [file join $dir .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+    set base [file tail $name]
+    writefile [file join $dir $base.sp] [dict get $job deck]
+    set here [pwd]
+    cd $dir
+    if {[catch {open |[list ngspice -b $base.sp 2>@1] r} ch]} {
+        cd $here
+        lappend P(errors) "$name: ngspice could not start: $ch"
+        incr P(done); set P(tick) 1
+        return
+    }
+    cd $here
+    fconfigure $ch -blocking 0 -translation auto
+    set P(buf,$ch) ""
+    set P(job,$ch) $job
+    set P(t0,$ch) [clock milliseconds]
+    set P(timer,$ch) [after [expr {$timeout_s * 1000}] [list ::eflab::char::timeout_job $ch]]
+    incr P(running)
+    fileevent $ch readable [list ::eflab::char::read_job $ch]
+}
+
+proc ::eflab::char::timeout_job {ch} {
+    variable P
+    variable timeout_s
+    set P(timedout,$ch) 1
+    foreach p [pid $ch] { catch {exec kill $p} }
+}
+
+proc ::eflab::char::read_job {ch} {
+    variable P
+    append P(buf,$ch) [read $ch]
+    if {![eof $ch]} return
+    fileevent $ch readable {}
+    after cancel $P(timer,$ch)
+    fconfigure $ch -blocking 1
+    set rc [catch {close $ch} cerr opts]
+    set job $P(job,$ch)
+    set name [dict get $job name]
+    set dir [dict get $job dir]
+    set secs [expr {([clock milliseconds] - $P(t0,$ch)) / 1000.0}]
+    set log [file join $dir [file tail $name].log]
+    writefile $log $P(buf,$ch)
+    if {[info exists P(timedout,$ch)]} {
+        lappend P(errors) "$name: ngspice timed out after $::eflab::char::timeout_s s"
+    } elseif {$rc} {
+        set ec [dict get $opts -errorcode]
+        if {[lindex $ec 0] eq "CHILDSTATUS"} {
+            lappend P(errors) "$name: ngspice exited with status [lindex $ec 2] (see $log)"
+        } else {
+            lappend P(errors) "$name: ngspice failed: $cerr"
+        }
+    } elseif {[catch {parse $P(buf,$ch) [dict get $job expect]} r]} {
+        lappend P(errors) "$name: $r (see $log)"
+    } else {
+        dict set P(results) $name $r
+        dict set P(results) $name _seconds $secs
+    }
+    unset P(buf,$ch) P(job,$ch) P(t0,$ch) P(timer,$ch)
+    incr P(running) -1
+    incr P(done)
+    set P(tick) 1
+}
+
+# ---------------------------------------------------------------- probe and index values
+
+# Probe transient of the basis cell: step-like input (ramp 1 ns), two loads.
+proc ::eflab::char::probe_deck {cell netlist info corner opts arc hold} {
+    variable probe_loads
+    tran_deck $cell $netlist $info $corner $opts $arc 0.6e-9 $probe_loads $hold
+}
+
+# Hold for the probe from the DC drive currents: 200 x C_max x VDD / (weakest drive current).
+proc ::eflab::char::probe_hold {dcres info corner} {
+    variable probe_loads
+    set vdd [dict get $corner vdd]
+    set imin ""
+    foreach o [dict get $info outputs] {
+        set k 0
+        foreach st [states [dict get $info inputs]] {
+            set i [expr {abs([getv $dcres s${k}_idr_$o])}]
+            if {$imin eq "" || $i < $imin} { set imin $i }
+            incr k
+        }
+    }
+    if {$imin <= 0} { error "probe: zero drive current" }
+    return [expr {200.0 * [maxof $probe_loads] * $vdd / $imin}]
+}
+
+proc ::eflab::char::lin {ab c ca} { lassign $ab a b; expr {$a + $b * ($c - $ca)} }
+
+# Index values from the probe results P (parse of probe_deck) for the basis arc.
+# Returns dict slews (s) loads (F) cin (F) tresp (s, at load index 5, step input).
+proc ::eflab::char::index_values {pres corner} {
+    variable probe_loads
+    variable load_mult
+    set vdd [dict get $corner vdd]
+    lassign $probe_loads ca cb
+    # Cin from the probe's first copy: mean of rising and falling input charge / VDD.
+    set cin [expr {(abs([getv $pres qi1_1]) + abs([getv $pres qi2_1])) / 2.0 / $vdd}]
+    set loads {}
+    foreach m $load_mult { lappend loads [expr {[round_sig [expr {$cin * $m / 1e-15}]] * 1e-15}] }
+    # Output transitions and delays as linear functions of the load.
+    set at {}
+    foreach w {1 2} {
+        foreach q {t d} {
+            set va [getv $pres ${q}${w}_1]
+            set vb [getv $pres ${q}${w}_2]
+            dict set at $q$w [list $va [expr {($vb - $va) / ($cb - $ca)}]]
+        }
+    }
+    set l1 [lindex $loads 0]; set l5 [lindex $loads end]
+    set lo [minof [list [lin [dict get $at t1] $l1 $ca] [lin [dict get $at t2] $l1 $ca]]]
+    set hi [expr {2.0 * [maxof [list [lin [dict get $at t1] $l5 $ca] [lin [dict get $at t2] $l5 $ca]]]}]
+    if {$lo <= 0 || $hi <= $lo} { error "probe: bad transition range [fmt $lo] .. [fmt $hi] s" }
+    set slews {}
+    for {set k 0} {$k < 5} {incr k} {
+        set s [expr {$lo * pow($hi / $lo, $k / 4.0)}]
+        lappend slews [expr {[round_sig [expr {$s / 1e-6}]] * 1e-6}]
+    }
+    set tresp 0
+    foreach w {1 2} {
+        set r [expr {[lin [dict get $at d$w] $l5 $ca] + 2.0 * [lin [dict get $at t$w] $l5 $ca]}]
+        if {$r > $tresp} { set tresp $r }
+    }
+    foreach v [list $slews $loads] {
+        for {set k 1} {$k < [llength $v]} {incr k} {
+            if {[lindex $v $k] <= [lindex $v [expr {$k-1}]]} { error "index values not increasing after rounding: $v" }
+        }
+    }
+    dict create slews $slews loads $loads cin $cin tresp $tresp
+}
+
+# ---------------------------------------------------------------- table arithmetic
+
+# Tables of one arc from the 5 transient results (one per slew) and the cell's DC results.
+# Returns dict cell_rise cell_fall rise_transition fall_transition rise_power fall_power:
+# each a 5x5 list of lists [slew][load] in Liberty units; and cap_rise cap_fall (F) from
+# slew index 3, load index 3.
+# SIS: the slew index of each result (default 1..5, all of them).
+proc ::eflab::char::arc_tables {arc info corner loads tranres timings dcres {sis {1 2 3 4 5}}} {
+    variable units
+    variable settle_v
+    variable thr
+    set vdd [dict get $corner vdd]
+    set neg [expr {[dict get $arc sense] eq "negative_unate"}]
+    set out [dict get $arc out]
+    set in [dict get $arc in]
+    # DC state index of the arc's input low/high with its side values.
+    set inputs [dict get $info inputs]
+    set stlist [states $inputs]
+    foreach v {0 1} {
+        set a [dict merge [dict get $arc side] [dict create $in $v]]
+        set idx -1
+        set k 0
+        foreach st $stlist {
+            set same 1
+            foreach p $inputs { if {[dict get $st $p] != [dict get $a $p]} { set same 0 } }
+            if {$same} { set idx $k }
+            incr k
+        }
+        set sidx($v) $idx
+    }
+    set T [dict create]
+    foreach name {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} { dict set T $name {} }
+    if {[llength $sis] != [llength $tranres] || [llength $timings] != [llength $tranres]} {
+        error "arc_tables: [llength $tranres] results, [llength $timings] timings, [llength $sis] slew indices"
+    }
+    foreach res $tranres tm $timings si $sis {
+        set rows [dict create]
+        for {set k 1} {$k <= [llength $loads]} {incr k} {
+            set cl [lindex $loads [expr {$k-1}]]
+            foreach w {1 2} ts [list [dict get $tm t1] [dict get $tm t2]] te [list [dict get $tm t2] [dict get $tm tstop]] {
+                # initial and final input state of window w: input low then high (w=1), or the reverse
+                set s0 $sidx([expr {$w == 1 ? 0 : 1}])
+                set s $sidx([expr {$w == 1 ? 1 : 0}])
+                set ileak [getv $dcres s${s}_idd]
+                set ileak0 [getv $dcres s${s0}_idd]
+                set iin [getv $dcres s${s}_iin_$in]
+                set iin0 [getv $dcres s${s0}_iin_$in]
+                set vdc [getv $dcres s${s}_v_$out]
+                set outdir [expr {($w == 1) != $neg ? "rise" : "fall"}]
+                # settling: at the integration end and at the window end, the output lies within
+                # settle_v x VDD of its DC level; the integration end lies inside the window.
+                set tend [getv $res te${w}_$k]
+                if {$tend > $te} {
+                    error "slew index $si load index $k window $w: integration end [fmt $tend] s lies past the window end [fmt $te] s (hold too short)"
+                }
+                foreach {vn where} [list vt "the integration end" ve "the window end"] {
+                    set vx [getv $res ${vn}${w}_$k]
+                    if {abs($vx - $vdc) > $settle_v * $vdd} {
+                        error "slew index $si load index $k window $w: output [fmt $vx] V at $where is not settled to its DC level [fmt $vdc] V"
+                    }
+                }
+                set ve [getv $res ve${w}_$k]
+                set dly [expr {[getv $res d${w}_$k] / [dict get $units time]}]
+                set trn [expr {[getv $res t${w}_$k] / [dict get $units time]}]
+                # Leakage reference: the initial state's DC current up to the output's 50 %
+                # crossing, the final state's after it, up to the integration end.
+                set t50 [expr {$ts + [dict get $tm ramp] * [dict get $thr in] / 100.0 + [getv $res d${w}_$k]}]
+                set t50 [expr {min(max($t50, $ts), $tend)}]
+                set dta [expr {$t50 - $ts}]
+                set dtb [expr {$tend - $t50}]
+                # charges: ngspice's i(v) is positive into the source's + terminal.
+                set qdd [expr {-[getv $res q${w}_$k] + $ileak0 * $dta + $ileak * $dtb}]
+                set e [expr {$vdd * $qdd}]
+                if {$outdir eq "rise"} {
+                    set dv [expr {[getv $res vt${w}_$k] - [getv $res vs${w}_$k]}]
+                    set e [expr {$e - $cl * $vdd * $dv}]
+                }
+                set e [expr {$e / [dict get $units energy]}]
+                dict set rows cell_$outdir $k $dly
+                dict set rows ${outdir}_transition $k $trn
+                dict set rows ${outdir}_power $k $e
+                if {$si == 3 && $k == 3} {
+                    set q [expr {-([getv $res qi${w}_$k] - $iin0 * $dta - $iin * $dtb)}]
+                    dict set T cap_[expr {$w == 1 ? "rise" : "fall"}] [expr {abs($q) / $vdd}]
+                }
+            }
+        }
+        foreach name {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
+            set row {}
+            for {set k 1} {$k <= [llength $loads]} {incr k} { lappend row [dict get $rows $name $k] }
+            dict lappend T $name $row
+        }
+    }
+    return $T
+}
+
+# ---------------------------------------------------------------- Liberty writer
+
+proc ::eflab::char::lib_list {vals scale} {
+    set s {}
+    foreach v $vals { lappend s [fmt [expr {$v / $scale}]] }
+    return "\"[join $s {, }]\""
+}
+
+proc ::eflab::char::lib_table {ind name template tab} {
+    set rows {}
+    foreach r $tab {
+        set s {}
+        foreach v $r { lappend s [fmt $v] }
+        lappend rows "\"[join $s {, }]\""
+    }
+    set l {}
+    lappend l "${ind}$name ($template) \{"
+    lappend l "${ind}    values ([join $rows ", \\\n${ind}            "]) ;"
+    lappend l "${ind}\}"
+    join $l \n
+}
+
+# Write the Liberty text of one corner.  LIB: dict
+#   corner (corner dict) index (dict slews loads cin tresp) cells (ordered list of cell dicts)
+# each cell dict: name kind area, and for logic: inputs outputs functions leak (state-> W)
+#   caps (pin -> {rise fall} F) arcs (list of {arc tables})
+proc ::eflab::char::liberty_text {lib} {
+    variable units
+    variable thr
+    variable basis
+    set corner [dict get $lib corner]
+    set cname [dict get $corner name]
+    set vdd [dict get $corner vdd]
+    set idx [dict get $lib index]
+    set slews [dict get $idx slews]
+    set loads [dict get $idx loads]
+    set ts [dict get $units time]
+    set cs [dict get $units cap]
+    set L {}
+    lappend L "/* eflab_$cname -- EFLAB standard cells, [dict get $corner model] at [dict get $corner temp] C, VDD [fmt $vdd] V."
+    lappend L " * Generated by bench/char/char.tcl (EFLAB specification, 8.5 and 8.7); do not edit by hand."
+    lappend L " * ngspice on each cell's RC-extracted netlist, sky130A combined models, .options [optstring [dict get $lib options]]"
+    lappend L " * (abstol and gmin x VDD at most 1/1000 of the basis cell's smallest off-current, EFLAB specification, 4.4)."
+    lappend L " * Index values from a probe of $basis at this corner: loads = Cin x {[join $::eflab::char::load_mult {, }]} with"
+    lappend L " * Cin = [fmt [expr {[dict get $idx cin] / $cs}]] ff; slews geometric from the faster output transition at load index 1 to twice"
+    lappend L " * the slower at load index 5; 2 significant digits.  Delay 50 % to 50 %, transition 20 % to 80 %."
+    lappend L " * Internal energy: supply energy from the input edge to $::eflab::char::settle_k output transitions after the later of the"
+    lappend L " * output's 50 % crossing and the input ramp's end, less the DC leakage (initial state up to the output's"
+    lappend L " * 50 % crossing, final state after), less C_load VDD dV_out on a rising output; the load's switching"
+    lappend L " * energy is left to the timer.  Pin capacitance: input charge over the same window / VDD at slew index 3,"
+    lappend L " * load index 3; capacitance = mean of rise and fall. */"
+    lappend L "library (eflab_$cname) \{"
+    lappend L "    technology (cmos) ;"
+    lappend L "    delay_model : table_lookup ;"
+    lappend L "    revision : 1 ;"
+    lappend L "    time_unit : \"[dict get $units time_name]\" ;"
+    lappend L "    voltage_unit : \"1V\" ;"
+    lappend L "    current_unit : \"1uA\" ;"
+    lappend L "    pulling_resistance_unit : \"1kohm\" ;"
+    lappend L "    leakage_power_unit : \"[dict get $units leak_name]\" ;"
+    lappend L "    capacitive_load_unit (1, [dict get $units cap_name]) ;"
+    lappend L "    nom_process : 1 ;"
+    lappend L "    nom_temperature : [fmt [dict get $corner temp]] ;"
+    lappend L "    nom_voltage : [fmt $vdd] ;"
+    lappend L "    voltage_map (VPWR, [fmt $vdd]) ;"
+    lappend L "    voltage_map (VPB, [fmt $vdd]) ;"
+    lappend L "    voltage_map (VGND, 0) ;"
+    lappend L "    voltage_map (VNB, 0) ;"
+    lappend L "    operating_conditions ($cname) \{"
+    lappend L "        process : 1 ;"
+    lappend L "        temperature : [fmt [dict get $corner temp]] ;"
+    lappend L "        voltage : [fmt $vdd] ;"
+    lappend L "    \}"
+    lappend L "    default_operating_conditions : $cname ;"
+    foreach d {rise fall} {
+        lappend L "    input_threshold_pct_$d : [dict get $thr in] ;"
+        lappend L "    output_threshold_pct_$d : [dict get $thr out] ;"
+        lappend L "    slew_lower_threshold_pct_$d : [dict get $thr slew_lo] ;"
+        lappend L "    slew_upper_threshold_pct_$d : [dict get $thr slew_hi] ;"
+    }
+    lappend L "    slew_derate_from_library : 1 ;"
+    lappend L "    default_cell_leakage_power : 0 ;"
+    lappend L "    default_fanout_load : 1 ;"
+    lappend L "    default_inout_pin_cap : 0 ;"
+    lappend L "    default_input_pin_cap : 0 ;"
+    lappend L "    default_output_pin_cap : 0 ;"
+    lappend L "    default_leakage_power_density : 0 ;"
+    lappend L "    default_max_transition : [fmt [expr {[maxof $slews] / $ts}]] ;"
+    lappend L "    lu_table_template (eflab_delay_5x5) \{"
+    lappend L "        variable_1 : input_net_transition ;"
+    lappend L "        variable_2 : total_output_net_capacitance ;"
+    lappend L "        index_1 ([lib_list $slews $ts]) ;"
+    lappend L "        index_2 ([lib_list $loads $cs]) ;"
+    lappend L "    \}"
+    lappend L "    power_lut_template (eflab_energy_5x5) \{"
+    lappend L "        variable_1 : input_transition_time ;"
+    lappend L "        variable_2 : total_output_net_capacitance ;"
+    lappend L "        index_1 ([lib_list $slews $ts]) ;"
+    lappend L "        index_2 ([lib_list $loads $cs]) ;"
+    lappend L "    \}"
+    set maxtr [fmt [expr {[maxof $slews] / $ts}]]
+    set maxcap [fmt [expr {[maxof $loads] / $cs}]]
+    foreach c [dict get $lib cells] {
+        set name [dict get $c name]
+        set kind [dict get $c kind]
+        lappend L "    cell ($name) \{"
+        lappend L "        area : [fmt [dict get $c area]] ;"
+        if {$kind ne "logic"} {
+            lappend L "        dont_touch : true ;"
+            lappend L "        dont_use : true ;"
+            lappend L "        cell_leakage_power : 0 ;"
+        }
+        if {$kind eq "logic"} {
+            set lk [dict get $c leak]
+            set sum 0.0
+            dict for {w p} $lk { set sum [expr {$sum + $p}] }
+            lappend L "        cell_leakage_power : [fmt [expr {$sum / [dict size $lk] / [dict get $units leak]}]] ;"
+            dict for {w p} $lk {
+                lappend L "        leakage_power () \{"
+                lappend L "            when : \"$w\" ;"
+                lappend L "            value : [fmt [expr {$p / [dict get $units leak]}]] ;"
+                lappend L "            related_pg_pin : VPWR ;"
+                lappend L "        \}"
+            }
+        }
+        lappend L "        pg_pin (VGND) \{"
+        lappend L "            pg_type : primary_ground ;"
+        lappend L "            voltage_name : VGND ;"
+        lappend L "        \}"
+        lappend L "        pg_pin (VNB) \{"
+        lappend L "            pg_type : pwell ;"
+        lappend L "            physical_connection : device_layer ;"
+        lappend L "            voltage_name : VNB ;"
+        lappend L "        \}"
+        lappend L "        pg_pin (VPB) \{"
+        lappend L "            pg_type : nwell ;"
+        lappend L "            physical_connection : device_layer ;"
+        lappend L "            voltage_name : VPB ;"
+        lappend L "        \}"
+        lappend L "        pg_pin (VPWR) \{"
+        lappend L "            pg_type : primary_power ;"
+        lappend L "            voltage_name : VPWR ;"
+        lappend L "        \}"
+        if {$kind eq "logic"} {
+            foreach p [dict get $c inputs] {
+                lassign [dict get $c caps $p] cr cf
+                lappend L "        pin ($p) \{"
+                lappend L "            direction : input ;"
+                lappend L "            capacitance : [fmt [expr {($cr + $cf) / 2.0 / $cs}]] ;"
+                lappend L "            rise_capacitance : [fmt [expr {$cr / $cs}]] ;"
+                lappend L "            fall_capacitance : [fmt [expr {$cf / $cs}]] ;"
+                lappend L "            max_transition : $maxtr ;"
+                lappend L "            related_power_pin : VPWR ;"
+                lappend L "            related_ground_pin : VGND ;"
+                lappend L "        \}"
+            }
+            foreach o [dict get $c outputs] {
+                lappend L "        pin ($o) \{"
+                lappend L "            direction : output ;"
+                lappend L "            function : \"[liberty_function [dict get $c functions $o]]\" ;"
+                lappend L "            max_capacitance : $maxcap ;"
+                lappend L "            max_transition : $maxtr ;"
+                lappend L "            related_power_pin : VPWR ;"
+                lappend L "            related_ground_pin : VGND ;"
+                lappend L "            power_down_function : \"(!VPWR + VGND)\" ;"
+                foreach at [dict get $c arcs] {
+                    lassign $at arc tab
+                    if {[dict get $arc out] ne $o} continue
+                    lappend L "            timing () \{"
+                    lappend L "                related_pin : \"[dict get $arc in]\" ;"
+                    lappend L "                timing_sense : [dict get $arc sense] ;"
+                    lappend L "                timing_type : combinational ;"
+                    foreach t {cell_rise cell_fall rise_transition fall_transition} {
+                        lappend L [lib_table "                " $t eflab_delay_5x5 [dict get $tab $t]]
+                    }
+                    lappend L "            \}"
+                }
+                foreach at [dict get $c arcs] {
+                    lassign $at arc tab
+                    if {[dict get $arc out] ne $o} continue
+                    lappend L "            internal_power () \{"
+                    lappend L "                related_pin : \"[dict get $arc in]\" ;"
+                    lappend L "                related_pg_pin : VPWR ;"
+                    foreach t {rise_power fall_power} {
+                        lappend L [lib_table "                " $t eflab_energy_5x5 [dict get $tab $t]]
+                    }
+                    lappend L "            \}"
+                }
+                lappend L "        \}"
+            }
+        }
+        lappend L "    \}"
+    }
+    lappend L "\}"
+    return [join $L \n]\n
+}
+
+# ---------------------------------------------------------------- accuracy (EFLAB specification, §4.4)
+
+# Judge one figure of the accuracy check: BASE with the run's options, TIGHT with them tightened.
+# The change is |TIGHT - BASE| / (|BASE| + SCALE); SCALE is 0 for delays, transitions, leakage
+# and capacitance (a plain relative change) and, for an internal energy, the switching energy of
+# its load, C_load VDD^2 / 2 (an internal energy near zero is the small difference of two
+# supply energies of that size).  Returns {ok change}; ok when change <= LIMIT.
+proc ::eflab::char::accuracy_judge {base tight limit {scale 0.0}} {
+    set den [expr {abs($base) + $scale}]
+    set d [expr {abs($tight - $base)}]
+    if {$den == 0} { set ch [expr {$d == 0 ? 0.0 : 1e300}] } else { set ch [expr {$d / $den}] }
+    list [expr {$ch <= $limit}] $ch
+}

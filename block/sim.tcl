@@ -1,0 +1,165 @@
+#!/usr/bin/env tclsh
+# EFLAB routed block: transient simulation of the extracted block at one corner
+# (EFLAB specification §9.3, swing of §8.4).
+#   tclsh block/sim.tcl CORNER C_SPICE OUTDIR
+# CORNER: a corner of block/config.tcl (model corner, temperature); C_SPICE: the block extracted
+# with capacitance (block/extract.tcl).  The supply is eflab::block::vdd.  `out` carries a
+# fan-out-of-4 load: four eflab__inv_1 of the same extracted netlist.  The ring is started by an
+# initial condition (ring nodes alternately VDD and 0, so one stage starts in conflict).
+# The transient is bounded by a count of periods: a first run to the corner's tstop guess; when
+# it holds fewer rising crossings of `out` than needed, a longer run (from the period seen, or
+# 8 times longer when fewer than 2 crossings), at most eflab::block::sim_tries runs.
+# Writes OUTDIR/sim_<corner>.txt: key value lines (status, detail, freq_hz, ...), and exits 1 when
+# the ring does not oscillate with full swing or the simulation could not run.
+set here [file dirname [file normalize [info script]]]
+source [file join $here config.tcl]
+source [file join $here gates.tcl]
+lassign $argv corner cspice outdir
+proc fail {msg} {
+    global outdir corner
+    if {$outdir ne "" && $corner ne ""} {
+        file mkdir $outdir
+        set h [open [file join $outdir sim_$corner.txt] w]
+        puts $h "status FAIL"; puts $h "detail [string map {\n { }} $msg]"; close $h
+    }
+    puts stderr "block sim: $msg"; exit 1
+}
+if {$outdir eq ""} { puts stderr "usage: sim.tcl CORNER C_SPICE OUTDIR"; exit 1 }
+if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} { fail "PDK_ROOT is not set" }
+if {![dict exists $eflab::block::corners $corner]} { fail "unknown corner $corner" }
+if {[auto_execok ngspice] eq ""} { fail "ngspice not found on PATH" }
+lassign [dict get $eflab::block::corners $corner] model temp
+set lib [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+if {![file exists $lib]} { fail "missing $lib" }
+if {![file exists $cspice]} { fail "missing extracted netlist $cspice" }
+set vdd $eflab::block::vdd
+set top $eflab::block::top
+set n   $eflab::block::stages
+set dir [file join [file normalize $outdir] sim_$corner]
+file delete -force $dir
+file mkdir $dir
+
+# Netlist for ngspice: node names with '/' (Magic's x0/A) become '_'; a collision is an error.
+set h [open $cspice]; set text [read $h]; close $h
+set toks [dict create]
+foreach line [split $text \n] {
+    if {[regexp {^[*.]} $line] && ![string match .subckt* $line]} continue
+    foreach t $line { dict set toks $t 1 }
+}
+set map {}
+foreach t [dict keys $toks] {
+    if {[string first / $t] < 0} continue
+    set m [string map {/ _} $t]
+    if {[dict exists $toks $m]} { fail "node name $t maps onto the existing name $m" }
+    lappend map $t $m
+}
+set out ""
+foreach line [split $text \n] {
+    if {![regexp {^\*} $line]} {
+        set w {}
+        foreach t $line { lappend w [expr {[string first / $t] >= 0 ? [string map {/ _} $t] : $t}] }
+        set line [join $w " "]
+    }
+    append out $line \n
+}
+set net [file join $dir $top.sim.spice]
+set h [open $net w]; puts -nonewline $h $out; close $h
+
+# Port orders and the ring's nodes (input A of stage xI, from the top cell's instance lines).
+if {![regexp -line {^\.subckt eflab__inv_1 (.*)$} $out -> invports]} { fail "no eflab__inv_1 subcircuit in $cspice" }
+if {![regexp -line "^\\.subckt $top (.*)\$" $out -> topports]} { fail "no $top subcircuit in $cspice" }
+set ia [lsearch -exact $invports A]
+if {$ia < 0} { fail "eflab__inv_1 has no port A" }
+set body [lindex [regexp -inline "\\.subckt $top \[^\n\]*\n(.*?)\n\\.ends" $out] 1]
+set nodes [dict create]
+foreach line [split $body \n] {
+    if {[regexp {^Xx(\d+) (.*) eflab__inv_1$} $line -> i conn]} {
+        if {[llength $conn] != [llength $invports]} { fail "instance x$i has [llength $conn] connections" }
+        dict set nodes $i [lindex $conn $ia]
+    }
+}
+for {set i 0} {$i < $n} {incr i} {
+    if {![dict exists $nodes $i]} { fail "no ring stage x$i in the extracted netlist" }
+}
+# Connections by port name.
+proc conn {ports map} {
+    set r {}
+    foreach p $ports {
+        if {![dict exists $map $p]} { fail "unexpected port $p" }
+        lappend r [dict get $map $p]
+    }
+    return $r
+}
+set topconn [conn $topports {VGND vgnd VPWR vpwr out out}]
+set ic {}
+for {set i 0} {$i < $n} {incr i} {
+    lappend ic "v(xblk.[dict get $nodes $i])=[expr {$i % 2 == 0 ? $vdd : 0}]"
+}
+set probe "xblk.[dict get $nodes 0]"
+
+proc deck {tstop} {
+    global corner model temp lib net vdd top topconn invports ic probe
+    set s "* EFLAB block $top at $corner, [format %.2f $vdd] V: extracted with C (block/sim.tcl)\n"
+    append s ".lib \"$lib\" $model\n.include \"$net\"\n.temp $temp\n"
+    append s ".options gmin=1e-18 abstol=1e-17 chgtol=1e-20 reltol=1e-4 vntol=1e-7 method=gear\n"
+    append s "Vpwr vpwr 0 $vdd\nVgnd vgnd 0 0\n"
+    append s "Xblk [join $topconn { }] $top\n"
+    append s "* fan-out-of-4 load on out\n"
+    for {set k 0} {$k < 4} {incr k} {
+        append s "Xload$k [join [conn $invports [list A out Y load$k VGND vgnd VNB vgnd VPWR vpwr VPB vpwr]] { }] eflab__inv_1\n"
+    }
+    append s ".ic [join $ic { }]\n"
+    append s ".control\ntran [format %.6g [expr {$tstop/2000.0}]] [format %.6g $tstop]\n"
+    append s "wrdata out.dat v(out)\nwrdata node.dat v($probe)\n.endc\n.end\n"
+    return $s
+}
+
+set h [open [file join $dir .spiceinit] w]
+puts $h "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+close $h
+set skip  $eflab::block::sim_skip_periods
+set nmeas $eflab::block::sim_periods
+set need  [expr {$skip + $nmeas + 1}]
+set tstop [dict get $eflab::block::sim_tstop_guess $corner]
+set runs 0
+set t0 [clock milliseconds]
+while 1 {
+    incr runs
+    set d [file join $dir run$runs.sp]
+    set h [open $d w]; puts -nonewline $h [deck $tstop]; close $h
+    file delete -force [file join $dir out.dat] [file join $dir node.dat]
+    set rc [catch {exec sh -c "cd '$dir' && ngspice -b run$runs.sp > run$runs.log 2>&1"} err]
+    if {$rc} { fail "ngspice run $runs exited non-zero: [lindex [split $err \n] 0] (see $dir/run$runs.log)" }
+    set prob [eflab::gate::ngspice_log_problem [file join $dir run$runs.log]]
+    if {$prob ne ""} { fail "ngspice run $runs: $prob" }
+    foreach f {out.dat node.dat} { if {![file exists [file join $dir $f]]} { fail "ngspice run $runs wrote no $f" } }
+    lassign [eflab::gate::read_wrdata [file join $dir out.dat]] ts vs
+    set c [eflab::gate::crossings $ts $vs [expr {$vdd/2.0}]]
+    if {[llength $c] >= $need} break
+    if {$runs >= $eflab::block::sim_tries} {
+        fail "ring does not oscillate: [llength $c] rising crossings of out in $tstop s after $runs runs, need $need"
+    }
+    if {[llength $c] >= 2} {
+        set pe [expr {([lindex $c end] - [lindex $c 0]) / ([llength $c] - 1)}]
+        set tstop [expr {[lindex $c 0] + ($need + 1) * $pe}]
+    } else {
+        set tstop [expr {8.0 * $tstop}]
+    }
+}
+set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
+lassign [eflab::gate::oscillation $ts $vs $vdd $skip $nmeas $eflab::block::swing_frac] st det dd
+lassign [eflab::gate::read_wrdata [file join $dir node.dat]] tn vn
+lassign [eflab::gate::oscillation $tn $vn $vdd $skip $nmeas $eflab::block::swing_frac] st2 det2 dd2
+set status [expr {$st eq "PASS" && $st2 eq "PASS" ? "PASS" : "FAIL"}]
+set h [open [file join $outdir sim_$corner.txt] w]
+puts $h "status $status"
+puts $h "detail out: $det; ring node [dict get $nodes 0]: $det2"
+foreach {k v} $dd { puts $h "out_$k $v" }
+foreach {k v} $dd2 { puts $h "node_$k $v" }
+if {[dict exists $dd freq_hz]} { puts $h "freq_hz [dict get $dd freq_hz]" }
+puts $h "tstop_s $tstop"
+puts $h "runs $runs"
+puts $h "seconds $secs"
+close $h
+puts "block sim $corner: $status: out: $det; node: $det2 ($runs runs, $secs s)"
+exit [expr {$status eq "PASS" ? 0 : 1}]

@@ -1,0 +1,88 @@
+# Routed block, spine form (EFLAB specification §9, §4.3, §9.4)
+
+commit: <filled by lead>
+
+The block `ring29_inv`: a 29-stage ring of `eflab__inv_1` (stage xI drives xI+1, x28 drives x0),
+ring node n0 buffered by one more `eflab__inv_1` (`xbuf`) to the output port `out`; tap cells by
+the tap policy; fill. Built by `make block` (`tclsh block/run.tcl`), rows written to
+`build/results/block.tsv`; the make target fails when a gate fails or cannot run.
+
+## What runs
+
+| step | script | tool |
+| --- | --- | --- |
+| netlist | `block/ring.tcl` (structural Verilog, module `ring29_inv`) | tclsh |
+| cell LEFs | `block/lef.tcl`: `lib/<cell>.lef` where committed, else `lef write` of the .mag; tap and fill get `CLASS CORE WELLTAP` / `CORE SPACER` in the block's copy | Magic |
+| place and route | `block/flow.tcl`: floorplan 4 rows x 100 sites (46.0 x 20.4 um core), `tapcell -endcap_master eflab__tap_1 -distance 13.8`, met1 follow-pin rails + met4 straps (1.6 um, pitch 27.14, `-pins met4`), `global_placement -density 0.5`, `place_pins`, `detailed_placement`, `global_route`, `detailed_route -or_seed 42` (one thread), `filler_placement eflab__fill_1`, `write_def`, `write_verilog -include_pwr_gnd -remove_cells {tap fill}`, `write_db` | openroad |
+| merged GDS, DRC | `block/merge.tcl`: `lef read` tech LEF, `def read` with the repository's .mag cells on the path (checked), `gds write`; `drc(full)`, `drc check`, `drc listall why` | Magic |
+| KLayout DRC | `block/drc_klayout.tcl`: `sky130A_mr.drc` with feol=1 beol=1 offgrid=1 floating_met=0 seal=0 | KLayout |
+| extraction | `block/extract.tcl`: `gds read` of the merged GDS, `extract all`, `ext2spice lvs` and with C (`cthresh 0`) | Magic |
+| LVS | `block/lvs.tcl`: layout netlist vs `write_verilog` output read by netgen's Verilog reader with the hand-written cell schematics; kit setup + `ignore class` for tap/fill | netgen |
+| simulation | `block/sim.tcl` per corner, both corners in parallel | ngspice |
+| ring period | `block/sta.tcl` per corner: Liberty + `ring29_inv.sdc` + `extract_parasitics` (OpenRCX, tt: nom rules, ss: max rules) | openroad (OpenSTA) |
+
+The judges of every report are in `block/gates.tcl`; tests in `tests/test_block.tcl`.
+
+## Results of `make block` (this machine, 8 shared cores)
+
+| row | result |
+| --- | --- |
+| block.pnr | met: 0 router violations (DRT-0199 and the -output_drc report); 4 rows filled, tap cells at both row ends, largest tap distance 27.60 um (limit 27.60); two runs give the same DEF |
+| block.drc-magic | met: drc(full) 0 errors |
+| block.drc-klayout | met: 0 errors in 236 categories |
+| block.lvs | met: circuits match uniquely, pins VGND VPWR out, no property error |
+| block.sim.tt_025C_0v20 | met: 438.65 Hz (period 2.280 ms) over 5 periods after 2 start-up periods; out: lowest peak 0.2021 V, highest trough 0.0010 V (limits 0.18 / 0.02 V) |
+| block.sim.ss_n40C_0v20 | met: 0.60432 Hz (period 1.655 s); out: lowest peak 0.2016 V, highest trough -0.0030 V |
+| block.sta-vs-sim | unmet: STA not run, `lib/eflab_tt_025C_0v20.lib` and `lib/eflab_ss_n40C_0v20.lib` did not exist at the time of this run |
+| block.timing-setup | unmet on the build for the same reason; the SDC against §9.4/§4.3 is met by the tests (`block.timing-setup/...`) |
+
+Run times (`build/block/summary.txt`): netlist 0.0 s, LEFs 0.6 s, place and route 1.0 s, merge and
+Magic DRC 1.8 s, KLayout 6.2 s, extraction 3.5 s, LVS 0.1 s, simulation 24.0 s (tt 23.6 s and ss
+13.7 s in parallel), total 37.3 s. `tests/test_block.tcl`: 104 tests, 41 s.
+
+The STA part ran on `tests/cases/block/tiny.lib` (a made-up Liberty written for the tests only):
+3 evaluations to converge, late/early arrival ratios 1.0500/0.9500, input slew = 3rd index (4000),
+load = 4 x 0.75. Its period is not a figure of the library.
+
+## Simulation
+
+Extracted netlist with capacitance (Magic, hierarchical, coupling included); no resistance:
+`extresist all` on the hierarchical block ended in a segmentation fault (Magic 8.3.629); on a
+flattened copy it ran but renamed the supply port. Corners: tt 25 C and ss -40 C at 0.20 V,
+`.lib ... sky130.lib.spice tt|ss`, options gmin=1e-18 abstol=1e-17 chgtol=1e-20 reltol=1e-4
+vntol=1e-7 method=gear, one thread. `out` carries four `eflab__inv_1` of the same extraction
+(fan-out of 4). Start: `.ic` with the ring nodes alternately VDD and 0. Run length by count of
+periods: first tstop 25 ms (tt) / 15 s (ss); when fewer than 8 rising crossings of VDD/2 are seen,
+the next run is sized from the period seen (at most 3 runs). Judged on `out` and on ring node n0:
+frequency = 5 / (time of 5 periods after 2 start-up periods); in each of the 5 periods the peak
+must reach 0.9 VDD and the trough 0.1 VDD (§8.4).
+
+## Ring period by OpenSTA (method)
+
+`set_disable_timing -from A -to Y` on stage x0 opens the ring; OpenSTA then times the
+unconstrained path from x0/Y through x1..x28 back to x0/A. A rise-start trip: x0/Y rises at t = 0,
+the edge reaches x0/A rising after 28 inversions (arrival_max_rise of x0/A), then passes x0 itself
+(its A rise -> Y fall delay from `report_dcalc`, with the slew arriving at x0/A). The fall-start
+trip likewise. Each trip is half a period: period = rise trip + fall trip. The start pin's slews are
+set (`set_assigned_transition`) to x0's own output slews and the sum repeated until it changes by
+less than 1e-6 (at most 8 evaluations). The period is taken with derates set back to 1.0; with the
+SDC's derates on, the arrivals are checked to scale by 1.05 (late) and 0.95 (early). The script
+checks that the arrivals increase through every stage (OpenSTA timed the whole ring). Observed
+while writing it: OpenSTA cut the loop at x0 on its own whichever stage was disabled (disabling x5
+left x0/Y as the start and x6..x28 untimed), so the break stage is x0 and the check fails the run
+if another cut appears.
+
+## Timing set-up (`block/ring29_inv.sdc`)
+
+Derates early 0.95 / late 1.05; input transition = the 3rd input-slew index of the corner's
+Liberty tables (`block/liberty.tcl` reads the file; every delay and transition table must share
+one slew index) on `[all_inputs]` (the ring has no input port, so the list is empty); load on
+`[all_outputs]` = 4 x the capacitance of `eflab__inv_1` pin A. Corner/RC pairs in
+`block/config.tcl`: tt 25 C with `rules.openrcx.sky130A.nom.calibre`, ss -40 C with
+`rules.openrcx.sky130A.max.calibre`.
+
+## Not done / open
+
+- STA period and the §9.3 figure: waiting for the Liberty files of the characteriser.
+- The committed `lib/eflab__tap_1.lef` and `lib/eflab__fill_1.lef` say `CLASS CORE`; OpenROAD's
+  tapcell and filler_placement need `CORE WELLTAP` / `CORE SPACER`: the block's copies are changed.
