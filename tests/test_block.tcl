@@ -425,6 +425,10 @@ test block.sim.tt_025C_0v20/osc-too-few-periods {7 rising crossings (need 8) fai
     lassign [osc [wave 1e-3 0.0 0.2 7]] s d
     list $s [string match "*need 8*" $d]
 } -result {FAIL 1}
+test block.sim.tt_025C_0v20/osc-just-enough-periods {exactly 8 rising crossings (2 start-up + 5 measured + 1) pass} -body {
+    lassign [osc [wave 1e-3 0.0 0.2 8]] s d dd
+    list $s [dict get $dd ncross]
+} -result {PASS 8}
 test block.sim.tt_025C_0v20/osc-flat {a flat waveform and an empty one fail} -body {
     list [st [eflab::gate::oscillation {0 1 2 3} {0.2 0.2 0.2 0.2} 0.2 2 5 0.1]] \
          [st [eflab::gate::oscillation {} {} 0.2 2 5 0.1]]

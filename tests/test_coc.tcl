@@ -152,6 +152,34 @@ test coc.bench/number-refuses-non-numbers {values refused: nan, -nan, inf, faile
 
 # ------------------------------------------------------------ compare.tcl (row d)
 
+test coc.bench/drawn-length-respects-draw-minimum-both-orders {the drawn CoC length is the best at or above the drawable minimum, CoC rising or falling with L} -body {
+    set falling {}; set rising {}
+    foreach l {150 155 160 165 170 175 180} c {9 8 7 6 5 4 3} {
+        lappend falling [dict create l_nm $l coc $c i $c]
+        lappend rising [dict create l_nm $l coc [expr {10 - $c}] i [expr {10 - $c}]]
+    }
+    set f [coc::summarise $falling 0.02 170]
+    set r [coc::summarise $rising 0.02 170]
+    list [dict get $f l_coc_nm] [dict get $f l_drawn_nm] [format %.3f [dict get $f coc_drawn_frac]] \
+         [dict get $r l_coc_nm] [dict get $r l_drawn_nm] [format %.3f [dict get $r coc_drawn_frac]]
+} -result {150 170 0.556 180 180 1.000}
+test coc.bench/drawn-length-none-drawable-fails {summarise fails when no swept length reaches the drawable minimum} -body {
+    set rows [list [dict create l_nm 150 coc 1 i 1] [dict create l_nm 155 coc 2 i 2]]
+    list [catch {coc::summarise $rows 0.02 170} e] [string match *drawable* $e]
+} -result {1 1}
+test coc.bench/compare-fails-drawn-length {compare fails when l_coc_drawn_um differs by 5 nm} -body {
+    set d [::eflab::test::scratch coc/drawn]
+    set tbl [::eflab::test::readfile [file join $::eflab::test::root reports coc.tsv]]
+    set lines [split [string trim $tbl] \n]
+    set hdr [split [lindex $lines 0] \t]
+    set i [lsearch -exact $hdr l_coc_drawn_um]
+    set f [split [lindex $lines 1] \t]
+    lset f $i [format %.3f [expr {[lindex $f $i] + 0.005}]]
+    lset lines 1 [join $f \t]
+    ::eflab::test::writefile [file join $d a.tsv] "[join $lines \n]\n"
+    list [llength [coc::compare [file join $d a.tsv] [file join $::eflab::test::root reports coc.tsv]]] \
+         [llength [coc::compare [file join $::eflab::test::root reports coc.tsv] [file join $::eflab::test::root reports coc.tsv]]]
+} -result {1 0}
 test coc.bench/compare-agrees {compare passes on the same l_coc (rows reordered, numbers reformatted, an extra row)} -body {
     lindex [coc_compare [coc_table committed.tsv] [coc_table same-lcoc.tsv]] 0
 } -result 0

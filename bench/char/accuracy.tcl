@@ -137,7 +137,7 @@ if {[catch {
             set b [dict get $d base]; set t [dict get $d tight]
             set kind [expr {[string match *_power* $f] ? "energy" : ([string match leakage* $f] ? "leakage" : ([string match *capacitance $f] ? "capacitance" : "delay"))}]
             set scale 0.0
-            if {$kind eq "energy"} { set scale [expr {[dict get $d load] * $vdd * $vdd / 2.0 / 1e-15}] }
+            if {$kind eq "energy"} { set scale 0.0 }
             lassign [::eflab::char::accuracy_judge $b $t $limit $scale] ok change
             incr nfig
             lappend rows [list $cn $f $kind [::eflab::char::fmt $b] [::eflab::char::fmt $t] [format %.4f [expr {100.0 * $change}]] [expr {$ok ? "ok" : "MOVED"}]]

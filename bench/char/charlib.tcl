@@ -468,6 +468,8 @@ proc ::eflab::char::benign {line} {
         {^Node\s+Voltage$}
         {^----\s+-------$}
         {^\s*binary raw file\s}
+        {^Note: Starting (dynamic gmin|true gmin|source) stepping$}
+        {^Note: (Dynamic gmin|True gmin|Source) stepping completed$}
     } {
         if {[regexp $re $line]} { return 1 }
     }

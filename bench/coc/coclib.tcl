@@ -366,7 +366,8 @@ proc ::coc::read_table {file} {
     return $out
 }
 
-# Compare: every row of COMMITTED present in REGENERATED with the same l_coc_um (on the nm
+# Compare: every row of COMMITTED present in REGENERATED with the same l_coc_um and, where the
+# committed table has it, l_coc_drawn_um (on the nm
 # grid).  Returns a list of problems (empty when they agree); errors if a table can't be read.
 proc ::coc::compare {committed regenerated} {
     set a [read_table $committed]
@@ -374,10 +375,15 @@ proc ::coc::compare {committed regenerated} {
     set probs {}
     dict for {k r} $a {
         if {![dict exists $b $k]} { lappend probs "row $k of $committed missing from $regenerated"; continue }
-        set la [expr {round([dict get $r l_coc_um] * 1000.0)}]
-        set lb [expr {round([dict get $b $k l_coc_um] * 1000.0)}]
-        if {$la != $lb} {
-            lappend probs "row $k: l_coc_um [dict get $r l_coc_um] in $committed, [dict get $b $k l_coc_um] in $regenerated"
+        foreach c {l_coc_um l_coc_drawn_um} {
+            if {![dict exists $r $c]} continue
+            if {![dict exists $b $k $c]} { lappend probs "row $k: column $c missing from $regenerated"; continue }
+            if {![is_number [dict get $b $k $c]]} { lappend probs "row $k: $c is not a number in $regenerated"; continue }
+            set la [expr {round([dict get $r $c] * 1000.0)}]
+            set lb [expr {round([dict get $b $k $c] * 1000.0)}]
+            if {$la != $lb} {
+                lappend probs "row $k: $c [dict get $r $c] in $committed, [dict get $b $k $c] in $regenerated"
+            }
         }
     }
     return $probs

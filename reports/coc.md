@@ -7,8 +7,8 @@ Run: `tclsh bench/coc/coc.tcl` (writes build/coc/; `-out DIR` for another folder
 `tclsh bench/coc/compare.tcl reports/coc.tsv build/coc/coc.tsv` to check a regenerated table
 against this one (l_coc_um of every committed row).
 
-Run: `tclsh bench/coc/coc.tcl` at the commit that added the l_coc_drawn_um column (the table is
-regenerated and compared with this one by tests/test_coc.tcl on every CI run).
+commit: PENDING (the commit whose bench made this table; the table is regenerated and compared
+with this one by tests/test_coc.tcl on every CI run)
 
 ## Method
 
