@@ -42,7 +42,7 @@ port 4 nsew power bidirectional
 string MASKHINTS_NSDM 0 152 92 510 0 868 92 1020
 string MASKHINTS_PSDM 0 0 92 152 0 510 92 868
 string FIXED_BBOX 0 0 92 1020
-string LEFclass CORE
+string LEFclass CORE SPACER
 string LEFsite eflab15t
 string LEFsymmetry X Y
 << end >>

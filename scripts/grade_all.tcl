@@ -65,7 +65,8 @@ while {[llength $queue] || [llength $running]} {
 foreach job $done {
     lassign $job name mag lab ref out
     set f [file join $out grade.out]
-    set s [expr {[file exists $f] ? [read [set h [open $f]]][close $h] : ""}]
+    set s ""
+    if {[file exists $f]} { set h [open $f]; set s [read $h]; close $h }
     set checks [regexp -all -inline -line {^CHECK .*$} $s]
     set score ""
     regexp -line {^SCORE (\d+)/(\d+)$} $s -> got max

@@ -126,8 +126,12 @@ if {[catch {
             } else {
                 set path "pin([dict get $arc in])/$f"
             }
-            if {![dict exists $lf $path]} { error "$cn: the Liberty file has no figure $path" }
-            set lv [lindex [dict get $lf $path] 1]
+            # table groups carry their template name: cell_rise(eflab_delay_5x5)
+            set re "^[string map {( \\( ) \\) [ \\[ ] \\] ! \\!} $path]\$"
+            regsub {/(\w+)/values} $re {/\1\([^)]*\)/values} re
+            set hits [lsearch -all -inline -regexp [dict keys $lf] $re]
+            if {[llength $hits] != 1} { error "$cn: the Liberty file has [llength $hits] figures $path" }
+            set lv [lindex [dict get $lf [lindex $hits 0]] 1]
             set b [dict get $d base]
             if {abs($lv - $b) > 1e-5 * abs($b) + 1e-12} {
                 lappend bad "$cn $f: the base re-run gives [::eflab::char::fmt $b], the Liberty file $lv: not the reported figure"

@@ -22,7 +22,7 @@ proc pin {name layer x0 y0 x1 y1 idx class use} {
     port $name use $use
 }
 # Rails, wells, implant bands and the fixed bounding box of a cell WIDTH microns wide.
-proc template_frame {w} {
+proc template_frame {w {lefclass CORE}} {
     set h $eflab::tpl::row_h
     set m $eflab::tpl::rail_met1_half
     set l $eflab::tpl::rail_li1_half
@@ -48,7 +48,7 @@ proc template_frame {w} {
     set ::eflab_npc {}
     property FIXED_BBOX "0 0 [expr {int(round($w/0.005))}] [expr {int(round($h/0.005))}]"
     property LEFsite $eflab::tpl::site_name
-    property LEFclass CORE
+    property LEFclass $lefclass
     property LEFsymmetry "X Y"
 }
 # Rail pins VPWR / VGND on met1 and body pins VPB (nwell) / VNB (pwell).

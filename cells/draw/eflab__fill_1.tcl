@@ -2,6 +2,6 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 set W 0.46
 begin_cell eflab__fill_1
-template_frame $W
+template_frame $W "CORE SPACER"
 rail_pins $W 1
 end_cell eflab__fill_1 $env(EFLAB_OUTDIR)

@@ -3,7 +3,7 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 set W 0.92
 begin_cell eflab__tap_1
-template_frame $W
+template_frame $W "CORE WELLTAP"
 rect psubdiff 0.20 0.20 0.72 0.56
 rect psubdiffcont 0.375 0.295 0.545 0.465
 rect locali 0.355 -0.17 0.565 0.565
