@@ -397,34 +397,34 @@ test grader-core/device-free-lvs-ties {the device-free comparison groups ports b
 # ---------------------------------------------------------------------------------------------
 # template: Magic runs on patched copies of the inv
 
-foreach {tag patch want} {
-    width-1v385   template-width-1v385.patch   "*is not a whole multiple of 0.46 um*"
-    width-1v375   template-width-1v375.patch   "*is not a whole multiple of 0.46 um*"
-    height-5v105  template-height-5v105.patch  "*is not the row height 5.1 um*"
-    height-5v095  template-height-5v095.patch  "*is not the row height 5.1 um*"
-    nsdm-0v765    template-nsdm-0v765.patch    "*nsdm at the left edge spans y 0.765 2.55 4.34 5.1, template 0.76 2.55 4.34 5.1*"
-    nsdm-0v755    template-nsdm-0v755.patch    "*nsdm at the left edge spans y 0.755 2.55 4.34 5.1, template 0.76 2.55 4.34 5.1*"
+foreach {row tag patch want} {
+    template.site width-1v385   template-width-1v385.patch   "*is not a whole multiple of 0.46 um*"
+    template.site width-1v375   template-width-1v375.patch   "*is not a whole multiple of 0.46 um*"
+    template.site height-5v105  template-height-5v105.patch  "*is not the row height 5.1 um*"
+    template.site height-5v095  template-height-5v095.patch  "*is not the row height 5.1 um*"
+    template.wells-implants nsdm-0v765    template-nsdm-0v765.patch    "*nsdm at the left edge spans y 0.765 2.55 4.34 5.1, template 0.76 2.55 4.34 5.1*"
+    template.wells-implants nsdm-0v755    template-nsdm-0v755.patch    "*nsdm at the left edge spans y 0.755 2.55 4.34 5.1, template 0.76 2.55 4.34 5.1*"
 } {
-    test grader-core/template-$tag-fails "template FAILs on the inv with $patch" -body {
+    test $row/template-$tag-fails "template FAILs on the inv with $patch" -body {
         set r [::core::grade_mag_patch grader-core/template-$tag $patch template]
         list [::core::st $r template] [string match $want [::core::detail $r template]]
     } -result {template=FAIL 1}
 }
 
-test grader-core/template-one-band-one-side-fails-alone {nsdm ended 0.005 um short of the right edge: template FAILs on that band and side only} -body {
+test template.wells-implants/template-one-band-one-side-fails-alone {nsdm ended 0.005 um short of the right edge: template FAILs on that band and side only} -body {
     set r [::core::grade_mag_patch grader-core/template-nsdm-right template-nsdm-right-short.patch template]
     set d [::core::detail $r template]
     list [::core::st $r template] [string match "*1 template error(s): nsdm at the right edge*" $d] \
         [string match "*left edge*" $d] [string match "*psdm*" $d] [string match "*nwell*" $d]
 } -result {template=FAIL 1 0 0 0}
 
-test grader-core/template-pin-off-grid-fails-alone {pin A's shape shrunk to x = 0.235..0.67 um holds no li1 grid point: template FAILs on pin A, pin Y passes} -body {
+test template.li1-tracks/template-pin-off-grid-fails-alone {pin A's shape shrunk to x = 0.235..0.67 um holds no li1 grid point: template FAILs on pin A, pin Y passes} -body {
     set r [::core::grade_mag_patch grader-core/template-pin-a-0v235 template-pin-a-x0v235.patch template]
     set d [::core::detail $r template]
     list [::core::st $r template] [string match "*1 template error(s): pin A:*holds no li1 grid point*" $d] [string match "*pin Y*" $d]
 } -result {template=FAIL 1 0}
 
-test grader-core/template-pin-grid-point-on-edge-passes {pin A's shape from x = 0.23 um (the grid column on its edge) passes} -body {
+test template.li1-tracks/template-pin-grid-point-on-edge-passes {pin A's shape from x = 0.23 um (the grid column on its edge) passes} -body {
     set r [::core::grade_mag_patch grader-core/template-pin-a-0v230 template-pin-a-x0v230.patch template]
     ::core::st $r template
 } -result template=PASS

@@ -147,7 +147,8 @@ if {[catch {
                     incr si
                     set ramp [expr {$s / 0.6}]
                     set hold [expr {$ramp + $::eflab::char::hold_mult * [dict get $idx tresp]}]
-                    lassign [::eflab::char::tran_deck $n [dict get $i netlist] $i $corner [dict get $copts $cn] $arc $s [dict get $idx loads] $hold] deck expect tm
+                    lassign [::eflab::char::tran_deck $n [dict get $i netlist] $i $corner [dict get $copts $cn] $arc $s [dict get $idx loads] $hold \
+                        [expr {[lindex [dict get $idx slews] 0] / $::eflab::char::tmax_div}]] deck expect tm
                     set jn $cn/tran_${n}_[dict get $arc in]_[dict get $arc out]_s$si
                     lappend jobs [dict create name $jn dir [file join $out $cn] deck $deck expect $expect]
                     dict set timings $jn $tm

@@ -20,6 +20,8 @@
 #    every output has settled, ramps down and holds again; 5 copies of the cell, one per load
 #    index value (an ideal capacitor on the output), each with its own input and supply sources.
 #    A linear ramp of (slew / 0.6) gives the slew index value between 20 % and 80 % of VDD.
+#    Largest time step: 1/20 of the smallest slew index value (a step of 1/2000 of the run, as
+#    first used, moved the delays by 1.2 % and the energies by 3 % at the typical corner).
 #    Delay 50 % in to 50 % out, transition 20 % to 80 %.
 #  * Internal energy: VDD x the charge drawn from VPWR (VPWR and VPB tied to one source) over the
 #    integration window (below), less the DC leakage over it (the initial input state's up to
@@ -64,6 +66,8 @@ namespace eval ::eflab::char {
     # Holds: the window after each input edge is (ramp + hold_mult x t_resp), t_resp = the largest
     # (50 % delay + 2 x transition) at load index 5 seen by the probe.
     variable hold_mult 10
+    # Largest time step of a table transient: the smallest slew index value / tmax_div.
+    variable tmax_div 20
     variable pdk_lib ""
 }
 
@@ -368,7 +372,8 @@ proc ::eflab::char::dc_deck {cell netlist info corner opts {drive 0}} {
 #   arc:   dict in out sense side
 #   slew:  input transition (s, 20-80 %); loads: list of F; hold: s after each ramp
 # Returns {deck expect timing} where timing = dict t1 t2 tstop ramp.
-proc ::eflab::char::tran_deck {cell netlist info corner opts arc slew loads hold} {
+#   tmax:  largest time step (s); 0: the run's length / 2000
+proc ::eflab::char::tran_deck {cell netlist info corner opts arc slew loads hold {tmax 0}} {
     variable thr
     variable settle_k
     set vdd [dict get $corner vdd]
@@ -401,9 +406,9 @@ proc ::eflab::char::tran_deck {cell netlist info corner opts arc slew loads hold
     }
     # The run goes 1 % of a hold past the last window end, so that every "at=" lies inside it.
     set tsim [expr {$tstop + 0.01 * $hold}]
-    set tstep [expr {$tsim / 2000.0}]
+    if {$tmax <= 0} { set tmax [expr {$tsim / 2000.0}] }
     lappend l ".control" "set numdgt=10"
-    lappend l "tran [ft $tstep] [ft $tsim]"
+    lappend l "tran [ft $tmax] [ft $tsim] 0 [ft $tmax]"
     lappend l "echo eflab-meas-begin"
     set expect {}
     set vm [fmt [expr {$vdd * [dict get $thr in] / 100.0}]]
