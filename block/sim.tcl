@@ -44,7 +44,7 @@ set h [open $cspice]; set text [read $h]; close $h
 set toks [dict create]
 foreach line [split $text \n] {
     if {[regexp {^[*.]} $line] && ![string match .subckt* $line]} continue
-    foreach t $line { dict set toks $t 1 }
+    foreach t [regexp -all -inline {\S+} $line] { dict set toks $t 1 }
 }
 set map {}
 foreach t [dict keys $toks] {
@@ -57,7 +57,7 @@ set out ""
 foreach line [split $text \n] {
     if {![regexp {^\*} $line]} {
         set w {}
-        foreach t $line { lappend w [expr {[string first / $t] >= 0 ? [string map {/ _} $t] : $t}] }
+        foreach t [regexp -all -inline {\S+} $line] { lappend w [string map {/ _} $t] }
         set line [join $w " "]
     }
     append out $line \n
@@ -74,6 +74,7 @@ set body [lindex [regexp -inline "\\.subckt $top \[^\n\]*\n(.*?)\n\\.ends" $out]
 set nodes [dict create]
 foreach line [split $body \n] {
     if {[regexp {^Xx(\d+) (.*) eflab__inv_1$} $line -> i conn]} {
+        set conn [regexp -all -inline {\S+} $conn]
         if {[llength $conn] != [llength $invports]} { fail "instance x$i has [llength $conn] connections" }
         dict set nodes $i [lindex $conn $ia]
     }

@@ -197,33 +197,33 @@ proc route_case {name log rpt} {
     list [wr [file join $d flow.log] $log] [wr [file join $d drc.rpt] $rpt]
 }
 test block.pnr/route-zero {0 violations at the end and an empty report pass} -body {
-    st [eflab::gate::route [bcase route ok.log] [bcase route empty.rpt]]
+    st [eflab::gate::route [bcase route ok-flow.txt] [bcase route empty.rpt]]
 } -result PASS
 test block.pnr/route-one-violation {1 violation at the end (just past 0) fails} -body {
-    set s [string map {"violations = 0." "violations = 1."} [rd [bcase route ok.log]]]
+    set s [string map {"violations = 0." "violations = 1."} [rd [bcase route ok-flow.txt]]]
     st [eflab::gate::route {*}[route_case one $s ""]]
 } -result FAIL
 test block.pnr/route-report-entry {a clean log with one violation in the report fails} -body {
-    st [eflab::gate::route [bcase route ok.log] [bcase route one.rpt]]
+    st [eflab::gate::route [bcase route ok-flow.txt] [bcase route one.rpt]]
 } -result FAIL
 test block.pnr/route-last-count-judged-3-then-0 {counts 3 then 0: the last (0) is judged} -body {
-    st [eflab::gate::route [bcase route ok.log] [bcase route empty.rpt]]
+    st [eflab::gate::route [bcase route ok-flow.txt] [bcase route empty.rpt]]
 } -result PASS
 test block.pnr/route-last-count-judged-0-then-3 {counts 0 then 3: the last (3) is judged} -body {
-    set s [string map {"violations = 3." "violations = X." "violations = 0." "violations = 3."} [rd [bcase route ok.log]]]
+    set s [string map {"violations = 3." "violations = X." "violations = 0." "violations = 3."} [rd [bcase route ok-flow.txt]]]
     set s [string map {"violations = X." "violations = 0."} $s]
     st [eflab::gate::route {*}[route_case order $s ""]]
 } -result FAIL
 test block.pnr/route-no-count {a log without the router's count fails} -body {
-    set s [regsub -all -line {^.*DRT-0199.*$} [rd [bcase route ok.log]] ""]
+    set s [regsub -all -line {^.*DRT-0199.*$} [rd [bcase route ok-flow.txt]] ""]
     st [eflab::gate::route {*}[route_case nocount $s ""]]
 } -result FAIL
 test block.pnr/route-unfinished {a log without the flow's end line fails} -body {
-    set s [string map {"block flow: done" ""} [rd [bcase route ok.log]]]
+    set s [string map {"block flow: done" ""} [rd [bcase route ok-flow.txt]]]
     st [eflab::gate::route {*}[route_case unfinished $s ""]]
 } -result FAIL
 test block.pnr/route-missing-report {a missing router report fails} -body {
-    st [eflab::gate::route [bcase route ok.log] [bcase route nosuch.rpt]]
+    st [eflab::gate::route [bcase route ok-flow.txt] [bcase route nosuch.rpt]]
 } -result FAIL
 
 # ------------------------------------------------------------ placement judge (taps, fill)

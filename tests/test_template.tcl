@@ -101,8 +101,8 @@ proc tapcheck {def} {
     ::eflab::test::run tclsh [file join $::root scripts tap_policy.tcl] $def {*}[glob [file join $::root lib *.lef]]
 }
 foreach {tag want} {ok 0 gap 1 noend 1 garbled 2 count 2} {
-    test template.tap-policy/checker-$tag "tap_policy.tcl on tests/cases/tap/$tag.def exits $want" -body {
-        lindex [tapcheck [file join $::eflab::test::cases tap $tag.def]] 0
+    test template.tap-policy/checker-$tag "tap_policy.tcl on tests/cases/tap/$tag.def.txt exits $want" -body {
+        lindex [tapcheck [file join $::eflab::test::cases tap $tag.def.txt]] 0
     } -result $want
 }
 test template.tap-policy/checker-missing-def-fails {a missing DEF is an error} -body {

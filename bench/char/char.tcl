@@ -118,7 +118,7 @@ if {[catch {
             lappend jobs [dict create name $cn/dc_$n dir [file join $out $cn] deck $deck expect $expect]
         }
         set hold [::eflab::char::probe_hold [dict get $r0 $cn/probe_dc] $binfo $corner]
-        lassign [::eflab::char::probe_deck $basis $basisnet $binfo $corner $o $barc $hold] deck expect
+        lassign [::eflab::char::probe_deck $basis $basisnet $binfo $corner $o $barc $hold [dict get $r0 $cn/probe_dc]] deck expect
         lappend jobs [dict create name $cn/probe_tran dir [file join $out $cn] deck $deck expect $expect]
     }
     set r1 [::eflab::char::run_jobs $jobs]

@@ -43,8 +43,13 @@
 namespace eval ::eflab::char {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname [file dirname $here]]
-    # Simulator options (project rules; EFLAB specification, §4.4: gmin at most 1e-15 S).
-    variable options [dict create gmin 1e-18 abstol 1e-17 chgtol 1e-20 reltol 1e-4 vntol 1e-7]
+    # Simulator options: the project's (gmin 1e-18, abstol 1e-17, chgtol 1e-20, reltol 1e-4,
+    # vntol 1e-7, gear) with reltol 1e-5: with 1e-4 the ten-fold tightening of EFLAB
+    # specification, §4.4 moved the slow corner's smallest internal energies (-0.002 fJ, the
+    # difference of two supply charges of 1e-17 C) by 1.2 %; 1e-5 costs no run time here (the
+    # largest time step sets the step count).  abstol and gmin are lowered further per corner
+    # (corner_options).
+    variable options [dict create gmin 1e-18 abstol 1e-17 chgtol 1e-20 reltol 1e-5 vntol 1e-7]
     variable method gear
     # Corner models and temperatures (EFLAB specification, §4.2).
     variable corner_model {tt 25 ss -40 ff 125}
@@ -634,10 +639,23 @@ proc ::eflab::char::read_job {ch} {
 
 # ---------------------------------------------------------------- probe and index values
 
-# Probe transient of the basis cell: step-like input (ramp 1 ns), two loads.
-proc ::eflab::char::probe_deck {cell netlist info corner opts arc hold} {
+# Probe transient of the basis cell: step-like input, two loads.  The ramp is 1/1000 of the
+# fastest time constant (C_a x VDD / the strongest drive current of the DC run DCRES).
+proc ::eflab::char::probe_deck {cell netlist info corner opts arc hold dcres} {
     variable probe_loads
-    tran_deck $cell $netlist $info $corner $opts $arc 0.6e-9 $probe_loads $hold
+    set vdd [dict get $corner vdd]
+    set imax 0
+    foreach o [dict get $info outputs] {
+        set k 0
+        foreach st [states [dict get $info inputs]] {
+            set i [expr {abs([getv $dcres s${k}_idr_$o])}]
+            if {$i > $imax} { set imax $i }
+            incr k
+        }
+    }
+    if {$imax <= 0} { error "probe: zero drive current" }
+    set ramp [expr {1e-3 * [lindex $probe_loads 0] * $vdd / $imax}]
+    tran_deck $cell $netlist $info $corner $opts $arc [expr {0.6 * $ramp}] $probe_loads $hold
 }
 
 # Hold for the probe from the DC drive currents: 200 x C_max x VDD / (weakest drive current).

@@ -1,0 +1,42 @@
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
+# Labs (EFLAB specification §1.2): each lab ships a hand-placed reference .mag, a deliberately
+# incomplete starting .mag, a hand-written schematic, instructions and a datasheet, and its
+# starting .mag is graded without a crash and scores below full (§10.2).
+set root $::eflab::test::root
+source [file join $root template cells.tcl]
+set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+
+foreach c [eflab::cells::names logic] {
+    set lab [eflab::cells::get $c lab]
+    set labname [file tail $lab]
+    test lab.$labname/parts-present "lab $labname holds reference, starting .mag, schematic, model, instructions, datasheet" -body {
+        set missing {}
+        foreach f [list [eflab::cells::get $c mag] [eflab::cells::get $c start] [eflab::cells::get $c schematic] \
+                       [eflab::cells::get $c verilog] [file join $lab README.md] [file join $lab datasheet.md]] {
+            if {![file exists [file join $root $f]]} { lappend missing $f }
+        }
+        set missing
+    } -result {}
+    test lab.$labname/schematic-hand-written "the schematic is not an extracted netlist and names the cell's subcircuit" -body {
+        set s [::eflab::test::readfile [file join $root [eflab::cells::get $c schematic]]]
+        list [regexp {NGSPICE file created from|\.ext - technology} $s] [regexp -line "^\\.subckt $c " $s] [regexp -nocase {written by hand} $s]
+    } -result {0 1 1}
+    test lab.$labname/start-is-incomplete "the starting .mag holds fewer shapes than the reference and no signal pin" -body {
+        set r [::eflab::test::readfile [file join $root [eflab::cells::get $c mag]]]
+        set s [::eflab::test::readfile [file join $root [eflab::cells::get $c start]]]
+        set sig 0
+        foreach p [concat [eflab::cells::get $c inputs] [eflab::cells::get $c outputs]] {
+            if {[regexp -line "^flabel \\S+ .* $p\$" $s]} { incr sig }
+        }
+        list [expr {[regexp -all -line {^rect } $s] < [regexp -all -line {^rect } $r]}] $sig
+    } -result {1 0}
+    test lab.$labname/start-graded-below-full "the starting .mag is graded by every check without a crash, exits 1 and scores below full" -body {
+        set d [::eflab::test::scratch labs/start-$c]
+        lassign [::eflab::test::run env EFLAB_MAG=[file join $root [eflab::cells::get $c start]] \
+            EFLAB_LAB=[file join $root $lab] EFLAB_OUT=[file join $d out] EFLAB_REFERENCE=0 \
+            magic -dnull -noconsole -rcfile $::magicrc [file join $root grader grade.tcl] < /dev/null] rc out
+        set ok [regexp -line {^SCORE (\d+)/(\d+)$} $out -> got max]
+        list $rc $ok [expr {$ok && $got < $max}] [expr {[regexp -all -line {^CHECK \S+ FAIL} $out] > 0}]
+    } -result {1 1 1 1}
+}
+cleanupTests

@@ -38,11 +38,16 @@ The judges of every report are in `block/gates.tcl`; tests in `tests/test_block.
 
 Run times (`build/block/summary.txt`): netlist 0.0 s, LEFs 0.6 s, place and route 1.0 s, merge and
 Magic DRC 1.8 s, KLayout 6.2 s, extraction 3.5 s, LVS 0.1 s, simulation 24.0 s (tt 23.6 s and ss
-13.7 s in parallel), total 37.3 s. `tests/test_block.tcl`: 104 tests, 41 s.
+13.7 s in parallel), total 37.3 s. `tests/test_block.tcl`: 105 tests, about 41 s.
 
 The STA part ran on `tests/cases/block/tiny.lib` (a made-up Liberty written for the tests only):
 3 evaluations to converge, late/early arrival ratios 1.0500/0.9500, input slew = 3rd index (4000),
 load = 4 x 0.75. Its period is not a figure of the library.
+
+Preview, not a result of `make block`: `block/sta.tcl` run by hand on the characteriser's
+uncommitted Liberty files of 08:00 (`build/char/run1/lib/`) and this run's routed block gave
+tt 2.347 ms (426.0 Hz; simulation 438.6 Hz, 3.0 % apart) and ss 1.619 s (0.6177 Hz; simulation
+0.6043 Hz, 2.2 % apart), 3 evaluations each, arrival ratios 1.0500/0.9500.
 
 ## Simulation
 
@@ -84,5 +89,6 @@ one slew index) on `[all_inputs]` (the ring has no input port, so the list is em
 ## Not done / open
 
 - STA period and the §9.3 figure: waiting for the Liberty files of the characteriser.
-- The committed `lib/eflab__tap_1.lef` and `lib/eflab__fill_1.lef` say `CLASS CORE`; OpenROAD's
-  tapcell and filler_placement need `CORE WELLTAP` / `CORE SPACER`: the block's copies are changed.
+- Tap and fill LEFs: OpenROAD's tapcell and filler_placement need `CLASS CORE WELLTAP` /
+  `CORE SPACER`. `block/lef.tcl` sets them in the block's copy when a LEF says otherwise; the
+  `lib/` LEFs of 07:56 already have them.
