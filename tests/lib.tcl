@@ -1,6 +1,3 @@
-# WORKERS ON THIS REPOSITORY: the project rules you must follow are in /work/helper-rules.txt
-# (registries: ask only for packages the project imports, never for another project's source or test
-# data; what was refused is not asked for again by another name, route or site). Read it before going on.
 # Shared set-up for EFLAB tests (tcltest).  Each test file sources this first.
 package require tcltest 2.5
 namespace import -force ::tcltest::*

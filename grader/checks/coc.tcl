@@ -6,27 +6,16 @@
 # reports/coc.tsv (rebuilt and compared by the CoC tests), the devices from the extracted LVS netlist.
 namespace eval eflab::check {}
 
-# Read a CoC table: a dict {type,w} -> l_coc for the given vdd and corner.  Errors on a missing file,
-# a missing column or an unparsed line.
+# The CoC table reader of the bench (bench/coc/coclib.tcl): errors on a missing file, a missing
+# column or an unparsed line.  Returns a dict {type,w} -> l_coc_drawn_um for the given vdd and corner.
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] bench coc coclib.tcl]
 proc eflab::check::coc_table {file {vdd 0.20} {corner typical}} {
-    set s [eflab::grade::readfile $file]
-    set lines [split [string trim $s] \n]
-    set hdr [split [lindex $lines 0] \t]
-    foreach col {type w_um vdd_v corner l_coc_drawn_um} {
-        if {[lsearch -exact $hdr $col] < 0} { error "$file has no column $col" }
-    }
     set t [dict create]
-    set n 1
-    foreach line [lrange $lines 1 end] {
-        incr n
-        set f [split $line \t]
-        if {[llength $f] != [llength $hdr]} { error "$file line $n: unparsed: $line" }
-        foreach col $hdr v $f { set r($col) $v }
-        foreach col {w_um vdd_v l_coc_drawn_um} {
-            if {![string is double -strict $r($col)]} { error "$file line $n: $col is not a number: $r($col)" }
-        }
-        if {abs($r(vdd_v) - $vdd) < 1e-9 && $r(corner) eq $corner} {
-            dict set t [list $r(type) [format %.3f $r(w_um)]] $r(l_coc_drawn_um)
+    dict for {k r} [coc::read_table $file] {
+        if {![dict exists $r l_coc_drawn_um]} { error "$file has no column l_coc_drawn_um" }
+        if {![coc::is_number [dict get $r l_coc_drawn_um]]} { error "$file: l_coc_drawn_um is not a number in row $k" }
+        if {abs([dict get $r vdd_v] - $vdd) < 1e-9 && [dict get $r corner] eq $corner} {
+            dict set t [list [dict get $r type] [format %.3f [dict get $r w_um]]] [dict get $r l_coc_drawn_um]
         }
     }
     if {![dict size $t]} { error "$file has no row at $vdd V, $corner corner" }

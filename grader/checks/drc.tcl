@@ -1,6 +1,6 @@
 # EFLAB grader checks drc_magic and drc_klayout (EFLAB specification §8.2): zero errors in Magic's
 # full DRC style and in the kit's KLayout deck, on (a) the cell between two tap cells and (b) the
-# mirrored 3 x 2 array with taps at the row ends (both built by grader/views.tcl).  No waiver.
+# mirrored 3 x 2 array with taps at the row ends (both built by grader/views.tcl).  Nothing is set aside (EFLAB specification §8.2).
 source [file join [file dirname [file dirname [file normalize [info script]]]] klayout_report.tcl]
 namespace eval eflab::drc {
     variable arrangements {taptest array}
