@@ -32,7 +32,8 @@ include $(sort $(wildcard mk/*.mk))
 # Every gate runs even when an earlier one fails (make -k); CI fails on any failure, after the
 # tests have run and the unmet list has been printed.
 test:
-	@rc=0; $(MAKE) -k build-all || rc=1; \
+	@rm -rf $(RESULTS); mkdir -p $(RESULTS); \
+	rc=0; $(MAKE) -k build-all || rc=1; \
 	tclsh tests/run.tcl || rc=1; \
 	tclsh scripts/unmet.tcl $(RESULTS) || rc=1; \
 	exit $$rc
