@@ -39,4 +39,18 @@ foreach c [eflab::cells::names logic] {
         list $rc $ok [expr {$ok && $got < $max}] [expr {[regexp -all -line {^CHECK \S+ FAIL} $out] > 0}]
     } -result {1 1 1 1}
 }
+test lab.inv/datasheet-equal-regenerated {every lab datasheet equals the one regenerated from the committed views} -body {
+    lassign [::eflab::test::run tclsh [file join $root scripts datasheet.tcl] -check] rc out
+    set rc
+} -result 0
+test lab.inv/datasheet-check-fails-on-changed-copy {the datasheet check fails when a Liberty figure it quotes changes} -body {
+    set d [::eflab::test::scratch labs/datasheet-copy]
+    foreach sub {template lib labs reports scripts} { file copy [file join $root $sub] [file join $d $sub] }
+    set lf [file join $d lib eflab_tt_025C_0v20.lib]
+    set s [::eflab::test::readfile $lf]
+    regsub {(pin \(A\) \{\s*direction : input ;\s*capacitance : )([0-9.]+)} $s {\1 9.99} s
+    ::eflab::test::writefile $lf $s
+    lassign [::eflab::test::run tclsh [file join $d scripts datasheet.tcl] -check] rc out
+    list $rc [string match "*differs*" $out]
+} -result {1 1}
 cleanupTests

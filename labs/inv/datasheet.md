@@ -1,0 +1,41 @@
+# Datasheet: `eflab__inv_1`
+
+Written by `tclsh scripts/datasheet.tcl` from the committed views (lib/, reports/coc.tsv, the
+schematic); `tests/test_labs.tcl` regenerates it and compares. Do not edit by hand.
+
+## Function
+
+| output | function of |
+|---|---|
+| Y | `!A` (A) |
+
+## Footprint
+
+- Size: 1.380 um x 5.100 um (3 sites of SITE eflab15t), area 7.038 um2.
+- Pins: A, Y, VGND, VPWR, VNB, VPB; signal pins on li1, rails on met1 (template/template.md).
+
+## Devices (hand-written schematic)
+
+| device | type | W (um) | L (um) |
+|---|---|---|---|
+| XMN | sky130_fd_pr__nfet_01v8 | 0.84 | 0.415 |
+| XMP | sky130_fd_pr__pfet_01v8 | 0.44 | 0.17 |
+
+Channel lengths: the CoC lengths of reports/coc.tsv at 0.20 V, typical corner, among the lengths a
+cell may draw (EFLAB specification §5.1, §3.3).
+
+## Timing and power (NLDM, Liberty files in lib/)
+
+Table point: input slew index 3, output load index 3 (of 5 x 5). Delays 50 %-50 %, transitions 20 %-80 %.
+
+| corner | slew idx 3 | load idx 3 | cell_rise | cell_fall | rise_transition | fall_transition | pin cap | leakage (mean; per state) | max_transition | max_capacitance |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_n40C_0v20 | 64000 us | 9.5 ff | 9.53e+04 us | 5.58e+04 us | 7.25e+04 us | 2.55e+04 us | 2.42 ff | 9.14e-06 (!A 1.5e-05; A 3.24e-06) pW | 520000 us | 38 ff |
+| tt_025C_0v20 | 88 us | 9.6 ff | 55.1 us | 153 us | 43.4 us | 131 us | 2.47 ff | 0.0629 (!A 0.0119; A 0.114) pW | 950 us | 39 ff |
+
+Liberty files exist so far for: ss_n40C_0v20, tt_025C_0v20. The other supplies and
+corners of EFLAB specification §8.7 are on the unmet list.
+
+## Comparison with the kit
+
+sky130_fd_sc_hd's counterpart, extracted with the same extractor and bench: reports/compare.md.
