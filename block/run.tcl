@@ -23,12 +23,23 @@ set failed 0
 set summary {}
 set top $eflab::block::top
 
-# One result line per row; a FAIL of a gate makes the run fail unless FIGURE.
+# One result line per gate; a FAIL of a gate makes the run fail unless FIGURE.  This block is the
+# spine form (one 29-stage eflab__inv_1 ring): each gate's result is written under
+# block.spine.<gate>, and the specification's row block.<gate>, which speaks of the whole block of
+# §9.1 (rings of nand2, nor2 and a21oi, the release cells of §6.2), stays unmet with that reason.
+# block.timing-setup is about the SDC and corner/RC pairs this flow uses and is written as it is.
 proc result {row status detail {figure 0}} {
     global rh failed
     set st [expr {$status eq "PASS" ? "met" : "unmet"}]
     set detail [string map {\t " " \n " "} $detail]
-    puts $rh "$row\t$st\t$detail"; flush $rh
+    if {$row eq "block.timing-setup"} {
+        puts $rh "$row\t$st\t$detail"
+    } else {
+        set spine [string map {block. block.spine.} $row]
+        puts $rh "$spine\t$st\t$detail"
+        puts $rh "$row\tunmet\tspine block only (29-stage eflab__inv_1 ring, gate $st); the §9.1 block with the nand2, nor2 and a21oi rings and the §6.2 release cells is not built"
+    }
+    flush $rh
     puts "BLOCK $row $st: $detail"
     if {$st eq "unmet" && !$figure} { set failed 1 }
 }
