@@ -12,10 +12,10 @@
 # transient of that slew.  Figures: cell_rise, cell_fall, rise_transition, fall_transition
 # (delays), rise_power and fall_power (internal energies), the leakage per state and, at slew 3,
 # the pin capacitance.  The base run must reproduce the Liberty file's figures (to its 6 digits),
-# which shows that the decks are the ones reported.  An energy figure is judged against the
-# energy scale of its transition: 1 % of (|figure| + C_load x VDD^2 / 2) -- see ::eflab::char::
-# accuracy_allowance.  Writes DIR2/accuracy.tsv (one line per figure) and prints the worst;
-# exit 1 when a figure moves by more than the limit or anything cannot run.
+# which shows that the decks are the ones reported.  Each figure is judged by its own relative
+# change, |tightened - base| / |base| <= 1 % (::eflab::char::accuracy_judge).  Writes
+# DIR2/accuracy.tsv (one line per figure) and prints the worst; exit 1 when a figure moves by
+# more than the limit or anything cannot run.
 set here [file dirname [file normalize [info script]]]
 source [file join $here charlib.tcl]
 source [file join $here libread.tcl]
@@ -140,9 +140,7 @@ if {[catch {
         dict for {f d} $fig {
             set b [dict get $d base]; set t [dict get $d tight]
             set kind [expr {[string match *_power* $f] ? "energy" : ([string match leakage* $f] ? "leakage" : ([string match *capacitance $f] ? "capacitance" : "delay"))}]
-            set scale 0.0
-            if {$kind eq "energy"} { set scale 0.0 }
-            lassign [::eflab::char::accuracy_judge $b $t $limit $scale] ok change
+            lassign [::eflab::char::accuracy_judge $b $t $limit] ok change
             incr nfig
             lappend rows [list $cn $f $kind [::eflab::char::fmt $b] [::eflab::char::fmt $t] [format %.4f [expr {100.0 * $change}]] [expr {$ok ? "ok" : "MOVED"}]]
             if {$change > $worst || $wrow eq ""} { set worst $change; set wrow "$cn $f" }

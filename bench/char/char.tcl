@@ -46,6 +46,7 @@ if {[catch {
     if {$basisnet eq ""} { error "no -basis netlist (the RC-extracted netlist of the reference $basis)" }
     set basisnet [file normalize $basisnet]
     if {![file exists $basisnet]} { error "missing basis netlist $basisnet" }
+    set basisnet [::eflab::char::canonical_netlist $basisnet [file join $out netlists basis_$basis.spice] $basis]
     set binfo [::eflab::char::cellinfo $basis]
     set barc [lindex [::eflab::char::arcs [dict get $binfo inputs] [dict get $binfo outputs] [dict get $binfo functions]] 0]
     set cinfo [dict create]
@@ -54,8 +55,9 @@ if {[catch {
         set i [::eflab::char::cellinfo $n]
         if {[dict get $i kind] ne "logic"} { error "cell $n is of kind [dict get $i kind]: give it with -physical" }
         if {![file exists $f]} { error "missing netlist $f of $n" }
+        set f [::eflab::char::canonical_netlist [file normalize $f] [file join $out netlists $n.spice] $n]
         ::eflab::char::subckt_ports $f $n
-        dict set i netlist [file normalize $f]
+        dict set i netlist $f
         dict set i area [::eflab::char::mag_area $m]
         dict set i arcs [::eflab::char::arcs [dict get $i inputs] [dict get $i outputs] [dict get $i functions]]
         if {![llength [dict get $i arcs]]} { error "cell $n has no timing arc" }
@@ -146,7 +148,9 @@ if {[catch {
                 foreach s [dict get $idx slews] {
                     incr si
                     set ramp [expr {$s / 0.6}]
-                    set hold [expr {$ramp + $::eflab::char::hold_mult * [dict get $idx tresp]}]
+                    # 2 significant digits: the time grid (and so the near-zero internal
+                    # energies, some 1e-3 fJ) does not move with the probe's last digits.
+                    set hold [::eflab::char::round_sig [expr {$ramp + $::eflab::char::hold_mult * [dict get $idx tresp]}] 2]
                     lassign [::eflab::char::tran_deck $n [dict get $i netlist] $i $corner [dict get $copts $cn] $arc $s [dict get $idx loads] $hold \
                         [expr {[lindex [dict get $idx slews] 0] / $::eflab::char::tmax_div}]] deck expect tm
                     set jn $cn/tran_${n}_[dict get $arc in]_[dict get $arc out]_s$si

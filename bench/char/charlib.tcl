@@ -61,7 +61,13 @@ namespace eval ::eflab::char {
     variable basis eflab__inv_1
     variable load_mult {1 2 4 8 16}
     variable probe_loads {1e-15 10e-15}
+    # At most 3 ngspice processes at once (the machine is shared); EFLAB_NGSPICE_JOBS (1..3)
+    # lowers it, e.g. when two grades run side by side.
     variable maxjobs 3
+    if {[info exists ::env(EFLAB_NGSPICE_JOBS)] && [string is integer -strict $::env(EFLAB_NGSPICE_JOBS)] &&
+        $::env(EFLAB_NGSPICE_JOBS) >= 1 && $::env(EFLAB_NGSPICE_JOBS) < 3} {
+        set maxjobs $::env(EFLAB_NGSPICE_JOBS)
+    }
     variable timeout_s 1200
     # Settling limits (fraction of VDD; fraction of leakage, floor in A).
     variable settle_v 0.005
@@ -206,6 +212,45 @@ proc ::eflab::char::subckt_ports {f cell} {
         }
     }
     error "netlist $f has no .subckt $cell"
+}
+
+# Canonical copy of an extracted netlist: Magic writes the same elements in a varying order from
+# one extraction to the next, and ngspice's results move with the order (by up to 0.7 % on the
+# near-zero internal energies); the element lines of .subckt CELL are sorted by type and text and
+# renamed in that order, so equal layouts give equal decks and equal figures.
+proc ::eflab::char::canonical_netlist {src dst cell} {
+    set s [readfile $src]
+    regsub -all {\n\+} $s " " s
+    set out {}
+    set elems {}
+    set in 0
+    set found 0
+    foreach line [split $s \n] {
+        set t [string trim $line]
+        if {!$in} {
+            if {[regexp -nocase {^\.subckt\s+(\S+)} $t -> name] && $name eq $cell} { set in 1; set found 1 }
+            lappend out $line
+            continue
+        }
+        if {[regexp -nocase {^\.ends} $t]} {
+            set k 0
+            foreach e [lsort $elems] {
+                lassign $e type rest
+                lappend out "${type}[incr k] $rest"
+            }
+            lappend out $line
+            set in 0
+            continue
+        }
+        if {$t eq "" || [string index $t 0] eq "*"} continue
+        if {[string index $t 0] eq "."} { error "$src: unexpected '$t' inside .subckt $cell" }
+        set name [lindex $t 0]
+        lappend elems [list [string toupper [string index $name 0]] [string trim [string range $t [string length $name] end]]]
+    }
+    if {!$found} { error "netlist $src has no .subckt $cell" }
+    if {$in} { error "netlist $src: .subckt $cell is not closed" }
+    writefile $dst "* canonical copy of $src (bench/char: elements sorted and renamed)\n[join $out \n]\n"
+    return $dst
 }
 
 # Tcl function expression of the cell (cells.tcl) -> value for an assignment dict.
@@ -494,9 +539,21 @@ proc ::eflab::char::parse {text expect} {
     set out [dict create]
     set state pre
     set n 0
+    set stepfail ""
     foreach line [split $text \n] {
         incr n
         set line [string trimright $line \r]
+        # An operating-point method that failed is accepted only when a later one completes
+        # before the results (ngspice falls back from dynamic gmin stepping to true gmin
+        # stepping and source stepping).
+        if {$state eq "pre" && [regexp {^Warning: (Dynamic gmin|True gmin|Source) stepping failed$} $line]} {
+            set stepfail "line $n: $line"
+            continue
+        }
+        if {[regexp {^Note: (Dynamic gmin|True gmin|Source) stepping completed$} $line]} { set stepfail "" }
+        if {$line eq "eflab-meas-begin" && $stepfail ne ""} {
+            error "ngspice reported a fault at $stepfail (no later method completed)"
+        }
         if {[regexp -nocase {(\merror|\mwarning|failed|\mfatal|\mabort|singular|too small|no convergence|\mnan\M|\minf\M|cannot|can't|could not|not found|unknown)} $line]} {
             error "ngspice reported a fault at line $n: [string trim $line]"
         }
@@ -1015,12 +1072,10 @@ proc ::eflab::char::liberty_text {lib} {
 # ---------------------------------------------------------------- accuracy (EFLAB specification, §4.4)
 
 # Judge one figure of the accuracy check: BASE with the run's options, TIGHT with them tightened.
-# The change is |TIGHT - BASE| / (|BASE| + SCALE); SCALE is 0 for delays, transitions, leakage
-# and capacitance (a plain relative change) and, for an internal energy, the switching energy of
-# its load, C_load VDD^2 / 2 (an internal energy near zero is the small difference of two
-# supply energies of that size).  Returns {ok change}; ok when change <= LIMIT.
-proc ::eflab::char::accuracy_judge {base tight limit {scale 0.0}} {
-    set den [expr {abs($base) + $scale}]
+# The change is |TIGHT - BASE| / |BASE| (a figure of 0 must stay 0).  Returns {ok change}; ok
+# when change <= LIMIT.
+proc ::eflab::char::accuracy_judge {base tight limit} {
+    set den [expr {abs($base)}]
     set d [expr {abs($tight - $base)}]
     if {$den == 0} { set ch [expr {$d == 0 ? 0.0 : 1e300}] } else { set ch [expr {$d / $den}] }
     list [expr {$ch <= $limit}] $ch

@@ -130,6 +130,8 @@ proc ::eflab::libread::statements {top} {
                 take punct \;
                 lappend out [list cattr $name $args $line]
             }
+        } elseif {[lindex $nx 0] eq "eof"} {
+            error "liberty line $line: unexpected end of file after $name"
         } else {
             error "liberty line [lindex $nx 2]: expected ':' or '(' after $name, found '[lindex $nx 1]'"
         }
@@ -244,11 +246,11 @@ proc ::eflab::libread::cells {lib} {
 
 # Is a flattened path a time figure (the 0.5 ps floor applies)?
 proc ::eflab::libread::is_time {path} {
-    if {[regexp {/(cell_rise|cell_fall|rise_transition|fall_transition)/values\[} $path]} { return 1 }
+    if {[regexp {/(cell_rise|cell_fall|rise_transition|fall_transition)(\([^)]*\))?/values\[} $path]} { return 1 }
     if {[regexp {(^|/)(max_transition|default_max_transition)$} $path]} { return 1 }
     if {[regexp {^lu_table_template\([^)]*\)/index_1\[} $path]} { return 1 }
     if {[regexp {^power_lut_template\([^)]*\)/index_1\[} $path]} { return 1 }
-    if {[regexp {/(cell_rise|cell_fall|rise_transition|fall_transition|rise_power|fall_power)/index_1\[} $path]} { return 1 }
+    if {[regexp {/(cell_rise|cell_fall|rise_transition|fall_transition|rise_power|fall_power)(\([^)]*\))?/index_1\[} $path]} { return 1 }
     return 0
 }
 
@@ -305,7 +307,11 @@ proc ::eflab::libread::compare {committed regenerated cells {rel 0.01} {abs_s 0.
     foreach p [lsort [dict keys $fc]] {
         if {![dict exists $fr $p]} { lappend bad "$p: missing in the regenerated file" }
     }
-    set sum "$n figures compared; worst $wpath at [format %.3g $worst] of its allowance (1 % or 0.5 ps)"
+    if {$worst == 0} {
+        set sum "$n figures compared, every one equal"
+    } else {
+        set sum "$n figures compared; worst $wpath at [format %.3g $worst] of its allowance (1 % or 0.5 ps)"
+    }
     if {$n == 0} { lappend bad "no figure compared" }
     list [expr {[llength $bad] == 0}] [join [concat $bad [list $sum]] \n]
 }

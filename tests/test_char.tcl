@@ -1,0 +1,360 @@
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
+# The characteriser (bench/char), the function bench (bench/func), the independent
+# re-simulation bench (bench/resim) and the simulator-accuracy check (EFLAB specification, §4.4,
+# §8.4, §8.5).  Needs `make char` (build/char/run, build/char/views).
+namespace eval ::t {
+    variable root $::eflab::test::root
+    variable build $::eflab::test::build
+    variable cases [file join $::eflab::test::cases char]
+    variable tclsh [info nameofexecutable]
+    variable python [expr {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne "" ? $::env(PYTHON_EXE) : "python3"}]
+}
+source [file join $::t::root bench func funclib.tcl]
+source [file join $::t::root bench char libread.tcl]
+
+proc ::t::netlist {} { file join $::t::build char views eflab__inv_1 rc.spice }
+proc ::t::model {} { file join $::t::root labs inv eflab__inv_1.v }
+proc ::t::func {out args} {
+    ::eflab::test::run $::t::tclsh [file join $::t::root bench func func.tcl] -out $out {*}$args
+}
+proc ::t::py {code} {
+    ::eflab::test::run $::t::python -B -c "import sys; sys.path.insert(0, '[file join $::t::root bench resim]'); import resim; $code"
+}
+proc ::t::with_env {var val body} {
+    set had [info exists ::env($var)]
+    if {$had} { set old $::env($var) }
+    set ::env($var) $val
+    set rc [catch {uplevel 1 $body} r opts]
+    if {$had} { set ::env($var) $old } else { unset ::env($var) }
+    return -options $opts $r
+}
+# A folder of links to the given tools only (for runs where a tool must be missing).
+proc ::t::bin {name tools} {
+    set d [::eflab::test::scratch $name]
+    foreach t $tools { file link -symbolic [file join $d $t] [lindex [auto_execok $t] 0] }
+    return $d
+}
+
+# ------------------------------------------------------------------ sim.accuracy (§4.4)
+
+test sim.accuracy/tightened-options-move-no-figure-over-1pct "options tightened ten-fold move no delay, transition, energy, leakage or pin capacitance by more than 1 %" -body {
+    set out [::eflab::test::scratch accuracy]
+    lassign [::eflab::test::run $::t::tclsh [file join $::t::root bench char accuracy.tcl] -run [file join $::t::build char run] -out $out] rc o
+    set tsv [::eflab::test::readfile [file join $out accuracy.tsv]]
+    list $rc [regexp {accuracy.tcl: 68 figures at slew index 3, options tightened 10-fold: worst change} $o] \
+        [regexp -all -line {\tdelay\t} $tsv] [regexp -all -line {\tenergy\t} $tsv] [regexp -all -line {\tMOVED$} $tsv]
+} -result {0 1 40 20 0}
+
+test sim.accuracy/gmin-at-most-1e-15 "every option set used resolves currents below the off-currents: gmin <= 1e-15 S, abstol and gmin x VDD <= off-current / 1000" -body {
+    set r {}
+    foreach c {tt_025C_0v20 ss_n40C_0v20} {
+        set t [::eflab::test::readfile [file join $::t::root lib eflab_$c.lib]]
+        regexp -line {gmin=(\S+) abstol=(\S+)} $t -> gmin abstol
+        regexp {leakage_power \(\) \{\s+when : "[^"]*" ;\s+value : (\S+) ;} $t -> leak1
+        set leaks [regexp -all -inline {value : (\S+) ;\s+related_pg_pin} $t]
+        set imin 1
+        foreach {m v} $leaks { set i [expr {$v * 1e-12 / 0.2}]; if {$i < $imin} { set imin $i } }
+        lappend r [expr {$gmin <= 1e-15}] [expr {$abstol <= $imin / 1000.0}] [expr {$gmin * 0.2 <= $imin / 1000.0}]
+    }
+    set r
+} -result {1 1 1 1 1 1}
+
+test sim.accuracy/corner-options "corner options: lowered by decades below 1/1000 of the off-current, never raised" -body {
+    list [::eflab::char::corner_options $::eflab::char::options 1.6e-17 0.2] \
+         [::eflab::char::corner_options $::eflab::char::options 6e-14 0.2]
+} -result {{gmin 1e-20 abstol 1e-20 chgtol 1e-20 reltol 1e-5 vntol 1e-7} {gmin 1e-18 abstol 1e-17 chgtol 1e-20 reltol 1e-5 vntol 1e-7}}
+
+foreach {name base tight want} {
+    up-inside 100 100.99 1   up-past 100 101.01 0   down-inside 100 99.01 1   down-past 100 98.99 0
+    neg-inside -0.002 -0.00201998 1   neg-past -0.002 -0.00202002 0
+} {
+    test sim.accuracy/judge-$name "accuracy judge just [string map {- { }} $name] 1 %" -body {
+        lindex [::eflab::char::accuracy_judge $base $tight 0.01] 0
+    } -result $want
+}
+
+test sim.accuracy/missing-run-fails "the accuracy check without a characterisation run fails" -body {
+    lassign [::eflab::test::run $::t::tclsh [file join $::t::root bench char accuracy.tcl] -run [::eflab::test::scratch acc-none] \
+        -out [::eflab::test::scratch acc-none-out]] rc o
+    list $rc [regexp {accuracy.tcl: FAIL: missing manifest} $o]
+} -result {1 1}
+
+test sim.accuracy/garbled-deck-fails "a deck whose options line differs from the run's record fails" -body {
+    set run [::eflab::test::scratch acc-garbled]
+    file copy [file join $::t::build char run manifest.tcl] $run
+    source [file join $run manifest.tcl]
+    foreach {j d} [dict get $manifest jobs] {
+        set deck [dict get $d deck]
+        set new [file join $run [file tail [file dirname $deck]] [file tail $deck]]
+        file mkdir [file dirname $new]
+        set t [::eflab::test::readfile $deck]
+        regsub -line {^\.options .*$} $t {.options gmin=1e-12} t
+        ::eflab::test::writefile $new $t
+        dict set manifest jobs $j deck $new
+    }
+    ::eflab::test::writefile [file join $run manifest.tcl] "set manifest [list $manifest]\n"
+    lassign [::eflab::test::run $::t::tclsh [file join $::t::root bench char accuracy.tcl] -run $run -out [file join $run out]] rc o
+    list $rc [regexp {does not hold the run's options line} $o]
+} -result {1 1}
+
+# ------------------------------------------------------------------ the characteriser's parser and runs
+
+foreach {file want} {
+    ngspice_ok.log ok
+    ngspice_stepfail_recovered.log ok
+    ngspice_failed.log {ngspice reported a fault at line \d+: Error: measure  q1_1}
+    ngspice_unparsed.log {unparsed ngspice output line \d+: te1_1 = 2.28e-03 volts}
+    ngspice_noend.log {no end marker}
+    ngspice_stepfail.log {Dynamic gmin stepping failed \(no later method completed\)}
+    ngspice_toosmall.log {Timestep too small}
+    ngspice_nan.log {ngspice reported a fault at line \d+: vt1_1 += +nan}
+} {
+    test char/parse-[file rootname $file] "the measure parser on $file: $want" -body {
+        set t [::eflab::test::readfile [file join $::t::cases $file]]
+        if {[catch {::eflab::char::parse $t {d1_1 q1_1 te1_1 vt1_1}} r]} {
+            expr {[regexp -- $want $r] ? "matched" : "other error: $r"}
+        } else {
+            expr {$want eq "ok" && [llength $r] == 8 ? "ok" : "parsed: $r"}
+        }
+    } -result [expr {$want eq "ok" ? "ok" : "matched"}]
+}
+test char/parse-missing-value "the parser fails when an expected measure is absent" -body {
+    list [catch {::eflab::char::parse [::eflab::test::readfile [file join $::t::cases ngspice_ok.log]] {d1_1 d2_1}} r] $r
+} -result {1 {ngspice printed no value for d2_1}}
+
+test char/measure-failed-run-fails "a transient whose output never falls: the run fails on the failed measure" -body {
+    set d [::eflab::test::scratch stuck]
+    set net [file join $::t::cases stuck_inv.spice]
+    set info [::eflab::char::cellinfo eflab__inv_1]
+    set arc [lindex [::eflab::char::arcs A Y {Y {!$A}}] 0]
+    lassign [::eflab::char::tran_deck eflab__inv_1 $net $info [::eflab::char::corner tt_025C_0v20] $::eflab::char::options \
+        $arc 1e-6 {2e-15 4e-15} 2e-4 1e-7] deck expect
+    list [catch {::eflab::char::run_jobs [list [dict create name stuck dir $d deck $deck expect $expect]]} e] \
+        [regexp {stuck: ngspice reported a fault at line \d+: .*measure +d1_1 .*} $e]
+} -result {1 1}
+
+test char/missing-netlist-fails "the characteriser with a missing netlist fails" -body {
+    set d [::eflab::test::scratch char-missing]
+    lassign [::eflab::test::run $::t::tclsh [file join $::t::root bench char char.tcl] -out $d -libdir $d/lib \
+        -basis [::t::netlist] -cell eflab__inv_1 [file join $d none.spice] [file join $::t::root labs inv eflab__inv_1.mag]] rc o
+    list $rc [regexp {char.tcl: FAIL: missing netlist} $o] [file exists $d/lib/eflab_tt_025C_0v20.lib]
+} -result {1 1 0}
+
+test char/wrong-kit-fails "a PDK_ROOT holding only the made-up kit nokit fails clearly" -body {
+    set d [::eflab::test::scratch char-nokit]
+    file mkdir [file join $d pdk nokit libs.tech combined]
+    ::t::with_env PDK_ROOT [file join $d pdk] {
+        lassign [::eflab::test::run $::t::tclsh [file join $::t::root bench char char.tcl] -out $d/run -libdir $d/lib \
+            -basis [::t::netlist] -cell eflab__inv_1 [::t::netlist] [file join $::t::root labs inv eflab__inv_1.mag]] rc o
+    }
+    list $rc [regexp {model library .*sky130A.* not found} $o]
+} -result {1 1}
+
+test char/pdk-root-unset-fails "without PDK_ROOT the characteriser fails clearly" -body {
+    set d [::eflab::test::scratch char-nopdk]
+    set old $::env(PDK_ROOT); unset ::env(PDK_ROOT)
+    set r [::eflab::test::run $::t::tclsh [file join $::t::root bench char char.tcl] -out $d/run -libdir $d/lib \
+        -basis [::t::netlist] -cell eflab__inv_1 [::t::netlist] [file join $::t::root labs inv eflab__inv_1.mag]]
+    set ::env(PDK_ROOT) $old
+    list [lindex $r 0] [regexp {PDK_ROOT is not set} [lindex $r 1]]
+} -result {1 1}
+
+test char/not-a-logic-cell-fails "a tap cell given as a logic cell fails" -body {
+    set d [::eflab::test::scratch char-tap]
+    lassign [::eflab::test::run $::t::tclsh [file join $::t::root bench char char.tcl] -out $d -libdir $d/lib \
+        -basis [::t::netlist] -cell eflab__tap_1 [::t::netlist] [file join $::t::root cells eflab__tap_1.mag]] rc o
+    list $rc [regexp {kind tap: give it with -physical} $o]
+} -result {1 1}
+
+test char/deterministic "the regenerated Liberty files equal the committed ones figure for figure" -body {
+    set r {}
+    foreach c {tt_025C_0v20 ss_n40C_0v20} {
+        lassign [::eflab::libread::compare [file join $::t::root lib eflab_$c.lib] [file join $::t::build char lib eflab_$c.lib] \
+            {eflab__inv_1 eflab__tap_1 eflab__fill_1} 0.0 0.0] ok rep
+        lappend r $ok
+    }
+    set r
+} -result {1 1}
+
+test char/arcs-and-states "arcs of the inverter and of a two-input function; states in binary count order" -body {
+    list [::eflab::char::arcs A Y {Y {!$A}}] [::eflab::char::arcs {A B} Y {Y {!($A && $B)}}] [::eflab::char::states {A B}] \
+        [::eflab::char::liberty_function {!($A && $B)}]
+} -result {{{in A out Y sense negative_unate side {}}} {{in A out Y sense negative_unate side {B 1}} {in B out Y sense negative_unate side {A 1}}} {{A 0 B 0} {A 0 B 1} {A 1 B 0} {A 1 B 1}} (!(A&B))}
+
+test char/non-unate-refused "a non-unate arc (xor) is refused, not guessed" -body {
+    list [catch {::eflab::char::arcs {A B} Y {Y {$A ^ $B}}} e] $e
+} -result {1 {arc A -> Y is not unate: not supported by this characteriser}}
+
+# ------------------------------------------------------------------ function (§8.4)
+
+test function/reference-passes "the inverter's RC netlist matches its model at both corners and every supply, swing within 10 %" -body {
+    set out [::eflab::test::scratch func-ok]
+    lassign [::t::func $out -cell eflab__inv_1 -netlist [::t::netlist] -model [::t::model]] rc o
+    set tsv [::eflab::test::readfile [file join $out func.tsv]]
+    list $rc [regexp {func: PASS eflab__inv_1: 2 vector\(s\) x 3 supplies x 2 corners .*worst swing margin} $o] [llength [split [string trim $tsv] \n]]
+} -result {0 1 13}
+
+test function/wrong-model-fails "a model that is a buffer fails (the netlist inverts)" -body {
+    lassign [::t::func [::eflab::test::scratch func-buf] -cell eflab__inv_1 -netlist [::t::netlist] -model [file join $::t::cases eflab__inv_1_buf.v]] rc o
+    list $rc [regexp {the model gives Y = 1 for inputs 1} $o] [regexp {tt_025C_0v20 inputs 0: Y = 0.19997 V reads 1, the model gives 0} $o]
+} -result {1 1 1}
+
+test function/undriven-model-fails "a model whose output is z fails" -body {
+    lassign [::t::func [::eflab::test::scratch func-z] -cell eflab__inv_1 -netlist [::t::netlist] -model [file join $::t::cases eflab__inv_1_xout.v]] rc o
+    list $rc [regexp {the model drives Y = z} $o]
+} -result {1 1}
+
+test function/iverilog-missing-fails "without iverilog the function check fails" -body {
+    set bin [::t::bin func-noiv {ngspice}]
+    ::t::with_env PATH $bin {
+        lassign [::t::func [::eflab::test::scratch func-noiv-out] -cell eflab__inv_1 -netlist [::t::netlist] -model [::t::model]] rc o
+    }
+    list $rc [regexp {tool iverilog not found} $o]
+} -result {1 1}
+
+test function/ngspice-missing-fails "without ngspice the function check fails" -body {
+    set bin [::t::bin func-nong {iverilog vvp}]
+    ::t::with_env PATH $bin {
+        lassign [::t::func [::eflab::test::scratch func-nong-out] -cell eflab__inv_1 -netlist [::t::netlist] -model [::t::model]] rc o
+    }
+    list $rc [regexp {tool ngspice not found} $o]
+} -result {1 1}
+
+test function/missing-netlist-fails "a missing netlist fails" -body {
+    lassign [::t::func [::eflab::test::scratch func-nonet] -cell eflab__inv_1 -netlist /nonexistent/rc.spice -model [::t::model]] rc o
+    list $rc [regexp {missing netlist} $o]
+} -result {1 1}
+
+test function/missing-model-fails "a missing Verilog model fails" -body {
+    lassign [::t::func [::eflab::test::scratch func-nomodel] -cell eflab__inv_1 -netlist [::t::netlist] -model /nonexistent/m.v] rc o
+    list $rc [regexp {missing Verilog model} $o]
+} -result {1 1}
+
+test function/garbled-netlist-fails "a netlist whose subcircuit is cut fails" -body {
+    set d [::eflab::test::scratch func-garbled]
+    set t [::eflab::test::readfile [::t::netlist]]
+    regsub {\n\.ends\s*} $t "\n" t
+    ::eflab::test::writefile [file join $d rc.spice] $t
+    lassign [::t::func [file join $d out] -cell eflab__inv_1 -netlist [file join $d rc.spice] -model [::t::model]] rc o
+    list $rc [regexp {func: FAIL could not run} $o]
+} -result {1 1}
+
+test function/stuck-netlist-fails "a netlist whose output never falls fails the function and the swing" -body {
+    lassign [::t::func [::eflab::test::scratch func-stuck] -cell eflab__inv_1 -netlist [file join $::t::cases stuck_inv.spice] -model [::t::model]] rc o
+    list $rc [regexp {inputs 1: Y = \S+ V reads 1, the model gives 0} $o]
+} -result {1 1}
+
+test function/tap-cell-refused "asked for a tap cell, the function bench fails (no logic)" -body {
+    lassign [::t::func [::eflab::test::scratch func-tap] -cell eflab__tap_1 -netlist [::t::netlist] -model [::t::model]] rc o
+    list $rc [regexp {kind tap: no logic function} $o]
+} -result {1 1}
+
+# swing limit 10 % at each rail, just past on each side; rows {corner vdd bits out volts model}
+foreach {name v m want} {
+    high-inside 0.18002 1 1   high-past 0.17998 1 0
+    low-inside  0.01998 0 1   low-past  0.02002 0 0
+} {
+    test function/swing-limit-$name "DC output just [string map {- { }} $name] the 10 % swing limit at 0.20 V" -body {
+        lindex [::eflab::func::judge [list [list tt_025C_0v20 0.20 1 Y $v $m]]] 0
+    } -result $want
+}
+foreach {name v m want} { high-inside 0.54006 1 1 high-past 0.53994 1 0 low-inside 0.05994 0 1 low-past 0.06006 0 0 } {
+    test function/swing-limit-0v60-$name "DC output just [string map {- { }} $name] the 10 % swing limit at 0.60 V" -body {
+        lindex [::eflab::func::judge [list [list tt_025C_0v60 0.60 1 Y $v $m]]] 0
+    } -result $want
+}
+
+test function/single-corner-fails "one corner/supply outside the swing while the rest pass: fails, names only it" -body {
+    set rows {}
+    foreach c {tt_025C ss_n40C} {
+        foreach v {0.2 0.4 0.6} {
+            set n [::eflab::func::cname $c $v]
+            lappend rows [list $n $v 0 Y [expr {$v * 0.99}] 1] [list $n $v 1 Y [expr {$v * 0.01}] 0]
+        }
+    }
+    lset rows 9 4 [expr {0.4 * 0.12}]
+    lassign [::eflab::func::judge $rows] ok worst wrow bad
+    list $ok [llength $bad] [lindex $wrow 0] [regexp {^ss_n40C_0v40 inputs 1: Y = 0.048 V is 2.000 % of VDD outside} [lindex $bad 0]]
+} -result {0 1 ss_n40C_0v40 1}
+
+foreach {order rows} {
+    first  {{a 0.2 0 Y 0.19 1} {b 0.2 0 Y 0.185 1} {c 0.2 1 Y 0.001 0}}
+    last   {{c 0.2 1 Y 0.001 0} {a 0.2 0 Y 0.19 1} {b 0.2 0 Y 0.185 1}}
+} {
+    test function/worst-swing-is-smallest-margin-$order "the worst swing is the smallest margin, in either order of the rows" -body {
+        lassign [::eflab::func::judge $rows] ok worst wrow
+        list $ok [format %.3f $worst] [lindex $wrow 0]
+    } -result {1 0.025 b}
+}
+
+# ------------------------------------------------------------------ independent re-simulation (§8.5)
+
+test resim/shares-no-code "the re-simulation bench imports only Python's standard library and names no characteriser file" -body {
+    set t [::eflab::test::readfile [file join $::t::root bench resim resim.py]]
+    set mods {}
+    foreach {m a b} [regexp -all -inline -line {^\s*(?:import (\S+)|from (\S+) import)} $t] { lappend mods [expr {$a ne "" ? $a : $b}] }
+    list [lsort $mods] [regexp {tclsh|charlib|libread|['"]char['"]} $t] [llength [glob -nocomplain -directory [file join $::t::root bench resim] *]]
+} -result {{argparse os re shutil subprocess sys time} 0 1}
+
+foreach {name sim tab want} {
+    rel-up-inside 104.99 100 1   rel-up-past 105.01 100 0   rel-down-inside 95.01 100 1   rel-down-past 94.99 100 0
+    abs-up-inside 0.0000029 0.000001 1   abs-up-past 0.0000031 0.000001 0
+    abs-down-inside 0.0000011 0.000003 1   abs-down-past 0.0000009 0.000003 0
+} {
+    test resim/judge-limit-$name "re-simulation judge just [string map {- { }} $name] 5 % or 2 ps (time unit 1 us)" -body {
+        lassign [::t::py "print(int(resim.judge($sim, $tab, 1e-6)\[0\]))"] rc o
+        string trim $o
+    } -result $want
+}
+
+test resim/worst-error-both-orders "the worst re-simulation error is the largest, in either order" -body {
+    lassign [::t::py "a=('x',True,0.01,0.2); b=('y',False,0.09,1.8); print(resim.worst_error(\[a,b\])\[0\], resim.worst_error(\[b,a\])\[0\])"] rc o
+    string trim $o
+} -result {y y}
+
+test resim/liberty-function-parser "Liberty boolean functions" -body {
+    lassign [::t::py "print(resim.bool_eval('(!A)', {'A':1}), resim.bool_eval('!(A&B)', {'A':1,'B':1}), resim.bool_eval('(A+B)*C\\'', {'A':0,'B':1,'C':0}), resim.bool_eval('!((A1&A2)|B1)', {'A1':1,'A2':0,'B1':0}))"] rc o
+    string trim $o
+} -result {0 0 1 1}
+
+test resim/reference-passes "the committed tables of the inverter's arc re-simulate within 5 % or 2 ps at both corners" -body {
+    set out [::eflab::test::scratch resim-ok]
+    lassign [::eflab::test::run $::t::python [file join $::t::root bench resim resim.py] --cell eflab__inv_1 --netlist [::t::netlist] \
+        --out $out --liberty [file join $::t::root lib eflab_tt_025C_0v20.lib] --liberty [file join $::t::root lib eflab_ss_n40C_0v20.lib]] rc o
+    list $rc [regexp {resim: PASS eflab__inv_1 A -> Y at slew index 3, load index 3 in 2 Liberty file\(s\): worst error} $o] \
+        [regexp -all -line {\tok$} [::eflab::test::readfile [file join $out resim.tsv]]]
+} -result {0 1 8}
+
+test resim/ngspice-missing-fails "without ngspice the re-simulation fails" -body {
+    set bin [::t::bin resim-nong {}]
+    ::t::with_env PATH $bin {
+        lassign [::eflab::test::run $::t::python [file join $::t::root bench resim resim.py] --cell eflab__inv_1 --netlist [::t::netlist] \
+            --out [::eflab::test::scratch resim-nong-out] --liberty [file join $::t::root lib eflab_tt_025C_0v20.lib]] rc o
+    }
+    list $rc [regexp {tool ngspice not found} $o]
+} -result {1 1}
+
+test resim/stuck-netlist-fails "a netlist whose output never falls fails the re-simulation" -body {
+    lassign [::eflab::test::run $::t::python [file join $::t::root bench resim resim.py] --cell eflab__inv_1 \
+        --netlist [file join $::t::cases stuck_inv.spice] --out [::eflab::test::scratch resim-stuck] \
+        --liberty [file join $::t::root lib eflab_tt_025C_0v20.lib]] rc o
+    list $rc [regexp {resim: FAIL could not run: eflab_tt_025C_0v20: no falling crossing} $o]
+} -result {1 1}
+
+test resim/off-grid-point-fails "a table point outside the 5x5 grid fails" -body {
+    lassign [::eflab::test::run $::t::python [file join $::t::root bench resim resim.py] --cell eflab__inv_1 --netlist [::t::netlist] \
+        --out [::eflab::test::scratch resim-grid] --liberty [file join $::t::root lib eflab_tt_025C_0v20.lib] --slew-index 6] rc o
+    list $rc [regexp {table point \(6, 3\) outside} $o]
+} -result {1 1}
+
+# ------------------------------------------------------------------ the grader's function check
+
+test function/grader-check "the grader's function check passes on the reference inverter" -body {
+    uplevel #0 [list source [file join $::t::root grader lib.tcl]]
+    uplevel #0 [list source [file join $::t::root grader checks char.tcl]]
+    set ctx [dict create cell eflab__inv_1 out [::eflab::test::scratch grader-func] spice_rc [::t::netlist] \
+        lab [file join $::t::root labs inv] root $::t::root kind logic reference 1]
+    lindex [eflab::charcheck::function $ctx] 0
+} -result PASS
+
+cleanupTests

@@ -30,7 +30,7 @@ Table point: input slew index 3, output load index 3 (of 5 x 5). Delays 50 %-50 
 
 | corner | slew idx 3 | load idx 3 | cell_rise | cell_fall | rise_transition | fall_transition | pin cap | leakage (mean; per state) | max_transition | max_capacitance |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss_n40C_0v20 | 64000 us | 9.5 ff | 9.53e+04 us | 5.58e+04 us | 7.25e+04 us | 2.55e+04 us | 2.42 ff | 9.14e-06 (!A 1.5e-05; A 3.24e-06) pW | 520000 us | 38 ff |
+| ss_n40C_0v20 | 64000 us | 9.5 ff | 9.53e+04 us | 5.58e+04 us | 7.25e+04 us | 2.55e+04 us | 2.42 ff | 9.92e-06 (!A 1.58e-05; A 4.07e-06) pW | 520000 us | 38 ff |
 | tt_025C_0v20 | 88 us | 9.6 ff | 55.1 us | 153 us | 43.4 us | 131 us | 2.47 ff | 0.0629 (!A 0.0119; A 0.114) pW | 950 us | 39 ff |
 
 Liberty files exist so far for: ss_n40C_0v20, tt_025C_0v20. The other supplies and
