@@ -58,9 +58,5 @@ proc eflab::check::coc_length {ctx} {
 }
 
 if {[llength [info commands eflab::grade::register]]} {
-    # A cell not in template/cells.tcl (a student's) is graded as a logic cell.
-    set _k logic
-    if {[info exists ::env(EFLAB_MAG)]} { catch {set _k [eflab::cells::get [file rootname [file tail $::env(EFLAB_MAG)]] kind]} }
-    if {$_k eq "logic"} { eflab::grade::register coc_length 10 eflab::check::coc_length }
-    unset _k
+    eflab::grade::register coc_length 10 eflab::check::coc_length {logic}
 }
