@@ -492,13 +492,24 @@ proc ::cmp::eng {v unit} {
     return "[format %.4g [expr {$v / pow(10, $e)}]] $p$unit"
 }
 
+# The commit of the tree that ran: the short hash of HEAD, marked when the tree has uncommitted
+# changes; "not a git checkout" elsewhere.  The test that compares a regenerated report with
+# reports/compare.md leaves this one line out.
+namespace eval ::cmp { variable repo [file dirname [file dirname [file normalize [info script]]]] }
+proc ::cmp::commit {} {
+    set dir $::cmp::repo
+    if {[catch {exec git -C $dir rev-parse --short HEAD 2>/dev/null} h]} { return "not a git checkout" }
+    if {[catch {exec git -C $dir status --porcelain --untracked-files=no 2>/dev/null} st]} { set st "" }
+    return [expr {[string trim $st] eq "" ? $h : "$h with uncommitted changes"}]
+}
+
 # Markdown report.  rows: dict from read_tsv; cells: {eflab kit} order; info: dict with
 # keys extraction, kitsource, bench, notes (list), unmet.
 proc ::cmp::report_md {rows cells corners info} {
     variable settings
     set abstol [dict get $settings abstol_a]
     set s "# Kit comparison: inverter (EFLAB specification, §6.3)\n\n"
-    append s "Command: `make compare`\n\ncommit: <filled by lead>\n\n"
+    append s "Command: `make compare`\n\ncommit: [::cmp::commit]\n\n"
     append s "[dict get $info extraction]\n\n[dict get $info bench]\n\n"
     append s "| cell | corner | area | tpLH | tpHL | energy/transition (cycle/2) | dynamic energy/transition | half-period | leakage avg (in=0 / in=1) | 29-stage ring |\n"
     append s "|---|---|---|---|---|---|---|---|---|---|\n"

@@ -5,4 +5,3 @@
 block: $(TECHLEF) | check-env
 	tclsh block/run.tcl $(TECHLEF) $(BUILD)/block $(RESULTS)/block.tsv
 
-build-all: block

@@ -3,4 +3,3 @@
 grade-all: $(TECHLEF)
 	tclsh scripts/grade_all.tcl -j 2
 
-build-all: grade-all

@@ -15,4 +15,3 @@ char-update: | check-env
 char-accuracy: | check-env
 	tclsh bench/char/accuracy.tcl -run $(BUILD)/char/run -out $(BUILD)/char/accuracy
 
-build-all: char

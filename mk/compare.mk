@@ -5,4 +5,3 @@
 compare:
 	tclsh compare/compare.tcl
 
-build-all: compare

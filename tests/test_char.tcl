@@ -100,14 +100,14 @@ test sim.accuracy/garbled-deck-fails "a deck whose options line differs from the
 # ------------------------------------------------------------------ the characteriser's parser and runs
 
 foreach {file want} {
-    ngspice_ok.log ok
-    ngspice_stepfail_recovered.log ok
-    ngspice_failed.log {ngspice reported a fault at line \d+: Error: measure  q1_1}
-    ngspice_unparsed.log {unparsed ngspice output line \d+: te1_1 = 2.28e-03 volts}
-    ngspice_noend.log {no end marker}
-    ngspice_stepfail.log {Dynamic gmin stepping failed \(no later method completed\)}
-    ngspice_toosmall.log {Timestep too small}
-    ngspice_nan.log {ngspice reported a fault at line \d+: vt1_1 += +nan}
+    ngspice_ok.out.txt ok
+    ngspice_stepfail_recovered.out.txt ok
+    ngspice_failed.out.txt {ngspice reported a fault at line \d+: Error: measure  q1_1}
+    ngspice_unparsed.out.txt {unparsed ngspice output line \d+: te1_1 = 2.28e-03 volts}
+    ngspice_noend.out.txt {no end marker}
+    ngspice_stepfail.out.txt {Dynamic gmin stepping failed \(no later method completed\)}
+    ngspice_toosmall.out.txt {Timestep too small}
+    ngspice_nan.out.txt {ngspice reported a fault at line \d+: vt1_1 += +nan}
 } {
     test char/parse-[file rootname $file] "the measure parser on $file: $want" -body {
         set t [::eflab::test::readfile [file join $::t::cases $file]]
@@ -119,7 +119,7 @@ foreach {file want} {
     } -result [expr {$want eq "ok" ? "ok" : "matched"}]
 }
 test char/parse-missing-value "the parser fails when an expected measure is absent" -body {
-    list [catch {::eflab::char::parse [::eflab::test::readfile [file join $::t::cases ngspice_ok.log]] {d1_1 d2_1}} r] $r
+    list [catch {::eflab::char::parse [::eflab::test::readfile [file join $::t::cases ngspice_ok.out.txt]] {d1_1 d2_1}} r] $r
 } -result {1 {ngspice printed no value for d2_1}}
 
 test char/measure-failed-run-fails "a transient whose output never falls: the run fails on the failed measure" -body {

@@ -286,6 +286,9 @@ test compare.eflab__inv_1/driver-failed-measure-fails {a deck whose tpHL trigger
          [regexp {^compare.eflab__inv_1\tunmet\tcompare failed: .*measure tphl failed} [::eflab::test::readfile [file join $d build results compare.tsv]]]
 } -result {1 1 0 1}
 
+# A report without its "commit:" line (the one line that differs between the tree that made the
+# committed report and the tree that runs the test).
+proc no_commit_line {s} { regsub -all -line {^commit: .*$} $s {} }
 test compare.eflab__inv_1/full-run-matches-report {a full run: table of both cells at both corners, the row left unmet, report equal to reports/compare.md} -body {
     set d [::eflab::test::scratch compare/full]
     lassign [run_driver [file join $::cmp_dir compare.tcl] [list EFLAB_BUILD $d CMP_REPORT [file join $d compare.md]]] rc out
@@ -295,7 +298,10 @@ test compare.eflab__inv_1/full-run-matches-report {a full run: table of both cel
     set committed [file join $::eflab::test::root reports compare.md]
     list [dict size $t] [regexp {^compare.eflab__inv_1\tunmet\t0.20 V tt 25 C and ss -40 C done} $res] \
          [llength [split [string trim $res] \n]] \
-         [expr {[file exists $committed] && [::eflab::test::readfile $committed] eq [::eflab::test::readfile [file join $d compare.md]]}]
+         [expr {[file exists $committed] && [no_commit_line [::eflab::test::readfile $committed]] eq [no_commit_line [::eflab::test::readfile [file join $d compare.md]]]}]
 } -result {4 1 1 1}
+test compare.eflab__inv_1/report-names-a-commit {the committed report names the commit of the tree that made it} -body {
+    regexp -line {^commit: [0-9a-f]{7,}$} [::eflab::test::readfile [file join $::eflab::test::root reports compare.md]]
+} -result 1
 
 cleanupTests

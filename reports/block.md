@@ -1,7 +1,5 @@
 # Routed block, spine form (EFLAB specification §9, §4.3, §9.4)
 
-commit: <filled by lead>
-
 The block `ring29_inv`: a 29-stage ring of `eflab__inv_1` (stage xI drives xI+1, x28 drives x0),
 ring node n0 buffered by one more `eflab__inv_1` (`xbuf`) to the output port `out`; tap cells by
 the tap policy; fill. Built by `make block` (`tclsh block/run.tcl`), rows written to
@@ -23,31 +21,31 @@ the tap policy; fill. Built by `make block` (`tclsh block/run.tcl`), rows writte
 
 The judges of every report are in `block/gates.tcl`; tests in `tests/test_block.tcl`.
 
-## Results of `make block` (this machine, 8 shared cores)
+## Results of `make block`
 
-| row | result |
+Run: `make block` inside `make test` of `HOME=$(mktemp -d) bash .ci/run` on a clean clone of commit
+326fded (this machine, 8 cores shared with other work), rows from `build/results/block.tsv`.
+Each gate is written as `block.spine.<gate>`; the specification's rows `block.<gate>` speak of the
+whole block of §9.1 and stay on the unmet list until the nand2, nor2 and a21oi rings and the
+release cells of §6.2 are in it.
+
+| gate | result |
 | --- | --- |
-| block.pnr | met: 0 router violations (DRT-0199 and the -output_drc report); 4 rows filled, tap cells at both row ends, largest tap distance 27.60 um (limit 27.60); two runs give the same DEF |
-| block.drc-magic | met: drc(full) 0 errors |
-| block.drc-klayout | met: 0 errors in 236 categories |
-| block.lvs | met: circuits match uniquely, pins VGND VPWR out, no property error |
-| block.sim.tt_025C_0v20 | met: 438.65 Hz (period 2.280 ms) over 5 periods after 2 start-up periods; out: lowest peak 0.2021 V, highest trough 0.0010 V (limits 0.18 / 0.02 V) |
-| block.sim.ss_n40C_0v20 | met: 0.60432 Hz (period 1.655 s); out: lowest peak 0.2016 V, highest trough -0.0030 V |
-| block.sta-vs-sim | unmet: STA not run, `lib/eflab_tt_025C_0v20.lib` and `lib/eflab_ss_n40C_0v20.lib` did not exist at the time of this run |
-| block.timing-setup | unmet on the build for the same reason; the SDC against §9.4/§4.3 is met by the tests (`block.timing-setup/...`) |
+| block.spine.pnr | met: 0 router violations; 4 rows filled, tap cells at both row ends, largest tap distance 27.60 um (limit 27.60) |
+| block.spine.drc-magic | met: drc(full) 0 errors |
+| block.spine.drc-klayout | met: 0 errors in 236 categories |
+| block.spine.lvs | met: circuits match uniquely, pins VGND VPWR out, no property error |
+| block.spine.sim.tt_025C_0v20 | met: 438.647 Hz over 5 periods after the start-up; `out`: lowest peak 0.2021 V, highest trough 0.0010 V (limits 0.18 / 0.02 V) |
+| block.spine.sim.ss_n40C_0v20 | met: 0.604319 Hz; `out`: lowest peak 0.2016 V, highest trough -0.0030 V |
+| block.spine.sta-vs-sim | met: tt 438.65 Hz simulated, OpenSTA period 2.349 ms (425.72 Hz), 3.0 % apart; ss 0.60432 Hz simulated, OpenSTA period 1.6192 s (0.61758 Hz), 2.1 % apart (limit 10 %, §9.3) |
+| block.timing-setup | met: SDC and corner/RC pairs equal §9.4 and §4.3; derates applied (arrival ratios 0.9500/1.0500); input slew 88 us (tt) / 64000 us (ss), the 3rd slew index; output load 9.86 fF (tt) / 9.67 fF (ss) = 4 x the pin capacitance of eflab__inv_1 |
 
-Run times (`build/block/summary.txt`): netlist 0.0 s, LEFs 0.6 s, place and route 1.0 s, merge and
-Magic DRC 1.8 s, KLayout 6.2 s, extraction 3.5 s, LVS 0.1 s, simulation 24.0 s (tt 23.6 s and ss
-13.7 s in parallel), total 37.3 s. `tests/test_block.tcl`: 105 tests, about 41 s.
+Step times of that run (`build/block/summary.txt`): netlist 0.0 s, LEFs 0.3 s, place and route
+0.7 s, merge and Magic DRC 0.8 s, KLayout 3.7 s, extraction 2.4 s, LVS 0.1 s, STA 0.2 s per
+corner, simulation 14.9 s (both corners in parallel), total 23.0 s.
 
-The STA part ran on `tests/cases/block/tiny.lib` (a made-up Liberty written for the tests only):
-3 evaluations to converge, late/early arrival ratios 1.0500/0.9500, input slew = 3rd index (4000),
-load = 4 x 0.75. Its period is not a figure of the library.
-
-Preview, not a result of `make block`: `block/sta.tcl` run by hand on the characteriser's
-uncommitted Liberty files of 08:00 (`build/char/run1/lib/`) and this run's routed block gave
-tt 2.347 ms (426.0 Hz; simulation 438.6 Hz, 3.0 % apart) and ss 1.619 s (0.6177 Hz; simulation
-0.6043 Hz, 2.2 % apart), 3 evaluations each, arrival ratios 1.0500/0.9500.
+The STA part is also tested on `tests/cases/block/tiny.lib`, a made-up Liberty written for the
+tests only; its period is not a figure of the library.
 
 ## Simulation
 
@@ -88,7 +86,10 @@ one slew index) on `[all_inputs]` (the ring has no input port, so the list is em
 
 ## Not done / open
 
-- STA period and the §9.3 figure: waiting for the Liberty files of the characteriser.
-- Tap and fill LEFs: OpenROAD's tapcell and filler_placement need `CLASS CORE WELLTAP` /
-  `CORE SPACER`. `block/lef.tcl` sets them in the block's copy when a LEF says otherwise; the
-  `lib/` LEFs of 07:56 already have them.
+- The block of §9.1: rings of nand2, nor2 and a21oi (29 stages each, other inputs tied by
+  eflab__conb_1) and the release cells of §6.2 (inv_2, inv_4, buf_2 buffering ring taps) are not
+  built; the rows block.pnr, block.drc-magic, block.drc-klayout, block.lvs, block.sim.* and
+  block.sta-vs-sim stay on the unmet list for that reason.
+- Simulation at 0.40 V and 0.60 V (rows block.sim.tt_025C_0v40 and _0v60): not run.
+- Resistance in the simulated netlist: Magic's `extresist all` crashed on the hierarchical block;
+  the simulation uses the capacitance-only extraction.
