@@ -2,7 +2,7 @@
 
 Command: `make compare`
 
-commit: <filled by lead>
+commit: eda5ad6
 
 Extraction (the same Magic commands for both cells: `extract style ngspice()`, `extract all`, `ext2spice lvs`, `ext2spice cthresh 0`, with the kit magicrc): eflab__inv_1 from labs/inv/eflab__inv_1.mag (sky130_fd_pr__nfet_01v8 w=0.84 l=0.415; sky130_fd_pr__pfet_01v8 w=0.44 l=0.17); sky130_fd_sc_hd__inv_1 from `gds read` of the kit's sky130_fd_sc_hd GDS at run time (sky130_fd_pr__nfet_01v8 w=0.65 l=0.15; sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15), and again from the kit .mag with its GDS pointer properties removed: the two kit netlists list the same devices and capacitors. Area: FIXED_BBOX of each .mag (the kit's equals its LEF SIZE).
 
