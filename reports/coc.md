@@ -7,7 +7,7 @@ Run: `tclsh bench/coc/coc.tcl` (writes build/coc/; `-out DIR` for another folder
 `tclsh bench/coc/compare.tcl reports/coc.tsv build/coc/coc.tsv` to check a regenerated table
 against this one (l_coc_um of every committed row).
 
-commit: PENDING (the commit whose bench made this table; the table is regenerated and compared
+commit: 5622af7 (`tclsh bench/coc/coc.tcl` at this commit gave this table; it is regenerated and compared
 with this one by tests/test_coc.tcl on every CI run)
 
 ## Method
@@ -45,10 +45,10 @@ seen: 1.4e-7 (relative).
 
 | type | w_um | vdd_v | corner | l_coc_um | l_imax_um | band_lo_um | band_hi_um | coc_best_A_per_F | l_draw_min_um | l_coc_drawn_um | coc_drawn_frac | seconds |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_pr__nfet_01v8 | 0.420 | 0.20 | typical | 0.290 | 0.310 | 0.270 | 0.315 | 8692.6 | 0.170 | 0.290 | 1.000 | 39.6 |
-| sky130_fd_pr__nfet_01v8 | 0.840 | 0.20 | typical | 0.415 | 0.460 | 0.380 | 0.460 | 3436.44 | 0.170 | 0.415 | 1.000 | 39.6 |
-| sky130_fd_pr__pfet_01v8 | 0.420 | 0.20 | typical | 0.150 | 0.150 | 0.150 | 0.150 | 157003 | 0.170 | 0.170 | 0.353 | 39.6 |
-| sky130_fd_pr__pfet_01v8 | 0.440 | 0.20 | typical | 0.150 | 0.150 | 0.150 | 0.150 | 164158 | 0.170 | 0.170 | 0.351 | 39.6 |
+| sky130_fd_pr__nfet_01v8 | 0.420 | 0.20 | typical | 0.290 | 0.310 | 0.270 | 0.315 | 8692.6 | 0.170 | 0.290 | 1.000 | 32.5 |
+| sky130_fd_pr__nfet_01v8 | 0.840 | 0.20 | typical | 0.415 | 0.460 | 0.380 | 0.460 | 3436.44 | 0.170 | 0.415 | 1.000 | 32.5 |
+| sky130_fd_pr__pfet_01v8 | 0.420 | 0.20 | typical | 0.150 | 0.150 | 0.150 | 0.150 | 157003 | 0.170 | 0.170 | 0.353 | 32.5 |
+| sky130_fd_pr__pfet_01v8 | 0.440 | 0.20 | typical | 0.150 | 0.150 | 0.150 | 0.150 | 164158 | 0.170 | 0.170 | 0.351 | 32.5 |
 
 Columns l_draw_min_um, l_coc_drawn_um and coc_drawn_frac: the shortest length a cell may draw is
 the relaxed poly width of the rule table (poly.1a, kit 0.15 um + 0.02 um margin = 0.17 um,
