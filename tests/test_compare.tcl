@@ -242,7 +242,7 @@ foreach {name msg} {
 test compare.eflab__inv_1/report-md {report: command, commit line, a row per cell and corner, no-swing and abstol notes, not-done line} -body {
     set t [cmp::read_tsv [case table-good.tsv] $::cmp_cells {typical slow}]
     set md [cmp::report_md $t $::cmp_cells {typical slow} [dict create extraction E bench B notes {N1} unmet U]]
-    list [regexp {`make compare`} $md] [regexp -line {^commit: <filled by lead>$} $md] \
+    list [regexp {`make compare`} $md] [regexp -line {^commit: ([0-9a-f]{7,}( with uncommitted changes)?|not a git checkout)$} $md] \
          [regexp -all -line {^\| (eflab__inv_1|sky130_fd_sc_hd__inv_1) \|} $md] \
          [regexp {\| sky130_fd_sc_hd__inv_1 \| slow [^\n]*\| no swing \| no swing \|} $md] \
          [regexp {abstol} $md] [regexp -line {^- N1$} $md] [regexp {stays unmet\): U} $md]
