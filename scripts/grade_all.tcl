@@ -99,7 +99,22 @@ set missing {}
 foreach {lab cell} [dict get $::eflab_spec::values 6.1.labs] {
     if {[catch {eflab::cells::get $cell lab}]} { lappend missing $cell }
 }
+# A cell row (cell.<name>) asks for every check of §8 that applies, §8.7's Liberty file for each
+# supply and corner among them: while lib/ lacks one of the M1 corners (typical and slow at every
+# supply of §4.1), each graded cell's row stays unmet with that reason, whatever its grade.
+set missing_lib {}
+foreach v [dict get $::eflab_spec::values 4.1.supplies_v] {
+    foreach {corner tc} {tt 025C ss n40C} {
+        set name [format "%s_%s_%sv%02d" $corner $tc [expr {int($v)}] [expr {int(round(($v - int($v)) * 100))}]]
+        if {![file exists [file join $root lib eflab_$name.lib]]} { lappend missing_lib $name }
+    }
+}
 set h [open $results a]
+if {[llength $missing_lib]} {
+    foreach c $cells {
+        puts $h "cell.$c\tunmet\tLiberty files of §8.7 not built: [join $missing_lib {, }]"
+    }
+}
 if {!$refs_ok} {
     puts $h "grader.reference-full\tunmet\ta reference cell failed a grader check"
 } elseif {[llength $missing]} {
