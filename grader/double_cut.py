@@ -31,7 +31,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from relaxed_check import CheckError, Flat, read_rules  # noqa: E402
+from relaxed_check import CheckError, Flat, cli, read_rules  # noqa: E402
 
 import klayout.db as db  # noqa: E402
 
@@ -123,17 +123,7 @@ def run(rules_path, gds, top, out=sys.stdout):
 
 
 def main(argv):
-    if len(argv) != 4:
-        print("ERROR usage: double_cut.py RULES.tsv GDS TOPCELL")
-        return 2
-    try:
-        return run(argv[1], argv[2], argv[3])
-    except CheckError as exc:
-        print("ERROR %s" % exc)
-        return 2
-    except Exception as exc:  # a crash is a failure to run, never a pass
-        print("ERROR internal: %s: %s" % (type(exc).__name__, exc))
-        return 2
+    return cli(argv, run, "double_cut.py RULES.tsv GDS TOPCELL")
 
 
 if __name__ == "__main__":

@@ -323,18 +323,24 @@ def run(rules_path, gds, top, out=sys.stdout):
     return 1 if total else 0
 
 
-def main(argv):
+def cli(argv, run_fn, usage):
+    """Command-line frame shared by the relaxed-rule and double-cut checkers: three arguments
+    RULES.tsv GDS TOPCELL; exit 2 with a last line "ERROR ..." when the check cannot run."""
     if len(argv) != 4:
-        print("ERROR usage: relaxed_check.py RULES.tsv GDS TOPCELL")
+        print("ERROR usage: %s" % usage)
         return 2
     try:
-        return run(argv[1], argv[2], argv[3])
+        return run_fn(argv[1], argv[2], argv[3])
     except CheckError as exc:
         print("ERROR %s" % exc)
         return 2
     except Exception as exc:  # any crash is a failure to run, never a pass
         print("ERROR internal: %s: %s" % (type(exc).__name__, exc))
         return 2
+
+
+def main(argv):
+    return cli(argv, run, "relaxed_check.py RULES.tsv GDS TOPCELL")
 
 
 if __name__ == "__main__":
