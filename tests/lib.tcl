@@ -50,3 +50,13 @@ proc ::eflab::test::spec {key} {
     if {![info exists ::eflab_spec::values]} { uplevel #0 [list source [file join $shared spec eflab-spec.tcl]] }
     dict get $::eflab_spec::values $key
 }
+
+# Evaluate BODY in the caller with environment variable VAR set to VAL; restore it afterwards.
+proc ::eflab::test::with_env {var val body} {
+    set had [info exists ::env($var)]
+    if {$had} { set old $::env($var) }
+    set ::env($var) $val
+    set rc [catch {uplevel 1 $body} r opts]
+    if {$had} { set ::env($var) $old } else { unset ::env($var) }
+    return -options $opts $r
+}

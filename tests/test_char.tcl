@@ -20,14 +20,6 @@ proc ::t::func {out args} {
 proc ::t::py {code} {
     ::eflab::test::run $::t::python -B -c "import sys; sys.path.insert(0, '[file join $::t::root bench resim]'); import resim; $code"
 }
-proc ::t::with_env {var val body} {
-    set had [info exists ::env($var)]
-    if {$had} { set old $::env($var) }
-    set ::env($var) $val
-    set rc [catch {uplevel 1 $body} r opts]
-    if {$had} { set ::env($var) $old } else { unset ::env($var) }
-    return -options $opts $r
-}
 # A folder of links to the given tools only (for runs where a tool must be missing).
 proc ::t::bin {name tools} {
     set d [::eflab::test::scratch $name]
@@ -143,7 +135,7 @@ test char/missing-netlist-fails "the characteriser with a missing netlist fails"
 test char/wrong-kit-fails "a PDK_ROOT holding only the made-up kit nokit fails clearly" -body {
     set d [::eflab::test::scratch char-nokit]
     file mkdir [file join $d pdk nokit libs.tech combined]
-    ::t::with_env PDK_ROOT [file join $d pdk] {
+    ::eflab::test::with_env PDK_ROOT [file join $d pdk] {
         lassign [::eflab::test::run $::t::tclsh [file join $::t::root bench char char.tcl] -out $d/run -libdir $d/lib \
             -basis [::t::netlist] -cell eflab__inv_1 [::t::netlist] [file join $::t::root labs inv eflab__inv_1.mag]] rc o
     }
@@ -206,7 +198,7 @@ test function/undriven-model-fails "a model whose output is z fails" -body {
 
 test function/iverilog-missing-fails "without iverilog the function check fails" -body {
     set bin [::t::bin func-noiv {ngspice}]
-    ::t::with_env PATH $bin {
+    ::eflab::test::with_env PATH $bin {
         lassign [::t::func [::eflab::test::scratch func-noiv-out] -cell eflab__inv_1 -netlist [::t::netlist] -model [::t::model]] rc o
     }
     list $rc [regexp {tool iverilog not found} $o]
@@ -214,7 +206,7 @@ test function/iverilog-missing-fails "without iverilog the function check fails"
 
 test function/ngspice-missing-fails "without ngspice the function check fails" -body {
     set bin [::t::bin func-nong {iverilog vvp}]
-    ::t::with_env PATH $bin {
+    ::eflab::test::with_env PATH $bin {
         lassign [::t::func [::eflab::test::scratch func-nong-out] -cell eflab__inv_1 -netlist [::t::netlist] -model [::t::model]] rc o
     }
     list $rc [regexp {tool ngspice not found} $o]
@@ -327,7 +319,7 @@ test resim/reference-passes "the committed tables of the inverter's arc re-simul
 
 test resim/ngspice-missing-fails "without ngspice the re-simulation fails" -body {
     set bin [::t::bin resim-nong {}]
-    ::t::with_env PATH $bin {
+    ::eflab::test::with_env PATH $bin {
         lassign [::eflab::test::run $::t::python [file join $::t::root bench resim resim.py] --cell eflab__inv_1 --netlist [::t::netlist] \
             --out [::eflab::test::scratch resim-nong-out] --liberty [file join $::t::root lib eflab_tt_025C_0v20.lib]] rc o
     }

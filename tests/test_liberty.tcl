@@ -42,14 +42,6 @@ proc ::t::ctx {name} {
     dict create cell eflab__inv_1 mag [file join $::t::root labs inv eflab__inv_1.mag] out $out \
         spice_rc [::t::netlist] lab [file join $::t::root labs inv] reference 1 root $::t::root kind logic
 }
-proc ::t::with_env {var val body} {
-    set had [info exists ::env($var)]
-    if {$had} { set old $::env($var) }
-    set ::env($var) $val
-    set rc [catch {uplevel 1 $body} r opts]
-    if {$had} { set ::env($var) $old } else { unset ::env($var) }
-    return -options $opts $r
-}
 
 # ------------------------------------------------------------------ the committed files
 
@@ -86,7 +78,7 @@ test fault.liberty-delay-halved/patch-applies-and-halves-the-resim-entry "the pl
 
 test fault.liberty-delay-halved/liberty-check-fails "the grader's liberty check fails on the halved entry and names it" -body {
     set d [::t::patched_libdir fault-halved-liberty liberty-delay-halved.patch]
-    ::t::with_env EFLAB_LIBERTY_DIR $d {
+    ::eflab::test::with_env EFLAB_LIBERTY_DIR $d {
         lassign [eflab::charcheck::liberty [::t::ctx fault-halved-liberty-ctx]] v detail
     }
     list $v [regexp {cell_rise\(eflab_delay_5x5\)/values\[3,3\]: committed 27\.} $detail]
@@ -94,7 +86,7 @@ test fault.liberty-delay-halved/liberty-check-fails "the grader's liberty check 
 
 test fault.liberty-delay-halved/resim-check-fails "the grader's resim check fails on the halved entry" -body {
     set d [::t::patched_libdir fault-halved-resim liberty-delay-halved.patch]
-    ::t::with_env EFLAB_LIBERTY_DIR $d {
+    ::eflab::test::with_env EFLAB_LIBERTY_DIR $d {
         lassign [eflab::charcheck::resim [::t::ctx fault-halved-resim-ctx]] v detail
     }
     list $v [regexp {eflab_tt_025C_0v20 cell_rise off by} $detail] [regexp {ss_n40C_0v20 \S+ off by} $detail]
@@ -144,7 +136,7 @@ test liberty/missing-cell-fails "comparing a cell that one file lacks fails" -bo
 
 test liberty/sta-tool-missing-fails "with neither sta nor openroad on PATH the OpenSTA read fails" -body {
     set bin [::eflab::test::scratch nosta-bin]
-    ::t::with_env PATH $bin {
+    ::eflab::test::with_env PATH $bin {
         lassign [::eflab::test::run $::t::tclsh [file join $::t::root bench char libcheck.tcl] sta [::t::committed tt_025C_0v20]] rc o
     }
     list $rc [regexp {neither sta nor openroad} $o]
@@ -284,7 +276,7 @@ test liberty/verilog-delay-no-markers-fails "a model without the specify markers
 } -result {1 1}
 test liberty/verilog-delay-check-iverilog-missing-fails "without iverilog the delay check fails" -body {
     set bin [::eflab::test::scratch lib2v-noiverilog-bin]
-    ::t::with_env PATH $bin {
+    ::eflab::test::with_env PATH $bin {
         lassign [::eflab::test::run $::t::tclsh [file join $::t::root bench char lib2v.tcl] check [::t::committed tt_025C_0v20] \
             eflab__inv_1 [file join $::t::root labs inv eflab__inv_1.v] [::eflab::test::scratch lib2v-noiv]] rc o
     }
