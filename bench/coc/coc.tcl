@@ -81,12 +81,19 @@ foreach chk $acchk {
     set acdev($k) $d
 }
 
-# The shortest length a cell may draw: the relaxed poly width (poly.1a) of the rule table,
-# EFLAB specification §3.3.  Lengths below it are swept and reported (§5.1) but not drawn.
-namespace eval eflab {}
-source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] template rules.tcl]
-if {[catch {dict get [eflab::rules::get poly.1a] relaxed} draw_min_um]} { fail "no relaxed poly.1a in template/rules.tcl: $draw_min_um" }
-set draw_min_nm [expr {round($draw_min_um * 1000)}]
+# The shortest length a cell may draw (EFLAB specification §3.3, revision 2): gate length is the
+# device parameter of §5, never below the type's minimum L of §2.2; the gate-length margin of
+# §3.3 (3.3.gate_length_margin_um, 0 in revision 2) is added to it.  Both values are read from
+# the specification's eflab-spec.tcl.
+set specf [file join $root .. shared spec eflab-spec.tcl]
+if {![file readable $specf]} { fail "specification values $specf not found" }
+namespace eval ::eflab_spec {}
+source $specf
+proc draw_min_nm {tn} {
+    set minl [dict get $::eflab_spec::values 2.2.min_l_um]
+    if {![dict exists $minl $tn]} { fail "the specification (2.2.min_l_um) has no minimum L for $tn" }
+    expr {round(([dict get $minl $tn] + [dict get $::eflab_spec::values 3.3.gate_length_margin_um]) * 1000)}
+}
 
 # Sweeps and summary.
 set sweeprows {}
@@ -95,8 +102,8 @@ set summaries {}
 foreach dev $devices {
     lassign $dev t w_nm
     if {[catch {coc::sweep $vals $t $w_nm $lgrid} rows]} { fail $rows }
-    if {[catch {coc::summarise $rows $band_frac $draw_min_nm} s]} { fail $s }
     set tn [dict get $typename $t]
+    if {[catch {coc::summarise $rows $band_frac [draw_min_nm $tn]} s]} { fail $s }
     foreach r $rows {
         lappend sweeprows [list $tn [coc::um $w_nm] [format %.2f $vdd] $cornname [coc::um [dict get $r l_nm]] \
             {*}[lmap k {ia ib i cgga cggb cgg cdba cdbb cdb coc} { format %.6e [dict get $r $k] }]]
@@ -109,7 +116,7 @@ foreach sm $summaries {
     lappend table [list $tn [coc::um $w_nm] [format %.2f $vdd] $cornname \
         [coc::um [dict get $s l_coc_nm]] [coc::um [dict get $s l_imax_nm]] \
         [coc::um [dict get $s band_lo_nm]] [coc::um [dict get $s band_hi_nm]] \
-        [format %.6g [dict get $s coc_best]] [coc::um $draw_min_nm] [coc::um [dict get $s l_drawn_nm]] \
+        [format %.6g [dict get $s coc_best]] [coc::um [draw_min_nm $tn]] [coc::um [dict get $s l_drawn_nm]] \
         [format %.3f [dict get $s coc_drawn_frac]] $secs]
 }
 

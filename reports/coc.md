@@ -7,7 +7,7 @@ Run: `tclsh bench/coc/coc.tcl` (writes build/coc/; `-out DIR` for another folder
 `tclsh bench/coc/compare.tcl reports/coc.tsv build/coc/coc.tsv` to check a regenerated table
 against this one (l_coc_um of every committed row).
 
-commit: 5622af7 (`tclsh bench/coc/coc.tcl` at this commit gave this table; it is regenerated and compared
+commit: COMMIT (`tclsh bench/coc/coc.tcl` at this commit gave this table; it is regenerated and compared
 with this one by tests/test_coc.tcl on every CI run)
 
 ## Method
@@ -45,20 +45,15 @@ seen: 1.4e-7 (relative).
 
 | type | w_um | vdd_v | corner | l_coc_um | l_imax_um | band_lo_um | band_hi_um | coc_best_A_per_F | l_draw_min_um | l_coc_drawn_um | coc_drawn_frac | seconds |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_pr__nfet_01v8 | 0.420 | 0.20 | typical | 0.290 | 0.310 | 0.270 | 0.315 | 8692.6 | 0.170 | 0.290 | 1.000 | 32.5 |
-| sky130_fd_pr__nfet_01v8 | 0.840 | 0.20 | typical | 0.415 | 0.460 | 0.380 | 0.460 | 3436.44 | 0.170 | 0.415 | 1.000 | 32.5 |
-| sky130_fd_pr__pfet_01v8 | 0.420 | 0.20 | typical | 0.150 | 0.150 | 0.150 | 0.150 | 157003 | 0.170 | 0.170 | 0.353 | 32.5 |
-| sky130_fd_pr__pfet_01v8 | 0.440 | 0.20 | typical | 0.150 | 0.150 | 0.150 | 0.150 | 164158 | 0.170 | 0.170 | 0.351 | 32.5 |
+| sky130_fd_pr__nfet_01v8 | 0.420 | 0.20 | typical | 0.290 | 0.310 | 0.270 | 0.315 | 8692.6 | 0.150 | 0.290 | 1.000 | 27.1 |
+| sky130_fd_pr__nfet_01v8 | 0.840 | 0.20 | typical | 0.415 | 0.460 | 0.380 | 0.460 | 3436.44 | 0.150 | 0.415 | 1.000 | 27.1 |
+| sky130_fd_pr__pfet_01v8 | 0.420 | 0.20 | typical | 0.150 | 0.150 | 0.150 | 0.150 | 157003 | 0.150 | 0.150 | 1.000 | 27.1 |
+| sky130_fd_pr__pfet_01v8 | 0.440 | 0.20 | typical | 0.150 | 0.150 | 0.150 | 0.150 | 164158 | 0.150 | 0.150 | 1.000 | 27.1 |
 
 Columns l_draw_min_um, l_coc_drawn_um and coc_drawn_frac: the shortest length a cell may draw is
-the relaxed poly width of the rule table (poly.1a, kit 0.15 um + 0.02 um margin = 0.17 um,
-EFLAB specification §3.3); l_coc_drawn_um is the CoC length among lengths at or above it, and
-coc_drawn_frac its CoC as a fraction of the best of the whole sweep. The grader's coc_length check
-compares drawn lengths with l_coc_drawn_um.
-
-Conflict in the specification, written down here and in the issue note: for pfet_01v8 the CoC
-length is the kit's minimum, 0.150 um (§2.2 allows it, §5.1 sweeps from it), but §3.3 puts a
-+0.02 um margin on every width rule, poly.1a included, so no cell may draw a gate shorter than
-0.170 um. The pfet's CoC falls steeply with L here (at W = 0.44 um: 1.64e5 A/F at 0.150 um,
-5.77e4 A/F at 0.170 um, 35 % of the best), so eflab__inv_1 draws its pfet at 0.170 um and loses
-that much of the pfet's CoC. The nfet is not affected (0.415 um).
+the type's minimum L of EFLAB specification §2.2 plus the gate-length margin of §3.3 (0 in
+revision 2, which makes gate length the §5 device parameter, bounded by the kit's DRC alone);
+l_coc_drawn_um is the CoC length among lengths at or above it, and coc_drawn_frac its CoC as a
+fraction of the best of the whole sweep. The grader's coc_length check compares drawn lengths with
+l_coc_drawn_um. (Revision 1 put the +0.02 um margin on the gate length too, which held the pfet at
+0.170 um, 35 % of its best CoC.)
