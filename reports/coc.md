@@ -7,7 +7,7 @@ Run: `tclsh bench/coc/coc.tcl` (writes build/coc/; `-out DIR` for another folder
 `tclsh bench/coc/compare.tcl reports/coc.tsv build/coc/coc.tsv` to check a regenerated table
 against this one (l_coc_um of every committed row).
 
-commit: COMMIT (`tclsh bench/coc/coc.tcl` at this commit gave this table; it is regenerated and compared
+commit: 1495b12 (`tclsh bench/coc/coc.tcl` at this commit gave this table; it is regenerated and compared
 with this one by tests/test_coc.tcl on every CI run)
 
 ## Method
