@@ -13,6 +13,12 @@ Exit status: 0 all rules pass, 1 some rule fails, 2 the check could not run (mis
 garbled rules file or GDS, unknown top cell, bad layer expression); then the last line is
 "ERROR <reason>" and there is no RELAXED line.  A layer the layout does not have is empty,
 not an error.
+
+Options of a rule (the opt column) are described in template/rules.tcl; an unknown option, an
+option given twice or an option on a rule kind it does not apply to is an error.  poly.1a uses
+outside=DIFF and gate_zone=RULES: its width markers are clipped to outside the diffusion and the
+gate-continuation zone, whose length is the largest relaxed value of the named rules
+(check_width_outside).
 """
 import re
 import sys
@@ -26,6 +32,8 @@ except Exception as exc:  # pragma: no cover - environment problem
 KINDS = ("width", "space", "enclosure", "extension", "area", "exact_size")
 HEADER = ["name", "kind", "layers", "kit", "margin", "relaxed", "opt"]
 OPTS = ("projection", "opposite", "gate_w", "each")
+# Options with a value: touch_ok_at=EXPR, outside=EXPR, gate_zone=RULE|RULE|...
+VALUE_OPTS = ("touch_ok_at", "outside", "gate_zone")
 
 
 class CheckError(Exception):
@@ -68,10 +76,20 @@ def read_rules(path):
         opts = {}
         if opt != "-":
             for o in opt.split(","):
-                if o.startswith("touch_ok_at="):
-                    parse_expr(o.split("=", 1)[1])
-                    opts["touch_ok_at"] = o.split("=", 1)[1]
-                elif o in OPTS:
+                key, eq, val = o.partition("=")
+                if key in opts:
+                    raise CheckError("rules file line %d: option '%s' given twice" % (n, key))
+                if eq and key in VALUE_OPTS:
+                    if key == "gate_zone":
+                        refs = val.split("|")
+                        if not all(re.match(r"^\S+$", r) for r in refs):
+                            raise CheckError("rules file line %d: gate_zone needs rule names, got '%s'"
+                                             % (n, val))
+                        opts[key] = refs
+                    else:
+                        parse_expr(val)  # raises on a bad expression
+                        opts[key] = val
+                elif not eq and o in OPTS:
                     opts[o] = True
                 else:
                     raise CheckError("rules file line %d: unknown option '%s'" % (n, o))
@@ -82,10 +100,24 @@ def read_rules(path):
             raise CheckError("rules file line %d: space takes one or two layers" % n)
         if opts.get("gate_w") and (kind != "width" or len(exprs) != 2):
             raise CheckError("rules file line %d: gate_w needs a width rule on {diff poly}" % n)
+        if "outside" in opts and (kind != "width" or opts.get("gate_w")):
+            raise CheckError("rules file line %d: outside= needs a width rule (not gate_w)" % n)
+        if "gate_zone" in opts and ("outside" not in opts or len(exprs) != 1):
+            raise CheckError("rules file line %d: gate_zone= needs outside= and one layer" % n)
         rules.append(dict(name=name, kind=kind, exprs=exprs, kit=kit, margin=margin,
-                          relaxed=relaxed, opts=opts))
+                          relaxed=relaxed, opts=opts, line=n))
     if not rules:
         raise CheckError("rules file %s has no rules" % path)
+    # gate_zone: the zone length is the largest relaxed value of the rules it names, all of
+    # which must be in this table.
+    relaxed_of = dict((r["name"], r["relaxed"]) for r in rules)
+    for r in rules:
+        if "gate_zone" in r["opts"]:
+            missing = [x for x in r["opts"]["gate_zone"] if x not in relaxed_of]
+            if missing:
+                raise CheckError("rules file line %d: gate_zone names rule(s) not in the table: %s"
+                                 % (r["line"], " ".join(missing)))
+            r["zone_um"] = max(relaxed_of[x] for x in r["opts"]["gate_zone"])
     return rules
 
 
@@ -207,9 +239,102 @@ def edge_pair_boxes(eps):
     return [ep.bbox() for ep in eps.each()]
 
 
+def edge_within(edge, region):
+    """True when the edge lies wholly inside the region or on its boundary."""
+    rest = db.Edges([edge]).outside_part(region) - region.edges()
+    return rest.is_empty()
+
+
+def point_within(p, region):
+    """True when the point lies inside the region or on its boundary (1 dbu probe)."""
+    return not (db.Region(db.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1)) & region).is_empty()
+
+
+def sub_edge(e, a, b):
+    """The part of edge e between distances a and b (dbu) from its start."""
+    d = e.d()
+    n = d.length()
+    return db.Edge(db.Point(int(round(e.p1.x + d.x * a / n)), int(round(e.p1.y + d.y * a / n))),
+                   db.Point(int(round(e.p1.x + d.x * b / n)), int(round(e.p1.y + d.y * b / n))))
+
+
+def split_pair_edge(e1, e2):
+    """Split e1 of a width edge pair against e2: the part of e1 that e2 faces in projection
+    (or None) and the parts beyond it, each with the end point P of e2 it is measured to
+    (a euclidean corner measurement).  Returns (facing, [(part, P), ...])."""
+    d = e1.d()
+    n = d.length()
+    if n == 0:
+        return None, []
+    t = [(((p.x - e1.p1.x) * d.x + (p.y - e1.p1.y) * d.y) / n, p) for p in (e2.p1, e2.p2)]
+    t.sort(key=lambda x: x[0])
+    (t0, p0), (t1, p1) = t
+    lo, hi = max(0.0, t0), min(n, t1)
+    if hi > lo:
+        parts = []
+        if lo > 0:
+            parts.append((sub_edge(e1, 0, lo), p0))
+        if hi < n:
+            parts.append((sub_edge(e1, hi, n), p1))
+        return sub_edge(e1, lo, hi), parts
+    return None, [(e1, p1 if t1 <= 0 else p0)]
+
+
+def gate_zone(f, rule, poly):
+    """The gate-continuation zone of a width rule with outside=DIFF and gate_zone=...: every
+    edge of a gate (poly AND diff) that lies on the diffusion's edge, i.e. where the gate's poly
+    leaves the diffusion it gates, extended outward (away from the gate) by the zone length.
+    Each strip is as wide as that edge is long: the gate length."""
+    diff = f.region(rule["opts"]["outside"])
+    gate = poly & diff
+    edges = gate.edges() & diff.edges()
+    zone = edges.extended_out(f.um(rule["zone_um"]))
+    zone.merge()
+    return zone
+
+
+def check_width_outside(f, rule, reg, d):
+    """Width markers of REG clipped to outside KEEP: the layer of outside= (poly inside
+    diffusion is the gate, whose length the kit's DRC bounds) and, with gate_zone=, the zone.
+
+    Each marker (edge pair of the width check) is split into the part where its two edges face
+    each other in projection and the parts where one edge reaches past the other's end (the
+    euclidean measurement from that end point P).  The facing part, clipped to outside KEEP, is a
+    violation wherever anything remains: poly beside the zone narrower than the relaxed width
+    fails.  A part past an end is measured from the corner at P; it does not count when P or that
+    part of the edge lies inside KEEP (the step where the gate-wide continuation meets wider field
+    poly: not a width of field poly); otherwise it is clipped like the facing part."""
+    keep = f.region(rule["opts"]["outside"]).dup()
+    if "gate_zone" in rule["opts"]:
+        keep = keep + gate_zone(f, rule, reg)
+        keep.merge()
+    boxes = []
+    for ep in reg.width_check(d, False, metric(rule)).each():
+        e1, e2 = ep.first, ep.second
+        f1, x1 = split_pair_edge(e1, e2)
+        f2, x2 = split_pair_edge(e2, e1)
+        rest = db.Region()
+        if f1 is not None and f2 is not None:
+            rest += db.Region(db.EdgePair(f1, f2).polygon(0)) - keep
+        for part, p in x1 + x2:
+            if point_within(p, keep) or edge_within(part, keep):
+                continue
+            tri = db.Polygon([part.p1, part.p2, p])
+            if tri.area() > 0:
+                rest += db.Region(tri) - keep
+        rest.merge()
+        if not rest.is_empty():
+            boxes.append(rest.bbox())
+    return boxes
+
+
 def check_width(f, rule):
     d = f.um(rule["relaxed"])
     boxes = []
+    if "outside" in rule["opts"]:
+        for ex in rule["exprs"]:
+            boxes += check_width_outside(f, rule, f.region(ex), d)
+        return boxes
     if rule["opts"].get("gate_w"):
         diff, poly = f.region(rule["exprs"][0]), f.region(rule["exprs"][1])
         gate = diff & poly

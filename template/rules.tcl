@@ -29,7 +29,37 @@
 #            enclosure is needed on one pair of opposite sides only), gate_w (width of the
 #            gate = diff AND poly along the poly edge, i.e. the transistor W), each,
 #            touch_ok_at=EXPR (zero-distance pairs whose first edge lies on EXPR's edges are
-#            not violations: poly over field touching its own gate).
+#            not violations: poly over field touching its own gate),
+#            outside=EXPR (width only: a marker of the width check counts where it reaches
+#            outside EXPR; width inside EXPR is not this rule's: poly inside diffusion is the
+#            gate), gate_zone=RULE|RULE... (with outside=, one layer: markers inside the
+#            gate-continuation zone do not count either; its length E is the largest relaxed
+#            value of the named rules of this table, read by the checker, never typed in).
+#
+# Gate length and poly.1a (EFLAB specification, §3.3, revision 2).  This project's reading of
+# §3.3 revision 2, written down here and in template/template.md: gate length is not a drawing
+# width; a transistor's channel length is its CoC length (never below the type's minimum L of
+# §2.2) and the kit's DRC alone bounds it.  The relaxed poly width (poly.1a, kit 0.15 + 0.02)
+# applies to field poly (poly outside diffusion), except the gate's own continuation past the
+# diffusion it gates within a zone of length E = max(relaxed poly.4, relaxed poly.8) (0.15 um
+# with this table) from the diffusion edge along the gate's direction, as wide as the gate: there the width
+# measured is the gate length, which the kit's DRC bounds.  Beyond that zone, field poly
+# narrower than the relaxed width fails, and so does poly beside the zone that is wider than the
+# gate but narrower than the relaxed width.  Why a zone at all: read literally, "poly outside
+# diffusion at least 0.17 wide" forbids every 0.15 um gate.  A 0.15 um gate whose poly widens to
+# 0.17 exactly at the diffusion edge leaves a 0.01 um ledge of field poly touching the diffusion,
+# which Magic's full DRC flags as poly.4 (poly spacing to diffusion < 0.075 um) and the relaxed
+# poly.4 (0.095 um) flags too (the kit's KLayout deck passed it); so a gate-wide neck of at least
+# the relaxed poly.4 spacing runs from the diffusion edge before the poly widens, and the end cap
+# (poly.8, relaxed 0.15 um) is gate-wide.  The zone admits both and no more.  The conflict of
+# the literal text with poly.4 is reported in the issue note.
+#   How it is checked (grader/relaxed_check.py): the width markers of poly at 0.17 um are
+#   clipped to outside diffusion and outside the zone; any remainder is a violation.  A corner
+#   marker (the euclidean distance across the step where the gate-wide neck meets wider field
+#   poly, its two edges not overlapping in projection) with one edge inside diffusion or the
+#   zone is not a width of field poly and is not counted.  A gate drawn below the kit's minimum
+#   length (0.145 um) passes this checker: the kit's DRC (poly.1a, §8.2) and the coc_length
+#   check bound gate length.
 #
 # Not in the table: rules that are not a dimension (licon.4, licon.16, ct.4, n/psdm.8, nwell.4,
 # ...), which the kit's DRC (§8.2) checks; the latch-up distance LU.2/LU.3, which the tap policy
@@ -51,7 +81,7 @@ namespace eval eflab::rules {
         difftap.11  {space      {65/44@94/20 64/20}           0.13   0.02 0.15   {}          "p+ tap spacing to n-well"}
         nwell.1     {width      {64/20}                       0.84   0.02 0.86   {}          "n-well width"}
         nwell.2a    {space      {64/20}                       1.27   0.02 1.29   {}          "n-well spacing"}
-        poly.1a     {width      {66/20}                       0.15   0.02 0.17   {}          "poly width (also the gate length)"}
+        poly.1a     {width      {66/20}                       0.15   0.02 0.17   {outside=65/20,gate_zone=poly.4|poly.8} "poly width outside diffusion (field poly), the gate-continuation zone excepted"}
         poly.2      {space      {66/20}                       0.21   0.02 0.23   {}          "poly spacing"}
         poly.4      {space      {66/20-65/20 65/20}           0.075  0.02 0.095  {projection,touch_ok_at=65/20&66/20} "field poly spacing to diffusion"}
         poly.5      {space      {66/20-65/20 65/44}           0.055  0.02 0.075  {}          "field poly spacing to tap"}

@@ -359,6 +359,86 @@ foreach {case what} {nw_s_p {separation 0.36} poly7_p {extension 0.27} gatew_p {
         apply {{c} {::rt::summary [::rt::relaxed $c]}} $case] -result {0 {RELAXED PASS 0} {}}
 }
 
+# poly.1a on field poly and the gate-continuation zone (EFLAB specification, §3.3 revision 2, as
+# read in template/rules.tcl): limit cases on each side.  Only the named rule fails.
+foreach {case rule what} {
+    fpw_0v165          poly.1a {field poly wire 0.165 um wide}
+    fpw_diag_m         poly.1a {field poly joined corner to corner, 0.163 um across (euclidean only)}
+    g15_neck_m         poly.1a {0.15 um gate with its gate-wide neck 0.155 um long, E + 0.005}
+    g15_cap_m          poly.1a {0.15 um gate with its gate-wide end cap 0.155 um long, E + 0.005}
+    g15_beside         poly.1a {0.15 um gate, poly 0.16 um wide beside the zone}
+    g15_neck_0v090     poly.4  {0.15 um gate whose poly widens 0.09 um from the diffusion}
+    g15_widen_at_diff  poly.4  {0.15 um gate whose poly widens at the diffusion edge}
+} {
+    test template.rule-table/relaxed-$case-fails "$what: only $rule fails" -body [list \
+        apply {{c} {
+            set r [::rt::relaxed $c]
+            list [dict get $r rc] [string match "RELAXED FAIL *" [dict get $r last]] [dict get $r fails]
+        }} $case] -result [list 1 1 [list $rule]]
+}
+foreach {case what} {
+    fpw_0v170   {field poly wire 0.170 um wide (the relaxed width)}
+    fpw_0v175   {field poly wire 0.175 um wide}
+    fpw_diag_p  {field poly joined corner to corner, 0.177 um across}
+    g15_ok      {0.15 um gate, gate-wide neck 0.095 um (relaxed poly.4) widening 0.01 um each side, end cap 0.15 um}
+    g15_neck_e  {0.15 um gate, gate-wide neck exactly E = 0.15 um}
+    g15_side    {0.15 um gate, neck 0.095 um, widening 0.02 um on one side}
+    g145        {0.145 um gate (below the kit minimum L): gate length is the kit DRC's, not this checker's}
+} {
+    test template.rule-table/relaxed-$case-passes "$what passes" -body [list \
+        apply {{c} {::rt::summary [::rt::relaxed $c]}} $case] -result {0 {RELAXED PASS 0} {}}
+}
+
+test template.rule-table/poly1a-entry-zone-from-table {poly.1a is checked outside diffusion with the zone named by poly.4 and poly.8, not a typed length} -body {
+    set opt [split [dict get [eflab::rules::get poly.1a] opt] ,]
+    list [lsort $opt] [dict get [eflab::rules::get poly.1a] relaxed]
+} -result {{gate_zone=poly.4|poly.8 outside=65/20} 0.17}
+
+test template.rule-table/relaxed-zone-length-follows-table {with relaxed poly.4 at 0.155 in a copy of the table, E = 0.155 and the 0.155 um neck passes} -body {
+    set d [::eflab::test::scratch rules_zone_len]
+    set lines {}
+    foreach l [split [string trim [::eflab::test::readfile [file join [::rt::cases] rules.tsv]]] \n] {
+        if {[string match "poly.4\t*" $l]} { set f [split $l \t]; lset f 5 0.155; set l [join $f \t] }
+        lappend lines $l
+    }
+    ::eflab::test::writefile [file join $d rules.tsv] "[join $lines \n]\n"
+    set r [::rt::check relaxed_check.py [file join [::rt::cases] g15_neck_m.gds] g15_neck_m [file join $d rules.tsv]]
+    list [::rt::summary $r] [::rt::summary [::rt::relaxed g15_neck_m]]
+} -result {{0 {RELAXED PASS 0} {}} {1 {RELAXED FAIL 3} poly.1a}}
+
+# The kit's Magic DRC (drc(full)) on the same cases: it bounds the gate length (poly.1a at the kit's
+# 0.15 um flags the 0.145 um gate) and flags the poly that widens at the diffusion edge (poly.4); the
+# 0.15 um gate with its neck shows no poly rule.  A lone cell with no tap shows LU.2 (toolchain note),
+# which is left out here.
+proc ::rt::magic_drc {cases} {
+    set d [::eflab::test::scratch rules_magic_drc]
+    set scr [file join $d drc.tcl]
+    ::eflab::test::writefile $scr {
+        foreach c $::env(RT_CASES) {
+            gds read [file join $::env(RT_DIR) $c.gds]
+            load $c
+            select top cell
+            drc on; drc style drc(full); drc euclidean on; drc check; drc catchup
+            set names {}
+            foreach {msg boxes} [drc listall why] {
+                if {[regexp {\(([^()]+)\)\s*$} $msg -> n] && $n ne "LU.2"} { lappend names $n }
+            }
+            puts "MAGICDRC $c [lsort -unique $names]"
+        }
+        quit -noprompt
+    }
+    lassign [::eflab::test::run env RT_CASES=$cases RT_DIR=[::rt::cases] magic -dnull -noconsole \
+        -rcfile [file join $::rt::pdk sky130A libs.tech magic sky130A.magicrc] $scr < /dev/null] rc out
+    set r [dict create]
+    foreach l [split $out \n] { if {[regexp {^MAGICDRC (\S+) ?(.*)$} $l -> c n]} { dict set r $c $n } }
+    foreach c $cases { if {![dict exists $r $c]} { error "Magic gave no result for $c (exit $rc): [string range $out end-400 end]" } }
+    return $r
+}
+test template.rule-table/kit-magic-drc-bounds-gate-length {Magic drc(full): the 0.145 um gate fails poly.1a, widening at the diffusion edge fails poly.4, the 0.15 um gate with its neck and the one-sided widening are clean} -body {
+    set r [::rt::magic_drc {g145 g15_widen_at_diff g15_ok g15_neck_e g15_side}]
+    list [dict get $r g145] [dict get $r g15_widen_at_diff] [dict get $r g15_ok] [dict get $r g15_neck_e] [dict get $r g15_side]
+} -result {poly.1a poly.4 {} {} {}}
+
 test template.rule-table/relaxed-missing-gds-errors {a missing GDS is an error, not a pass} -body {
     set r [::rt::check relaxed_check.py [file join [::rt::cases] nosuch.gds] nosuch]
     list [dict get $r rc] [string match "ERROR cannot read GDS*" [dict get $r last]]
@@ -385,6 +465,14 @@ foreach {tag text} {
     layer     "name\tkind\tlayers\tkit\tmargin\trelaxed\topt\nli.1\twidth\t67/20&\t0.17\t0.02\t0.19\t-\n"
     number    "name\tkind\tlayers\tkit\tmargin\trelaxed\topt\nli.1\twidth\t67/20\t0.17\t0.02\tx\t-\n"
     empty     "name\tkind\tlayers\tkit\tmargin\trelaxed\topt\n"
+    option    "name\tkind\tlayers\tkit\tmargin\trelaxed\topt\nli.1\twidth\t67/20\t0.17\t0.02\t0.19\tnosuch\n"
+    optvalue  "name\tkind\tlayers\tkit\tmargin\trelaxed\topt\nli.1\twidth\t67/20\t0.17\t0.02\t0.19\teach=1\n"
+    optrepeat "name\tkind\tlayers\tkit\tmargin\trelaxed\topt\npoly.1a\twidth\t66/20\t0.15\t0.02\t0.17\toutside=65/20,outside=65/20\n"
+    outlayer  "name\tkind\tlayers\tkit\tmargin\trelaxed\topt\npoly.1a\twidth\t66/20\t0.15\t0.02\t0.17\toutside=65/\n"
+    outspace  "name\tkind\tlayers\tkit\tmargin\trelaxed\topt\npoly.2\tspace\t66/20\t0.21\t0.02\t0.23\toutside=65/20\n"
+    zonealone "name\tkind\tlayers\tkit\tmargin\trelaxed\topt\npoly.8\textension\t66/20 65/20\t0.13\t0.02\t0.15\t-\npoly.1a\twidth\t66/20\t0.15\t0.02\t0.17\tgate_zone=poly.8\n"
+    zonerule  "name\tkind\tlayers\tkit\tmargin\trelaxed\topt\npoly.8\textension\t66/20 65/20\t0.13\t0.02\t0.15\t-\npoly.1a\twidth\t66/20\t0.15\t0.02\t0.17\toutside=65/20,gate_zone=poly.4|poly.8\n"
+    zoneempty "name\tkind\tlayers\tkit\tmargin\trelaxed\topt\npoly.1a\twidth\t66/20\t0.15\t0.02\t0.17\toutside=65/20,gate_zone=\n"
 } {
     test template.rule-table/relaxed-rules-$tag-errors "a rules file ($tag) that is missing or garbled is an error" -body [list \
         apply {{tag text} {

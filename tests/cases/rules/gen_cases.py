@@ -12,6 +12,11 @@ they exercise: li1 width 0.19, met1 spacing 0.16, met1 enclosure of mcon 0.05, l
 of licon 0.10, poly end-cap 0.15, met1 area 0.0996, licon spacing 0.19, ...  Every other case
 moves one dimension of it by 0.005 um past the relaxed value (suffix _m) or past the kit
 value (suffix _kit), or puts it exactly at the relaxed value (suffix _p).
+
+The field poly cases (fpw_*) and the gate cases (g15_*, g145) stand alone: poly.1a on field poly
+and the gate-continuation zone of EFLAB specification, section 3.3 revision 2, as read in
+template/rules.tcl (zone length E = max(relaxed poly.4, relaxed poly.8), 0.15 um with the
+present table).
 """
 import copy
 import os
@@ -75,6 +80,47 @@ def gatew(w):
     return s
 
 
+def fieldpoly(w):
+    """A field poly wire W wide and 1.0 um long, nothing else (poly.1a on field poly)."""
+    s = {k: {} for k in L}
+    s["poly"]["wire"] = (0.0, 0.0, w, 1.0)
+    return s
+
+
+def diagpoly(overlap):
+    """Two field poly squares 0.5 um wide joined corner to corner over OVERLAP x OVERLAP: the
+    joint is OVERLAP * sqrt(2) wide, a width seen only by the euclidean metric."""
+    s = {k: {} for k in L}
+    s["poly"]["a"] = (0.0, 0.0, 0.5, 0.5)
+    s["poly"]["b"] = (round(0.5 - overlap, 4), round(0.5 - overlap, 4), round(1.0 - overlap, 4),
+                      round(1.0 - overlap, 4))
+    return s
+
+
+def gate15(gl=0.15, neck=0.095, cap=0.15, wide=0.17, left=None, beside=None):
+    """A transistor of gate length GL (x = 0.40 .. 0.40+GL) on a diffusion 0.44 um tall
+    (y = 0 .. 0.44, 0.40 um of source/drain each side, nsdm around it): its poly runs gate-wide
+    NECK below the diffusion edge and CAP above the other edge, then widens to WIDE below the
+    neck for 0.50 um, centred on the gate (LEFT given: the wide part's left edge, so one-sided).
+    BESIDE = (width, length): between the neck and the wide part, a segment WIDTH wide (left edge
+    on the gate's) and LENGTH long.  The layer set and every other dimension pass the relaxed
+    rules."""
+    s = {k: {} for k in L}
+    x0 = 0.40
+    x1 = round(x0 + gl, 4)
+    s["diff"]["d"] = (0.0, 0.0, round(x1 + 0.40, 4), 0.44)
+    s["nsdm"]["n"] = (-0.2, -1.0, round(x1 + 0.60, 4), 0.84)
+    s["poly"]["gate"] = (x0, -neck, x1, round(0.44 + cap, 4))
+    y = -neck
+    if beside is not None:
+        bw, bl = beside
+        s["poly"]["beside"] = (x0, round(y - bl, 4), round(x0 + bw, 4), y)
+        y = round(y - bl, 4)
+    wl = round((x0 + x1) / 2 - wide / 2, 4) if left is None else left
+    s["poly"]["wide"] = (wl, round(y - 0.50, 4), round(wl + wide, 4), y)
+    return s
+
+
 def variant(**changes):
     """base() with boxes changed: key 'layer.name' -> box, or None to remove."""
     s = base()
@@ -124,6 +170,23 @@ CASES = {
     "gatew_p": gatew(0.44),
     "gatew_m": gatew(0.435),
     "gatew_kit": gatew(0.415),
+    # poly.1a on field poly (EFLAB specification, section 3.3 revision 2): wire 0.165 / 0.17 / 0.175
+    "fpw_0v165": fieldpoly(0.165),
+    "fpw_0v170": fieldpoly(0.17),
+    "fpw_0v175": fieldpoly(0.175),
+    # field poly joined corner to corner: 0.115 * sqrt(2) = 0.163 fails, 0.125 * sqrt(2) = 0.177 passes
+    "fpw_diag_m": diagpoly(0.115),
+    "fpw_diag_p": diagpoly(0.125),
+    # gate 0.15 with its gate-wide neck and end cap (zone E = max(relaxed poly.4, poly.8) = 0.15)
+    "g15_ok": gate15(),                           # neck 0.095, cap 0.15, widens 0.01 each side
+    "g15_neck_e": gate15(neck=0.15),              # neck exactly E
+    "g15_side": gate15(left=0.40),                # widens 0.02 on one side
+    "g15_neck_m": gate15(neck=0.155),             # neck E + 0.005: poly.1a
+    "g15_cap_m": gate15(cap=0.155),               # cap E + 0.005: poly.1a
+    "g15_neck_0v090": gate15(neck=0.09),          # widens 0.09 from the diffusion: poly.4
+    "g15_widen_at_diff": gate15(neck=0.0),        # widens at the diffusion edge: poly.4
+    "g15_beside": gate15(beside=(0.16, 0.055)),   # 0.16 wide beside the zone: poly.1a
+    "g145": gate15(gl=0.145),                     # below the kit's minimum L: not poly.1a's here
     # double cuts
     "dc_diff_one": variant(licon__sd2=None),                         # 0.53 of li1: two fit
     "dc_diff_nofit_one": variant(licon__sd2=None, li__sd=(0.07, 1.08, 0.44, 1.605)),

@@ -55,3 +55,36 @@ back across VGND.
 - Where it is checked: the grader's DRC runs on the cell between two tap cells and on a mirrored
   3 x 2 array with taps at both row ends (EFLAB specification §8.2); the block flow places taps with
   OpenROAD's `tapcell` at this distance and its DRC runs Magic's full style, which holds LU.2/LU.3.
+
+## Gate length and the relaxed poly width
+This is this project's reading of EFLAB specification, §3.3 (revision 2); the same text is in the
+comment of `template/rules.tcl`, and the grader's relaxed-rule check (`grader/relaxed_check.py`)
+implements it.
+- Gate length is not a drawing width: a transistor's channel length is its CoC length (never below
+  the type's minimum L of §2.2; `reports/coc.tsv`, column `l_coc_drawn_um`), and the kit's DRC alone
+  bounds it (Magic's and KLayout's poly.1a at the kit's 0.15 um). The grader's `coc_length` check
+  compares every drawn L with the table.
+- The relaxed poly width (poly.1a, kit 0.15 + 0.02 = 0.17 um) applies to field poly, i.e. poly
+  outside diffusion, except the gate's own continuation past the diffusion it gates, within a zone
+  of length E = max(relaxed poly.4, relaxed poly.8) from the diffusion edge along the gate's
+  direction, as wide as the gate (E = 0.15 um with the present table; the checker computes it from
+  the table's relaxed values). In that zone the width measured is the gate length, which the kit's
+  DRC bounds. Beyond the zone, field poly narrower than 0.17 um fails, and so does poly beside the
+  zone that is wider than the gate but narrower than 0.17 um.
+- Every other relaxed rule applies in full, among them poly extension past diffusion (poly.8,
+  0.15 um) and diffusion extension past the gate (poly.7, 0.27 um).
+- Why the zone: read literally, "poly outside diffusion at least 0.17 um wide" forbids every
+  0.15 um gate. A 0.15 um gate whose poly widens to 0.17 um exactly at the diffusion edge leaves a
+  0.01 um ledge of field poly touching the diffusion: Magic's full DRC flags it (poly.4, poly
+  spacing to diffusion < 0.075 um), as does the relaxed poly.4 (0.095 um); the kit's KLayout deck
+  passed it. So a short gate keeps its width for a neck of at least the relaxed poly.4 spacing
+  (0.095 um) past the diffusion edge before it widens, and its end cap (relaxed poly.8, 0.15 um)
+  is gate-wide; the zone admits both and no more. The conflict of the literal text with poly.4 is
+  reported in the issue note.
+- How the checker measures it: the width markers of poly at 0.17 um are clipped to outside the
+  diffusion and the zone, and any remainder is a violation. Where a marker is the euclidean
+  distance from a corner (at the step where the gate-wide neck meets wider field poly) and that
+  corner or the measured edge lies inside the diffusion or the zone, it is not a width of field
+  poly and does not count. A gate drawn at 0.145 um passes this checker; Magic's drc(full) flags it
+  (poly.1a). Cases just past each limit: `tests/test_rules.tcl` (GDS cases from
+  `tests/cases/rules/gen_cases.py`).
