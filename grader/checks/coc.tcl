@@ -1,9 +1,12 @@
 # Grader check coc_length (EFLAB specification §5.1, §10.2): every transistor of a logic cell is
 # drawn at the CoC length that the project's CoC bench found for its device type and width, at the
-# design supply (0.20 V) and the typical corner, among the lengths a cell may draw (column
-# l_coc_drawn_um: L at or above the relaxed poly width of §3.3; where the unconstrained CoC length
-# l_coc_um is shorter, the report says so).  The lengths are read from the committed CoC report
-# reports/coc.tsv (rebuilt and compared by the CoC tests), the devices from the extracted LVS netlist.
+# design supply (0.20 V) and the typical corner.  Under §3.3 revision 2 gate length is the device
+# parameter of §5, not a drawing width: the table's column l_coc_drawn_um is the CoC length among
+# lengths at or above the type's minimum L of §2.2 (the bench's l_draw_min_um; the gate-length
+# margin is 0), and the kit's DRC alone bounds the drawn length.  A gate one grid step (5 nm) off
+# its CoC length, shorter or longer, fails; so does a gate at the kit minimum where the CoC length
+# is longer (§10.2).  The lengths are read from the committed CoC report reports/coc.tsv (rebuilt
+# and compared by the CoC tests), the devices from the extracted LVS netlist.
 namespace eval eflab::check {}
 
 # The CoC table reader of the bench (bench/coc/coclib.tcl): errors on a missing file, a missing
