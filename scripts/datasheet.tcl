@@ -73,7 +73,7 @@ proc datasheet {cell} {
             append out "| $n | $t | $wv | $lv |\n"
         }
     }
-    append out "\nChannel lengths: the CoC lengths of reports/coc.tsv at 0.20 V, typical corner, among the lengths a\ncell may draw (EFLAB specification §5.1, §3.3).\n"
+    append out "\nChannel lengths: the CoC lengths of reports/coc.tsv at 0.20 V, typical corner (column l_coc_drawn_um),\nnever below the type's minimum L; gate length is bounded by the kit's DRC alone (EFLAB specification\n§5.1, §2.2, §3.3).\n"
     append out "\n## Timing and power (NLDM, Liberty files in lib/)\n\n"
     append out "Table point: input slew index 3, output load index 3 (of 5 x 5). Delays 50 %-50 %, transitions 20 %-80 %.\n\n"
     append out "| corner | slew idx 3 | load idx 3 | cell_rise | cell_fall | rise_transition | fall_transition | pin cap | leakage (mean; per state) | max_transition | max_capacitance |\n"

@@ -11,7 +11,7 @@ rect 0 0 276 510
 << nmos >>
 rect 97 220 180 388
 << pmos >>
-rect 122 580 156 668
+rect 124 580 154 668
 << ndiff >>
 rect 36 372 97 388
 rect 36 338 48 372
@@ -28,25 +28,26 @@ rect 180 236 195 270
 rect 229 236 241 270
 rect 180 220 241 236
 << pdiff >>
-rect 61 641 122 668
-rect 61 607 73 641
-rect 107 607 122 641
-rect 61 580 122 607
-rect 156 641 217 668
-rect 156 607 171 641
-rect 205 607 217 641
-rect 156 580 217 607
+rect 63 641 124 668
+rect 63 607 75 641
+rect 109 607 124 641
+rect 63 580 124 607
+rect 154 641 215 668
+rect 154 607 169 641
+rect 203 607 215 641
+rect 154 580 215 607
 << ndiffc >>
 rect 48 338 82 372
 rect 48 236 82 270
 rect 195 338 229 372
 rect 195 236 229 270
 << pdiffc >>
-rect 73 607 107 641
-rect 171 607 205 641
+rect 75 607 109 641
+rect 169 607 203 641
 << poly >>
-rect 122 668 156 698
-rect 122 513 156 580
+rect 124 668 154 698
+rect 124 550 154 580
+rect 122 513 156 550
 rect 66 493 180 513
 rect 66 459 80 493
 rect 114 459 180 493
@@ -62,14 +63,14 @@ rect 63 1003 121 1037
 rect 155 1003 213 1037
 rect 247 1003 276 1037
 rect 0 986 276 1003
-rect 69 641 111 986
-rect 69 607 73 641
-rect 107 607 111 641
-rect 69 572 111 607
-rect 167 641 247 676
-rect 167 607 171 641
-rect 205 607 247 641
-rect 167 572 247 607
+rect 71 641 113 986
+rect 71 607 75 641
+rect 109 607 113 641
+rect 71 572 113 607
+rect 165 641 247 676
+rect 165 607 169 641
+rect 203 607 247 641
+rect 165 572 247 607
 rect 28 493 134 513
 rect 28 459 80 493
 rect 114 459 134 493

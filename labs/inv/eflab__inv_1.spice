@@ -3,5 +3,5 @@
 * Port order equals the layout's port indices (A 1, Y 2, VGND 3, VPWR 4, VNB 5, VPB 6).
 .subckt eflab__inv_1 A Y VGND VPWR VNB VPB
 XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.415
-XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.44 l=0.17
+XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.44 l=0.15
 .ends eflab__inv_1

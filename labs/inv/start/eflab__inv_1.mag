@@ -11,16 +11,17 @@ rect 0 0 276 510
 << nmos >>
 rect 97 220 180 388
 << pmos >>
-rect 122 580 156 668
+rect 124 580 154 668
 << ndiff >>
 rect 36 220 97 388
 rect 180 220 241 388
 << pdiff >>
-rect 61 580 122 668
-rect 156 580 217 668
+rect 63 580 124 668
+rect 154 580 215 668
 << poly >>
-rect 122 668 156 698
-rect 122 513 156 580
+rect 124 668 154 698
+rect 124 550 154 580
+rect 122 513 156 550
 rect 97 388 180 513
 rect 97 190 180 220
 << locali >>

@@ -19,10 +19,11 @@ schematic); `tests/test_labs.tcl` regenerates it and compares. Do not edit by ha
 | device | type | W (um) | L (um) |
 |---|---|---|---|
 | XMN | sky130_fd_pr__nfet_01v8 | 0.84 | 0.415 |
-| XMP | sky130_fd_pr__pfet_01v8 | 0.44 | 0.17 |
+| XMP | sky130_fd_pr__pfet_01v8 | 0.44 | 0.15 |
 
-Channel lengths: the CoC lengths of reports/coc.tsv at 0.20 V, typical corner, among the lengths a
-cell may draw (EFLAB specification §5.1, §3.3).
+Channel lengths: the CoC lengths of reports/coc.tsv at 0.20 V, typical corner (column l_coc_drawn_um),
+never below the type's minimum L; gate length is bounded by the kit's DRC alone (EFLAB specification
+§5.1, §2.2, §3.3).
 
 ## Timing and power (NLDM, Liberty files in lib/)
 
