@@ -6,6 +6,28 @@ set root $::eflab::test::root
 source [file join $root template cells.tcl]
 set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
 
+# Devices {name type w l} of a hand-written schematic (one device per line, w= and l= last).
+proc schematic_devices {file} {
+    set r {}
+    foreach line [split [::eflab::test::readfile $file] \n] {
+        if {[regexp -nocase {^(X\S+)\s.*\s(sky130_fd_pr__\S+)\s+w=(\S+)\s+l=(\S+)\s*$} $line -> n t w l]} {
+            lappend r [list $n $t [format %.4f $w] [format %.4f $l]]
+        }
+    }
+    lsort $r
+}
+# Devices {name type w l} of the table under "## Devices" in a lab README.
+proc readme_devices {file} {
+    set r {}; set in 0
+    foreach line [split [::eflab::test::readfile $file] \n] {
+        if {[regexp {^## } $line]} { set in [expr {[string trim $line] eq "## Devices"}] }
+        if {$in && [regexp {^\|\s*(X\S+)\s*\|\s*(\S+)\s*\|\s*(\S+)\s*\|\s*(\S+)\s*\|\s*$} $line -> n t w l]} {
+            lappend r [list $n $t [format %.4f $w] [format %.4f $l]]
+        }
+    }
+    lsort $r
+}
+
 foreach c [eflab::cells::names logic] {
     set lab [eflab::cells::get $c lab]
     set labname [file tail $lab]
@@ -21,6 +43,11 @@ foreach c [eflab::cells::names logic] {
         set s [::eflab::test::readfile [file join $root [eflab::cells::get $c schematic]]]
         list [regexp {NGSPICE file created from|\.ext - technology} $s] [regexp -line "^\\.subckt $c " $s] [regexp -nocase {written by hand} $s]
     } -result {0 1 1}
+    test lab.$labname/readme-devices-equal-schematic "the device table of the lab's README equals the hand-written schematic's devices (type, W, L)" -body {
+        set sch [schematic_devices [file join $root [eflab::cells::get $c schematic]]]
+        set doc [readme_devices [file join $root $lab README.md]]
+        list [expr {[llength $sch] > 0}] [expr {$doc eq $sch ? "equal" : "README $doc, schematic $sch"}]
+    } -result {1 equal}
     test lab.$labname/start-is-incomplete "the starting .mag holds fewer shapes than the reference and no signal pin" -body {
         set r [::eflab::test::readfile [file join $root [eflab::cells::get $c mag]]]
         set s [::eflab::test::readfile [file join $root [eflab::cells::get $c start]]]

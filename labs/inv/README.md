@@ -5,10 +5,23 @@ Complete the starting layout `start/eflab__inv_1.mag` into an inverter Y = !A on
 template (`template/template.md`) that the grader scores in full. The reference answer is
 `eflab__inv_1.mag`; the schematic you must match is `eflab__inv_1.spice` (written by hand).
 
+## Devices
+The devices of the hand-written schematic `eflab__inv_1.spice` (W and L in um); the channel
+lengths are the CoC lengths of `reports/coc.tsv` for each type and width at 0.20 V, typical corner.
+
+| device | type | W | L |
+|---|---|---|---|
+| XMN | sky130_fd_pr__nfet_01v8 | 0.84 | 0.415 |
+| XMP | sky130_fd_pr__pfet_01v8 | 0.44 | 0.15 |
+
 ## What the starting layout holds
 The template frame (met1 and li1 rails with their mcon, n-well, implant bands, the fixed outline
-of 3 sites = 1.38 um), the n-channel device (sky130_fd_pr__nfet_01v8, W = 0.84 um) and the
-p-channel device (sky130_fd_pr__pfet_01v8, W = 0.42 um) with their gates, and the power pins.
+of 3 sites = 1.38 um), the n-channel and the p-channel device of the table above with their gates,
+and the power pins. The p-channel gate is 0.15 um long, the kit's minimum, below the relaxed poly
+width of 0.17 um: its poly stays gate-wide for 0.15 um below the diffusion (the neck) and in its
+0.15 um end cap above it, and is 0.17 um wide beyond the neck (`template/template.md`, "Gate length
+and the relaxed poly width"). Keep that shape when you join the gates: field poly you add is at
+least 0.17 um wide, and poly that widens right at the diffusion edge fails poly.4.
 
 ## What you add
 1. Diffusion contacts (ndiffc, pdiffc) on both sides of each gate: two cuts wherever two fit
