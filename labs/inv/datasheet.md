@@ -31,8 +31,8 @@ Table point: input slew index 3, output load index 3 (of 5 x 5). Delays 50 %-50 
 
 | corner | slew idx 3 | load idx 3 | cell_rise | cell_fall | rise_transition | fall_transition | pin cap | leakage (mean; per state) | max_transition | max_capacitance |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss_n40C_0v20 | 64000 us | 9.5 ff | 9.53e+04 us | 5.58e+04 us | 7.25e+04 us | 2.55e+04 us | 2.42 ff | 9.92e-06 (!A 1.58e-05; A 4.07e-06) pW | 520000 us | 38 ff |
-| tt_025C_0v20 | 88 us | 9.6 ff | 55.1 us | 153 us | 43.4 us | 131 us | 2.47 ff | 0.0629 (!A 0.0119; A 0.114) pW | 950 us | 39 ff |
+| ss_n40C_0v20 | 31000 us | 9.3 ff | 3.22e+04 us | 3.61e+04 us | 1.82e+04 us | 2.17e+04 us | 2.39 ff | 1.76e-05 (!A 1.5e-05; A 2.01e-05) pW | 150000 us | 37 ff |
+| tt_025C_0v20 | 58 us | 9.5 ff | 20.4 us | 146 us | 30.2 us | 150 us | 2.43 ff | 0.226 (!A 0.0119; A 0.439) pW | 1100 us | 38 ff |
 
 Liberty files exist so far for: ss_n40C_0v20, tt_025C_0v20. The other supplies and
 corners of EFLAB specification §8.7 are on the unmet list.
