@@ -23,26 +23,48 @@ The judges of every report are in `block/gates.tcl`; tests in `tests/test_block.
 
 ## Results of `make block`
 
-Run: `make block` inside `make test` of `HOME=$(mktemp -d) bash .ci/run` on a clean clone of commit
-326fded (this machine, 8 cores shared with other work), rows from `build/results/block.tsv`.
-Each gate is written as `block.spine.<gate>`; the specification's rows `block.<gate>` speak of the
-whole block of §9.1 and stay on the unmet list until the nand2, nor2 and a21oi rings and the
-release cells of §6.2 are in it.
+Run: `make block` in a working tree at commit af9dfdb (clean; this machine, 8 cores shared with
+other work; not a `.ci/run` clone), rows from `build/results/block.tsv`. The committed cells at
+that commit: `eflab__inv_1` with its pfet at L 0.150 um (EFLAB specification, §3.3 revision 2) and
+the Liberty files made by `make char` at dc4afa1. `make block` exited 2: the tt STA step failed
+(below). Each gate is written as `block.spine.<gate>`; the specification's rows `block.<gate>`
+speak of the whole block of §9.1 and stay on the unmet list until the nand2, nor2 and a21oi rings
+and the release cells of §6.2 are in it.
 
 | gate | result |
 | --- | --- |
-| block.spine.pnr | met: 0 router violations; 4 rows filled, tap cells at both row ends, largest tap distance 27.60 um (limit 27.60) |
-| block.spine.drc-magic | met: drc(full) 0 errors |
-| block.spine.drc-klayout | met: 0 errors in 236 categories |
-| block.spine.lvs | met: circuits match uniquely, pins VGND VPWR out, no property error |
-| block.spine.sim.tt_025C_0v20 | met: 438.647 Hz over 5 periods after the start-up; `out`: lowest peak 0.2021 V, highest trough 0.0010 V (limits 0.18 / 0.02 V) |
-| block.spine.sim.ss_n40C_0v20 | met: 0.604319 Hz; `out`: lowest peak 0.2016 V, highest trough -0.0030 V |
-| block.spine.sta-vs-sim | met: tt 438.65 Hz simulated, OpenSTA period 2.349 ms (425.72 Hz), 3.0 % apart; ss 0.60432 Hz simulated, OpenSTA period 1.6192 s (0.61758 Hz), 2.1 % apart (limit 10 %, §9.3) |
-| block.timing-setup | met: SDC and corner/RC pairs equal §9.4 and §4.3; derates applied (arrival ratios 0.9500/1.0500); input slew 88 us (tt) / 64000 us (ss), the 3rd slew index; output load 9.86 fF (tt) / 9.67 fF (ss) = 4 x the pin capacitance of eflab__inv_1 |
+| block.spine.pnr | met: 0 router violations; 4 rows filled, taps at both row ends, largest tap distance 27.60 um (limit 27.60) |
+| block.spine.drc-magic | met: Magic drc(full): 0 errors |
+| block.spine.drc-klayout | met: KLayout deck: 0 errors in 236 categories |
+| block.spine.lvs | met: netgen: circuits match uniquely, pins VGND VPWR out |
+| block.spine.sim.tt_025C_0v20 | met: 551.517 Hz over 5 periods; `out`: lowest peak 0.2012 V, highest trough 0.0058 V (limits 0.18 / 0.02 V) |
+| block.spine.sim.ss_n40C_0v20 | met: 1.36633 Hz; `out`: lowest peak 0.2028 V, highest trough -0.0024 V |
+| block.spine.sta-vs-sim | **unmet**: tt: STA could not run, `block sta: OpenSTA did not time the ring through stage 9 (rise start: 253.610687 after 255.290802)`; ss 1.3663 Hz simulated, OpenSTA period 0.68843 s (1.4526 Hz), 5.9 % apart (limit 10 %, §9.3) |
+| block.timing-setup | **unmet**: tt: STA could not run (the same message); ss: derates applied (arrival ratios 0.9500/1.0500), input slew 31000 us (the 3rd slew index), output load 9.55 fF = 4 x the pin capacitance of eflab__inv_1 (2.38823 fF) |
 
-Step times of that run (`build/block/summary.txt`): netlist 0.0 s, LEFs 0.3 s, place and route
-0.7 s, merge and Magic DRC 0.8 s, KLayout 3.7 s, extraction 2.4 s, LVS 0.1 s, STA 0.2 s per
-corner, simulation 14.9 s (both corners in parallel), total 23.0 s.
+Why the tt STA failed (read off a copy of `block/sta.tcl` at af9dfdb with one `puts` per stage
+added, printing each stage's arrival and input slews, run by hand with `openroad -no_init -exit`
+on the same routed block and `lib/eflab_tt_025C_0v20.lib`; the copy is not committed and the
+committed script was not changed): the
+arrival at stage 9 (253.61 us) comes before the arrival at stage 8 (255.29 us), i.e. stage 8's
+A fall -> Y rise delay is negative (-1.68 us). Its input falls with a 71.5 us slew, past slew index
+3 (58 us) of `lib/eflab_tt_025C_0v20.lib`, and the table's cell_rise entries at slew index 4 and 5
+are negative (-68.6 us ... -480.6 us; 8 negative cell_rise entries in the file, 3 in the file of
+the 0.170 um pfet before it): with the pfet at L 0.150 um and W 0.44 um against the nfet at
+W 0.84 um, L 0.415 um, the output crosses VDD/2 before a slowly falling input does. So the check
+"arrivals strictly increase along the ring", meant to catch a ring that OpenSTA cut, here fails on
+a negative stage delay instead; its message names the wrong cause. Negative delay entries also
+break the range rule of §8.7 (no delay or transition entry is negative), which
+`bench/char/libcheck.tcl content` does not check yet. Both are left open: the re-size of the
+inverter is a later issue, and the check was not loosened.
+
+Figures of the previous report, for comparison (commit 326fded, pfet at L 0.170 um, `make block`
+inside `.ci/run`): sim tt 438.647 Hz, ss 0.604319 Hz; OpenSTA tt 425.72 Hz (3.0 % apart), ss
+0.61758 Hz (2.1 % apart).
+
+Step times of the run at af9dfdb (`build/block/summary.txt`): netlist 0.0 s, LEFs 0.5 s, place and
+route 1.2 s, merge and Magic DRC 1.5 s, KLayout 4.8 s, extraction 2.1 s, LVS 0.0 s, STA 0.2 s per
+corner (tt failed), simulation 17.9 s (both corners in parallel), total 28.1 s.
 
 The STA part is also tested on `tests/cases/block/tiny.lib`, a made-up Liberty written for the
 tests only; its period is not a figure of the library.
@@ -85,6 +107,10 @@ one slew index) on `[all_inputs]` (the ring has no input port, so the list is em
 `rules.openrcx.sky130A.max.calibre`.
 
 ## Not done / open
+
+- The tt STA step fails since the inverter's pfet went to L 0.150 um (results above): negative
+  cell_rise entries in the tt Liberty file; rows block.spine.sta-vs-sim and block.timing-setup
+  are unmet for that reason until the inverter is re-sized or the characterisation changes.
 
 - The block of §9.1: rings of nand2, nor2 and a21oi (29 stages each, other inputs tied by
   eflab__conb_1) and the release cells of §6.2 (inv_2, inv_4, buf_2 buffering ring taps) are not
