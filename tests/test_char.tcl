@@ -188,7 +188,10 @@ test function/reference-passes "the inverter's RC netlist matches its model at b
 
 test function/wrong-model-fails "a model that is a buffer fails (the netlist inverts)" -body {
     lassign [::t::func [::eflab::test::scratch func-buf] -cell eflab__inv_1 -netlist [::t::netlist] -model [file join $::t::cases eflab__inv_1_buf.v]] rc o
-    list $rc [regexp {the model gives Y = 1 for inputs 1} $o] [regexp {tt_025C_0v20 inputs 0: Y = 0.19997 V reads 1, the model gives 0} $o]
+    # the netlist's output at input 0 reads 1 (within the swing of §8.4 at 0.20 V), against the model's 0
+    set y ""
+    regexp {tt_025C_0v20 inputs 0: Y = (\S+) V reads 1, the model gives 0} $o -> y
+    list $rc [regexp {the model gives Y = 1 for inputs 1} $o] [expr {[string is double -strict $y] && $y >= (1.0 - [::eflab::test::spec 8.4.swing_fraction]) * [::eflab::test::spec 4.1.design_supply_v]}]
 } -result {1 1 1}
 
 test function/undriven-model-fails "a model whose output is z fails" -body {

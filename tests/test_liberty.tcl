@@ -29,6 +29,13 @@ proc ::t::patched_libdir {name patch} {
     file copy [::t::committed ss_n40C_0v20] $d
     return $d
 }
+# The value a Liberty fault patch plants, read from its header "(OLD -> NEW)" (the patch is
+# rewritten by `make char-update` with the figures of the new file), quoted for a regexp.
+proc ::t::planted {patch} {
+    set h [::eflab::test::readfile [file join $::t::root tests faults $patch]]
+    if {![regexp {\(([0-9.eE+-]+) -> ([^)\s]+)\)} $h -> old new]} { error "$patch: no (OLD -> NEW) in its header" }
+    regsub -all {[][\\.^$*+?(){}|]} $new {\\&}
+}
 # The grader's checks, in tclsh, with a run folder whose regeneration is the one of `make char`.
 proc ::t::grader {} {
     if {[namespace exists ::eflab::charcheck]} return
@@ -81,7 +88,7 @@ test fault.liberty-delay-halved/liberty-check-fails "the grader's liberty check 
     ::eflab::test::with_env EFLAB_LIBERTY_DIR $d {
         lassign [eflab::charcheck::liberty [::t::ctx fault-halved-liberty-ctx]] v detail
     }
-    list $v [regexp {cell_rise\(eflab_delay_5x5\)/values\[3,3\]: committed 27\.} $detail]
+    list $v [regexp "cell_rise\\(eflab_delay_5x5\\)/values\\\[3,3\\\]: committed [::t::planted liberty-delay-halved.patch]\[ ,\]" $detail]
 } -result {FAIL 1}
 
 test fault.liberty-delay-halved/resim-check-fails "the grader's resim check fails on the halved entry" -body {
@@ -107,7 +114,7 @@ test liberty/garbled-line-fails "a garbled number in the committed file: compari
     lassign [::t::libcheck compare $f [::t::regen tt_025C_0v20] eflab__inv_1] rc1 o1
     lassign [::t::libcheck sta $f] rc2 o2
     lassign [::t::resim [::eflab::test::scratch garbled-resim] --liberty $f] rc3 o3
-    list $rc1 [regexp {non-numeric value '27\.[0-9]+x'} $o1] $rc2 [regexp {libcheck: FAIL .*not a float} $o2] \
+    list $rc1 [regexp "non-numeric value '[::t::planted liberty-garbled-line.patch]'" $o1] $rc2 [regexp {libcheck: FAIL .*not a float} $o2] \
         $rc3 [regexp {resim: FAIL could not run: .*non-numeric} $o3]
 } -result {1 1 1 1 1 1}
 
