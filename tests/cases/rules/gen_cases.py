@@ -116,7 +116,8 @@ def gate15(gl=0.15, neck=0.095, cap=0.15, wide=0.17, left=None, beside=None):
         bw, bl = beside
         s["poly"]["beside"] = (x0, round(y - bl, 4), round(x0 + bw, 4), y)
         y = round(y - bl, 4)
-    wl = round((x0 + x1) / 2 - wide / 2, 4) if left is None else left
+    # centred on the gate, on the 5 nm grid
+    wl = round(round(((x0 + x1) / 2 - wide / 2) / 0.005) * 0.005, 4) if left is None else left
     s["poly"]["wide"] = (wl, round(y - 0.50, 4), round(wl + wide, 4), y)
     return s
 
