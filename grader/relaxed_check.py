@@ -314,6 +314,12 @@ def check_width_outside(f, rule, reg, d):
         f1, x1 = split_pair_edge(e1, e2)
         f2, x2 = split_pair_edge(e2, e1)
         rest = db.Region()
+        if f1 is None and f2 is None and not x1 and not x2:
+            # both edges degenerate (never seen from KLayout): the marker's box, unless inside KEEP
+            box = ep.bbox()
+            if not point_within(box.center(), keep):
+                boxes.append(box)
+            continue
         if f1 is not None and f2 is not None:
             rest += db.Region(db.EdgePair(f1, f2).polygon(0)) - keep
         for part, p in x1 + x2:
