@@ -226,6 +226,21 @@ foreach c $corners {
 }
 # A miss is a figure (not a failure); a comparison that could not run fails.
 result block.sta-vs-sim [expr {$fig_ok ? "PASS" : "FAIL"}] [join $figs "; "] [expr {!$cannot}]
+# Negative stage delays in the STA trips come from negative delay entries of the Liberty tables at
+# the slews the ring's stages see (EFLAB specification §8.7 allows none): a figure on the unmet list.
+foreach c $corners {
+    lassign [dict get $sta $c] s d kv
+    if {$s ne "PASS"} continue
+    if {![dict exists $kv negative_stage_delays] || ![string is integer -strict [dict get $kv negative_stage_delays]]} {
+        result block.sta-vs-sim FAIL "could not run: sta_$c.txt has no negative_stage_delays count"; continue
+    }
+    set nneg [dict get $kv negative_stage_delays]
+    if {$nneg > 0} {
+        puts $rh "block.spine.sta-negative-delay.$c\tunmet\t$nneg negative stage delay(s) in OpenSTA's ring trips at $c, from negative delay entries of the Liberty table (EFLAB specification §8.7): [dict get $kv negative_stage_delay_detail]"
+    } else {
+        puts $rh "block.spine.sta-negative-delay.$c\tmet\tevery stage delay of OpenSTA's ring trips is positive"
+    }
+}
 
 set specf [file normalize [file join $root .. shared spec eflab-spec.tcl]]
 if {![file exists $specf]} {

@@ -82,15 +82,29 @@ proc arr {i tr minmax} {
     get_property [get_pins $pin] arrival_${minmax}_$t
 }
 
+# The chain must reach every stage: a timing path from the broken stage's output through each
+# other stage's input (find_timing_paths -through; an input where OpenSTA restarted or cut the
+# ring has none).  Checked once, before the evaluations.
+proc reach_check {} {
+    for {set i 1} {$i <= $::n} {incr i} {
+        set pin [expr {$i == $::n ? "$::brk/A" : "x$i/A"}]
+        set p [find_timing_paths -from [get_pins $::brk/Y] -through [get_pins $pin] -unconstrained -path_delay max]
+        if {![llength $p]} { fail "OpenSTA did not time the ring through stage $i: no path from $::brk/Y through $pin" }
+    }
+}
+# Stage delays of the last evaluation that are negative (the table's delay at the slew the stage
+# sees is below zero; EFLAB specification §8.7 allows no negative delay entry): a list of
+# "stage edge delay" items, written to the report, judged by block/run.tcl as a figure.
+set negative {}
 # One evaluation: the two trips (max arrivals) with the current start slews.
 proc trips {} {
     report_checks -unconstrained > /dev/null
-    # The chain must reach every stage: arrivals strictly increase along the ring.
+    set ::negative {}
     foreach tr {rise fall} {
         set prev [arr 1 $tr max]
         for {set i 2} {$i <= $::n} {incr i} {
             set a [arr $i $tr max]
-            if {!($a > $prev)} { fail "OpenSTA did not time the ring through stage $i ($tr start: $a after $prev)" }
+            if {!($a > $prev)} { lappend ::negative [list [expr {$i - 1}] $tr [expr {$a - $prev}] [arr [expr {$i - 1}] $tr max]] }
             set prev $a
         }
     }
@@ -100,6 +114,7 @@ proc trips {} {
     list $trip_r $trip_f $s_r $s_f
 }
 
+reach_check
 # Nominal: derates back to 1.0.
 set_timing_derate -early 1.0
 set_timing_derate -late 1.0
@@ -143,5 +158,9 @@ puts $h "iterations $it"
 puts $h "trip_rise_s [expr {$trip_r * $s_per_ui}]"
 puts $h "trip_fall_s [expr {$trip_f * $s_per_ui}]"
 puts $h "period_s [expr {$p * $s_per_ui}]"
+puts $h "negative_stage_delays [llength $negative]"
+if {[llength $negative]} {
+    puts $h "negative_stage_delay_detail [join [lmap x $negative { lassign $x st tr d a; format {stage x%d (%s-start trip) %.4g s} $st $tr [expr {$d * $s_per_ui}] }] {; }]"
+}
 close $h
 puts "block sta: $corner period [expr {$p * $s_per_ui}] s ($it evaluations)"

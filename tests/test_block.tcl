@@ -612,6 +612,21 @@ test block.timing-setup/applied-on-tiny-liberty {the SDC applied by OpenSTA on t
     set kv [tiny_sta]
     list [st [eflab::gate::timing_applied $kv [specdict] tt]] [dict get $kv sdc_input_slew] [dict get $kv sdc_load]
 } -result {PASS 4000 3.0}
+test block.sta-vs-sim/sta-tiny-no-negative-delay {STA on the tiny Liberty (positive delays only) reports no negative stage delay} -body {
+    dict get [tiny_sta] negative_stage_delays
+} -result 0
+test block.sta-vs-sim/sta-reach-check-fails-on-a-cut {a copy of sta.tcl with a second stage disabled (tests/faults/sta-second-cut.patch) fails naming the first stage it did not reach} -body {
+    set d [::eflab::test::scratch block.sta-vs-sim/cut]
+    file mkdir [file join $d blk block]
+    foreach f [glob -directory [file join $::blk_root block] *] { file copy $f [file join $d blk block] }
+    ::eflab::test::patched_copy [file join $::blk_root block sta.tcl] [file join $::eflab::test::root tests faults sta-second-cut.patch] [file join $d blk block]
+    set ::env(EFLAB_BLOCK_ODB) [bbuild pnr ring.odb]
+    set ::env(EFLAB_BLOCK_LIB) [bcase tiny.lib]
+    set ::env(EFLAB_BLOCK_CORNER) tt_025C_0v20
+    set ::env(EFLAB_BLOCK_OUT) [file join $d out]
+    lassign [::eflab::test::run openroad -no_init -exit [file join $d blk block sta.tcl]] rc out
+    list [expr {$rc != 0}] [string match {*did not time the ring through stage 6*} $out] [file exists [file join $d out sta_tt_025C_0v20.txt]]
+} -result {1 1 0}
 test block.sta-vs-sim/sta-liberty-without-inv-cap {STA fails when the Liberty file has no eflab__inv_1 A capacitance} -body {
     set d [::eflab::test::scratch block.sta-vs-sim/nocap]
     set lib [wr [file join $d t.lib] [string map {"capacitance : 0.75 ;" ""} [rd [bcase tiny.lib]]]]
