@@ -23,11 +23,11 @@ The judges of every report are in `block/gates.tcl`; tests in `tests/test_block.
 
 ## Results of `make block`
 
-Run: `make block` in a working tree at commit af9dfdb (clean; this machine, 8 cores shared with
-other work; not a `.ci/run` clone), rows from `build/results/block.tsv`. The committed cells at
-that commit: `eflab__inv_1` with its pfet at L 0.150 um (EFLAB specification, §3.3 revision 2) and
-the Liberty files made by `make char` at dc4afa1. `make block` exited 2: the tt STA step failed
-(below). Each gate is written as `block.spine.<gate>`; the specification's rows `block.<gate>`
+Run: `make block` in a working tree at commit e4485f6 (clean apart from the CoC bench's files, which
+the block does not read; this machine, 8 cores shared with other work; not a `.ci/run` clone), rows
+from `build/results/block.tsv`. The committed cells at that commit: `eflab__inv_1` with its pfet at
+L 0.150 um (EFLAB specification, §3.3 revision 2) and the Liberty files made by `make char` at
+dc4afa1. Each gate is written as `block.spine.<gate>`; the specification's rows `block.<gate>`
 speak of the whole block of §9.1 and stay on the unmet list until the nand2, nor2 and a21oi rings
 and the release cells of §6.2 are in it.
 
@@ -38,33 +38,33 @@ and the release cells of §6.2 are in it.
 | block.spine.drc-klayout | met: KLayout deck: 0 errors in 236 categories |
 | block.spine.lvs | met: netgen: circuits match uniquely, pins VGND VPWR out |
 | block.spine.sim.tt_025C_0v20 | met: 551.517 Hz over 5 periods; `out`: lowest peak 0.2012 V, highest trough 0.0058 V (limits 0.18 / 0.02 V) |
-| block.spine.sim.ss_n40C_0v20 | met: 1.36633 Hz; `out`: lowest peak 0.2028 V, highest trough -0.0024 V |
-| block.spine.sta-vs-sim | **unmet**: tt: STA could not run, `block sta: OpenSTA did not time the ring through stage 9 (rise start: 253.610687 after 255.290802)`; ss 1.3663 Hz simulated, OpenSTA period 0.68843 s (1.4526 Hz), 5.9 % apart (limit 10 %, §9.3) |
-| block.timing-setup | **unmet**: tt: STA could not run (the same message); ss: derates applied (arrival ratios 0.9500/1.0500), input slew 31000 us (the 3rd slew index), output load 9.55 fF = 4 x the pin capacitance of eflab__inv_1 (2.38823 fF) |
+| block.spine.sim.ss_n40C_0v20 | met: 1.36632 Hz; `out`: lowest peak 0.2028 V, highest trough -0.0024 V |
+| block.spine.sta-vs-sim | met: tt 551.52 Hz simulated, OpenSTA period 1.9082 ms (524.07 Hz), 5.2 % apart; ss 1.3663 Hz simulated, OpenSTA period 0.68843 s (1.4526 Hz), 5.9 % apart (limit 10 %, §9.3) |
+| block.spine.sta-negative-delay.tt_025C_0v20 | **unmet** (a figure, on the unmet list): 1 negative stage delay in OpenSTA's ring trips, stage x8 (rise-start trip) -1.68 us |
+| block.spine.sta-negative-delay.ss_n40C_0v20 | met: every stage delay positive |
+| block.timing-setup | met: SDC and corner/RC pairs equal §9.4/§4.3; derates applied (arrival ratios 0.9500/1.0500); input slew 58 us (tt) / 31000 us (ss), the 3rd slew index; output load 9.71 fF (tt) / 9.55 fF (ss) = 4 x the pin capacitance of eflab__inv_1 |
 
-Why the tt STA failed (read off a copy of `block/sta.tcl` at af9dfdb with one `puts` per stage
-added, printing each stage's arrival and input slews, run by hand with `openroad -no_init -exit`
-on the same routed block and `lib/eflab_tt_025C_0v20.lib`; the copy is not committed and the
-committed script was not changed): the
-arrival at stage 9 (253.61 us) comes before the arrival at stage 8 (255.29 us), i.e. stage 8's
-A fall -> Y rise delay is negative (-1.68 us). Its input falls with a 71.5 us slew, past slew index
-3 (58 us) of `lib/eflab_tt_025C_0v20.lib`, and the table's cell_rise entries at slew index 4 and 5
-are negative (-68.6 us ... -480.6 us; 8 negative cell_rise entries in the file, 3 in the file of
-the 0.170 um pfet before it): with the pfet at L 0.150 um and W 0.44 um against the nfet at
-W 0.84 um, L 0.415 um, the output crosses VDD/2 before a slowly falling input does. So the check
-"arrivals strictly increase along the ring", meant to catch a ring that OpenSTA cut, here fails on
-a negative stage delay instead; its message names the wrong cause. Negative delay entries also
-break the range rule of §8.7 (no delay or transition entry is negative), which
-`bench/char/libcheck.tcl content` does not check yet. Both are left open: the re-size of the
-inverter is a later issue, and the check was not loosened.
+The negative stage delay: stage x8's input falls with a 71.5 us slew, past slew index 3 (58 us)
+of `lib/eflab_tt_025C_0v20.lib`, whose cell_rise entries at slew index 4 and 5 are negative
+(-68.6 us ... -480.6 us; 8 negative cell_rise entries in the file, 3 in the file of the 0.170 um
+pfet before it): with the pfet at L 0.150 um and W 0.44 um against the nfet at W 0.84 um, L 0.415 um,
+the output crosses VDD/2 before a slowly falling input does (found at af9dfdb by a copy of
+`block/sta.tcl` printing each stage's arrival and input slew, run by hand; that copy is not
+committed). Until e4485f6 the script judged "OpenSTA timed the whole ring" by arrivals that
+strictly increase along the ring, which such a stage breaks although the ring was timed; the script
+now asks OpenSTA for a timing path from x0/Y through every stage's input (a copy with a second stage
+disabled, tests/faults/sta-second-cut.patch, fails naming stage 6), and writes negative stage delays
+as the figure row above. Negative delay entries break the range rule of §8.7 (no delay or transition
+entry is negative), which `bench/char/libcheck.tcl content` does not check yet; the inverter's
+re-size and the table ranges are later issues.
 
 Figures of the previous report, for comparison (commit 326fded, pfet at L 0.170 um, `make block`
 inside `.ci/run`): sim tt 438.647 Hz, ss 0.604319 Hz; OpenSTA tt 425.72 Hz (3.0 % apart), ss
 0.61758 Hz (2.1 % apart).
 
-Step times of the run at af9dfdb (`build/block/summary.txt`): netlist 0.0 s, LEFs 0.5 s, place and
-route 1.2 s, merge and Magic DRC 1.5 s, KLayout 4.8 s, extraction 2.1 s, LVS 0.0 s, STA 0.2 s per
-corner (tt failed), simulation 17.9 s (both corners in parallel), total 28.1 s.
+Step times of the run at e4485f6 (`build/block/summary.txt`): netlist 0.0 s, LEFs 0.6 s, place and
+route 1.2 s, merge and Magic DRC 1.4 s, KLayout 4.9 s, extraction 2.8 s, LVS 0.1 s, STA 0.2 and
+0.3 s, simulation 19.0 s (both corners in parallel), total 30.0 s.
 
 The STA part is also tested on `tests/cases/block/tiny.lib`, a made-up Liberty written for the
 tests only; its period is not a figure of the library.
@@ -92,7 +92,7 @@ trip likewise. Each trip is half a period: period = rise trip + fall trip. The s
 set (`set_assigned_transition`) to x0's own output slews and the sum repeated until it changes by
 less than 1e-6 (at most 8 evaluations). The period is taken with derates set back to 1.0; with the
 SDC's derates on, the arrivals are checked to scale by 1.05 (late) and 0.95 (early). The script
-checks that the arrivals increase through every stage (OpenSTA timed the whole ring). Observed
+checks that OpenSTA has a timing path from x0/Y through every stage's input (it timed the whole ring). Observed
 while writing it: OpenSTA cut the loop at x0 on its own whichever stage was disabled (disabling x5
 left x0/Y as the start and x6..x28 untimed), so the break stage is x0 and the check fails the run
 if another cut appears.
