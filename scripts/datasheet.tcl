@@ -6,6 +6,7 @@
 # difference; exits 1 too when a view is missing or a figure cannot be read.
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root template cells.tcl]
+source [file join $root bench coc coclib.tcl]
 set check 0
 if {[lindex $argv 0] eq "-check"} { set check 1; set argv [lrange $argv 1 end] }
 set cells [expr {[llength $argv] ? $argv : [eflab::cells::names logic]}]
@@ -74,6 +75,24 @@ proc datasheet {cell} {
         }
     }
     append out "\nChannel lengths: the CoC lengths of reports/coc.tsv at 0.20 V, typical corner (column l_coc_drawn_um),\nnever below the type's minimum L; gate length is bounded by the kit's DRC alone (EFLAB specification\n§5.1, §2.2, §3.3).\n"
+    # The CoC bench's plots beside reports/coc.md: CoC against L of each device type the cell uses,
+    # and the ring frequency against L of the bench's transient check for this lab's gate.
+    set types {}
+    foreach line [split $sch \n] { if {[regexp {\s(sky130_fd_pr__\S+)\s+w=} $line -> t]} { lappend types $t } }
+    set links {}
+    foreach t [lsort -unique $types] {
+        set f [file join reports coc-cocl-[coc::code $t].svg]
+        if {![file exists [file join $root $f]]} { error "no CoC plot $f for $t (run make coc and make coc-update)" }
+        lappend links "\[$t\](../../$f)"
+    }
+    append out "\nCoC against L at 0.20 V, typical corner, one curve per width (reports/coc.md, EFLAB specification §5.2):\n[join $links {, }].\n"
+    set rl {}
+    foreach f [lsort [glob -nocomplain -directory [file join $root reports] coc-ring-[file tail $lab]-*.svg]] {
+        lappend rl "\[[file tail $f]\](../../reports/[file tail $f])"
+    }
+    if {[llength $rl]} {
+        append out "Transient check of the CoC bench for this gate (29-stage ring at 0.20 V typical, the bench's device\npair and finger widths; reports/coc.md, §5.5): ring frequency against L, [join $rl {, }].\n"
+    }
     append out "\n## Timing and power (NLDM, Liberty files in lib/)\n\n"
     append out "Table point: input slew index 3, output load index 3 (of 5 x 5). Delays 50 %-50 %, transitions 20 %-80 %.\n\n"
     append out "| corner | slew idx 3 | load idx 3 | cell_rise | cell_fall | rise_transition | fall_transition | pin cap | leakage (mean; per state) | max_transition | max_capacitance |\n"

@@ -72,7 +72,7 @@ test lab.inv/datasheet-equal-regenerated {every lab datasheet equals the one reg
 } -result 0
 test lab.inv/datasheet-check-fails-on-changed-copy {the datasheet check fails when a Liberty figure it quotes changes} -body {
     set d [::eflab::test::scratch labs/datasheet-copy]
-    foreach sub {template lib labs reports scripts} { file copy [file join $root $sub] [file join $d $sub] }
+    foreach sub {template lib labs reports scripts bench} { file copy [file join $root $sub] [file join $d $sub] }
     set lf [file join $d lib eflab_tt_025C_0v20.lib]
     set s [::eflab::test::readfile $lf]
     regsub {(pin \(A\) \{\s*direction : input ;\s*capacitance : )([0-9.]+)} $s {\1 9.99} s

@@ -31,7 +31,8 @@ block, `FLOW_HOME`; Magic, netgen, KLayout, ngspice, Icarus Verilog, OpenROAD an
   relaxed-rule table (`rules.tcl`), the cell list (`cells.tcl`) and the technology-LEF generator.
 - `grader/`: the Magic batch grader (`grade.tcl`), view rebuilding (`views.tcl`) and one file of
   checks per topic in `grader/checks/`.
-- `bench/`: the CoC bench (`bench/coc`), the characteriser (`bench/char`), the function bench and
+- `bench/`: the CoC bench (`bench/coc`: single devices, stacks, device pairs and the transient
+  check, `make coc`; its report is reports/coc.md), the characteriser (`bench/char`), the function bench and
   the independent re-simulation bench (`bench/resim`).
 - `block/`: the routed block (OpenROAD script, SDC, merge, DRC, LVS, simulation, STA).
 - `compare/`: the kit comparison.
