@@ -30,18 +30,10 @@ source [file join $here coclib.tcl]
 
 proc fail {msg} { puts stderr "coc.tcl: FAIL: $msg"; exit 1 }
 
-set out [file join $::coc::root build coc]
-set jobs 2
-set corners {typical slow fast}
-set types ""
-set args $argv
-while {[llength $args]} {
-    set args [lassign $args a]
-    if {$a ni {-out -j -corners -types}} { fail "unknown argument '$a' (usage: tclsh bench/coc/coc.tcl ?-out DIR? ?-j N? ?-corners LIST? ?-types LIST?)" }
-    if {![llength $args]} { fail "$a needs a value" }
-    set args [lassign $args v]
-    switch -- $a { -out { set out $v } -j { set jobs $v } -corners { set corners $v } -types { set types $v } }
-}
+if {[catch {coc::options $argv [dict create out [file join $::coc::root build coc] j 2 corners {typical slow fast} types ""] \
+        "tclsh bench/coc/coc.tcl ?-out DIR? ?-j N? ?-corners LIST? ?-types LIST?"} o]} { fail $o }
+dict with o {}
+set jobs $j
 set out [file normalize $out]
 if {![string is integer -strict $jobs] || $jobs < 1} { fail "-j needs a positive count" }
 

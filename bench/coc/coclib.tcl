@@ -175,6 +175,22 @@ proc ::coc::widths {t {extra {}}} {
     return $ws
 }
 
+# Command-line options "-name value" of a bench script: ARGV against DEFAULTS (a dict of the
+# allowed names without the dash, with their default values).  An unknown option or one without a
+# value is an error naming USAGE.  Returns DEFAULTS with the given values.
+proc ::coc::options {argv defaults usage} {
+    set o $defaults
+    set args $argv
+    while {[llength $args]} {
+        set args [lassign $args a]
+        if {![string match -* $a] || ![dict exists $defaults [string range $a 1 end]]} { error "unknown argument '$a' (usage: $usage)" }
+        if {![llength $args]} { error "$a needs a value (usage: $usage)" }
+        set args [lassign $args v]
+        dict set o [string range $a 1 end] $v
+    }
+    return $o
+}
+
 # ---------------------------------------------------------------- numbers and grid
 
 # A plain finite decimal number as ngspice prints it; anything else (nan, inf, 'failed',
@@ -377,6 +393,30 @@ proc ::coc::fault_line {line} {
     regexp -nocase {\m(error|fatal|failed|abort|aborted|singular|warning|cannot|can't|could not|not found|unknown|too small|no convergence|nan|inf|timestep|transient op)\M} $line
 }
 
+# Walk ngspice output TEXT line by line (carriage returns count as line ends): BODY runs in the
+# caller's frame with the caller's variables `line` and `n` (the line number) set, for each line
+# before the end marker "coc-end-of-output"; when FAULTS is 1 a line with a fault word is an error
+# before BODY sees it.  Lines after the marker must be benign; a missing marker is an error.  BODY
+# may use `continue`.
+proc ::coc::each_line {text body {faults 1}} {
+    upvar 1 line line n n
+    set seen_end 0
+    set n 0
+    foreach line [split [string map [list \r \n] $text] \n] {
+        incr n
+        if {$seen_end} {
+            if {![benign_line $line]} { error "ngspice output line $n after the end marker: $line" }
+            continue
+        }
+        if {$line eq "coc-end-of-output"} { set seen_end 1; continue }
+        if {$faults && [fault_line $line]} { error "ngspice reported a fault at line $n: $line" }
+        set code [catch {uplevel 1 $body} res opts]
+        if {$code == 1} { return -options $opts $res }
+        if {$code == 3} { error "each_line: break is not allowed in the body" }
+    }
+    if {!$seen_end} { error "ngspice output is truncated: end marker 'coc-end-of-output' missing" }
+}
+
 # Parse the `show` output of a sweep run.  Returns a dict "L_nm|V|instance" -> dict param ->
 # value.  Errors on: a fault word in any line, a line that is neither benign, a marker nor part
 # of a `show` table, a non-numeric value, a table whose rows do not match its device row, a
@@ -385,22 +425,11 @@ proc ::coc::fault_line {line} {
 # parameters the deck shows (default coc::params).
 proc ::coc::parse_show {text {expect {}} {params {}}} {
     if {![llength $params]} { set params $::coc::params }
-    set text [string map [list \r \n] $text]
     set out [dict create]
     set seen [dict create]
     set ctxl ""; set ctxv ""
     set cols {}
-    set seen_end 0
-    set n 0
-    foreach line [split $text \n] {
-        incr n
-        set line [string trimright $line \r]
-        if {$seen_end} {
-            if {![benign_line $line]} { error "ngspice output line $n after the end marker: $line" }
-            continue
-        }
-        if {[fault_line $line]} { error "ngspice reported a fault at line $n: $line" }
-        if {$line eq "coc-end-of-output"} { set seen_end 1; continue }
+    each_line $text {
         if {[regexp {^coc-l ([0-9.]+)$} $line -> l]} {
             set ctxl [expr {round([number $l "L marker (line $n)"] * 1000)}]; set ctxv ""; set cols {}
             continue
@@ -441,7 +470,6 @@ proc ::coc::parse_show {text {expect {}} {params {}}} {
         }
         error "unparsed ngspice output line $n: $line"
     }
-    if {!$seen_end} { error "ngspice output is truncated: end marker 'coc-end-of-output' missing" }
     set nmiss 0; set first ""
     dict for {ctx names} $expect {
         if {![dict exists $seen $ctx]} {
@@ -718,17 +746,7 @@ proc ::coc::ac_deck {cfg} {
 # Parse "name = value" lines of a print run (the AC check).  Returns a dict name -> value.
 proc ::coc::parse_print {text {expect {}}} {
     set out [dict create]
-    set seen_end 0
-    set n 0
-    foreach line [split $text \n] {
-        incr n
-        set line [string trimright $line \r]
-        if {$seen_end} {
-            if {![benign_line $line]} { error "ngspice output line $n after the end marker: $line" }
-            continue
-        }
-        if {[fault_line $line]} { error "ngspice reported a fault at line $n: $line" }
-        if {$line eq "coc-end-of-output"} { set seen_end 1; continue }
+    each_line $text {
         if {$line eq "coc-begin-ac" || [benign_line $line]} continue
         if {[regexp {^\s*(\S+)\s+=\s+(\S+)\s*$} $line -> name val]} {
             set name [string tolower $name]
@@ -738,7 +756,6 @@ proc ::coc::parse_print {text {expect {}}} {
         }
         error "unparsed ngspice output line $n: $line"
     }
-    if {!$seen_end} { error "ngspice output is truncated: end marker 'coc-end-of-output' missing" }
     set missing {}
     foreach e $expect { if {![dict exists $out [string tolower $e]]} { lappend missing $e } }
     if {[llength $missing]} { error "ngspice output lacks [llength $missing] expected value(s), first: [lindex $missing 0]" }

@@ -17,17 +17,9 @@ source [file join $here coclib.tcl]
 source [file join $here svg.tcl]
 proc fail {msg} { puts stderr "report.tcl: FAIL: $msg"; exit 1 }
 
-set out [file join $::coc::root build coc]
-set commit ""
-set command "make coc"
-set args $argv
-while {[llength $args]} {
-    set args [lassign $args a]
-    if {$a ni {-out -commit -command}} { fail "unknown argument '$a'" }
-    if {![llength $args]} { fail "$a needs a value" }
-    set args [lassign $args v]
-    switch -- $a { -out { set out $v } -commit { set commit $v } -command { set command $v } }
-}
+if {[catch {coc::options $argv [dict create out [file join $::coc::root build coc] commit "" command "make coc"] \
+        "tclsh bench/coc/report.tcl ?-out DIR? ?-commit TEXT? ?-command TEXT?"} o]} { fail $o }
+dict with o {}
 set out [file normalize $out]
 if {$commit eq ""} {
     # the commits the three stages ran at (DIR/stamps.tsv)

@@ -50,18 +50,11 @@ proc fail {msg} { puts stderr "ring.tcl: FAIL: $msg"; exit 1 }
 set cw 1.2e-15
 set fingers {1 2}
 
-set out [file join $::coc::root build coc]
-set jobs 2
-set phase ""
-set args $argv
-while {[llength $args]} {
-    set args [lassign $args a]
-    if {$a ni {-out -j -phase}} { fail "unknown argument '$a' (usage: tclsh bench/coc/ring.tcl -phase pairs|transient ?-out DIR? ?-j N?)" }
-    if {![llength $args]} { fail "$a needs a value" }
-    set args [lassign $args v]
-    switch -- $a { -out { set out $v } -j { set jobs $v } -phase { set phase $v } }
-}
-if {$phase ni {pairs transient}} { fail "-phase must be pairs or transient (usage: tclsh bench/coc/ring.tcl -phase pairs|transient ?-out DIR? ?-j N?)" }
+set usage "tclsh bench/coc/ring.tcl -phase pairs|transient ?-out DIR? ?-j N?"
+if {[catch {coc::options $argv [dict create out [file join $::coc::root build coc] j 2 phase ""] $usage} o]} { fail $o }
+dict with o {}
+set jobs $j
+if {$phase ni {pairs transient}} { fail "-phase must be pairs or transient (usage: $usage)" }
 set out [file normalize $out]
 set phase_files [dict create pairs {pairs.tsv choice.tsv review.tsv ring-runs-pairs.tsv ring-results-pairs.tsv} \
     transient {transient.tsv tsweep.tsv ring-accuracy.tsv ring-runs-transient.tsv ring-results-transient.tsv}]

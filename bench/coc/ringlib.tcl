@@ -45,43 +45,31 @@ proc ::ring::dev {name d g s b rec lexpr} {
     return $out
 }
 
+# The pre-layout netlist of each gate: device name, drain, gate, source, bulk and role (the device
+# record n or p and the L parameter of that role).  Node m1/m2: a stack's middle node.
+namespace eval ::ring {
+    variable netlists [dict create \
+        inv   {{mn y a vss vss n} {mp y a vdd vdd p}} \
+        nand2 {{mna y a m1 vss n} {mnb m1 vdd vss vss n} {mpa y a vdd vdd p} {mpb y vdd vdd vdd p}} \
+        nor2  {{mna y a vss vss n} {mnb y vss vss vss n} {mpa y a m1 vdd p} {mpb m1 vss vdd vdd p}} \
+        a21oi {{mna1 y a m1 vss n} {mna2 m1 vdd vss vss n} {mnb1 y vss vss vss nb}
+               {mpa1 m2 a vdd vdd p} {mpa2 m2 vdd vdd vdd p} {mpb1 y vss m2 vdd p}}]
+}
+
 # The stage subcircuit "stage a y vdd vss" of GATE with the sizing's devices (L from parameters).
 proc ::ring::stage_subckt {gate sz} {
     variable lparam
-    set n [dict get $sz n]; set p [dict get $sz p]
-    set L [lambda r { return "{[dict get $::ring::lparam $r]}" }]
+    variable netlists
+    if {![dict exists $netlists $gate]} { error "unknown gate '$gate'" }
     set lines [list ".subckt stage a y vdd vss"]
-    switch -- $gate {
-        inv {
-            lappend lines {*}[dev mn y a vss vss $n [apply $L n]]
-            lappend lines {*}[dev mp y a vdd vdd $p [apply $L p]]
-        }
-        nand2 {
-            lappend lines {*}[dev mna y a m1 vss $n [apply $L n]]
-            lappend lines {*}[dev mnb m1 vdd vss vss $n [apply $L n]]
-            lappend lines {*}[dev mpa y a vdd vdd $p [apply $L p]]
-            lappend lines {*}[dev mpb y vdd vdd vdd $p [apply $L p]]
-        }
-        nor2 {
-            lappend lines {*}[dev mna y a vss vss $n [apply $L n]]
-            lappend lines {*}[dev mnb y vss vss vss $n [apply $L n]]
-            lappend lines {*}[dev mpa y a m1 vdd $p [apply $L p]]
-            lappend lines {*}[dev mpb m1 vss vdd vdd $p [apply $L p]]
-        }
-        a21oi {
-            lappend lines {*}[dev mna1 y a m1 vss $n [apply $L n]]
-            lappend lines {*}[dev mna2 m1 vdd vss vss $n [apply $L n]]
-            lappend lines {*}[dev mnb1 y vss vss vss $n [apply $L nb]]
-            lappend lines {*}[dev mpa1 m2 a vdd vdd $p [apply $L p]]
-            lappend lines {*}[dev mpa2 m2 vdd vdd vdd $p [apply $L p]]
-            lappend lines {*}[dev mpb1 y vss m2 vdd $p [apply $L p]]
-        }
-        default { error "unknown gate '$gate'" }
+    foreach d [dict get $netlists $gate] {
+        lassign $d name dn gn sn bn role
+        set rec [dict get $sz [expr {$role eq "nb" ? "n" : $role}]]
+        lappend lines {*}[dev $name $dn $gn $sn $bn $rec "{[dict get $lparam $role]}"]
     }
     lappend lines ".ends stage"
     return $lines
 }
-proc ::ring::lambda {args body} { list $args $body }
 
 # Rough period (s) of a ring for sizing a run's length: N stages, each charging its node through
 # the gate's pull-down and pull-up paths with the CoC-averaged currents of the single-device sweep
@@ -181,24 +169,11 @@ proc ::ring::benign {line} {
 # error.
 proc ::ring::parse {text err expect} {
     variable rise0
-    # ngspice ends its progress lines ("Reference value : ...") with a carriage return only
-    set text [string map [list \r \n] $text]
     set out [dict create]
     set cur ""
-    set seen_end 0
     set nfailed 0
-    set n 0
     set meas {ta tb q hi0 lo0 hi1 lo1}
-    foreach line [split $text \n] {
-        incr n
-        if {$seen_end} {
-            if {![::coc::benign_line $line]} { error "ngspice output line $n after the end marker: $line" }
-            continue
-        }
-        if {$line eq "coc-end-of-output"} {
-            if {$cur ne ""} { error "ngspice output line $n: end marker inside variant $cur" }
-            set seen_end 1; continue
-        }
+    ::coc::each_line $text {
         if {[regexp {^ring-var (\S+)$} $line -> id]} {
             if {$cur ne ""} { error "ngspice output line $n: variant $id starts inside variant $cur" }
             if {[dict exists $out $id]} { error "ngspice output line $n: variant $id printed twice" }
@@ -227,8 +202,8 @@ proc ::ring::parse {text err expect} {
             continue
         }
         error "unparsed ngspice output line $n: $line"
-    }
-    if {!$seen_end} { error "ngspice output is truncated: end marker 'coc-end-of-output' missing" }
+    } 0
+    if {$cur ne ""} { error "ngspice output: variant $cur has no end" }
     foreach id $expect {
         if {![dict exists $out $id]} { error "ngspice output lacks variant $id" }
         if {![dict exists $out $id tstop]} { error "ngspice output lacks the tstop of variant $id" }
@@ -308,17 +283,7 @@ proc ::ring::parse_dc {text err supplies prints} {
     ::coc::check_stderr $err
     set out [dict create]
     set v ""
-    set seen_end 0
-    set n 0
-    foreach line [split $text \n] {
-        incr n
-        set line [string trimright $line \r]
-        if {$seen_end} {
-            if {![::coc::benign_line $line]} { error "ngspice output line $n after the end marker: $line" }
-            continue
-        }
-        if {[::coc::fault_line $line]} { error "ngspice reported a fault at line $n: $line" }
-        if {$line eq "coc-end-of-output"} { set seen_end 1; continue }
+    ::coc::each_line $text {
         if {[regexp {^dc-v ([0-9.]+)$} $line -> v]} { continue }
         if {[::coc::benign_line $line]} continue
         if {[regexp {^\s*(v\(\S+\))\s+=\s+(\S+)\s*$} $line -> name val]} {
@@ -329,7 +294,6 @@ proc ::ring::parse_dc {text err supplies prints} {
         }
         error "unparsed ngspice output line $n: $line"
     }
-    if {!$seen_end} { error "ngspice output is truncated: end marker 'coc-end-of-output' missing" }
     foreach s $supplies {
         foreach p $prints {
             if {![dict exists $out "[format %.2f $s]|$p"]} { error "ngspice output lacks $p at [format %.2f $s] V" }

@@ -27,18 +27,10 @@ source [file join $here coclib.tcl]
 
 proc fail {msg} { puts stderr "stack.tcl: FAIL: $msg"; exit 1 }
 
-set out [file join $::coc::root build coc]
-set cocf ""
-set jobs 2
-set corners {typical slow}
-set args $argv
-while {[llength $args]} {
-    set args [lassign $args a]
-    if {$a ni {-out -coc -j -corners}} { fail "unknown argument '$a' (usage: tclsh bench/coc/stack.tcl ?-out DIR? ?-coc COC.TSV? ?-j N? ?-corners LIST?)" }
-    if {![llength $args]} { fail "$a needs a value" }
-    set args [lassign $args v]
-    switch -- $a { -out { set out $v } -coc { set cocf $v } -j { set jobs $v } -corners { set corners $v } }
-}
+if {[catch {coc::options $argv [dict create out [file join $::coc::root build coc] coc "" j 2 corners {typical slow}] \
+        "tclsh bench/coc/stack.tcl ?-out DIR? ?-coc COC.TSV? ?-j N? ?-corners LIST?"} o]} { fail $o }
+dict with o {}
+set cocf $coc; set jobs $j
 set out [file normalize $out]
 if {$cocf eq ""} { set cocf [file join $out coc.tsv] }
 foreach f {stack.tsv stack-sweep.tsv stack-runs.tsv} { file delete -force [file join $out $f] }
