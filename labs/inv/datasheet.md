@@ -25,6 +25,11 @@ Channel lengths: the CoC lengths of reports/coc.tsv at 0.20 V, typical corner (c
 never below the type's minimum L; gate length is bounded by the kit's DRC alone (EFLAB specification
 §5.1, §2.2, §3.3).
 
+CoC against L at 0.20 V, typical corner, one curve per width (reports/coc.md, EFLAB specification §5.2):
+[sky130_fd_pr__nfet_01v8](../../reports/coc-cocl-n18.svg), [sky130_fd_pr__pfet_01v8](../../reports/coc-cocl-p18.svg).
+Transient check of the CoC bench for this gate (29-stage ring at 0.20 V typical, the bench's device
+pair and finger widths; reports/coc.md, §5.5): ring frequency against L, [coc-ring-inv-n.svg](../../reports/coc-ring-inv-n.svg), [coc-ring-inv-noload-n.svg](../../reports/coc-ring-inv-noload-n.svg).
+
 ## Timing and power (NLDM, Liberty files in lib/)
 
 Table point: input slew index 3, output load index 3 (of 5 x 5). Delays 50 %-50 %, transitions 20 %-80 %.
