@@ -231,6 +231,15 @@ proc ::coc::adpd {w_nm} {
 
 # ---------------------------------------------------------------- sweep decks
 
+# The first lines of every bench deck: title, model library section, temperature, options and,
+# when cfg has a non-empty solver, the solver option.  cfg: title lib corner temp options ?solver?.
+proc ::coc::deck_header {cfg} {
+    set lines [list "* [dict get $cfg title]" ".lib [dict get $cfg lib] [dict get $cfg corner]" \
+        ".temp [dict get $cfg temp]" ".options [dict get $cfg options]"]
+    if {[dict exists $cfg solver] && [dict get $cfg solver] ne ""} { lappend lines ".options [dict get $cfg solver]" }
+    return $lines
+}
+
 # Instance name: x<code><tag><W nm, 4 digits><bias>, e.g. xn18w0420a.  TAG names the role.
 proc ::coc::inst {t w_nm tag bias} { format "x%s%s%04d%s" [code $t] $tag $w_nm $bias }
 
@@ -307,12 +316,7 @@ proc ::coc::sweep_deck {cfg} {
     if {![llength $supplies]} { error "sweep deck: no supply" }
     set probes [dict get $cfg probes]
     if {![llength $probes]} { error "sweep deck: empty sweep (no device)" }
-    set lines {}
-    lappend lines "* [dict get $cfg title]"
-    lappend lines ".lib [dict get $cfg lib] [dict get $cfg corner]"
-    lappend lines ".temp [dict get $cfg temp]"
-    lappend lines ".options [dict get $cfg options]"
-    if {[dict exists $cfg solver] && [dict get $cfg solver] ne ""} { lappend lines ".options [dict get $cfg solver]" }
+    set lines [deck_header $cfg]
     set v0 [lindex $supplies 0]
     lappend lines ".param lsw=0.15"
     lappend lines "vdd vdd 0 $v0"
@@ -568,6 +572,18 @@ proc ::coc::cgg_of {g} {
 #   sb/st   I = |id| of the top device (the stack current), Cgg of the switching device,
 #           Cdb = capbd of the top device (the output drain)
 #   pp      I = |id| of both devices, Cgg of the switching device, Cdb = capbd of both
+# The parsed values of PROBE's instances at bias point B, L_NM and supply VK (formatted %.2f): a
+# dict role -> parameter dict.  A missing instance is an error naming it.
+proc ::coc::probe_values {vals probe l_nm vk b} {
+    set g [dict create]
+    dict for {role ab} [dict get $probe insts] {
+        set k "$l_nm|$vk|[dict get $ab $b]"
+        if {![dict exists $vals $k]} { error "missing values of [dict get $ab $b] at L [um $l_nm] um, $vk V" }
+        dict set g $role [dict get $vals $k]
+    }
+    return $g
+}
+
 proc ::coc::probe_rows {vals probe v} {
     set t [dict get $probe type]
     set vk [format %.2f $v]
@@ -575,12 +591,7 @@ proc ::coc::probe_rows {vals probe v} {
     foreach l_nm [type_lgrid $t] {
         set r [dict create l_nm $l_nm]
         foreach b {a b} {
-            set g [dict create]
-            dict for {role ab} [dict get $probe insts] {
-                set k "$l_nm|$vk|[dict get $ab $b]"
-                if {![dict exists $vals $k]} { error "missing values of [dict get $ab $b] at L [um $l_nm] um, $vk V" }
-                dict set g $role [dict get $vals $k]
-            }
+            set g [probe_values $vals $probe $l_nm $vk $b]
             if {[dict get $probe kind] in {sb st}} { kcl_check $g "[dict get $probe kind] $t W=[um [dict get $probe w_nm]] L=[um $l_nm] bias $b at $vk V" }
             switch -- [dict get $probe kind] {
                 single { set i [expr {abs([dict get $g sw id])}]; set cg [cgg_of [dict get $g sw]]; set cd [dict get $g sw capbd] }
@@ -627,13 +638,7 @@ proc ::coc::kcl_check {g what} {
 proc ::coc::series_kcl_fails {vals probe l_nm v} {
     set vk [format %.2f $v]
     foreach b {a b} {
-        set g [dict create]
-        dict for {role ab} [dict get $probe insts] {
-            set k "$l_nm|$vk|[dict get $ab $b]"
-            if {![dict exists $vals $k]} { error "missing values of [dict get $ab $b] at L [um $l_nm] um, $vk V" }
-            dict set g $role [dict get $vals $k]
-        }
-        if {[catch {kcl_check $g x}]} { return 1 }
+        if {[catch {kcl_check [probe_values $vals $probe $l_nm $vk $b] x}]} { return 1 }
     }
     return 0
 }
@@ -706,11 +711,7 @@ proc ::coc::ac_check {sum ac rel} {
 proc ::coc::ac_deck {cfg} {
     set v [dict get $cfg vdd]
     set vh [expr {$v / 2.0}]
-    set lines {}
-    lappend lines "* [dict get $cfg title]"
-    lappend lines ".lib [dict get $cfg lib] [dict get $cfg corner]"
-    lappend lines ".temp [dict get $cfg temp]"
-    lappend lines ".options [dict get $cfg options]"
+    set lines [deck_header $cfg]
     lappend lines "vdd vdd 0 $v"
     lappend lines "vhalf vh 0 $vh"
     set expect {}; set names {}; set prints {}; set saves {}
@@ -993,12 +994,7 @@ proc ::coc::tighten {opts factor} {
 # points steps.  Returns {deck expect}.
 proc ::coc::repair_deck {cfg} {
     set params [dict get $cfg params]
-    set lines {}
-    lappend lines "* [dict get $cfg title]"
-    lappend lines ".lib [dict get $cfg lib] [dict get $cfg corner]"
-    lappend lines ".temp [dict get $cfg temp]"
-    lappend lines ".options [dict get $cfg options]"
-    if {[dict exists $cfg solver] && [dict get $cfg solver] ne ""} { lappend lines ".options [dict get $cfg solver]" }
+    set lines [deck_header $cfg]
     lappend lines ".param lsw=0.15" "vdd vdd 0 0.2" "vhalf vh 0 0.1"
     set mids {}
     set names {}

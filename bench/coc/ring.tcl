@@ -88,15 +88,14 @@ if {[catch {
             [list [dict get $r i_avg_A] [dict get $r cgg_avg_F] [dict get $r cdb_avg_F]]
     }
 } msg]} { fail $msg }
-proc istat_for {vk corner} {
-    set name istat_[string map {. _} $vk]_$corner
-    proc $name {t w l} [format {
-        set k "$t|$w|%s|%s|$l"
-        if {![dict exists $::sweep $k]} { error "sweep.tsv has no row $k" }
-        dict get $::sweep $k
-    } $vk $corner]
-    return $name
+# The single-device figures {i cgg cdb} of type T, width W nm and length L nm at supply VK and
+# CORNER from the sweep; istat_for gives the command prefix that ring::period_estimate calls.
+proc istat {vk corner t w l} {
+    set k "$t|$w|$vk|$corner|$l"
+    if {![dict exists $::sweep $k]} { error "sweep.tsv has no row $k" }
+    dict get $::sweep $k
 }
+proc istat_for {vk corner} { list istat $vk $corner }
 
 # CoC length of a single device (type at its finger width), at the design supply, typical.
 proc lcoc_single {t} {
@@ -121,12 +120,14 @@ proc lcoc_stack {t config} {
 # ---------------------------------------------------------------- job helpers
 
 set runrows {}
-# Run ring decks: JOBS is a list of {name gate sizing corner vdd tstop0 variants}; returns a dict
-# name -> dict id -> measured dict (status ok|nomeasure ...).  Variants not measured are run
-# again, each alone, with 4 x their tstop, at most twice.
-proc run_rings {phase jobs} {
-    global out lib options
-    # a job: {name gate sizing corner vdd tstop0 variants ?cw?}; results are kept under its name
+# Run ring decks: JOBS is a list of {name gate sizing corner vdd tstop0 variants ?cw?} (cw: the
+# wiring load, default the stated one), OPTS the simulator options (default the settings'
+# ring_options); returns a dict name -> dict id -> measured dict (status ok|nomeasure ...).
+# Variants not measured are run again, each alone, with 4 x their tstop, at most twice, and their
+# results are kept under the job's name.
+proc run_rings {phase jobs {opts ""}} {
+    global out lib
+    if {$opts eq ""} { set opts $::ring_options }
     set todo {}
     foreach j $jobs {
         set c [expr {[llength $j] > 7 ? [lindex $j 7] : $::cw}]
@@ -140,7 +141,7 @@ proc run_rings {phase jobs} {
             lassign $j name gate sz corner vdd tstop0 variants root jcw
             lassign [coc::corner $corner] mc temp
             set deck [ring::deck [dict create title "EFLAB ring bench: $name (EFLAB specification 5.5, 5.7)" lib $lib \
-                corner $mc temp $temp options $::ring_options vdd $vdd gate $gate sizing $sz stages $::stages cw $jcw \
+                corner $mc temp $temp options $opts vdd $vdd gate $gate sizing $sz stages $::stages cw $jcw \
                 tstop0 $tstop0 variants $variants]]
             set dir [file join $out ring $name]
             lappend sess [list $name $dir [coc::write_deck $dir ring $deck]]
@@ -443,9 +444,7 @@ foreach gate {inv nand2 nor2 a21oi} {
         set a [expr {max([coc::lmin_nm $t], $lo - 30)}]; set b [expr {$hi + 30}]
         set vars {}
         foreach l [coc::lgrid_nm $a $b 5] { lappend vars [list "l$l" [dict create $role $l]] }
-        # the estimate uses the single-device currents of the gate's own lengths where the sweep has them
-        set est_sz [dict create n [dict get $sz n] p [dict get $sz p] l [dict create n [dict get $sz l n] p [dict get $sz l p]]]
-        if {[catch {ring::period_estimate $gate $est_sz $stages $design $cw $ist} test]} { fail "$gate: $test" }
+        if {[catch {ring::period_estimate $gate $sz $stages $design $cw $ist} test]} { fail "$gate: $test" }
         lappend sweeps [list "tr-$gate-$role" $gate $sz typical $design [expr {$ring::tstop_periods * $ring::estimate_margin * $test}] $vars]
         set sweepsz(tr-$gate-$role) $sz
         set sweepinfo(tr-$gate-$role) [list $gate $role $t $lc $lo $hi $src $a $b]
@@ -455,8 +454,7 @@ foreach gate {inv nand2 nor2 a21oi} {
 # driving an identical inverter, which the CoC method models; not judged.
 if {[info exists sweepinfo(tr-inv-n)]} {
     set j [lsearch -inline -index 0 $sweeps tr-inv-n]
-    lappend sweeps [concat [lrange $j 0 6] [list 0.0]]
-    lset sweeps end 0 tr-inv-n-noload
+    lappend sweeps [list tr-inv-n-noload {*}[lrange $j 1 6] 0.0]
     set sweepinfo(tr-inv-n-noload) [lreplace $sweepinfo(tr-inv-n) 0 0 inv-noload]
     set sweepsz(tr-inv-n-noload) $sweepsz(tr-inv-n)
 }
@@ -523,13 +521,10 @@ foreach r $tsum {
 }
 set accrows {}
 set accok 1
-set saved_opts $ring_options
-set ring_options $acc_opts
 foreach {what id sz ld m} $pts {
     lappend aj [list "acc-$what-$id" inv $sz typical $design [expr {$ring::tstop_periods * 1.2 * [dict get $m per]}] [list [list $id $ld]]]
 }
-set ar [run_rings accuracy $aj]
-set ring_options $saved_opts
+set ar [run_rings accuracy $aj $acc_opts]
 foreach {what id sz ld m} $pts {
     set f0 [dict get $m figs]
     set f1 [ring_fig [dict get $ar "acc-$what-$id" $id]]

@@ -73,12 +73,12 @@ proc ::ring::stage_subckt {gate sz} {
 
 # Rough period (s) of a ring for sizing a run's length: N stages, each charging its node through
 # the gate's pull-down and pull-up paths with the CoC-averaged currents of the single-device sweep
-# (series paths at half the current).  ISTAT: proc name called as ISTAT type w_nm l_nm -> {i cgg
+# (series paths at half the current).  ISTAT: a command prefix called with type w_nm l_nm -> {i cgg
 # cdb} (per finger, at the supply and corner of the run).  Only used to size tstop.
 proc ::ring::period_estimate {gate sz n vdd cw istat} {
     set lr [dict get $sz l]
-    lassign [$istat [dict get $sz n type] [dict get $sz n w_nm] [dict get $lr n]] in cgn cdn
-    lassign [$istat [dict get $sz p type] [dict get $sz p w_nm] [dict get $lr p]] ip cgp cdp
+    lassign [{*}$istat [dict get $sz n type] [dict get $sz n w_nm] [dict get $lr n]] in cgn cdn
+    lassign [{*}$istat [dict get $sz p type] [dict get $sz p w_nm] [dict get $lr p]] ip cgp cdp
     set nfn [dict get $sz n nf]; set nfp [dict get $sz p nf]
     set sn [expr {$gate in {nand2 a21oi} ? 0.5 : 1.0}]
     set sp [expr {$gate in {nor2 a21oi} ? 0.5 : 1.0}]
@@ -102,11 +102,7 @@ proc ::ring::deck {cfg} {
     set n [dict get $cfg stages]
     if {$n < 3 || $n % 2 == 0} { error "a ring needs an odd number of stages, at least 3 (got $n)" }
     set roles [roles $gate]
-    set lines {}
-    lappend lines "* [dict get $cfg title]"
-    lappend lines ".lib [dict get $cfg lib] [dict get $cfg corner]"
-    lappend lines ".temp [dict get $cfg temp]"
-    lappend lines ".options [dict get $cfg options]"
+    set lines [::coc::deck_header $cfg]
     set ps {}
     foreach r $roles {
         if {![dict exists $sz l $r]} { error "sizing of $gate has no length for role $r" }
@@ -248,11 +244,7 @@ proc ::ring::figures {m vdd swing} {
 # sizing}.  Prints v(o<id>lo) (input low: output must be high) and v(o<id>hi).
 proc ::ring::dc_deck {cfg} {
     variable lparam
-    set lines {}
-    lappend lines "* [dict get $cfg title]"
-    lappend lines ".lib [dict get $cfg lib] [dict get $cfg corner]"
-    lappend lines ".temp [dict get $cfg temp]"
-    lappend lines ".options [dict get $cfg options]"
+    set lines [::coc::deck_header $cfg]
     set sup [dict get $cfg supplies]
     lappend lines "vdd vdd 0 [lindex $sup 0]"
     set prints {}
