@@ -45,8 +45,10 @@ proc fail {msg} { puts stderr "ring.tcl: FAIL: $msg"; exit 1 }
 
 # The per-stage wiring load (F): the mean over the 29 ring nets of the routed inverter block's
 # C-only extraction (net capacitance plus the pin capacitances inside the driving and the driven
-# cell) was 1.24 fF (0.74 to 1.93 fF), `make block` at 1495b12; bench/coc/wireload.tcl computes it
-# from build/block and tests/test_coc.tcl compares this value with it.
+# cell), by `tclsh bench/coc/wireload.tcl` on the block that `.ci/run` built in a clean clone of
+# fe4ecee (the inverter with its pfet at L 0.170): 1.26 fF (0.83 to 1.93 fF); on the block of a
+# clean clone of e65cf86 (pfet at 0.150): 1.35 fF (0.83 to 2.42 fF).  tests/test_coc.tcl compares
+# this value with each CI run's block (within 25 %).
 set cw 1.2e-15
 set fingers {1 2}
 
