@@ -41,6 +41,7 @@ port 4 nsew power bidirectional
 << properties >>
 string MASKHINTS_NSDM 0 152 92 510 0 868 92 1020
 string MASKHINTS_PSDM 0 0 92 152 0 510 92 868
+string MASKHINTS_LVTN 0 152 92 510
 string FIXED_BBOX 0 0 92 1020
 string LEFclass CORE SPACER
 string LEFsite eflab15t

@@ -69,6 +69,7 @@ port 4 nsew power bidirectional
 << properties >>
 string MASKHINTS_NSDM 0 152 184 510 0 868 184 1020
 string MASKHINTS_PSDM 0 0 184 152 0 510 184 868
+string MASKHINTS_LVTN 0 152 184 510
 string FIXED_BBOX 0 0 184 1020
 string LEFclass CORE WELLTAP
 string LEFsite eflab15t

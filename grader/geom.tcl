@@ -5,8 +5,9 @@ namespace eval eflab::geom {
     # sky130 GDS layer numbers used by the template and LEF checks
     variable L [dict create boundary 235/4 nwell 64/20 nsdm 93/44 psdm 94/20 diff 65/20 poly 66/20 \
         li1 67/20 li1_text 67/5 li1_pin 67/16 met1 68/20 met1_text 68/5 met1_pin 68/16 \
-        met2 69/20 met2_text 69/5 met2_pin 69/16 nwell_pin 64/16 pwell_pin 122/16]
+        met2 69/20 met2_text 69/5 met2_pin 69/16 nwell_pin 64/16 pwell_pin 122/16 lvtn 125/44]
     variable power_names {VPWR VGND VPB VNB}
+    variable here [file dirname [file normalize [info script]]]
 }
 
 # microns -> integer nm
@@ -50,6 +51,19 @@ proc eflab::geom::has_grid_point {box} {
         if {$o + $k * $d > $hi} { return 0 }
     }
     return 1
+}
+
+# True when box {x0 y0 x1 y1} (nm, edges included) encloses an mcon square (the kit's ct.1 cut
+# size, from the relaxed-rule table, where the size stays exact) centred on a point of the li1 pin
+# grid: a router can drop its mcon there without adding li1 (the kit's li1 enclosure of mcon is 0).
+proc eflab::geom::has_mcon_site {box} {
+    if {![namespace exists ::eflab::rules]} {
+        variable here
+        source [file join [file dirname $here] template rules.tcl]
+    }
+    set h [expr {[nm [dict get [eflab::rules::get ct.1] relaxed]] / 2}]
+    lassign $box x0 y0 x1 y1
+    has_grid_point [list [expr {$x0 + $h}] [expr {$y0 + $h}] [expr {$x1 - $h}] [expr {$y1 - $h}]]
 }
 
 # The FIXED_BBOX of the graded cell's .mag in nm: {x0 y0 x1 y1}.

@@ -1,7 +1,7 @@
 # EFLAB relaxed-rule table (EFLAB specification, §3.3 and §3.4).
 #
 # One entry for each kit rule that the geometry of the project's cells touches (layers used:
-# diff, tap, nwell, poly, licon, npc, nsdm, psdm, li1, mcon, met1).  Each entry holds the kit's
+# diff, tap, nwell, poly, licon, npc, nsdm, psdm, lvtn, li1, mcon, met1).  Each entry holds the kit's
 # rule name, the kind of check, the GDS layers it reads, the kit's value, the margin and the
 # relaxed value that the grader checks (grader/relaxed_check.py, grader/double_cut.py).
 # Margins (§3.3): +0.02 um on every width, spacing, enclosure and extension rule; +20 % on every
@@ -63,8 +63,13 @@
 #
 # Not in the table: rules that are not a dimension (licon.4, licon.16, ct.4, n/psdm.8, nwell.4,
 # ...), which the kit's DRC (§8.2) checks; the latch-up distance LU.2/LU.3, which the tap policy
-# of template/template.tcl handles; rules for layers or devices the cells do not use (hvtp, lvtn,
-# areaid.sc/ce variants, resistors, via and above).
+# of template/template.tcl handles; rules for layers or devices the cells do not use (hvtp,
+# areaid.sc/ce variants, resistors, via and above).  lvtn.3b (lvtn spacing to p-channel
+# source/drain) is not in the table either: the kit's sky130A.lydrc checks 0.235 um (projection)
+# under a message that says 0.18 um, so no single kit value can be read for it; the template keeps
+# its LVTN band 0.35 um from the p-channel diffusion's band (template/template.md), above 0.235 um
+# plus the margin; Magic's drc(full) (§8.2) checks its own lvtn.3b, 0.415 um between an lvt and
+# a non-lvt transistor in the source/drain direction.
 
 namespace eval eflab::rules {
     variable fields {name kind layers kit margin relaxed opt desc}
@@ -115,6 +120,10 @@ namespace eval eflab::rules {
         n/psdm.10b  {area       {94/20}                       0.265  0.20 0.318  {}          "psdm area"}
         nsd.10b     {area       {65/44@93/44}                 0.07011 0.20 0.084132 {}       "n+ tap area"}
         psd.10b     {area       {65/44@94/20}                 0.07011 0.20 0.084132 {}       "p+ tap area"}
+        lvtn.1a     {width      {125/44}                      0.38   0.02 0.40   {}          "lvtn width"}
+        lvtn.2      {space      {125/44}                      0.38   0.02 0.40   {}          "lvtn spacing"}
+        lvtn.3a     {space      {125/44 (65/20&66/20)-125/44} 0.18   0.02 0.20   {}          "lvtn spacing to a gate outside it"}
+        lvtn.4b     {enclosure  {125/44 (65/20&66/20)@125/44} 0.18   0.02 0.20   {}          "lvtn enclosure of its gates"}
         li.1        {width      {67/20}                       0.17   0.02 0.19   {}          "li1 width"}
         li.3        {space      {67/20}                       0.17   0.02 0.19   {}          "li1 spacing"}
         li.5        {enclosure  {67/20 66/44}                 0.08   0.02 0.10   opposite    "li1 enclosure of licon on one pair of opposite sides"}

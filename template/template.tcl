@@ -28,8 +28,10 @@ namespace eval eflab::tpl {
     #   psdm  pmos band   [2.55, 4.34]   p-channel devices
     #   nsdm  ntap band   [4.34, 5.10]   n+ taps (tap cell only)
     #   nwell             [2.55, 5.10]
+    #   lvtn  nmos band   [0.76, 2.55]   every n-channel device is sky130_fd_pr__nfet_01v8_lvt
+    #                                    (the CoC bench's choice); the band is in every cell
     variable nwell_y   {2.55 5.10}
-    variable bands     {psdm {0.00 0.76} nsdm {0.76 2.55} psdm {2.55 4.34} nsdm {4.34 5.10}}
+    variable bands     {psdm {0.00 0.76} nsdm {0.76 2.55} psdm {2.55 4.34} nsdm {4.34 5.10} lvtn {0.76 2.55}}
 
     # Tap policy: eflab__tap_1 at each row end and at most tap_max_dist_um between
     # the left edges of consecutive tap cells in a row.  Latch-up rules LU.2/LU.3 of the kit

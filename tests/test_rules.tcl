@@ -222,7 +222,8 @@ test template.rule-table/covers-required-rules {the rules the cells' layers touc
     set missing {}
     foreach n {difftap.1 difftap.2 difftap.3 difftap.8 difftap.9 difftap.10 difftap.11 nwell.1
                poly.1a poly.2 poly.7 poly.8 licon.1 licon.2 licon.5a licon.7 licon.8 licon.11
-               licon.14 nsd.5a psd.5a li.1 li.3 li.5 li.6 ct.1 ct.2 m1.1 m1.2 m1.4 m1.5 m1.6} {
+               licon.14 nsd.5a psd.5a li.1 li.3 li.5 li.6 ct.1 ct.2 m1.1 m1.2 m1.4 m1.5 m1.6
+               lvtn.1a lvtn.2 lvtn.3a lvtn.4b} {
         if {[catch {eflab::rules::get $n}]} { lappend missing $n }
     }
     set missing
@@ -336,6 +337,10 @@ foreach {case rule what} {
     licon1_small  licon.1    {cut 0.165 x 0.17}
     gatew_m       difftap.2  {transistor width 0.435}
     poly4_touch   poly.4     {field poly touching diffusion away from the gate}
+    lvtn_enc_m    lvtn.4b    {lvtn enclosure of its gate 0.195}
+    lvtn_gap_m    lvtn.3a    {lvtn spacing to a gate outside it 0.195}
+    lvtn_w_m      lvtn.1a    {lvtn width 0.395}
+    lvtn_s_m      lvtn.2     {lvtn spacing 0.395}
 } {
     test template.rule-table/relaxed-$case-fails "$what: only $rule fails" -body [list \
         apply {{c} {::rt::summary [::rt::relaxed $c]}} $case] -result [list 1 "RELAXED FAIL [expr {$case eq "gatew_m" ? 2 : 1}]" [list $rule]]
@@ -345,6 +350,7 @@ foreach {case rule what} {
 foreach {case rule} {
     li1_w_kit li.1  m1_s_kit m1.2  nw_s_kit difftap.9  m1_e_kit m1.4  li5_kit li.5
     poly8_kit poly.8  poly7_kit poly.7  m1_a_kit m1.6  gatew_kit difftap.2
+    lvtn_enc_kit lvtn.4b  lvtn_gap_kit lvtn.3a  lvtn_w_kit lvtn.1a  lvtn_s_kit lvtn.2
 } {
     test template.rule-table/relaxed-$case-fails "just past the kit value of $rule fails" -body [list \
         apply {{case rule} {
@@ -354,7 +360,8 @@ foreach {case rule} {
 }
 
 # Exactly at the relaxed value: passes (the base case holds the others at their limits).
-foreach {case what} {nw_s_p {separation 0.36} poly7_p {extension 0.27} gatew_p {transistor width 0.44, layers missing}} {
+foreach {case what} {nw_s_p {separation 0.36} poly7_p {extension 0.27} gatew_p {transistor width 0.44, layers missing}
+                     lvtn_p {lvtn enclosure of its gate, spacing to a gate outside it, width and spacing at 0.40/0.20}} {
     test template.rule-table/relaxed-$case-passes "$what passes" -body [list \
         apply {{c} {::rt::summary [::rt::relaxed $c]}} $case] -result {0 {RELAXED PASS 0} {}}
 }

@@ -36,15 +36,15 @@ proc template_frame {w {lefclass CORE}} {
     lassign $eflab::tpl::nwell_y ny0 ny1
     rect nwell 0 $ny0 $w $ny1
     rect pwell 0 0 $w $ny0
-    set nsdm {}; set psdm {}
+    # implant and threshold bands, one MASKHINTS property per layer (NSDM, PSDM, LVTN)
+    set hints [dict create NSDM {} PSDM {} LVTN {}]
     foreach {layer yr} $eflab::tpl::bands {
         lassign $yr y0 y1
-        set r [list 0 [expr {int(round($y0/0.005))}] [expr {int(round($w/0.005))}] [expr {int(round($y1/0.005))}]]
-        if {$layer eq "nsdm"} { lappend nsdm {*}$r } else { lappend psdm {*}$r }
+        dict lappend hints [string toupper $layer] 0 [expr {int(round($y0/0.005))}] [expr {int(round($w/0.005))}] [expr {int(round($y1/0.005))}]
     }
     # MASKHINTS set through "property" came out empty in Magic 8.3.629; end_cell writes them
     # into the saved .mag as "string MASKHINTS_<layer> x0 y0 x1 y1 ..." in .mag units.
-    set ::eflab_maskhints [list NSDM $nsdm PSDM $psdm]
+    set ::eflab_maskhints $hints
     set ::eflab_npc {}
     property FIXED_BBOX "0 0 [expr {int(round($w/0.005))}] [expr {int(round($h/0.005))}]"
     property LEFsite $eflab::tpl::site_name

@@ -9,7 +9,8 @@
 #   - every PORT RECT on li1, met1 or met2 lies on shapes of that layer connected to a text of the
 #     pin's name (net traced li1-mcon-met1-via-met2 in the GDS); nwell rects inside the n-well,
 #     pwell rects inside the cell and outside the n-well;
-#   - each signal pin has a li1 RECT that lies on its net and contains a li1 grid point;
+#   - each signal pin has a li1 RECT that lies on its net and encloses an mcon square centred on
+#     a li1 grid point (grader/geom.tcl, has_mcon_site);
 #   - VGND and VPWR each have a met1 RECT covering the template's rail;
 #   - for a reference cell: the regenerated LEF equals the committed one, comment lines aside.
 source [file join [file dirname [file dirname [file normalize [info script]]]] geom.tcl]
@@ -289,10 +290,10 @@ proc eflab::lef::judge {ctx lef label} {
         if {[dict exists $good $pn]} {
             foreach lb [dict get $good $pn] {
                 lassign $lb layer box
-                if {$layer eq "li1" && [eflab::geom::has_grid_point $box]} { set ok 1 }
+                if {$layer eq "li1" && [eflab::geom::has_mcon_site $box]} { set ok 1 }
             }
         }
-        if {!$ok} { lappend fail "$label: PIN $pn has no li1 RECT that lies on its net and holds a li1 grid point" }
+        if {!$ok} { lappend fail "$label: PIN $pn has no li1 RECT that lies on its net and encloses an mcon square centred on a li1 grid point" }
     }
     foreach {r yc} [list VGND $y0 VPWR $y1] {
         if {![dict exists $pins $r]} continue

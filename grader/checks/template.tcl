@@ -7,13 +7,14 @@
 #     full cell width, and nothing else of met1 at the cell's left and right edges; the VGND and
 #     VPWR texts on those rails;
 #   - every li1 pin shape (67/16) named by a text and, unless it is a supply or body pin,
-#     containing a point of the li1 pin grid; no signal pin on another layer;
-#   - n-well (64/20), nsdm (93/44) and psdm (94/20) at the left edge (x = 0 .. 1 nm) and at the
-#     right edge (x = W-1 nm .. W) covering exactly the template's y bands.
+#     enclosing an mcon square centred on a point of the li1 pin grid (a router's mcon lands on
+#     the pin's own li1); no signal pin on another layer;
+#   - n-well (64/20), nsdm (93/44), psdm (94/20) and lvtn (125/44) at the left edge (x = 0 .. 1 nm)
+#     and at the right edge (x = W-1 nm .. W) covering exactly the template's y bands.
 source [file join [file dirname [file dirname [file normalize [info script]]]] geom.tcl]
 namespace eval eflab::template {}
 
-# The template's bands of a layer (nsdm, psdm, nwell) as a sorted flat list of nm y values.
+# The template's bands of a layer (nsdm, psdm, lvtn, nwell) as a sorted flat list of nm y values.
 proc eflab::template::bands {layer} {
     set iv {}
     if {$layer eq "nwell"} {
@@ -59,7 +60,7 @@ proc eflab::template::judge {ctx notesvar} {
         [list pins shapes [dict get $L li1_pin]]
     foreach p {met1_pin met2_pin} { lappend q [list $p shapes [dict get $L $p]] }
     dict for {r box} $rails { lappend q [list rail_$r covers [dict get $L met1] {*}$box] }
-    foreach lay {met1 nwell nsdm psdm} {
+    foreach lay {met1 nwell nsdm psdm lvtn} {
         dict for {side xs} $edges { lappend q [list col_${lay}_$side column [dict get $L $lay] {*}$xs] }
     }
     set a [eflab::geom::query [dict get $ctx gds] [dict get $ctx cell] $q]
@@ -88,7 +89,7 @@ proc eflab::template::judge {ctx notesvar} {
         if {!$ok} { lappend fail "no $r text on met1 ([dict get $L met1_text]) on its rail" }
     }
     # wells and implants
-    foreach lay {nwell nsdm psdm} {
+    foreach lay {nwell nsdm psdm lvtn} {
         set want [bands $lay]
         dict for {side xs} $edges {
             set got [dict get $a col_${lay}_$side]
@@ -113,8 +114,8 @@ proc eflab::template::judge {ctx notesvar} {
         if {$name in $eflab::geom::power_names} continue
         incr npins
         if {$kind ne "B"} { lappend fail "pin $name: $where is not a rectangle"; continue }
-        if {![eflab::geom::has_grid_point [list $px0 $py0 $px1 $py1]]} {
-            lappend fail "pin $name: $where holds no li1 grid point (x = 0.23 + 0.46k, y = 0.17 + 0.34k)"
+        if {![eflab::geom::has_mcon_site [list $px0 $py0 $px1 $py1]]} {
+            lappend fail "pin $name: $where encloses no mcon square centred on a li1 grid point (x = 0.23 + 0.46k, y = 0.17 + 0.34k)"
         }
     }
     foreach p {met1_pin met2_pin} {
@@ -129,7 +130,7 @@ proc eflab::template::judge {ctx notesvar} {
             }
         }
     }
-    lappend notes "$npins signal pin shape(s) on the li1 grid"
+    lappend notes "$npins signal pin shape(s), each enclosing an mcon on the li1 grid"
     return $fail
 }
 

@@ -8,52 +8,44 @@ rect -1260 -1308 1536 2328
 rect 0 510 276 1020
 << pwell >>
 rect 0 0 276 510
-<< nmos >>
-rect 97 220 180 388
 << pmos >>
-rect 124 580 154 668
+rect 124 580 154 700
+<< nmoslvt >>
+rect 97 220 185 308
 << ndiff >>
-rect 36 372 97 388
-rect 36 338 48 372
-rect 82 338 97 372
-rect 36 270 97 338
-rect 36 236 48 270
-rect 82 236 97 270
-rect 36 220 97 236
-rect 180 372 241 388
-rect 180 338 195 372
-rect 229 338 241 372
-rect 180 270 241 338
-rect 180 236 195 270
-rect 229 236 241 270
-rect 180 220 241 236
+rect 36 281 97 308
+rect 36 247 48 281
+rect 82 247 97 281
+rect 36 220 97 247
+rect 185 281 246 308
+rect 185 247 200 281
+rect 234 247 246 281
+rect 185 220 246 247
 << pdiff >>
-rect 63 641 124 668
-rect 63 607 75 641
-rect 109 607 124 641
-rect 63 580 124 607
-rect 154 641 215 668
-rect 154 607 169 641
-rect 203 607 215 641
-rect 154 580 215 607
+rect 63 657 124 700
+rect 63 623 75 657
+rect 109 623 124 657
+rect 63 580 124 623
+rect 154 657 215 700
+rect 154 623 169 657
+rect 203 623 215 657
+rect 154 580 215 623
 << ndiffc >>
-rect 48 338 82 372
-rect 48 236 82 270
-rect 195 338 229 372
-rect 195 236 229 270
+rect 48 247 82 281
+rect 200 247 234 281
 << pdiffc >>
-rect 75 607 109 641
-rect 169 607 203 641
+rect 75 623 109 657
+rect 169 623 203 657
 << poly >>
-rect 124 668 154 698
+rect 124 700 154 730
 rect 124 550 154 580
 rect 122 513 156 550
-rect 66 493 180 513
+rect 66 493 185 513
 rect 66 459 80 493
-rect 114 459 180 493
-rect 66 439 180 459
-rect 97 388 180 439
-rect 97 190 180 220
+rect 114 459 185 493
+rect 66 439 185 459
+rect 97 308 185 439
+rect 97 190 185 220
 << polycont >>
 rect 80 459 114 493
 << locali >>
@@ -63,32 +55,26 @@ rect 63 1003 121 1037
 rect 155 1003 213 1037
 rect 247 1003 276 1037
 rect 0 986 276 1003
-rect 71 641 113 986
-rect 71 607 75 641
-rect 109 607 113 641
-rect 71 572 113 607
-rect 165 641 247 676
-rect 165 607 169 641
-rect 203 607 247 641
-rect 165 572 247 607
-rect 28 493 134 513
-rect 28 459 80 493
+rect 71 657 113 986
+rect 71 623 75 657
+rect 109 623 113 657
+rect 71 603 113 623
+rect 165 657 247 677
+rect 165 623 169 657
+rect 203 623 247 657
+rect 165 603 247 623
+rect 25 493 134 513
+rect 25 459 80 493
 rect 114 459 134 493
-rect 28 439 134 459
-rect 44 372 86 396
-rect 44 338 48 372
-rect 82 338 86 372
-rect 44 270 86 338
-rect 44 236 48 270
-rect 82 236 86 270
-rect 44 34 86 236
-rect 191 372 247 572
-rect 191 338 195 372
-rect 229 338 247 372
-rect 191 270 247 338
-rect 191 236 195 270
-rect 229 236 247 270
-rect 191 212 247 236
+rect 25 421 134 459
+rect 44 281 86 301
+rect 44 247 48 281
+rect 82 247 86 281
+rect 44 34 86 247
+rect 196 281 247 603
+rect 196 247 200 281
+rect 234 247 247 281
+rect 196 227 247 247
 rect 0 17 276 34
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -116,7 +102,7 @@ rect 155 -17 213 17
 rect 247 -17 276 17
 rect 0 -48 276 -17
 << labels >>
-flabel locali 28 439 134 513 0 FreeSans 160 0 0 0 A
+flabel locali 25 421 134 513 0 FreeSans 160 0 0 0 A
 port 1 nsew signal input
 flabel locali 213 408 247 544 0 FreeSans 160 0 0 0 Y
 port 2 nsew signal output
@@ -131,6 +117,7 @@ port 6 nsew power bidirectional
 << properties >>
 string MASKHINTS_NSDM 0 152 276 510 0 868 276 1020
 string MASKHINTS_PSDM 0 0 276 152 0 510 276 868
+string MASKHINTS_LVTN 0 152 276 510
 string MASKHINTS_NPC 56 435 138 517
 string FIXED_BBOX 0 0 276 1020
 string LEFclass CORE

@@ -8,22 +8,22 @@ rect -1260 -1308 1536 2328
 rect 0 510 276 1020
 << pwell >>
 rect 0 0 276 510
-<< nmos >>
-rect 97 220 180 388
 << pmos >>
-rect 124 580 154 668
+rect 124 580 154 700
+<< nmoslvt >>
+rect 97 220 185 308
 << ndiff >>
-rect 36 220 97 388
-rect 180 220 241 388
+rect 36 220 97 308
+rect 185 220 246 308
 << pdiff >>
-rect 63 580 124 668
-rect 154 580 215 668
+rect 63 580 124 700
+rect 154 580 215 700
 << poly >>
-rect 124 668 154 698
+rect 124 700 154 730
 rect 124 550 154 580
 rect 122 513 156 550
-rect 97 388 180 513
-rect 97 190 180 220
+rect 97 308 185 513
+rect 97 190 185 220
 << locali >>
 rect 0 1037 276 1054
 rect 0 1003 29 1037
@@ -69,6 +69,7 @@ port 4 nsew power bidirectional
 << properties >>
 string MASKHINTS_NSDM 0 152 276 510 0 868 276 1020
 string MASKHINTS_PSDM 0 0 276 152 0 510 276 868
+string MASKHINTS_LVTN 0 152 276 510
 string FIXED_BBOX 0 0 276 1020
 string LEFclass CORE
 string LEFsite eflab15t

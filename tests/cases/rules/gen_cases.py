@@ -26,7 +26,7 @@ import klayout.db as db
 
 L = dict(nwell=(64, 20), diff=(65, 20), tap=(65, 44), poly=(66, 20), licon=(66, 44),
          npc=(95, 20), nsdm=(93, 44), psdm=(94, 20), li=(67, 20), mcon=(67, 44),
-         met1=(68, 20))
+         met1=(68, 20), lvtn=(125, 44))
 
 
 def base():
@@ -77,6 +77,23 @@ def gatew(w):
     s["diff"]["d"] = (0.0, 0.0, 1.0, w)
     s["poly"]["g"] = (0.4, -0.15, 0.6, w + 0.15)
     s["nsdm"]["n"] = (-0.2, -0.2, 1.2, w + 0.2)
+    return s
+
+
+def lvtncase(enc=0.20, gap=0.20, width=0.40, space=0.40):
+    """LVTN cases: an nfet (gate x 0.4..0.6, W 0.44) under an LVTN box that encloses the gate by
+    ENC on its left side and 0.20 elsewhere; a second gate on the same diffusion, outside the
+    LVTN, GAP from it; an LVTN strip WIDTH wide; two LVTN boxes SPACE apart.  The defaults sit
+    at the relaxed values of lvtn.4b, lvtn.3a, lvtn.1a and lvtn.2."""
+    s = gatew(0.44)
+    s["diff"]["d"] = (0.0, 0.0, 1.6, 0.44)
+    s["nsdm"]["n"] = (-0.2, -0.2, 1.8, 0.64)
+    s["lvtn"]["g"] = (round(0.4 - enc, 4), -0.2, 0.8, 0.64)
+    g2 = round(0.8 + gap, 4)
+    s["poly"]["g2"] = (g2, -0.15, round(g2 + 0.2, 4), 0.59)
+    s["lvtn"]["w"] = (3.0, 0.0, round(3.0 + width, 4), 1.0)
+    s["lvtn"]["s1"] = (5.0, 0.0, 5.6, 1.0)
+    s["lvtn"]["s2"] = (round(5.6 + space, 4), 0.0, round(6.2 + space, 4), 1.0)
     return s
 
 
@@ -188,6 +205,17 @@ CASES = {
     "g15_widen_at_diff": gate15(neck=0.0),        # widens at the diffusion edge: poly.4
     "g15_beside": gate15(beside=(0.16, 0.055)),   # 0.16 wide beside the zone: poly.1a
     "g145": gate15(gl=0.145),                     # below the kit's minimum L: not poly.1a's here
+    # LVTN (lvtn.4b enclosure of its gate, lvtn.3a spacing to a gate outside it, lvtn.1a width,
+    # lvtn.2 spacing): at the relaxed values; 0.005 past them; past the kit values
+    "lvtn_p": lvtncase(),
+    "lvtn_enc_m": lvtncase(enc=0.195),
+    "lvtn_gap_m": lvtncase(gap=0.195),
+    "lvtn_w_m": lvtncase(width=0.395),
+    "lvtn_s_m": lvtncase(space=0.395),
+    "lvtn_enc_kit": lvtncase(enc=0.175),
+    "lvtn_gap_kit": lvtncase(gap=0.175),
+    "lvtn_w_kit": lvtncase(width=0.375),
+    "lvtn_s_kit": lvtncase(space=0.375),
     # double cuts
     "dc_diff_one": variant(licon__sd2=None),                         # 0.53 of li1: two fit
     "dc_diff_nofit_one": variant(licon__sd2=None, li__sd=(0.07, 1.08, 0.44, 1.605)),

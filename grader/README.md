@@ -35,7 +35,7 @@ listed there is graded as `logic`. A check registered for some kinds only
 | `drc_klayout`  | 10 | yes | yes | yes | the kit's `sky130A_mr.drc` (feol, beol, offgrid on; floating_met, seal off) on both arrangements; zero items in every category of the parsed report (§8.2) |
 | `lvs`          | 15 | yes | yes | yes | netgen with the kit's setup: unique match, no property error, every pin matched, equal `.subckt` port order; device-free cells compared by the grader (below) (§8.3) |
 | `dc_physical`  |  5 |  -  | yes | yes | extracted netlist without device, VPWR and VGND distinct nets (§8.4, cells with no logic) |
-| `template`     | 10 | yes | yes | yes | FIXED_BBOX, boundary, met1 rails, li1 pin grid, n-well/nsdm/psdm bands at the cell edges (§3.1, §3.2) |
+| `template`     | 10 | yes | yes | yes | FIXED_BBOX, boundary, met1 rails, an mcon site on the li1 pin grid in each signal pin, n-well/nsdm/psdm/lvtn bands at the cell edges (§3.1, §3.2) |
 | `lef`          | 10 | yes | yes | yes | regenerated (and committed) LEF against template and layout; committed LEF equal to the regenerated one for a reference cell (§8.5) |
 | `xor`          |  5 | yes | yes | yes | diff/poly/met1 XOR against every cell of sky130_fd_sc_hd finds no equal cell (§8.6) |
 
@@ -70,8 +70,11 @@ registered by their own files in `grader/checks/`; each says there which kinds i
   `.ext` (port nets: VPWR and VGND must both be ports and not one net).
 - **template** and **lef** query the GDS through `grader/geom.py` (`$PYTHON_EXE`, KLayout's Python
   module; queries and answers are plain text). The li1 pin grid is x = 0.23 + 0.46k,
-  y = 0.17 + 0.34k um; a pin shape or LEF RECT holds a grid point when the point lies inside it or
-  on its edge. The template check also requires that nothing but the two rails reaches the cell's
+  y = 0.17 + 0.34k um; a signal pin shape (and, in the lef check, one of the pin's li1 PORT RECTs)
+  must enclose the 0.17 um mcon square (ct.1) centred on a grid point, edges included, so that a
+  router's mcon there lands on the pin's own li1 (the kit's li1 enclosure of mcon is 0). The
+  template check also compares n-well, nsdm, psdm and lvtn at both cell edges with the template's
+  bands. The template check also requires that nothing but the two rails reaches the cell's
   left and right edges on met1. The LEF parser knows the statements Magic's `lef write` produces;
   anything else is a failure (a garbled line fails the check). Each PORT RECT on li1/met1/met2 must
   lie on shapes of that layer traced (li1-mcon-met1-via-met2) to a text of the pin's name.
