@@ -247,6 +247,51 @@ proc eflab::gate::oscillation {ts vs vdd skip nmeas frac} {
     }
 }
 
+# Charge delivered by a voltage source between T0 and T1 from its branch current IS at times TS
+# (ngspice's sign: positive into the + terminal, so a source that supplies charge has a negative
+# current): minus the trapezoidal integral, with the current interpolated linearly at T0 and T1.
+# Error when [T0, T1] is not inside the samples.
+proc eflab::gate::supply_charge {ts is t0 t1} {
+    set n [llength $ts]
+    if {$n != [llength $is] || $n < 2} { error "no current samples" }
+    if {!($t0 < $t1)} { error "empty window $t0 .. $t1" }
+    if {$t0 < [lindex $ts 0] || $t1 > [lindex $ts end]} { error "window $t0 .. $t1 outside the samples [lindex $ts 0] .. [lindex $ts end]" }
+    set q 0.0
+    for {set i 1} {$i < $n} {incr i} {
+        set a [lindex $ts [expr {$i-1}]]; set b [lindex $ts $i]
+        if {$b <= $t0} continue
+        if {$a >= $t1} break
+        if {$b < $a} { error "time not increasing at sample $i" }
+        if {$b == $a} continue
+        set ia [lindex $is [expr {$i-1}]]; set ib [lindex $is $i]
+        set lo [expr {max($a, $t0)}]; set hi [expr {min($b, $t1)}]
+        set il [expr {$ia + ($ib - $ia) * ($lo - $a) / ($b - $a)}]
+        set ih [expr {$ia + ($ib - $ia) * ($hi - $a) / ($b - $a)}]
+        set q [expr {$q + 0.5 * ($il + $ih) * ($hi - $lo)}]
+    }
+    expr {-$q}
+}
+
+# Energy per cycle of a ring (EFLAB specification §6.4(a)): over the periods that
+# eflab::gate::oscillation measures (rising VDD/2 crossings SKIP to SKIP+NMEAS of the waveform
+# TS/VS), VDD x the charge drawn from the supply (branch current IS at times TI) / NMEAS.
+# Returns {PASS|FAIL detail dict(energy_per_cycle_j, charge_c, window_t0_s, window_t1_s,
+# energy_periods)}; FAIL when there are too few crossings or the charge drawn is not positive.
+proc eflab::gate::energy_per_cycle {ts vs ti is vdd skip nmeas} {
+    guard {
+        set c [crossings $ts $vs [expr {$vdd / 2.0}]]
+        set need [expr {$skip + $nmeas + 1}]
+        if {[llength $c] < $need} { return [list FAIL "[llength $c] rising crossings of VDD/2, need $need for the energy per cycle"] }
+        set t0 [lindex $c $skip]; set t1 [lindex $c [expr {$skip + $nmeas}]]
+        set q [supply_charge $ti $is $t0 $t1]
+        if {!($q > 0)} { return [list FAIL [format "the supply delivered %.4g C over %d periods: no energy per cycle" $q $nmeas]] }
+        set e [expr {$vdd * $q / $nmeas}]
+        set d [dict create energy_per_cycle_j $e charge_c $q window_t0_s $t0 window_t1_s $t1 energy_periods $nmeas]
+        list PASS [format "%.6g J per cycle (%.2f V x %.6g C from the ring's supply over %d periods, %.6g s .. %.6g s)" \
+            $e $vdd $q $nmeas $t0 $t1] $d
+    }
+}
+
 # Read an ngspice wrdata file of one vector: "t v" per line.  Error on an unparsed line.
 proc eflab::gate::read_wrdata {file} {
     set ts {}; set vs {}

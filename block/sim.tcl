@@ -1,20 +1,30 @@
 #!/usr/bin/env tclsh
 # EFLAB routed block: transient simulation of the extracted block at one corner
-# (EFLAB specification §9.3, swing of §8.4).
-#   tclsh block/sim.tcl CORNER C_SPICE OUTDIR
+# (EFLAB specification §9.3, swing of §8.4), and the ring's energy per cycle (§6.4(a)).
+#   tclsh block/sim.tcl CORNER C_SPICE OUTDIR ?-cell CELL? ?-top TOP? ?-tstop S?
 # CORNER: a corner of block/config.tcl (model corner, temperature); C_SPICE: the block extracted
-# with capacitance (block/extract.tcl).  The supply is eflab::block::vdd.  `out` carries a
-# fan-out-of-4 load: four eflab__inv_1 of the same extracted netlist.  The ring is started by an
-# initial condition (ring nodes alternately VDD and 0, so one stage starts in conflict).
-# The transient is bounded by a count of periods: a first run to the corner's tstop guess; when
-# it holds fewer rising crossings of `out` than needed, a longer run (from the period seen, or
-# 8 times longer when fewer than 2 crossings), at most eflab::block::sim_tries runs.
-# Writes OUTDIR/sim_<corner>.txt: key value lines (status, detail, freq_hz, ...), and exits 1 when
-# the ring does not oscillate with full swing or the simulation could not run.
+# with capacitance (block/extract.tcl).  -cell: the ring's cell (default eflab__inv_1); -top: the
+# ring's subcircuit (default eflab::block::top); -tstop: the first run's stop time (default the
+# corner's eflab::block::sim_tstop_guess).  The same bench serves the kit ring of §6.4(a)
+# (block/kitring.tcl): a netlist of the same topology, subcircuit TOP with ports VGND VPWR out,
+# stages Xx0..Xx<N-1> and the buffer Xxbuf of CELL.  The supply is eflab::block::vdd.  `out`
+# carries a fan-out-of-4 load: four CELL of the same extracted netlist, on a supply of their own
+# (Vpwrl), so that the ring's supply Vpwr feeds only the subcircuit TOP (the ring stages, the
+# buffer xbuf and the wiring in the netlist).  The ring is started by an initial condition (ring
+# nodes alternately VDD and 0, so one stage starts in conflict).
+# The transient is bounded by a count of periods: a first run to the tstop guess; when it holds
+# fewer rising crossings of `out` than needed, a longer run (from the period seen, or 8 times
+# longer when fewer than 2 crossings), at most eflab::block::sim_tries runs.
+# Energy per cycle: VDD x the charge drawn from Vpwr between the first and the last of the
+# rising crossings of `out` that the frequency is measured over, / the number of periods
+# (eflab::gate::energy_per_cycle, trapezoidal rule over ngspice's time points).
+# Writes OUTDIR/sim_<corner>.txt: key value lines (status, detail, freq_hz, energy_per_cycle_j,
+# ...), and exits 1 when the ring does not oscillate with full swing or the simulation could not
+# run.  A charge that cannot be measured writes energy_error instead of energy_per_cycle_j.
 set here [file dirname [file normalize [info script]]]
 source [file join $here config.tcl]
 source [file join $here gates.tcl]
-lassign $argv corner cspice outdir
+set opts [lassign $argv corner cspice outdir]
 proc fail {msg} {
     global outdir corner
     if {$outdir ne "" && $corner ne ""} {
@@ -24,7 +34,22 @@ proc fail {msg} {
     }
     puts stderr "block sim: $msg"; exit 1
 }
-if {$outdir eq ""} { puts stderr "usage: sim.tcl CORNER C_SPICE OUTDIR"; exit 1 }
+if {$outdir eq ""} { puts stderr "usage: sim.tcl CORNER C_SPICE OUTDIR ?-cell CELL? ?-top TOP? ?-tstop S?"; exit 1 }
+set cell  eflab__inv_1
+set top   $eflab::block::top
+set tstop ""
+while {[llength $opts]} {
+    set opts [lassign $opts o v]
+    switch -- $o {
+        -cell  { set cell $v }
+        -top   { set top $v }
+        -tstop { set tstop $v }
+        default { fail "unknown option '$o'" }
+    }
+    if {$v eq ""} { fail "option $o needs a value" }
+}
+if {![regexp {^[A-Za-z0-9_]+$} $cell] || ![regexp {^[A-Za-z0-9_]+$} $top]} { fail "cell and top names must be plain names: '$cell', '$top'" }
+if {$tstop ne "" && (![string is double -strict $tstop] || $tstop <= 0)} { fail "-tstop must be a positive number, not '$tstop'" }
 if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} { fail "PDK_ROOT is not set" }
 if {![dict exists $eflab::block::corners $corner]} { fail "unknown corner $corner" }
 if {[auto_execok ngspice] eq ""} { fail "ngspice not found on PATH" }
@@ -33,14 +58,15 @@ set lib [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
 if {![file exists $lib]} { fail "missing $lib" }
 if {![file exists $cspice]} { fail "missing extracted netlist $cspice" }
 set vdd $eflab::block::vdd
-set top $eflab::block::top
 set n   $eflab::block::stages
 set dir [file join [file normalize $outdir] sim_$corner]
 file delete -force $dir
 file mkdir $dir
 
-# Netlist for ngspice: node names with '/' (Magic's x0/A) become '_'; a collision is an error.
+# Netlist for ngspice: continuation lines joined; node names with '/' (Magic's x0/A) become '_';
+# a collision is an error.
 set h [open $cspice]; set text [read $h]; close $h
+regsub -all {\n\+} $text " " text
 set toks [dict create]
 foreach line [split $text \n] {
     if {[regexp {^[*.]} $line] && ![string match .subckt* $line]} continue
@@ -66,17 +92,23 @@ set net [file join $dir $top.sim.spice]
 set h [open $net w]; puts -nonewline $h $out; close $h
 
 # Port orders and the ring's nodes (input A of stage xI, from the top cell's instance lines).
-if {![regexp -line {^\.subckt eflab__inv_1 (.*)$} $out -> invports]} { fail "no eflab__inv_1 subcircuit in $cspice" }
+if {![regexp -line "^\\.subckt $cell (.*)\$" $out -> invports]} { fail "no $cell subcircuit in $cspice" }
 if {![regexp -line "^\\.subckt $top (.*)\$" $out -> topports]} { fail "no $top subcircuit in $cspice" }
 set ia [lsearch -exact $invports A]
-if {$ia < 0} { fail "eflab__inv_1 has no port A" }
+if {$ia < 0} { fail "$cell has no port A" }
 set body [lindex [regexp -inline "\\.subckt $top \[^\n\]*\n(.*?)\n\\.ends" $out] 1]
 set nodes [dict create]
+set others {}
+set hasbuf 0
 foreach line [split $body \n] {
-    if {[regexp {^Xx(\d+) (.*) eflab__inv_1$} $line -> i conn]} {
+    if {[regexp "^Xx(\\d+) (.*) $cell\$" $line -> i conn]} {
         set conn [regexp -all -inline {\S+} $conn]
         if {[llength $conn] != [llength $invports]} { fail "instance x$i has [llength $conn] connections" }
         dict set nodes $i [lindex $conn $ia]
+    } elseif {[regexp "^Xxbuf .* $cell\$" $line]} {
+        set hasbuf 1
+    } elseif {[regexp {^[XxMm](\S+)} $line -> nm]} {
+        lappend others $nm
     }
 }
 for {set i 0} {$i < $n} {incr i} {
@@ -97,21 +129,27 @@ for {set i 0} {$i < $n} {incr i} {
     lappend ic "v(xblk.[dict get $nodes $i])=[expr {$i % 2 == 0 ? $vdd : 0}]"
 }
 set probe "xblk.[dict get $nodes 0]"
+# What the ring's supply Vpwr feeds (said in the detail): the subcircuit TOP's instances.
+set feeds "[dict size $nodes] ring stages of $cell"
+if {$hasbuf} { append feeds ", the output buffer xbuf" }
+if {[llength $others]} { append feeds ", [llength $others] other instance(s) ([join [lrange $others 0 4] { }])" }
+append feeds " and the wiring of $top; the fan-out-of-4 load on out has its own supply"
 
 proc deck {tstop} {
-    global corner model temp lib net vdd top topconn invports ic probe
+    global corner model temp lib net vdd top topconn invports ic probe cell
     set s "* EFLAB block $top at $corner, [format %.2f $vdd] V: extracted with C (block/sim.tcl)\n"
     append s ".lib \"$lib\" $model\n.include \"$net\"\n.temp $temp\n"
     append s ".options gmin=1e-18 abstol=1e-17 chgtol=1e-20 reltol=1e-4 vntol=1e-7 method=gear\n"
     append s "Vpwr vpwr 0 $vdd\nVgnd vgnd 0 0\n"
     append s "Xblk [join $topconn { }] $top\n"
-    append s "* fan-out-of-4 load on out\n"
+    append s "* fan-out-of-4 load on out, on its own supply (not counted in the energy per cycle)\n"
+    append s "Vpwrl vpwrl 0 $vdd\n"
     for {set k 0} {$k < 4} {incr k} {
-        append s "Xload$k [join [conn $invports [list A out Y load$k VGND vgnd VNB vgnd VPWR vpwr VPB vpwr]] { }] eflab__inv_1\n"
+        append s "Xload$k [join [conn $invports [list A out Y load$k VGND vgnd VNB vgnd VPWR vpwrl VPB vpwrl]] { }] $cell\n"
     }
     append s ".ic [join $ic { }]\n"
     append s ".control\ntran [format %.6g [expr {$tstop/2000.0}]] [format %.6g $tstop]\n"
-    append s "wrdata out.dat v(out)\nwrdata node.dat v($probe)\n.endc\n.end\n"
+    append s "wrdata out.dat v(out)\nwrdata node.dat v($probe)\nwrdata pwr.dat i(vpwr)\n.endc\n.end\n"
     return $s
 }
 
@@ -121,19 +159,19 @@ close $h
 set skip  $eflab::block::sim_skip_periods
 set nmeas $eflab::block::sim_periods
 set need  [expr {$skip + $nmeas + 1}]
-set tstop [dict get $eflab::block::sim_tstop_guess $corner]
+if {$tstop eq ""} { set tstop [dict get $eflab::block::sim_tstop_guess $corner] }
 set runs 0
 set t0 [clock milliseconds]
 while 1 {
     incr runs
     set d [file join $dir run$runs.sp]
     set h [open $d w]; puts -nonewline $h [deck $tstop]; close $h
-    file delete -force [file join $dir out.dat] [file join $dir node.dat]
+    file delete -force [file join $dir out.dat] [file join $dir node.dat] [file join $dir pwr.dat]
     set rc [catch {exec sh -c "cd '$dir' && ngspice -b run$runs.sp > run$runs.log 2>&1"} err]
     if {$rc} { fail "ngspice run $runs exited non-zero: [lindex [split $err \n] 0] (see $dir/run$runs.log)" }
     set prob [eflab::gate::ngspice_log_problem [file join $dir run$runs.log]]
     if {$prob ne ""} { fail "ngspice run $runs: $prob" }
-    foreach f {out.dat node.dat} { if {![file exists [file join $dir $f]]} { fail "ngspice run $runs wrote no $f" } }
+    foreach f {out.dat node.dat pwr.dat} { if {![file exists [file join $dir $f]]} { fail "ngspice run $runs wrote no $f" } }
     lassign [eflab::gate::read_wrdata [file join $dir out.dat]] ts vs
     set c [eflab::gate::crossings $ts $vs [expr {$vdd/2.0}]]
     if {[llength $c] >= $need} break
@@ -152,12 +190,28 @@ lassign [eflab::gate::oscillation $ts $vs $vdd $skip $nmeas $eflab::block::swing
 lassign [eflab::gate::read_wrdata [file join $dir node.dat]] tn vn
 lassign [eflab::gate::oscillation $tn $vn $vdd $skip $nmeas $eflab::block::swing_frac] st2 det2 dd2
 set status [expr {$st eq "PASS" && $st2 eq "PASS" ? "PASS" : "FAIL"}]
+# Energy per cycle over the periods of out that the frequency is measured over.
+set edet ""
+if {[catch {eflab::gate::read_wrdata [file join $dir pwr.dat]} tw]} {
+    set energy [list FAIL "could not read the supply current: $tw"]
+} else {
+    set energy [eflab::gate::energy_per_cycle $ts $vs {*}$tw $vdd $skip $nmeas]
+}
+lassign $energy est edet ed
 set h [open [file join $outdir sim_$corner.txt] w]
 puts $h "status $status"
-puts $h "detail out: $det; ring node [dict get $nodes 0]: $det2"
+puts $h "detail out: $det; ring node [dict get $nodes 0]: $det2; energy: $edet; Vpwr feeds $feeds"
 foreach {k v} $dd { puts $h "out_$k $v" }
 foreach {k v} $dd2 { puts $h "node_$k $v" }
 if {[dict exists $dd freq_hz]} { puts $h "freq_hz [dict get $dd freq_hz]" }
+if {$est eq "PASS"} {
+    foreach k {energy_per_cycle_j charge_c window_t0_s window_t1_s energy_periods} { puts $h "$k [dict get $ed $k]" }
+} else {
+    puts $h "energy_error [string map {\n { }} $edet]"
+}
+puts $h "supply_feeds $feeds"
+puts $h "cell $cell"
+puts $h "top $top"
 puts $h "tstop_s $tstop"
 puts $h "runs $runs"
 puts $h "seconds $secs"
