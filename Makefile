@@ -31,9 +31,9 @@ include $(sort $(wildcard mk/*.mk))
 
 # The order of EFLAB specification §12.1: the central cells (every cell graded, the lab cells and
 # their starting layouts), then the routed block; no sequential cell exists yet; then the rest
-# (characterisation reports, the kit comparison, the CoC bench).  make runs prerequisites in
-# this order.
-build-all: grade-all block char compare coc
+# (characterisation reports, the kit comparison, the inverter's figures of merit of §6.4 read
+# from the block, char and kit-ring runs, the CoC bench).  make runs prerequisites in this order.
+build-all: grade-all block char compare figures coc
 
 # Every gate runs even when an earlier one fails (make -k); CI fails on any failure, after the
 # tests have run and the unmet list has been printed.

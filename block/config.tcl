@@ -33,6 +33,8 @@ namespace eval eflab::block {
     variable sim_skip_periods 2
     variable sim_periods      5
     variable sim_tstop_guess  {tt_025C_0v20 0.025 ss_n40C_0v20 15.0}
+    # first stop time of the kit ring of §6.4(a) at the typical corner (block/kitring.tcl, s)
+    variable kit_tstop_guess  1.0
     variable sim_tries        3
     variable sim_polls        2400    ;# block/run.tcl waits at most 2400 x 0.5 s for them
     variable swing_frac       0.10
