@@ -52,10 +52,10 @@ proc eflab::fig::read_sim {f} {
 # Frequency and energy per cycle of a ring simulation (dict of read_sim) of cell CELL: error
 # unless the simulation passed and both are positive numbers.
 proc eflab::fig::ring_values {d cell what} {
+    if {[dict get $d status] ne "PASS"} { error "$what: simulation status FAIL: [dict get $d detail]" }
     if {![dict exists $d cell] || [dict get $d cell] ne $cell} {
         error "$what: the simulation is of cell '[expr {[dict exists $d cell] ? [dict get $d cell] : {}}]', expected $cell"
     }
-    if {[dict get $d status] ne "PASS"} { error "$what: simulation status FAIL: [dict get $d detail]" }
     if {[dict exists $d energy_error]} { error "$what: no energy per cycle: [dict get $d energy_error]" }
     set r {}
     foreach k {freq_hz energy_per_cycle_j} {
@@ -125,29 +125,31 @@ proc eflab::fig::slow {funcf simf corner vdd frac} {
     set rows [func_rows $funcf $corner $vdd $frac]
     set sim [read_sim $simf]
     set bad {}
+    set blockfail 0
     set worst ""
     foreach r $rows {
+        set why {}
         set lvl [expr {[dict get $r volts] > [dict get $r vdd_v] / 2.0 ? 1 : 0}]
-        if {$lvl != [dict get $r model]} {
-            lappend bad "inputs [dict get $r inputs]: [dict get $r output] = [dict get $r volts] V reads $lvl, the model gives [dict get $r model]"
-        }
+        if {$lvl != [dict get $r model]} { lappend why "reads $lvl, the model gives [dict get $r model]" }
         if {[dict get $r margin] < 0} {
-            lappend bad [format "inputs %s: %s = %s V is %.4f %% of VDD outside the swing limit" \
-                [dict get $r inputs] [dict get $r output] [dict get $r volts] [expr {-100.0 * [dict get $r margin]}]]
+            lappend why [format "is %.4f %% of VDD outside the swing limit" [expr {-100.0 * [dict get $r margin]}]]
+        }
+        if {[llength $why]} {
+            lappend bad "inputs [dict get $r inputs]: [dict get $r output] = [dict get $r volts] V [join $why { and }]"
         }
         if {$worst eq "" || [dict get $r margin] < [dict get $worst margin]} { set worst $r }
     }
     set wdet [format "worst swing margin %.4f %% of VDD at inputs %s, %s = %s V (model %s)" \
         [expr {100.0 * [dict get $worst margin]}] [dict get $worst inputs] [dict get $worst output] \
         [dict get $worst volts] [dict get $worst model]]
-    set fdet "function bench at $corner, [format %.2f $vdd] V: [llength $rows] row(s), [expr {[llength $bad] ? "[llength $bad] miss(es): [join $bad {; }]" : "every output reads the model"}]; $wdet"
+    set fdet "function bench at $corner, [format %.2f $vdd] V: [llength $rows] row(s), [expr {[llength $bad] ? "[llength $bad] row(s) miss: [join $bad {; }]" : "every output reads the model within the swing limit"}]; $wdet"
     if {[dict get $sim status] eq "PASS"} {
         set sdet "routed block ring at $corner: oscillates with full swing ([lindex [split [dict get $sim detail] {;}] 0])"
     } else {
-        lappend bad "block"
+        set blockfail 1
         set sdet "routed block ring at $corner: simulation FAIL: [dict get $sim detail]"
     }
-    list [expr {[llength $bad] ? "unmet" : "met"}] "$fdet; $sdet"
+    list [expr {[llength $bad] || $blockfail ? "unmet" : "met"}] "$fdet; $sdet"
 }
 
 proc eflab::fig::main {argv} {
