@@ -106,6 +106,10 @@ proc eflab::fig::func_rows {f corner vdd frac} {
         }
         if {[dict get $r model] ni {0 1}} { error "unparsed line $n in $f: model '[dict get $r model]'" }
         if {[dict get $r corner] eq "" || [dict get $r inputs] eq "" || [dict get $r output] eq ""} { error "unparsed line $n in $f: $line" }
+        # the corner name ends in the supply (bench/func: tt_025C_0v20 is 0.20 V)
+        if {![regexp {_(\d+)v(\d\d)$} [dict get $r corner] -> vi vf] || abs([scan $vi %d] + [scan $vf %d] / 100.0 - [dict get $r vdd_v]) > 1e-9} {
+            error "line $n of $f: corner [dict get $r corner] does not name the supply [dict get $r vdd_v] V"
+        }
         if {[dict get $r corner] ne $corner || abs([dict get $r vdd_v] - $vdd) > 1e-9} continue
         set v [dict get $r vdd_v]; set volts [dict get $r volts]
         set m [expr {[dict get $r model] ? ($volts - (1.0 - $frac) * $v) / $v : ($frac * $v - $volts) / $v}]

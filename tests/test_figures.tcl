@@ -235,6 +235,18 @@ foreach {name opts pat} {
     } -result {1 FAIL 1}
 }
 
+test figure.inv-ring/kitring-no-pdk {block/kitring.tcl without PDK_ROOT: exit 1, the kit sim file says FAIL, could not run} -body {
+    set d [::eflab::test::scratch figures/kitring-nopdk]
+    ::eflab::test::with_env PDK_ROOT "" {
+        lassign [::eflab::test::run tclsh [file join $::fig_root block kitring.tcl] $d] rc out
+    }
+    set kv [eflab::gate::read_kv [file join $d sim_tt_025C_0v20.txt]]
+    list $rc [dict get $kv status] [dict get $kv detail]
+} -result {1 FAIL {could not run: PDK_ROOT is not set}}
+test figure.inv-ring/kitring-usage {block/kitring.tcl without its folder: exit 1} -body {
+    lindex [::eflab::test::run tclsh [file join $::fig_root block kitring.tcl]] 0
+} -result 1
+
 # ------------------------------------------------------------ the runs of make block and make figures
 
 test figure.inv-ring/built-block-energy {make block: the tt simulation's energy per cycle = VDD x charge / periods, Vpwr feeds the ring and xbuf} -body {
@@ -244,6 +256,20 @@ test figure.inv-ring/built-block-energy {make block: the tt simulation's energy 
         [expr {abs($e - [spec 4.1.design_supply_v] * [dict get $kv charge_c] / [dict get $kv energy_periods]) <= 1e-12 * $e}] \
         [dict get $kv energy_periods] [string match "29 ring stages of eflab__inv_1, the output buffer xbuf and the wiring of ring29_inv; *own supply" [dict get $kv supply_feeds]]
 } -result {PASS eflab__inv_1 1 1 5 1}
+foreach {what dir cell} {block {block sim sim_tt_025C_0v20} eflab__inv_1 kit {figures kitring sim_tt_025C_0v20} sky130_fd_sc_hd__inv_1} {
+    test figure.inv-ring/built-$what-deck-load-supply "the $what ring's last deck: the fan-out-of-4 load of four $cell on its own supply Vpwrl, the current of Vpwr written" -body {
+        set d [file join $::fig_build {*}$dir]
+        set decks [lsort -dictionary [glob -directory $d run*.sp]]
+        set s [rd [lindex $decks end]]
+        set loads [regexp -all -inline -line {^Xload\d .*$} $s]
+        set ok 0
+        foreach l $loads { if {[regexp " vpwrl .*$cell\$" $l] && ![regexp { vpwr } $l]} { incr ok } }
+        set vl ""; set vp ""
+        regexp -line {^Vpwrl vpwrl 0 (\S+)$} $s -> vl
+        regexp -line {^Vpwr vpwr 0 (\S+)$} $s -> vp
+        list [llength $loads] $ok [expr {$vl == $vp && $vp == [spec 4.1.design_supply_v]}] [regexp -line {^Xblk .* vpwr .*$} $s] [regexp -line {^wrdata pwr\.dat i\(vpwr\)$} $s]
+    } -result {4 4 1 1 1}
+}
 test figure.inv-ring/built-kit-ring {make figures: the kit ring oscillates with full swing at tt, with an energy per cycle, Vpwr feeding its 29 stages and xbuf} -body {
     set kv [eflab::gate::read_kv [file join $::fig_build figures kitring sim_tt_025C_0v20.txt]]
     list [dict get $kv status] [dict get $kv cell] [dict get $kv top] [expr {[dict get $kv freq_hz] > 0}] \
@@ -323,6 +349,7 @@ foreach {name opt file pat} {
     short-line      -func     func_short_line.tsv       {could not run: unparsed line 5 in *}
     volts-not-number -func    func_volts_not_a_number.tsv {could not run: unparsed line 5 in *: volts 'low'}
     margin-disagrees -func    func_margin_disagrees.tsv {could not run: line 5 of * margin_pct_vdd 5.000 disagrees with volts 3.70707e-05 *}
+    corner-vdd-disagree -func func_corner_vdd_disagree.tsv {could not run: line 10 of * corner ss_n40C_0v20 does not name the supply 0.40 V}
     func-empty      -func     func_empty.tsv            {could not run: empty file *}
     func-missing    -func     {}                        {could not run: missing file *func.tsv}
     block-ss-missing -block_ss {}                       {could not run: missing file *sim_ss_n40C_0v20.txt}

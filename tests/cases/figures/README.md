@@ -20,4 +20,5 @@ Written by hand:
   limit band: margin -0.001 %, first or last row), `ss_swing_above_first`/`_last` (margin +0.001 %),
   `tt_fails_ss_passes`, `ss_fails_tt_passes`, `ss_0v40_fails`, `no_ss_0v20` (no ss 0.20 V row),
   `no_margin_column`, `short_line` (line 5 without its last two fields), `volts_not_a_number`,
-  `margin_disagrees` (margin column 5.000 against volts giving 9.981), `empty`.
+  `margin_disagrees` (margin column 5.000 against volts giving 9.981), `empty`; and
+- `func_corner_vdd_disagree.tsv`: func.tsv with the ss 0.40 V row of input 0 named ss_n40C_0v20.
