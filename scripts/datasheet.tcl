@@ -74,7 +74,7 @@ proc datasheet {cell} {
             append out "| $n | $t | $wv | $lv |\n"
         }
     }
-    append out "\nChannel lengths: the CoC lengths of reports/coc.tsv at 0.20 V, typical corner (column l_coc_drawn_um),\nnever below the type's minimum L; gate length is bounded by the kit's DRC alone (EFLAB specification\n§5.1, §2.2, §3.3).\n"
+    append out "\nTypes, fingers and widths: the CoC bench's choice for the gate (reports/coc-choice.tsv; EFLAB\nspecification §5.6, §5.7; tests/test_choice.tcl compares the schematic and the extracted layout with it).\nChannel lengths: the CoC lengths of reports/coc.tsv at 0.20 V, typical corner (column l_coc_drawn_um),\nnever below the type's minimum L; gate length is bounded by the kit's DRC alone (EFLAB specification\n§5.1, §2.2, §3.3).\n"
     # The CoC bench's plots beside reports/coc.md: CoC against L of each device type the cell uses,
     # and the ring frequency against L of the bench's transient check for this lab's gate.
     set types {}

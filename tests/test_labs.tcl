@@ -46,7 +46,7 @@ foreach c [eflab::cells::names logic] {
     test lab.$labname/readme-devices-equal-schematic "the device table of the lab's README equals the hand-written schematic's devices (type, W, L)" -body {
         set sch [schematic_devices [file join $root [eflab::cells::get $c schematic]]]
         set doc [readme_devices [file join $root $lab README.md]]
-        list [expr {[llength $sch] > 0}] [expr {$doc eq $sch ? "equal" : "README $doc, schematic $sch"}]
+        list [expr {[llength $sch] > 0}] [expr {$doc eq $sch ? "equal" : "[file join $lab README.md]: README $doc, schematic $sch"}]
     } -result {1 equal}
     test lab.$labname/start-is-incomplete "the starting .mag holds fewer shapes than the reference and no signal pin" -body {
         set r [::eflab::test::readfile [file join $root [eflab::cells::get $c mag]]]
@@ -66,6 +66,22 @@ foreach c [eflab::cells::names logic] {
         list $rc $ok [expr {$ok && $got < $max}] [expr {[regexp -all -line {^CHECK \S+ FAIL} $out] > 0}]
     } -result {1 1 1 1}
 }
+test lab.inv/readme-devices-differ-fails {a README whose device table says pfet W 0.42 where the schematic has 0.60 is reported with the file's name} -body {
+    set d [::eflab::test::scratch labs/readme-differs]
+    set f [file join $d README.md]
+    set s [::eflab::test::readfile [file join $root labs inv README.md]]
+    if {![regsub -line {^(\| XMP \| sky130_fd_pr__pfet_01v8 \| )0\.60( \|)} $s {\10.42\2} s]} { error "README device row not found" }
+    ::eflab::test::writefile $f $s
+    set sch [schematic_devices [file join $root labs inv eflab__inv_1.spice]]
+    set doc [readme_devices $f]
+    expr {$doc eq $sch ? "equal" : "[file tail $f]: README $doc, schematic $sch"}
+} -result {README.md: README {XMN sky130_fd_pr__nfet_01v8_lvt 0.4400 0.4400} {XMP sky130_fd_pr__pfet_01v8 0.4200 0.1500}, schematic {XMN sky130_fd_pr__nfet_01v8_lvt 0.4400 0.4400} {XMP sky130_fd_pr__pfet_01v8 0.6000 0.1500}}
+test lab.inv/readme-devices-missing-table-fails {a README without the device table gives no devices, which the equality test reports} -body {
+    set d [::eflab::test::scratch labs/readme-notable]
+    set f [file join $d README.md]
+    ::eflab::test::writefile $f "# Lab inv\n\n## Goal\nno table\n"
+    readme_devices $f
+} -result {}
 test lab.inv/datasheet-equal-regenerated {every lab datasheet equals the one regenerated from the committed views} -body {
     lassign [::eflab::test::run tclsh [file join $root scripts datasheet.tcl] -check] rc out
     set rc

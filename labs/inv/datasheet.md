@@ -18,15 +18,17 @@ schematic); `tests/test_labs.tcl` regenerates it and compares. Do not edit by ha
 
 | device | type | W (um) | L (um) |
 |---|---|---|---|
-| XMN | sky130_fd_pr__nfet_01v8 | 0.84 | 0.415 |
-| XMP | sky130_fd_pr__pfet_01v8 | 0.44 | 0.15 |
+| XMN | sky130_fd_pr__nfet_01v8_lvt | 0.44 | 0.44 |
+| XMP | sky130_fd_pr__pfet_01v8 | 0.60 | 0.15 |
 
+Types, fingers and widths: the CoC bench's choice for the gate (reports/coc-choice.tsv; EFLAB
+specification §5.6, §5.7; tests/test_choice.tcl compares the schematic and the extracted layout with it).
 Channel lengths: the CoC lengths of reports/coc.tsv at 0.20 V, typical corner (column l_coc_drawn_um),
 never below the type's minimum L; gate length is bounded by the kit's DRC alone (EFLAB specification
 §5.1, §2.2, §3.3).
 
 CoC against L at 0.20 V, typical corner, one curve per width (reports/coc.md, EFLAB specification §5.2):
-[sky130_fd_pr__nfet_01v8](../../reports/coc-cocl-n18.svg), [sky130_fd_pr__pfet_01v8](../../reports/coc-cocl-p18.svg).
+[sky130_fd_pr__nfet_01v8_lvt](../../reports/coc-cocl-nlv.svg), [sky130_fd_pr__pfet_01v8](../../reports/coc-cocl-p18.svg).
 Transient check of the CoC bench for this gate (29-stage ring at 0.20 V typical, the bench's device
 pair and finger widths; reports/coc.md, §5.5): ring frequency against L, [coc-ring-inv-n.svg](../../reports/coc-ring-inv-n.svg), [coc-ring-inv-noload-n.svg](../../reports/coc-ring-inv-noload-n.svg).
 
@@ -36,8 +38,8 @@ Table point: input slew index 3, output load index 3 (of 5 x 5). Delays 50 %-50 
 
 | corner | slew idx 3 | load idx 3 | cell_rise | cell_fall | rise_transition | fall_transition | pin cap | leakage (mean; per state) | max_transition | max_capacitance |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss_n40C_0v20 | 31000 us | 9.3 ff | 3.22e+04 us | 3.61e+04 us | 1.82e+04 us | 2.17e+04 us | 2.39 ff | 1.76e-05 (!A 1.5e-05; A 2.01e-05) pW | 150000 us | 37 ff |
-| tt_025C_0v20 | 58 us | 9.5 ff | 20.4 us | 146 us | 30.2 us | 150 us | 2.43 ff | 0.226 (!A 0.0119; A 0.439) pW | 1100 us | 38 ff |
+| ss_n40C_0v20 | 7700 us | 7.2 ff | 9.39e+03 us | 7.62e+03 us | 6.61e+03 us | 3.57e+03 us | 1.86 ff | 3.97e-05 (!A 2.54e-05; A 5.39e-05) pW | 47000 us | 29 ff |
+| tt_025C_0v20 | 15 us | 7.6 ff | 9.72 us | 23.2 us | 8.44 us | 18.4 us | 1.93 ff | 0.356 (!A 0.0326; A 0.679) pW | 130 us | 30 ff |
 
 Liberty files exist so far for: ss_n40C_0v20, tt_025C_0v20. The other supplies and
 corners of EFLAB specification §8.7 are on the unmet list.
