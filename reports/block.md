@@ -23,13 +23,15 @@ The judges of every report are in `block/gates.tcl`; tests in `tests/test_block.
 
 ## Results of `make block`
 
-Run: `make block` in a working tree at commit e4485f6 (clean apart from the CoC bench's files, which
-the block does not read; this machine, 8 cores shared with other work; not a `.ci/run` clone), rows
-from `build/results/block.tsv`. The committed cells at that commit: `eflab__inv_1` with its pfet at
-L 0.150 um (EFLAB specification, §3.3 revision 2) and the Liberty files made by `make char` at
-dc4afa1. Each gate is written as `block.spine.<gate>`; the specification's rows `block.<gate>`
-speak of the whole block of §9.1 and stay on the unmet list until the nand2, nor2 and a21oi rings
-and the release cells of §6.2 are in it.
+Run: `make block` and then `make figures` in the working tree at commit b5d69c5 (`make block`;
+only reports/char.md, which the block does not read, differed from it during the run) and 0bf2525
+(`make figures`); this machine, 8 cores shared with other work; not a `.ci/run` clone. Rows from
+`build/results/block.tsv` and `build/results/figures.tsv`. The committed cells at that commit:
+`eflab__inv_1` redrawn by the CoC bench's choice (sky130_fd_pr__nfet_01v8_lvt W 0.44 um L 0.44 um,
+sky130_fd_pr__pfet_01v8 W 0.60 um L 0.15 um; reports/coc.md, "Device pairs") and the Liberty files
+made by `make char` at b5d69c5. Each gate is written as `block.spine.<gate>`; the specification's
+rows `block.<gate>` speak of the whole block of §9.1 and stay on the unmet list until the nand2,
+nor2 and a21oi rings and the release cells of §6.2 are in it.
 
 | gate | result |
 | --- | --- |
@@ -37,37 +39,31 @@ and the release cells of §6.2 are in it.
 | block.spine.drc-magic | met: Magic drc(full): 0 errors |
 | block.spine.drc-klayout | met: KLayout deck: 0 errors in 236 categories |
 | block.spine.lvs | met: netgen: circuits match uniquely, pins VGND VPWR out |
-| block.spine.sim.tt_025C_0v20 | met: 551.517 Hz over 5 periods; `out`: lowest peak 0.2012 V, highest trough 0.0058 V (limits 0.18 / 0.02 V) |
-| block.spine.sim.ss_n40C_0v20 | met: 1.36632 Hz; `out`: lowest peak 0.2028 V, highest trough -0.0024 V |
-| block.spine.sta-vs-sim | met: tt 551.52 Hz simulated, OpenSTA period 1.9082 ms (524.07 Hz), 5.2 % apart; ss 1.3663 Hz simulated, OpenSTA period 0.68843 s (1.4526 Hz), 5.9 % apart (limit 10 %, §9.3) |
-| block.spine.sta-negative-delay.tt_025C_0v20 | **unmet** (a figure, on the unmet list): 1 negative stage delay in OpenSTA's ring trips, stage x8 (rise-start trip) -1.68 us |
-| block.spine.sta-negative-delay.ss_n40C_0v20 | met: every stage delay positive |
-| block.timing-setup | met: SDC and corner/RC pairs equal §9.4/§4.3; derates applied (arrival ratios 0.9500/1.0500); input slew 58 us (tt) / 31000 us (ss), the 3rd slew index; output load 9.71 fF (tt) / 9.55 fF (ss) = 4 x the pin capacitance of eflab__inv_1 |
+| block.spine.sim.tt_025C_0v20 | met: out: f = 2656.68 Hz over 5 periods, lowest peak 0.2022 V (limit 0.1800), highest trough 0.0011 V (limit 0.0200); ring node x0_A: f = 2656.68 Hz over 5 periods, lowest peak 0.2052 V (limit 0.1800), highest trough -0.0002 V (limit 0.0200); energy: 8.69738e-15 J per cycle (0.20 V x 2.17434e-13 C from the ring's supply over 5 periods, 0.000770059 s .. 0.00265211 s); Vpwr feeds 29 ring stages of eflab__inv_1, the output buffer xbuf and the wiring of ring29_inv; the fan-out-of-4 load on out has its own supply (1 run(s), tstop 0.025 s, 73.681 s) |
+| block.spine.sim.ss_n40C_0v20 | met: out: f = 5.075 Hz over 5 periods, lowest peak 0.2023 V (limit 0.1800), highest trough -0.0027 V (limit 0.0200); ring node x0_A: f = 5.07499 Hz over 5 periods, lowest peak 0.2073 V (limit 0.1800), highest trough -0.0074 V (limit 0.0200); energy: 4.98669e-15 J per cycle (0.20 V x 1.24667e-13 C from the ring's supply over 5 periods, 0.402252 s .. 1.38747 s); Vpwr feeds 29 ring stages of eflab__inv_1, the output buffer xbuf and the wiring of ring29_inv; the fan-out-of-4 load on out has its own supply (1 run(s), tstop 15.0 s, 41.855 s) |
+| block.spine.sta-vs-sim | met: tt_025C_0v20: sim 2656.7 Hz, STA 2694.7 Hz (period 0.00037111 s), difference 1.4 % (limit 10 %); ss_n40C_0v20: sim 5.075 Hz, STA 5.6179 Hz (period 0.178 s), difference 9.7 % (limit 10 %) |
+| block.spine.sta-negative-delay.tt_025C_0v20 | met: every stage delay of OpenSTA's ring trips is positive |
+| block.spine.sta-negative-delay.ss_n40C_0v20 | met: every stage delay of OpenSTA's ring trips is positive |
+| block.timing-setup | met: SDC and corner/RC pairs equal §9.4/§4.3; tt_025C_0v20: derates 0.95/1.05 applied (arrival ratios 0.9500/1.0500), input slew 15, load 7.73572, rules rules.openrcx.sky130A.nom.calibre; ss_n40C_0v20: derates 0.95/1.05 applied (arrival ratios 0.9500/1.0500), input slew 7700, load 7.4426, rules rules.openrcx.sky130A.max.calibre |
 
-The negative stage delay: stage x8's input falls with a 71.5 us slew, past slew index 3 (58 us)
-of `lib/eflab_tt_025C_0v20.lib`, whose cell_rise entries at slew index 4 and 5 are negative
-(-68.6 us ... -480.6 us; 8 negative cell_rise entries in the file, 3 in the file of the 0.170 um
-pfet before it): with the pfet at L 0.150 um and W 0.44 um against the nfet at W 0.84 um, L 0.415 um,
-the output crosses VDD/2 before a slowly falling input does (found at af9dfdb by a copy of
-`block/sta.tcl` printing each stage's arrival and input slew, run by hand; that copy is not
-committed). Until e4485f6 the script judged "OpenSTA timed the whole ring" by arrivals that
-strictly increase along the ring, which such a stage breaks although the ring was timed; the script
-now asks OpenSTA for a timing path from x0/Y through every stage's input (a copy with a second stage
-disabled, tests/faults/sta-second-cut.patch, fails naming stage 6), and writes negative stage delays
-as the figure row above. Negative delay entries break the range rule of §8.7 (no delay or transition
-entry is negative), which `bench/char/libcheck.tcl content` does not check yet; the inverter's
-re-size and the table ranges are later issues.
+Figures of EFLAB specification §6.4 read from this run (`block/figures.tcl` writes them; the kit
+ring is sky130_fd_sc_hd__inv_1 extracted by `compare/extract.tcl` and simulated by `block/sim.tcl`
+in the block's topology, without routing wires, `block/kitring.tcl`):
 
-Figures of the previous report, for comparison (commit 326fded, pfet at L 0.170 um, `make block`
-inside `.ci/run`): sim tt 438.647 Hz, ss 0.604319 Hz; OpenSTA tt 425.72 Hz (3.0 % apart), ss
-0.61758 Hz (2.1 % apart).
+| figure | result |
+| --- | --- |
+| figure.inv-ring | **unmet**: energy ratio 1.069 above 0.8: at tt_025C_0v20, 0.20 V: block eflab__inv_1 ring 2656.68 Hz, 8.69738e-15 J per cycle; kit sky130_fd_sc_hd__inv_1 ring 11.9983 Hz, 8.13229e-15 J per cycle (the kit ring has no routing wires, so the ratios are conservative); frequency ratio 221.4 (limit >= 200), energy ratio 1.069 (limit <= 0.8) |
+| figure.slow.eflab__inv_1 | met: function bench at ss_n40C_0v20, 0.20 V: 2 row(s), every output reads the model within the swing limit; worst swing margin 9.9890 % of VDD at inputs 0, Y = 0.199978 V (model 1); routed block ring at ss_n40C_0v20: oscillates with full swing (out: f = 5.075 Hz over 5 periods, lowest peak 0.2023 V (limit 0.1800), highest trough -0.0027 V (limit 0.0200)) |
 
-Step times of the run at e4485f6 (`build/block/summary.txt`): netlist 0.0 s, LEFs 0.6 s, place and
-route 1.2 s, merge and Magic DRC 1.4 s, KLayout 4.9 s, extraction 2.8 s, LVS 0.1 s, STA 0.2 and
-0.3 s, simulation 19.0 s (both corners in parallel), total 30.0 s.
-
-The STA part is also tested on `tests/cases/block/tiny.lib`, a made-up Liberty written for the
-tests only; its period is not a figure of the library.
+Before the re-size (the inverter of 0.84/0.415 um nfet_01v8 and 0.44/0.150 um pfet_01v8, `make block`
+at e4485f6 and at ebf1de3 on the branch that added the energy measure) the ring ran at 551.5 Hz (tt)
+and 1.366 Hz (ss), 46 times the kit ring at 2.18 times its energy per cycle, and OpenSTA's tt ring
+trips held one negative stage delay from negative cell_rise entries of the tt Liberty file. The
+redrawn cell's tt Liberty file still holds two negative cell_rise entries, at the largest slew
+index (130 us) and the two smallest loads (-20.7 us and -12.5 us, `lib/eflab_tt_025C_0v20.lib`,
+read by hand), which the ring's stages do not reach (every stage delay is positive above); the
+range rule of §8.7 is a later issue. The function bench behind figure.slow.eflab__inv_1 is the one
+`make char` ran at b5d69c5 (build/func/eflab__inv_1/func.tsv).
 
 ## Simulation
 
@@ -76,7 +72,9 @@ Extracted netlist with capacitance (Magic, hierarchical, coupling included); no 
 flattened copy it ran but renamed the supply port. Corners: tt 25 C and ss -40 C at 0.20 V,
 `.lib ... sky130.lib.spice tt|ss`, options gmin=1e-18 abstol=1e-17 chgtol=1e-20 reltol=1e-4
 vntol=1e-7 method=gear, one thread. `out` carries four `eflab__inv_1` of the same extraction
-(fan-out of 4). Start: `.ic` with the ring nodes alternately VDD and 0. Run length by count of
+(fan-out of 4) on a supply of their own (`Vpwrl`). Energy per cycle: VDD x the charge drawn from
+the block's supply `Vpwr` (the 29 ring stages, the output buffer `xbuf` and the block's wiring)
+between the first and the last of the counted rising crossings of `out`, over those 5 periods. Start: `.ic` with the ring nodes alternately VDD and 0. Run length by count of
 periods: first tstop 25 ms (tt) / 15 s (ss); when fewer than 8 rising crossings of VDD/2 are seen,
 the next run is sized from the period seen (at most 3 runs). Judged on `out` and on ring node n0:
 frequency = 5 / (time of 5 periods after 2 start-up periods); in each of the 5 periods the peak
@@ -107,10 +105,6 @@ one slew index) on `[all_inputs]` (the ring has no input port, so the list is em
 `rules.openrcx.sky130A.max.calibre`.
 
 ## Not done / open
-
-- The tt STA step fails since the inverter's pfet went to L 0.150 um (results above): negative
-  cell_rise entries in the tt Liberty file; rows block.spine.sta-vs-sim and block.timing-setup
-  are unmet for that reason until the inverter is re-sized or the characterisation changes.
 
 - The block of §9.1: rings of nand2, nor2 and a21oi (29 stages each, other inputs tied by
   eflab__conb_1) and the release cells of §6.2 (inv_2, inv_4, buf_2 buffering ring taps) are not
