@@ -88,7 +88,7 @@ test fault.lef-pin-moved/lef-fails {the committed LEF's pin A RECT moved 0.46 um
     set d [::eflab::test::scratch faults-core/lef-pin-moved]
     set lef [::eflab::test::patched_copy [file join $::faults::root lib eflab__inv_1.lef] [file join $::faults::fdir lef-pin-moved.patch] $d]
     set r [::faults::grade $::faults::mag [file join $d out] EFLAB_LAB=$::faults::lab EFLAB_REFERENCE=1 EFLAB_LEF=$lef EFLAB_CHECKS=lef]
-    list [::faults::st $r lef] [string match "*committed: PIN A RECT 0.6 2.195 1.13 2.565 on li1 is off the layout's li1 of net A*" [::faults::detail $r lef]]
+    list [::faults::st $r lef] [string match "*committed: PIN A RECT 0.585 2.105 1.13 2.565 on li1 is off the layout's li1 of net A*" [::faults::detail $r lef]]
 } -result {lef=FAIL 1}
 
 test fault.lef-pin-moved/unpatched-copy-passes {the same run on an unpatched copy of the committed LEF passes (control)} -body {

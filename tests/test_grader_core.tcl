@@ -404,6 +404,8 @@ foreach {row tag patch want} {
     template.site height-5v095  template-height-5v095.patch  "*is not the row height 5.1 um*"
     template.wells-implants nsdm-0v765    template-nsdm-0v765.patch    "*nsdm at the left edge spans y 0.765 2.55 4.34 5.1, template 0.76 2.55 4.34 5.1*"
     template.wells-implants nsdm-0v755    template-nsdm-0v755.patch    "*nsdm at the left edge spans y 0.755 2.55 4.34 5.1, template 0.76 2.55 4.34 5.1*"
+    template.wells-implants lvtn-0v765    template-lvtn-0v765.patch    "*lvtn at the left edge spans y 0.765 2.55, template 0.76 2.55*"
+    template.wells-implants lvtn-0v755    template-lvtn-0v755.patch    "*lvtn at the left edge spans y 0.755 2.55, template 0.76 2.55*"
 } {
     test $row/template-$tag-fails "template FAILs on the inv with $patch" -body {
         set r [::core::grade_mag_patch grader-core/template-$tag $patch template]
@@ -415,19 +417,45 @@ test template.wells-implants/template-one-band-one-side-fails-alone {nsdm ended 
     set r [::core::grade_mag_patch grader-core/template-nsdm-right template-nsdm-right-short.patch template]
     set d [::core::detail $r template]
     list [::core::st $r template] [string match "*1 template error(s): nsdm at the right edge*" $d] \
-        [string match "*left edge*" $d] [string match "*psdm*" $d] [string match "*nwell*" $d]
-} -result {template=FAIL 1 0 0 0}
+        [string match "*left edge*" $d] [string match "*psdm*" $d] [string match "*nwell*" $d] [string match "*lvtn*" $d]
+} -result {template=FAIL 1 0 0 0 0}
 
-test template.li1-tracks/template-pin-off-grid-fails-alone {pin A's shape shrunk to x = 0.235..0.67 um holds no li1 grid point: template FAILs on pin A, pin Y passes} -body {
-    set r [::core::grade_mag_patch grader-core/template-pin-a-0v235 template-pin-a-x0v235.patch template]
+test template.wells-implants/template-lvtn-one-side-fails-alone {the LVTN band ended 0.005 um short of the right edge: template FAILs on that band and side only} -body {
+    set r [::core::grade_mag_patch grader-core/template-lvtn-right template-lvtn-right-short.patch template]
     set d [::core::detail $r template]
-    list [::core::st $r template] [string match "*1 template error(s): pin A:*holds no li1 grid point*" $d] [string match "*pin Y*" $d]
-} -result {template=FAIL 1 0}
+    list [::core::st $r template] [string match "*1 template error(s): lvtn at the right edge*" $d] \
+        [string match "*left edge*" $d] [string match "*nsdm*" $d] [string match "*psdm*" $d] [string match "*nwell*" $d]
+} -result {template=FAIL 1 0 0 0 0}
 
-test template.li1-tracks/template-pin-grid-point-on-edge-passes {pin A's shape from x = 0.23 um (the grid column on its edge) passes} -body {
+test template.wells-implants/template-lvtn-removed-fails {MASKHINTS_LVTN removed: template FAILs on lvtn at both edges, and on nothing else} -body {
+    set r [::core::grade_mag_patch grader-core/template-lvtn-removed template-lvtn-removed.patch template]
+    set d [::core::detail $r template]
+    list [::core::st $r template] [string match "*2 template error(s): lvtn at the left edge spans y *, template 0.76 2.55*lvtn at the right edge spans y *, template 0.76 2.55*" $d] \
+        [string match "*nsdm*" $d] [string match "*psdm*" $d] [string match "*nwell*" $d] [string match "*pin *" $d]
+} -result {template=FAIL 1 0 0 0 0}
+
+# Pin A's shape (x = 0.125..0.67, y = 2.105..2.565 um) shrunk to the edges of the mcon square
+# centred on the li1 grid point (0.23, 2.21) um (x = 0.145..0.315, y = 2.125..2.295 um), and 0.005 um
+# past them.
+foreach {tag patch side} {x0v150 template-pin-a-x0v150.patch "left edge at x = 0.150 um" y2v130 template-pin-a-y2v130.patch "lower edge at y = 2.130 um"} {
+    test template.li1-tracks/template-pin-a-$tag-no-mcon-site-fails-alone "pin A's shape with its $side, 0.005 um inside the mcon square: template FAILs on pin A, pin Y passes" -body {
+        set r [::core::grade_mag_patch grader-core/template-pin-a-$tag $patch template]
+        set d [::core::detail $r template]
+        list [::core::st $r template] [string match "*1 template error(s): pin A:*encloses no mcon square centred on a li1 grid point*" $d] [string match "*pin Y*" $d]
+    } -result {template=FAIL 1 0}
+}
+foreach {tag patch side} {x0v145 template-pin-a-x0v145.patch "left edge at x = 0.145 um" y2v125 template-pin-a-y2v125.patch "lower edge at y = 2.125 um"} {
+    test template.li1-tracks/template-pin-a-$tag-mcon-site-on-edge-passes "pin A's shape with its $side, on the mcon square's edge: template PASSes" -body {
+        set r [::core::grade_mag_patch grader-core/template-pin-a-$tag $patch template]
+        ::core::st $r template
+    } -result template=PASS
+}
+
+test template.li1-tracks/template-pin-grid-point-without-mcon-site-fails {pin A's shape from x = 0.23 um holds the grid point (0.23, 2.21) on its edge but encloses no mcon square: template FAILs on pin A} -body {
     set r [::core::grade_mag_patch grader-core/template-pin-a-0v230 template-pin-a-x0v230.patch template]
-    ::core::st $r template
-} -result template=PASS
+    set d [::core::detail $r template]
+    list [::core::st $r template] [string match "*1 template error(s): pin A:*encloses no mcon square centred on a li1 grid point*" $d] [string match "*pin Y*" $d]
+} -result {template=FAIL 1 0}
 
 test grader-core/template-gds-missing-fails {template with the cell's GDS removed FAILs} -body {
     set ctx [::core::refctx]
@@ -483,19 +511,32 @@ test grader-core/lef-committed-missing-fails {a reference cell whose committed L
 
 test grader-core/lef-rect-0v005-beyond-shape-fails-alone {pin A's RECT widened to x = 0.675 um, 0.005 um past its li1 pad: FAIL on pin A only} -body {
     set r [::core::lefcheck lef-pin-a-x1v675.patch]
-    list [lindex $r 0] [string match "*committed: PIN A RECT 0.14 2.195 0.675 2.565 on li1 is off the layout's li1 of net A*" [lindex $r 1]] \
+    list [lindex $r 0] [string match "*committed: PIN A RECT 0.125 2.105 0.675 2.565 on li1 is off the layout's li1 of net A*" [lindex $r 1]] \
         [string match "*PIN Y*" [lindex $r 1]]
 } -result {FAIL 1 0}
 
-test grader-core/lef-rect-off-grid-fails {pin A's RECT shrunk to x = 0.235..0.67 um (on its pad, no grid column): FAIL on the grid rule} -body {
-    set r [::core::lefcheck lef-pin-a-x0v235.patch]
-    list [lindex $r 0] [string match "*committed: PIN A has no li1 RECT that lies on its net and holds a li1 grid point*" [lindex $r 1]]
-} -result {FAIL 1}
-
-test grader-core/lef-rect-grid-point-on-edge-geometry-passes {pin A's RECT at x = 0.23..0.67 um: the geometry rules pass (only the equality with the regenerated LEF fails)} -body {
-    set r [::core::lefcheck lef-pin-a-x0v230.patch]
-    list [lindex $r 0] [string match "1 LEF error(s): committed LEF eflab__inv_1.lef differs*" [lindex $r 1]]
-} -result {FAIL 1}
+# Pin A's RECT (x = 0.125..0.67, y = 2.105..2.565 um) shrunk on its pad to the edges of the mcon
+# square centred on the li1 grid point (0.23, 2.21) um (x = 0.145..0.315, y = 2.125..2.295 um), and
+# 0.005 um past them; and to x = 0.23 um, where it holds the grid point but no mcon square.
+foreach {tag patch what} {
+    x0v150 lef-pin-a-x0v150.patch "x = 0.150..0.67 um, 0.005 um inside the mcon square's left edge"
+    y2v130 lef-pin-a-y2v130.patch "y = 2.130..2.565 um, 0.005 um above the mcon square's lower edge"
+    x0v230 lef-pin-a-x0v230.patch "x = 0.23..0.67 um, holding the grid point (0.23, 2.21) but no mcon square"
+} {
+    test grader-core/lef-rect-$tag-no-mcon-site-fails "pin A's RECT shrunk to $what: FAIL on the mcon-site rule" -body {
+        set r [::core::lefcheck $patch]
+        list [lindex $r 0] [string match "*committed: PIN A has no li1 RECT that lies on its net and encloses an mcon square centred on a li1 grid point*" [lindex $r 1]]
+    } -result {FAIL 1}
+}
+foreach {tag patch what} {
+    x0v145 lef-pin-a-x0v145.patch "x = 0.145..0.67 um, its left edge on the mcon square's"
+    y2v125 lef-pin-a-y2v125.patch "y = 2.125..2.565 um, its lower edge on the mcon square's"
+} {
+    test grader-core/lef-rect-$tag-mcon-site-on-edge-geometry-passes "pin A's RECT at $what: the geometry rules pass (only the equality with the regenerated LEF fails)" -body {
+        set r [::core::lefcheck $patch]
+        list [lindex $r 0] [string match "1 LEF error(s): committed LEF eflab__inv_1.lef differs*" [lindex $r 1]]
+    } -result {FAIL 1}
+}
 
 # ---------------------------------------------------------------------------------------------
 # xor: copies of a kit cell made at run time from the kit's GDS, in build/tests only
