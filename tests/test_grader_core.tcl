@@ -476,6 +476,16 @@ test grader-core/grid-point-limits {a box holds a li1 grid point with the point 
          [eflab::geom::has_grid_point {240 180 680 500}]
 } -result {1 0 1 0 0}
 
+test grader-core/mcon-site-limits {a box encloses an mcon site when the 0.17 um square centred on a li1 grid point lies inside it, edges included; 5 nm short on any side fails} -body {
+    ::core::load_grader
+    set r {}
+    foreach b {{145 2125 315 2295} {150 2125 315 2295} {145 2130 315 2295} {145 2125 310 2295} {145 2125 315 2290}
+               {125 2105 670 2565} {140 2195 670 2565} {1065 2040 1235 2720}} {
+        lappend r [eflab::geom::has_mcon_site $b]
+    }
+    set r
+} -result {1 0 0 0 0 1 0 1}
+
 # ---------------------------------------------------------------------------------------------
 # lef: committed-LEF copies (patches) checked against the reference run's layout
 
