@@ -37,24 +37,31 @@ test sim.accuracy/tightened-options-move-no-figure-over-1pct "options tightened 
         [regexp -all -line {\tdelay\t} $tsv] [regexp -all -line {\tenergy\t} $tsv] [regexp -all -line {\tMOVED$} $tsv]
 } -result {0 1 40 20 0}
 
-test sim.accuracy/gmin-at-most-1e-15 "every option set used resolves currents below the off-currents: gmin <= 1e-15 S, abstol and gmin x VDD <= off-current / 1000" -body {
+test sim.accuracy/gmin-at-most-1e-15 "every option set used resolves currents below the off-currents: gmin <= 1e-15 S, abstol and gmin x VDD <= off-current / the specification's 4.4.abstol_below_current" -body {
+    set div [::eflab::test::spec 4.4.abstol_below_current]
     set r {}
     foreach c {tt_025C_0v20 ss_n40C_0v20} {
         set t [::eflab::test::readfile [file join $::t::root lib eflab_$c.lib]]
         regexp -line {gmin=(\S+) abstol=(\S+)} $t -> gmin abstol
-        regexp {leakage_power \(\) \{\s+when : "[^"]*" ;\s+value : (\S+) ;} $t -> leak1
         set leaks [regexp -all -inline {value : (\S+) ;\s+related_pg_pin} $t]
         set imin 1
         foreach {m v} $leaks { set i [expr {$v * 1e-12 / 0.2}]; if {$i < $imin} { set imin $i } }
-        lappend r [expr {$gmin <= 1e-15}] [expr {$abstol <= $imin / 1000.0}] [expr {$gmin * 0.2 <= $imin / 1000.0}]
+        lappend r [expr {$gmin <= [::eflab::test::spec 4.4.max_gmin_s]}] [expr {$abstol <= $imin / $div}] [expr {$gmin * 0.2 <= $imin / $div}]
     }
     set r
 } -result {1 1 1 1 1 1}
 
-test sim.accuracy/corner-options "corner options: lowered by decades below 1/1000 of the off-current, never raised" -body {
-    list [::eflab::char::corner_options $::eflab::char::options 1.6e-17 0.2] \
+test sim.accuracy/corner-options "corner options: lowered by decades to at most 1/100 (the specification's divisor) of the off-current, never raised" -body {
+    list [::eflab::test::spec 4.4.abstol_below_current] \
+         [::eflab::char::corner_options $::eflab::char::options 1.6e-17 0.2] \
+         [::eflab::char::corner_options $::eflab::char::options 1.0e-16 0.2] \
+         [::eflab::char::corner_options $::eflab::char::options 0.99e-16 0.2] \
          [::eflab::char::corner_options $::eflab::char::options 6e-14 0.2]
-} -result {{gmin 1e-20 abstol 1e-20 chgtol 1e-20 reltol 1e-5 vntol 1e-7} {gmin 1e-18 abstol 1e-17 chgtol 1e-20 reltol 1e-5 vntol 1e-7}}
+} -result {100 {gmin 1e-19 abstol 1e-19 chgtol 1e-20 reltol 1e-5 vntol 1e-7} {gmin 1e-18 abstol 1e-18 chgtol 1e-20 reltol 1e-5 vntol 1e-7} {gmin 1e-18 abstol 1e-19 chgtol 1e-20 reltol 1e-5 vntol 1e-7} {gmin 1e-18 abstol 1e-17 chgtol 1e-20 reltol 1e-5 vntol 1e-7}}
+
+test sim.accuracy/corner-options-divisor {the divisor is an argument (default: the specification's): 1/1000 gives a decade lower} -body {
+    ::eflab::char::corner_options $::eflab::char::options 1.6e-17 0.2 1000
+} -result {gmin 1e-20 abstol 1e-20 chgtol 1e-20 reltol 1e-5 vntol 1e-7}
 
 foreach {name base tight want} {
     up-inside 100 100.99 1   up-past 100 101.01 0   down-inside 100 99.01 1   down-past 100 98.99 0
