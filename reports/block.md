@@ -23,13 +23,12 @@ The judges of every report are in `block/gates.tcl`; tests in `tests/test_block.
 
 ## Results of `make block`
 
-Run: `make block` and then `make figures` in the working tree at commit b5d69c5 (`make block`;
-only reports/char.md, which the block does not read, differed from it during the run) and 0bf2525
-(`make figures`); this machine, 8 cores shared with other work; not a `.ci/run` clone. Rows from
+Run: `make block` and then `make figures` in the working tree at commit 8e11e83 (clean); this
+machine, 8 cores shared with other work; not a `.ci/run` clone. Rows from
 `build/results/block.tsv` and `build/results/figures.tsv`. The committed cells at that commit:
 `eflab__inv_1` redrawn by the CoC bench's choice (sky130_fd_pr__nfet_01v8_lvt W 0.44 um L 0.44 um,
 sky130_fd_pr__pfet_01v8 W 0.60 um L 0.15 um; reports/coc.md, "Device pairs") and the Liberty files
-made by `make char` at b5d69c5. Each gate is written as `block.spine.<gate>`; the specification's
+made by `make char` at 3380c03. Each gate is written as `block.spine.<gate>`; the specification's
 rows `block.<gate>` speak of the whole block of §9.1 and stay on the unmet list until the nand2,
 nor2 and a21oi rings and the release cells of §6.2 are in it.
 
@@ -39,12 +38,12 @@ nor2 and a21oi rings and the release cells of §6.2 are in it.
 | block.spine.drc-magic | met: Magic drc(full): 0 errors |
 | block.spine.drc-klayout | met: KLayout deck: 0 errors in 236 categories |
 | block.spine.lvs | met: netgen: circuits match uniquely, pins VGND VPWR out |
-| block.spine.sim.tt_025C_0v20 | met: out: f = 2656.68 Hz over 5 periods, lowest peak 0.2022 V (limit 0.1800), highest trough 0.0011 V (limit 0.0200); ring node x0_A: f = 2656.68 Hz over 5 periods, lowest peak 0.2052 V (limit 0.1800), highest trough -0.0002 V (limit 0.0200); energy: 8.69738e-15 J per cycle (0.20 V x 2.17434e-13 C from the ring's supply over 5 periods, 0.000770059 s .. 0.00265211 s); Vpwr feeds 29 ring stages of eflab__inv_1, the output buffer xbuf and the wiring of ring29_inv; the fan-out-of-4 load on out has its own supply (1 run(s), tstop 0.025 s, 73.681 s) |
-| block.spine.sim.ss_n40C_0v20 | met: out: f = 5.075 Hz over 5 periods, lowest peak 0.2023 V (limit 0.1800), highest trough -0.0027 V (limit 0.0200); ring node x0_A: f = 5.07499 Hz over 5 periods, lowest peak 0.2073 V (limit 0.1800), highest trough -0.0074 V (limit 0.0200); energy: 4.98669e-15 J per cycle (0.20 V x 1.24667e-13 C from the ring's supply over 5 periods, 0.402252 s .. 1.38747 s); Vpwr feeds 29 ring stages of eflab__inv_1, the output buffer xbuf and the wiring of ring29_inv; the fan-out-of-4 load on out has its own supply (1 run(s), tstop 15.0 s, 41.855 s) |
-| block.spine.sta-vs-sim | met: tt_025C_0v20: sim 2656.7 Hz, STA 2694.7 Hz (period 0.00037111 s), difference 1.4 % (limit 10 %); ss_n40C_0v20: sim 5.075 Hz, STA 5.6179 Hz (period 0.178 s), difference 9.7 % (limit 10 %) |
+| block.spine.sim.tt_025C_0v20 | met: out: f = 2656.68 Hz over 5 periods, lowest peak 0.2022 V (limit 0.1800), highest trough 0.0011 V (limit 0.0200); ring node x0_A: f = 2656.68 Hz over 5 periods, lowest peak 0.2052 V (limit 0.1800), highest trough -0.0002 V (limit 0.0200); energy: 8.69737e-15 J per cycle (0.20 V x 2.17434e-13 C from the ring's supply over 5 periods, 0.000770059 s .. 0.0026521 s); Vpwr feeds 29 ring stages of eflab__inv_1, the output buffer xbuf and the wiring of ring29_inv; the fan-out-of-4 load on out has its own supply (1 run(s), tstop 0.025 s, 66.47 s) |
+| block.spine.sim.ss_n40C_0v20 | met: out: f = 5.07499 Hz over 5 periods, lowest peak 0.2023 V (limit 0.1800), highest trough -0.0028 V (limit 0.0200); ring node x0_A: f = 5.07499 Hz over 5 periods, lowest peak 0.2070 V (limit 0.1800), highest trough -0.0074 V (limit 0.0200); energy: 4.98806e-15 J per cycle (0.20 V x 1.24702e-13 C from the ring's supply over 5 periods, 0.402254 s .. 1.38748 s); Vpwr feeds 29 ring stages of eflab__inv_1, the output buffer xbuf and the wiring of ring29_inv; the fan-out-of-4 load on out has its own supply (1 run(s), tstop 15.0 s, 33.715 s) |
+| block.spine.sta-vs-sim | met: tt_025C_0v20: sim 2656.7 Hz, STA 2694.7 Hz (period 0.00037111 s), difference 1.4 % (limit 10 %); ss_n40C_0v20: sim 5.075 Hz, STA 5.6184 Hz (period 0.17799 s), difference 9.7 % (limit 10 %) |
 | block.spine.sta-negative-delay.tt_025C_0v20 | met: every stage delay of OpenSTA's ring trips is positive |
 | block.spine.sta-negative-delay.ss_n40C_0v20 | met: every stage delay of OpenSTA's ring trips is positive |
-| block.timing-setup | met: SDC and corner/RC pairs equal §9.4/§4.3; tt_025C_0v20: derates 0.95/1.05 applied (arrival ratios 0.9500/1.0500), input slew 15, load 7.73572, rules rules.openrcx.sky130A.nom.calibre; ss_n40C_0v20: derates 0.95/1.05 applied (arrival ratios 0.9500/1.0500), input slew 7700, load 7.4426, rules rules.openrcx.sky130A.max.calibre |
+| block.timing-setup | met: SDC and corner/RC pairs equal §9.4/§4.3; tt_025C_0v20: derates 0.95/1.05 applied (arrival ratios 0.9500/1.0500), input slew 15, load 7.73572, rules rules.openrcx.sky130A.nom.calibre; ss_n40C_0v20: derates 0.95/1.05 applied (arrival ratios 0.9500/1.0500), input slew 7500, load 7.44264, rules rules.openrcx.sky130A.max.calibre |
 
 Figures of EFLAB specification §6.4 read from this run (`block/figures.tcl` writes them; the kit
 ring is sky130_fd_sc_hd__inv_1 extracted by `compare/extract.tcl` and simulated by `block/sim.tcl`
@@ -52,8 +51,8 @@ in the block's topology, without routing wires, `block/kitring.tcl`):
 
 | figure | result |
 | --- | --- |
-| figure.inv-ring | **unmet**: energy ratio 1.069 above 0.8: at tt_025C_0v20, 0.20 V: block eflab__inv_1 ring 2656.68 Hz, 8.69738e-15 J per cycle; kit sky130_fd_sc_hd__inv_1 ring 11.9983 Hz, 8.13229e-15 J per cycle (the kit ring has no routing wires, so the ratios are conservative); frequency ratio 221.4 (limit >= 200), energy ratio 1.069 (limit <= 0.8) |
-| figure.slow.eflab__inv_1 | met: function bench at ss_n40C_0v20, 0.20 V: 2 row(s), every output reads the model within the swing limit; worst swing margin 9.9890 % of VDD at inputs 0, Y = 0.199978 V (model 1); routed block ring at ss_n40C_0v20: oscillates with full swing (out: f = 5.075 Hz over 5 periods, lowest peak 0.2023 V (limit 0.1800), highest trough -0.0027 V (limit 0.0200)) |
+| figure.inv-ring | **unmet**: energy ratio 1.069 above 0.8: at tt_025C_0v20, 0.20 V: block eflab__inv_1 ring 2656.68 Hz, 8.69737e-15 J per cycle; kit sky130_fd_sc_hd__inv_1 ring 11.9983 Hz, 8.13229e-15 J per cycle (the kit ring has no routing wires, so the ratios are conservative); frequency ratio 221.4 (limit >= 200), energy ratio 1.069 (limit <= 0.8) |
+| figure.slow.eflab__inv_1 | met: function bench at ss_n40C_0v20, 0.20 V: 2 row(s), every output reads the model within the swing limit; worst swing margin 9.9890 % of VDD at inputs 0, Y = 0.199978 V (model 1); routed block ring at ss_n40C_0v20: oscillates with full swing (out: f = 5.07499 Hz over 5 periods, lowest peak 0.2023 V (limit 0.1800), highest trough -0.0028 V (limit 0.0200)) |
 
 Before the re-size (the inverter of 0.84/0.415 um nfet_01v8 and 0.44/0.150 um pfet_01v8, `make block`
 at e4485f6 and at ebf1de3 on the branch that added the energy measure) the ring ran at 551.5 Hz (tt)
@@ -63,7 +62,7 @@ redrawn cell's tt Liberty file still holds two negative cell_rise entries, at th
 index (130 us) and the two smallest loads (-20.7 us and -12.5 us, `lib/eflab_tt_025C_0v20.lib`,
 read by hand), which the ring's stages do not reach (every stage delay is positive above); the
 range rule of §8.7 is a later issue. The function bench behind figure.slow.eflab__inv_1 is the one
-`make char` ran at b5d69c5 (build/func/eflab__inv_1/func.tsv).
+`make char` ran at 3380c03 (build/func/eflab__inv_1/func.tsv).
 
 ## Simulation
 
