@@ -162,19 +162,9 @@ proc ::eflab::char::minof {l} {
     return $m
 }
 
-# A value of the EFLAB specification (../shared/spec/eflab-spec.tcl beside the repository); a
-# missing file or key is an error.
-proc ::eflab::char::spec {key} {
-    variable root
-    if {![info exists ::eflab_spec::values]} {
-        set f [file join $root .. shared spec eflab-spec.tcl]
-        if {![file exists $f]} { error "missing the specification's values $f" }
-        namespace eval ::eflab_spec {}
-        uplevel #0 [list source $f]
-    }
-    if {![dict exists $::eflab_spec::values $key]} { error "the specification has no value $key" }
-    dict get $::eflab_spec::values $key
-}
+# A value of the EFLAB specification (template/spec.tcl).
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] template spec.tcl]
+proc ::eflab::char::spec {key} { ::eflab::spec $key }
 
 # Options for one corner (EFLAB specification, §4.4: abstol at most 1/100 of the smallest current
 # that a reported figure rests on; the divisor is the specification's 4.4.abstol_below_current,

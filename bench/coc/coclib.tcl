@@ -62,18 +62,9 @@ namespace eval ::coc {
 
 # ---------------------------------------------------------------- specification and kit
 
-# A value of the EFLAB specification (eflab-spec.tcl beside the repository, ../shared/spec).
-proc ::coc::spec {key} {
-    variable root
-    if {![info exists ::eflab_spec::values]} {
-        set f [file join $root .. shared spec eflab-spec.tcl]
-        if {![file readable $f]} { error "specification values $f not found" }
-        namespace eval ::eflab_spec {}
-        uplevel #0 [list source $f]
-    }
-    if {![dict exists $::eflab_spec::values $key]} { error "the specification has no value $key" }
-    dict get $::eflab_spec::values $key
-}
+# A value of the EFLAB specification (template/spec.tcl).
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] template spec.tcl]
+proc ::coc::spec {key} { ::eflab::spec $key }
 
 # The type's record; an unknown type is an error naming it.
 proc ::coc::type {t} {
