@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
-# EFLAB kit comparison, inverter (EFLAB specification, §6.3), spine: 0.20 V at the typical and
-# slow corners.  Run by `make compare`:
+# EFLAB kit comparison, inverter (EFLAB specification, §6.3): the lab cell of the inv lab against
+# its kit twin, at every supply of §4.1 and every corner of §4.2 (both read from the
+# specification's values).  Run by `make compare`:
 #   tclsh compare/compare.tcl
 # Environment: PDK_ROOT (required); EFLAB_BUILD (build folder, default build/); CMP_REPORT
 # (markdown report, default reports/compare.md).
@@ -10,45 +11,68 @@
 #     properties removed); the two kit netlists must list the same devices and capacitors.
 #  2. Area from FIXED_BBOX of the EFLAB .mag and of the kit .mag; the kit's LEF SIZE must agree.
 #  3. Each netlist is copied to build/compare/net/ with its elements in a fixed order (see
-#     cmp::normalize_netlist).  Per cell and corner, ngspice runs (at most 3 at once, one thread each):
+#     cmp::normalize_netlist).  Per cell, corner and supply, ngspice runs (at most 3 at once, one
+#     thread each; simulator options of the corner from bench/simopts.tcl):
 #     probe  FO4 bench with a 1000 s half-period, and a DC sweep at both input states: leakage
 #            of one copy with an ideal input, its DC output levels (do they pass VDD/2?), and the
 #            FO4 circuit's DC DUT supply currents and output levels;
-#     final  FO4 bench with half-period k * max(|tpLH|, |tpHL|) of the probe (3 digits) (k = 20, then 80,
-#            then 320 while the end of a half-period is not settled): delays, one-cycle energy;
-#     ring   29-stage ring of the cell, run for 12 * 29 * (|tpLH| + |tpHL|): frequency over
-#            rising crossings 3 to 11 of one node.
+#     final  FO4 bench with half-period k * max(|tpLH|, |tpHL|) (3 digits; k = 20, then 80, then
+#            320 while the end of a half-period is not settled) and source edges of
+#            max(|tpLH|, |tpHL|) / 50, from the delays of the run before; made again from its own
+#            delays while they differ from those by more than 10 %: delays, one-cycle energy;
+#     ring   29-stage ring of the cell, run until rising crossing 11 of one node (a count of
+#            periods; at most 30 * 29 * (|tpLH| + |tpHL|)): frequency over rising crossings 3 to
+#            11, the supply charge over those 8 periods (energy per cycle) and the node's swing
+#            over them.
+#     build/compare/runs.tsv lists each ngspice run with its time.
 #     A cell whose DC output levels do not pass VDD/2 gets "noswing" for the delay, energy and
-#     ring figures (the final and ring runs are not made for it).
-#  4. build/compare/compare.tsv, read back by the report parser; reports/compare.md;
-#     build/results/compare.tsv (the unmet list line).
-# Exit 1 on any failure, with build/results/compare.tsv saying unmet and why.
+#     ring figures (the final and ring runs are not made for it): a measured result.
+#  4. Every current that a figure rests on is checked against the corner's abstol and gmin
+#     (EFLAB specification §4.4, cmp::resolution_faults): a current not resolved fails the
+#     comparison, naming the figure and the current.
+#  5. build/compare/compare.tsv, read back by the report parser; the figure of §6.4(b)
+#     (cmp::edp_judge); the report (reports/compare.md); build/results/compare.tsv with the row
+#     compare.<cell> (met when every supply and corner was run for both cells) and the figure
+#     figure.edp.<cell> (met or unmet as judged).
+# Exit 1 on any failure (the first failed run stops the others), with build/results/compare.tsv
+# saying unmet and why, and no report written.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-source [file join $here lib.tcl]
 
 set build [expr {[info exists env(EFLAB_BUILD)] && $env(EFLAB_BUILD) ne "" ? [file normalize $env(EFLAB_BUILD)] : [file join $root build]}]
 set out [file join $build compare]
 set results [file join $build results compare.tsv]
 set report [expr {[info exists env(CMP_REPORT)] && $env(CMP_REPORT) ne "" ? [file normalize $env(CMP_REPORT)] : [file join $root reports compare.md]}]
-set pair [dict get $cmp::settings pair]
-set row compare.[lindex $pair 0]
-set todo "0.40 V and 0.60 V supplies and the fast corner (ff 125 C) not yet run"
+# The row this driver shows; named here too for a failure before the specification is read.
+set row compare.eflab__inv_1
 
-proc result {status msg} {
-    global results row
+proc results {lines} {
+    global results
     file mkdir [file dirname $results]
-    set h [open $results w]; puts $h "$row\t$status\t$msg"; close $h
+    set h [open $results w]
+    foreach l $lines { puts $h [join $l \t] }
+    close $h
 }
 
 proc die {msg} {
+    global row
     puts stderr "compare: FAIL: $msg"
-    result unmet "compare failed: [string map {\t { } \n { }} $msg]"
+    results [list [list $row unmet "compare failed: [string map {\t { } \n { }} $msg]"]]
     exit 1
 }
 
 proc rd {f} { set h [open $f]; set s [read $h]; close $h; return $s }
 proc wr {f s} { file mkdir [file dirname $f]; set h [open $f w]; puts -nonewline $h $s; close $h }
+
+if {[catch {source [file join $here lib.tcl]} msg]} { die "compare/lib.tcl: $msg" }
+set pair [dict get $cmp::settings pair]
+set row compare.[lindex $pair 0]
+set fig figure.edp.[lindex $pair 0]
+set supplies [dict get $cmp::settings supplies]
+set corners [dict keys [dict get $cmp::settings corners]]
+foreach c $corners {
+    if {[catch {::eflab::simopts::options $c dc; ::eflab::simopts::options $c tran} msg]} { die $msg }
+}
 
 if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} { die "PDK_ROOT is not set" }
 set pdk [file join $env(PDK_ROOT) sky130A]
@@ -117,26 +141,32 @@ cd $sim
 
 namespace eval ::cmp::jobs {
     variable queue {}
-    variable running 0
-    variable max 3
+    variable running {}
+    variable max [dict get $::cmp::settings jobs]
     variable runs 0
+    variable aborted 0
 }
 
 # Run DECK (a file name in the sim folder) from inside a coroutine; returns {status text}.
-proc ::cmp::jobs::run {deck} {
+# PRIO orders the queue: the smallest first, then first come.
+proc ::cmp::jobs::run {deck prio} {
     variable queue
-    lappend queue [list $deck [info coroutine]]
+    lappend queue [list $prio [incr ::cmp::jobs::seq] $deck [info coroutine]]
     after idle ::cmp::jobs::pump
     return [yield]
 }
 
 proc ::cmp::jobs::pump {} {
-    variable queue; variable running; variable max; variable runs
-    while {$running < $max && [llength $queue]} {
+    variable queue; variable running; variable max; variable runs; variable aborted
+    if {$aborted} return
+    while {[llength $running] < $max && [llength $queue]} {
+        set queue [lsort -index 0 -real [lsort -index 1 -integer $queue]]
         set queue [lassign $queue job]
-        lassign $job deck coro
-        incr running; incr runs
+        lassign $job prio seq deck coro
+        incr runs
+        set ::cmp::jobs::start($deck) [clock milliseconds]
         set ch [open |[list ngspice -b $deck 2>@1] r]
+        lappend running $ch
         fconfigure $ch -blocking 0
         set tmo [after [expr {int([dict get $::cmp::settings timeout_s] * 1000)}] [list ::cmp::jobs::timeout $ch]]
         set ::cmp::jobs::buf($ch) ""
@@ -150,6 +180,16 @@ proc ::cmp::jobs::timeout {ch} {
     foreach p [pid $ch] { catch {exec kill $p} }
 }
 
+# Stop: no new run starts, the running ones are killed, the queued ones are answered "aborted".
+proc ::cmp::jobs::abort {} {
+    variable queue; variable running; variable aborted
+    if {$aborted} return
+    set aborted 1
+    foreach ch $running { set ::cmp::jobs::tmo($ch) 2; foreach p [pid $ch] { catch {exec kill $p} } }
+    foreach job $queue { after idle [list [lindex $job 3] [list aborted ""]] }
+    set queue {}
+}
+
 proc ::cmp::jobs::readable {ch deck coro tmo} {
     variable running
     append ::cmp::jobs::buf($ch) [read $ch]
@@ -161,131 +201,204 @@ proc ::cmp::jobs::readable {ch deck coro tmo} {
     set timedout $::cmp::jobs::tmo($ch)
     unset ::cmp::jobs::buf($ch) ::cmp::jobs::tmo($ch)
     wr [file rootname $deck].out $text
-    incr running -1
+    lappend ::cmp::jobs::log [list [file rootname $deck] [format %.1f [expr {([clock milliseconds] - $::cmp::jobs::start($deck)) / 1000.0}]]]
+    set running [lsearch -all -inline -not -exact $running $ch]
     set status ok
-    if {$timedout} { set status "timed out after [dict get $::cmp::settings timeout_s] s" } \
+    if {$timedout == 1} { set status "timed out after [dict get $::cmp::settings timeout_s] s" } \
+    elseif {$timedout == 2} { set status aborted } \
     elseif {$rc} { set status "ngspice exited with an error: $msg" }
     after idle [list $coro [list $status $text]]
     after idle ::cmp::jobs::pump
 }
 
 # Write a deck, run it, parse it; errors name the deck.
-proc ::cmp::simulate {name deck expect} {
+proc ::cmp::simulate {name deck expect prio} {
     wr $name.sp $deck
-    lassign [::cmp::jobs::run $name.sp] status text
+    lassign [::cmp::jobs::run $name.sp $prio] status text
+    if {$status eq "aborted"} { error "$name: aborted" }
     if {$status ne "ok"} { error "$name: $status" }
     if {[catch {::cmp::parse $text $expect} m]} { error "$name: $m (see [file join [pwd] $name.out])" }
     return $m
 }
 
-# One cell at one corner: probe, final FO4 run(s), ring.  Sets ::cmp::rows(which,corner).
-proc ::cmp::chain {which cell corner process temp} {
+# One cell at one corner and supply: probe, final FO4 run(s), ring, the check of the currents
+# its figures rest on.  Sets ::cmp::rows(which,corner,vdd).
+proc ::cmp::chain {prio which cell corner process temp vdd} {
     global netfile ports lib size
     variable settings
     set s $settings
-    set vdd [dict get $s vdd]
+    set vk [vkey $vdd]
+    set abstol [dict create dc [::eflab::simopts::abstol $corner dc] tran [::eflab::simopts::abstol $corner tran]]
+    set gmin [dict create dc [::eflab::simopts::gmin $corner dc] tran [::eflab::simopts::gmin $corner tran]]
     set base [dict create cell $cell ports [dict get $ports $which] lib $lib process $process \
-        temp $temp vdd $vdd options [dict get $s options] fanout [dict get $s fanout] \
-        netlist [dict get $netfile $which]]
-    set tag ${which}_$corner
+        temp $temp vdd $vdd options [::eflab::simopts::options $corner tran] \
+        dc_option [::eflab::simopts::option_line $corner dc] \
+        tran_option [::eflab::simopts::option_line $corner tran] \
+        fanout [dict get $s fanout] netlist [dict get $netfile $which]]
+    set tag ${which}_${corner}_[string map {. v} $vk]
+    set what "$cell, $corner ($process $temp C), $vk V"
     # probe
     set h [dict get $s probe_h_s]
-    set cfg [dict merge $base [dict create h $h tr [expr {min(1e-6, $h / 1000.0)}] tstep [expr {$h / 1000.0}] dc 1 probe 1]]
+    set cfg [dict merge $base [dict create h $h tr [dict get $s probe_tr_s] tstep [expr {$h / 1000.0}] dc 1 probe 1]]
     lassign [fo4_deck $cfg] deck expect
-    set pm [simulate fo4probe_$tag $deck $expect]
+    set pm [simulate fo4probe_$tag $deck $expect $prio]
     set sw [swing $pm $vdd]
-    set p_tplh [delay $pm tplh $sw]
-    set p_tphl [delay $pm tphl $sw]
+    # The DC currents are known now: a figure resting on one the options do not resolve fails
+    # the comparison here, before the longer runs.
+    set f [resolution_faults $what [lsearch -all -inline -exact -index 3 [row_currents $pm $sw "" ""] dc] \
+        $abstol $gmin $vdd [dict get $s current_factor]]
+    if {[llength $f]} { error "simulator resolution: [join $f {; }]" }
+    set d [list [delay $pm tplh $sw] [delay $pm tphl $sw]]
     lassign [leakage $pm $vdd] l0 l1 lavg
     lassign [dict get $size $which] wum hum
-    set r [dict create cell $cell corner $corner process $process temp_c $temp vdd_v [format %.2f $vdd] \
+    set r [dict create cell $cell corner $corner process $process temp_c $temp vdd_v $vk \
         area_um2 [format %.4f [expr {$wum * $hum}]] width_um $wum height_um $hum \
         leak_in0_w [g $l0] leak_in1_w [g $l1] leak_avg_w [g $lavg] \
-        y_in0_v [g [need $pm yk0]] y_in1_v [g [need $pm yk1]]]
+        y_in0_v [g [need $pm yk0]] y_in1_v [g [need $pm yk1]] \
+        abstol_dc_a [dict get $abstol dc] abstol_tran_a [dict get $abstol tran] \
+        gmin_dc_s [dict get $gmin dc] gmin_tran_s [dict get $gmin tran]]
     if {!$sw} {
-        foreach c {tplh_s tphl_s e_cycle_j e_dyn_j half_period_s ring_f_hz ring_swing_v} { dict set r $c noswing }
-        set ::cmp::rows($which,$corner) $r
-        return
-    }
-    # final FO4 runs
-    set k [dict get $s k_start]
-    for {set try 1} {1} {incr try} {
-        set h [half_period $k $p_tplh $p_tphl]
-        set cfg [dict merge $base [dict create h $h tr [expr {$h / 1000.0}] tstep [expr {$h / 1000.0}] dc 0 probe 0]]
-        lassign [fo4_deck $cfg] deck expect
-        set fm [simulate fo4_${tag}_k[expr {int($k)}] $deck $expect]
-        set bad [unsettled $pm $fm $vdd]
-        if {![llength $bad]} break
-        if {$try >= [dict get $s k_tries]} {
-            error "$tag: FO4 run not settled at the end of half-period(s) $bad with k = $k after $try runs"
+        foreach c $::cmp::swingcols { dict set r $c noswing }
+        set cur [row_currents $pm 0 "" ""]
+    } else {
+        # final FO4 runs
+        set k [dict get $s k_start]
+        for {set try 1} {1} {incr try} {
+            set h [half_period $k {*}$d]
+            set tr [edge_time [dict get $s edge_div] {*}$d]
+            set cfg [dict merge $base [dict create h $h tr $tr tstep [expr {$h / 1000.0}] dc 0 probe 0]]
+            lassign [fo4_deck $cfg] deck expect
+            set fm [simulate fo4_${tag}_$try $deck $expect $prio]
+            set dn [list [need $fm tplh] [need $fm tphl]]
+            # the settling check compares the transient's currents with the DC ones: the
+            # larger (transient) abstol bounds what it resolves
+            set bad [unsettled $pm $fm $vdd [dict get $abstol tran]]
+            set same [delays_agree $d $dn [dict get $s delay_rel]]
+            if {$same && ![llength $bad]} break
+            if {$try >= [dict get $s final_tries]} {
+                set why {}
+                if {[llength $bad]} { lappend why "not settled at the end of half-period(s) $bad (k = $k)" }
+                if {!$same} { lappend why "delays [lmap x $dn {g $x}] differ from [lmap x $d {g $x}] that set the run" }
+                error "$tag: FO4 run [join $why {, }] after $try runs"
+            }
+            if {[llength $bad]} { set k [expr {$k * [dict get $s k_factor]}] }
+            if {!$same} { set d $dn }
         }
-        set k [expr {$k * [dict get $s k_factor]}]
+        lassign $dn tplh tphl
+        lassign [energies $pm $fm $vdd $h] ec ed
+        dict set r tplh_s [g $tplh]; dict set r tphl_s [g $tphl]
+        dict set r e_cycle_j [g $ec]; dict set r e_dyn_j [g $ed]
+        dict set r half_period_s [g $h]; dict set r edge_s [g $tr]
+        # ring: it runs until rising crossing rb of r0 (a count of periods), at most
+        # ring_tstop_max x the estimate from the FO4 delays
+        set pest [expr {[dict get $s stages] * (abs($tplh) + abs($tphl))}]
+        set ra [dict get $s ring_rise_a]; set rb [dict get $s ring_rise_b]
+        set tstop [expr {[dict get $s ring_tstop_max] * $pest}]
+        set cfg [dict merge $base [dict create stages [dict get $s stages] \
+            tstep [expr {$pest / [dict get $s ring_steps]}] tstop $tstop rise_a $ra rise_b $rb]]
+        lassign [ring_deck $cfg] deck expect
+        set rm [simulate ring_$tag $deck $expect $prio]
+        if {[dict get $rm ta] eq "failed" || [dict get $rm tb] eq "failed"} {
+            error "$tag: the ring did not reach rising crossing $rb of r0 in [g $tstop] s (see [file join [pwd] ring_$tag.out])"
+        }
+        lassign [ring_energy $rm $vdd $ra $rb] re ri
+        dict set r ring_f_hz [g [ring_freq $rm $ra $rb]]
+        dict set r ring_e_cycle_j [g $re]
+        dict set r ring_swing_v [g [expr {[need $rm rmax] - [need $rm rmin]}]]
+        set cur [row_currents $pm 1 [expr {abs([need $fm q]) / (2.0 * $h)}] $ri]
     }
-    set tplh [need $fm tplh]; set tphl [need $fm tphl]
-    lassign [energies $pm $fm $vdd $h] ec ed
-    dict set r tplh_s [g $tplh]; dict set r tphl_s [g $tphl]
-    dict set r e_cycle_j [g $ec]; dict set r e_dyn_j [g $ed]; dict set r half_period_s [g $h]
-    # ring
-    set pest [expr {[dict get $s stages] * (abs($tplh) + abs($tphl))}]
-    set ra [dict get $s ring_rise_a]; set rb [dict get $s ring_rise_b]
-    set cfg [dict merge $base [dict create stages [dict get $s stages] tstep [expr {$pest / 3000.0}] \
-        tstop [expr {[dict get $s ring_tstop_est] * $pest}] rise_a $ra rise_b $rb]]
-    lassign [ring_deck $cfg] deck expect
-    set rm [simulate ring_$tag $deck $expect]
-    dict set r ring_f_hz [g [ring_freq $rm $ra $rb]]
-    dict set r ring_swing_v [g [expr {[need $rm rmax] - [need $rm rmin]}]]
-    set ::cmp::rows($which,$corner) $r
+    lassign [smallest_current $cur $abstol] imin ix iof
+    dict set r imin_a [g $imin]; dict set r imin_ratio [g $ix]; dict set r imin_of $iof
+    # A figure resting on a current the options do not resolve fails the comparison.
+    set f [resolution_faults $what $cur $abstol $gmin $vdd [dict get $s current_factor]]
+    if {[llength $f]} { error "simulator resolution: [join $f {; }]" }
+    set ::cmp::rows($which,$corner,$vk) $r
 }
 
 set ::cmp::pending 0
 set ::cmp::errors {}
 proc ::cmp::chain_body {args} {
-    if {[catch {::cmp::chain {*}$args} msg]} { lappend ::cmp::errors $msg }
+    if {[catch {::cmp::chain {*}$args} msg]} {
+        if {![string match *aborted $msg]} { lappend ::cmp::errors $msg }
+        ::cmp::jobs::abort
+    }
     incr ::cmp::pending -1
     if {$::cmp::pending == 0} { set ::cmp::done 1 }
 }
+# The chains in priority order: the highest supply first (in the first full run the chains at
+# 0.60 V took the longest, by their rings), so that the short ones fill in at the end.
 set i 0
-foreach {corner pc} [dict get $cmp::settings corners] {
-    lassign $pc process temp
-    foreach {which cell} [list eflab $ecell kit $kcell] {
-        incr ::cmp::pending
-        after idle [list coroutine ::cmp::co[incr i] ::cmp::chain_body $which $cell $corner $process $temp]
+foreach vdd [lsort -real -decreasing $supplies] {
+    foreach corner $corners {
+        lassign [dict get $cmp::settings corners $corner] process temp
+        foreach {which cell} [list eflab $ecell kit $kcell] {
+            incr ::cmp::pending
+            after idle [list coroutine ::cmp::co[incr i] ::cmp::chain_body $i $which $cell $corner $process $temp $vdd]
+        }
     }
 }
 vwait ::cmp::done
 cd $root
+if {[info exists ::cmp::jobs::log]} {
+    wr [file join $out runs.tsv] "run\tseconds\n[join [lmap x $::cmp::jobs::log {join $x \t}] \n]\n"
+}
 if {[llength $::cmp::errors]} { die [join $::cmp::errors "; "] }
 
 # ---------------------------------------------------------------- 4. outputs
-set corners [dict keys [dict get $cmp::settings corners]]
 set rows {}
-foreach corner $corners { foreach which {eflab kit} { lappend rows $::cmp::rows($which,$corner) } }
+foreach corner $corners {
+    foreach vdd $supplies {
+        foreach which {eflab kit} { lappend rows $::cmp::rows($which,$corner,[cmp::vkey $vdd]) }
+    }
+}
 set tsv [file join $out compare.tsv]
 if {[catch {
     cmp::write_tsv $tsv $rows
-    set table [cmp::read_tsv [rd $tsv] [list $ecell $kcell] $corners]
+    set table [cmp::read_tsv [rd $tsv] [list $ecell $kcell] $corners $supplies]
 } msg]} { die $msg }
 set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
 
+# The figure of §6.4(b): at the design supply, typical corner.
+set dv [cmp::vkey [dict get $cmp::settings design_vdd]]
+if {"typical" ni $corners || [cmp::vkey [dict get $cmp::settings design_vdd]] ni [lmap v $supplies {cmp::vkey $v}]} {
+    die "the specification's corners or supplies lack the typical corner or the design supply"
+}
+lassign [cmp::edp_judge [dict get $table $ecell,typical,$dv] [dict get $table $kcell,typical,$dv] \
+    [dict get $cmp::settings edp_ratio_max] [dict get $cmp::settings area_ratio_max]] fst fdet
+set fdet "$ecell against $kcell at $dv V, typical corner: $fdet"
+
 set d [dict get $devices eflab]; set dk [dict get $devices kit]
+set fo [dict get $cmp::settings fanout]
+set st [dict get $cmp::settings stages]
+set ra [dict get $cmp::settings ring_rise_a]; set rb [dict get $cmp::settings ring_rise_b]
+set cornertext [join [lmap c $corners {format "%s (%s %s C)" $c {*}[dict get $cmp::settings corners $c]}] ", "]
+set supplytext "[join [lmap v $supplies {cmp::vkey $v}] {, }] V"
 set info [dict create \
     extraction "Extraction (the same Magic commands for both cells: `extract style ngspice()`, `extract all`, `ext2spice lvs`, `ext2spice cthresh 0`, with the kit magicrc): $ecell from [lindex $pair 1] ([join $d {; }]); $kcell from `gds read` of the kit's sky130_fd_sc_hd GDS at run time ([join $dk {; }]), and again from the kit .mag with its GDS pointer properties removed: the two kit netlists list the same devices and capacitors. Area: FIXED_BBOX of each .mag (the kit's equals its LEF SIZE)." \
-    bench "Bench ([dict get $cmp::settings vdd] V; ngspice options [dict get $cmp::settings options]): FO4 = ideal source (edges h/1000 long) -> driver (same cell, loaded by the DUT and [expr {[dict get $cmp::settings fanout] - 1}] more copies) -> DUT (own supply) -> [dict get $cmp::settings fanout] copies. tpLH/tpHL: DUT input 50 % to DUT output 50 %. Energy per transition = VDD x supply charge of the DUT over one full input cycle (2 transitions) / 2, at the half-period shown (k x the larger |delay|, k = 20, raised x4 until every half-period end is within 1 % VDD of the DC level and 5 % + abstol of the DC current); dynamic = the same less the DUT's DC current over each half. Leakage: VDD x supply current of one copy with its input at 0 / at VDD (DC). Ring: [dict get $cmp::settings stages] copies, frequency over [expr {[dict get $cmp::settings ring_rise_b] - [dict get $cmp::settings ring_rise_a]}] periods from rising crossing [dict get $cmp::settings ring_rise_a] of one node on. \"no swing\": the cell's DC output levels do not pass VDD/2 (the final and ring runs are then not made)." \
-    notes [list] unmet $todo]
+    bench "Bench, at each supply ($supplytext) and corner ($cornertext); simulator options below. FO4 = ideal source -> driver (same cell, loaded by the DUT and [expr {$fo - 1}] more copies) -> DUT (own supply) -> $fo copies. tpLH/tpHL: DUT input 50 % to DUT output 50 %. Energy per transition = VDD x supply charge of the DUT over one full input cycle (2 transitions) / 2, at the half-period shown (k x the larger |delay|, k = 20, raised x4 until every half-period end is within 1 % VDD of the DC level and 5 % + abstol of the DC current; source edges the larger |delay| / 50, from the delays of the run before, the run made again until its delays agree with those within 10 %); dynamic = the same less the DUT's DC current over each half. Leakage: VDD x supply current of one copy with its input at 0 / at VDD (DC). DC currents (leakage, the DUT's DC currents and its currents at the end of each half) are read on the ground side, through a 0 V source between the cell's VGND and VNB and ground: read through the source at VDD, a current carries the round-off of potentials near VDD through the models' 50 ohm body resistors, about 1e-18 A at 0.20 V. Ring: $st copies on one supply, run until rising crossing $rb of one node; frequency over [expr {$rb - $ra}] periods from rising crossing $ra of one node on; energy per cycle = VDD x supply charge over those periods / [expr {$rb - $ra}]. \"no swing\": the cell's DC output levels do not pass VDD/2 (the final and ring runs are then not made)." \
+    notes [list] figure [list $fig $fst $fdet]]
 set notes {}
+set noswing {}
 foreach corner $corners {
-    foreach which {eflab kit} {
-        set r $::cmp::rows($which,$corner)
-        if {[dict get $r tplh_s] eq "noswing"} {
-            lappend notes "[dict get $r cell] at $corner: DC output [dict get $r y_in0_v] V with input low and [dict get $r y_in1_v] V with input high (VDD/2 = [expr {[dict get $r vdd_v] / 2.0}] V)."
-        } elseif {[dict get $r tplh_s] < 0 || [dict get $r tphl_s] < 0} {
-            lappend notes "[dict get $r cell] at $corner: a negative 50 %-50 % delay was measured (the output crosses VDD/2 before the input does on that edge)."
+    foreach vdd $supplies {
+        foreach c [list $ecell $kcell] {
+            set r [dict get $table $c,$corner,[cmp::vkey $vdd]]
+            set at "$c at $corner, [dict get $r vdd_v] V"
+            if {[dict get $r tplh_s] eq "noswing"} {
+                lappend noswing $at
+                lappend notes "$at: no swing (a measured result): DC output [dict get $r y_in0_v] V with input low and [dict get $r y_in1_v] V with input high (VDD/2 = [format %.2f [expr {[dict get $r vdd_v] / 2.0}]] V)."
+            } elseif {[dict get $r tplh_s] < 0 || [dict get $r tphl_s] < 0} {
+                lappend notes "$at: a negative 50 %-50 % delay was measured (the output crosses VDD/2 before the input does on that edge)."
+            }
         }
     }
 }
 lappend notes "Netlists, decks and ngspice outputs of a run: build/compare/ (`make compare`)."
 dict set info notes $notes
-if {[catch {wr $report [cmp::report_md $table [list $ecell $kcell] $corners $info]} msg]} { die $msg }
-result unmet "0.20 V tt 25 C and ss -40 C done ([file tail $tsv]); $todo"
+set rdet "every supply ($supplytext) at every corner ($cornertext) run for $ecell and $kcell ([llength $rows] rows in [file tail $tsv]); no swing: [expr {[llength $noswing] ? [join $noswing {; }] : {none}}]"
+dict set info row [list $row met $rdet]
+if {[catch {wr $report [cmp::report_md $table [list $ecell $kcell] $corners $supplies $info]} msg]} { die $msg }
+results [list [list $row met $rdet] [list $fig $fst $fdet]]
 puts "compare: wrote $tsv, $report, $results ([format %.0f $secs] s, $::cmp::jobs::runs ngspice runs, at most $::cmp::jobs::max at once)"
+puts "compare: $fig $fst: $fdet"
 exit 0

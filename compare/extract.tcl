@@ -14,6 +14,8 @@
 #                         GDS_FILE/GDS_START/GDS_END properties removed (its paint); the driver
 #                         compares the two kit netlists
 #   <which>/done          written last
+# A kit cell name that the kit lacks fails the run, naming the file it was looked up in (the
+# GDS library for kit, the cell's .mag for kitmag).
 # Nothing is written into the repository.
 proc fail {msg} { puts stderr "compare/extract: $msg"; exit 1 }
 
@@ -27,10 +29,12 @@ set kcell $::env(CMP_KIT_CELL)
 set which $::env(CMP_WHICH)
 set kgds [file join $pdk libs.ref sky130_fd_sc_hd gds sky130_fd_sc_hd.gds]
 set kmag [file join $pdk libs.ref sky130_fd_sc_hd mag $kcell.mag]
-foreach f [list $emag $kgds $kmag] { if {![file exists $f]} { fail "missing $f" } }
 set ecell [file rootname [file tail $emag]]
 
 if {$which ni {eflab kit kitmag}} { fail "CMP_WHICH must be eflab, kit or kitmag, not '$which'" }
+# Each run reads only its own source, and fails naming the file that lacks the cell.
+set src [dict get [dict create eflab $emag kit $kgds kitmag $kmag] $which]
+if {![file exists $src]} { fail "missing $src" }
 set dir [file join $out $which]
 file delete -force $dir
 file mkdir $dir
@@ -63,6 +67,8 @@ switch -- $which {
         cd $dir
         gds readonly true
         gds read $kgds
+        # `load` of a name the library lacks would make a new, empty cell: refuse it here.
+        if {[lsearch -exact [cellname list allcells] $kcell] < 0} { fail "cell $kcell not found in $kgds" }
         extract_c $dir $kcell
     }
     kitmag {

@@ -6,39 +6,85 @@
 # Every proc that finds a problem raises a Tcl error whose message names it.
 
 namespace eval ::cmp {
-    # Settings of the spine run.  Values from the EFLAB specification: 0.20 V design supply
-    # (§4.1); typical = tt 25 C, slow = ss -40 C (§4.2); fan-out 4 (§6.3); 29-stage ring (§9.1);
-    # simulator options as §4.4 and the project rules (gmin 1e-18 <= 1e-15).
+    variable here [file dirname [file normalize [info script]]]
+    variable repo [file dirname $here]
+}
+# The per-corner simulator options (EFLAB specification, §4.4), shared with other benches.
+source [file join $::cmp::repo bench simopts.tcl]
+
+# A value of the EFLAB specification (eflab-spec.tcl in ../shared/spec beside the repository).
+proc ::cmp::spec {key} {
+    variable repo
+    if {![info exists ::eflab_spec::values]} {
+        set f [file join $repo .. shared spec eflab-spec.tcl]
+        if {![file readable $f]} { error "specification values $f not found" }
+        uplevel #0 [list source $f]
+    }
+    if {![dict exists $::eflab_spec::values $key]} { error "specification has no value $key" }
+    dict get $::eflab_spec::values $key
+}
+
+namespace eval ::cmp {
+    # Settings of the bench.  From the EFLAB specification (read, not retyped): the supplies
+    # (§4.1, 4.1.supplies_v), the design supply of the figure (4.1.design_supply_v), the corners
+    # (§4.2, 4.2.corners), the fan-out (§6.3, 6.3.fanout), the ring's stages (§9.1,
+    # 9.1.ring_stages), the lab cell (§6.1, 6.1.labs) and its kit twin (§6.3, 6.3.kit_pairs), the
+    # limits of the figure (§6.4(b)) and of the current check (§4.4).  Simulator options per
+    # corner: bench/simopts.tcl.  The project's choices:
+    #  lab         the lab whose cell is compared; its .mag is labs/<lab>/<cell>.mag
     #  probe_h_s   half-period of the probe run that finds the delays (and the DC levels)
-    #  k_start     final half-period = k * the larger |delay| ...
-    #  k_factor    ... multiplied by k_factor when the run was not settled ...
-    #  k_tries     ... at most k_tries final runs, then the comparison fails.
+    #  probe_tr_s  edge time of the probe's ideal source
+    #  k_start     final half-period h = k * the larger |delay| ...
+    #  k_factor    ... k multiplied by k_factor when the run was not settled ...
+    #  edge_div    ... the ideal source's edges last the larger |delay| / edge_div ...
+    #  delay_rel   ... and the delays that set h and the edges must agree with the delays the run
+    #              measures within delay_rel (else the run is made again from its own delays) ...
+    #  final_tries ... at most final_tries final runs per cell, supply and corner, then the
+    #              comparison fails.
     #  settle_v_frac  settled: |v(Y) - DC level| <= settle_v_frac * VDD at the end of each half
-    #  settle_i_frac  and |I(DUT supply) - DC current| <= settle_i_frac * |DC current| + abstol_a
+    #  settle_i_frac  and |I(DUT supply) - DC current| <= settle_i_frac * |DC current| + abstol
     #                 (the simulator resolves a current no better than its abstol).
-    #  ring_rise_a/b  ring frequency over the rising VDD/2 crossings a..b of one ring node
-    #  ring_tstop_est ring run length in units of the estimate 29*(|tpLH|+|tpHL|) from FO4
-    #  abstol_a    the ngspice abstol in A: currents below 10 x abstol are marked in the report
-    #  pair        the EFLAB cell, its .mag in the repository, the kit cell (§6.3)
+    #  ring_rise_a/b  ring frequency and energy over the rising VDD/2 crossings a..b of one node
+    #  ring_tstop_max a ring run stops at its rising crossing b (ngspice's autostop on that
+    #                 measure: the run length is a count of periods), or at ring_tstop_max x the
+    #                 estimate stages * (|tpLH| + |tpHL|) from FO4 (a ring stage is loaded by one
+    #                 copy, not four: the ring periods of the first full run were 1/2.3 to 1/2.9
+    #                 of that estimate, so 30 estimates hold some 70 periods); a ring that has
+    #                 not reached crossing b by then fails the comparison
+    #  ring_steps  largest time step of a ring run: the period estimate / ring_steps
     #  timeout_s   time limit of one Magic or ngspice run (a run cut off fails the comparison)
+    #  jobs        ngspice runs at once (one thread each)
     variable settings [dict create \
-        pair {eflab__inv_1 labs/inv/eflab__inv_1.mag sky130_fd_sc_hd__inv_1} \
-        vdd 0.20 \
-        corners {typical {tt 25} slow {ss -40}} \
-        fanout 4 stages 29 \
-        options "gmin=1e-18 abstol=1e-17 chgtol=1e-20 reltol=1e-4 vntol=1e-7 method=gear" \
-        abstol_a 1e-17 \
-        probe_h_s 1000.0 \
-        k_start 20.0 k_factor 4.0 k_tries 3 \
+        lab inv \
+        probe_h_s 1000.0 probe_tr_s 1e-6 \
+        k_start 20.0 k_factor 4.0 edge_div 50.0 delay_rel 0.10 final_tries 6 \
         settle_v_frac 0.01 settle_i_frac 0.05 \
-        ring_rise_a 3 ring_rise_b 11 ring_tstop_est 12.0 \
-        timeout_s 240]
-    # Columns of build/compare/compare.tsv.  A figure is a number, or "noswing" where the
-    # cell's DC output level at that input state does not pass VDD/2 (then no 50 % crossing
-    # exists); every other cell of the table must be a number.
+        ring_rise_a 3 ring_rise_b 11 ring_tstop_max 30.0 \
+        ring_steps 3000.0 \
+        timeout_s 600 jobs 3]
+    # The specification's values, read once.
+    set ecell [dict get [spec 6.1.labs] [dict get $settings lab]]
+    dict set settings pair [list $ecell labs/[dict get $settings lab]/$ecell.mag [dict get [spec 6.3.kit_pairs] $ecell]]
+    dict set settings supplies [spec 4.1.supplies_v]
+    dict set settings design_vdd [spec 4.1.design_supply_v]
+    dict set settings corners [spec 4.2.corners]
+    dict set settings fanout [spec 6.3.fanout]
+    dict set settings stages [spec 9.1.ring_stages]
+    dict set settings edp_ratio_max [spec 6.4.edp_ratio_max]
+    dict set settings area_ratio_max [spec 6.4.area_ratio_max]
+    dict set settings current_factor [spec 4.4.abstol_below_current]
+    unset ecell
+    # Columns of build/compare/compare.tsv, one row per cell, corner and supply.  A figure is a
+    # number, or "noswing" where the cell's DC output levels do not pass VDD/2 (then no 50 %
+    # crossing exists); imin_of names the figure and current of imin_a; every other cell of the
+    # table must be a number.  imin_a is the current that a figure of the row rests on nearest
+    # its limit (the smallest current / abstol of its analysis, imin_ratio).
     variable columns {cell corner process temp_c vdd_v area_um2 width_um height_um
-        tplh_s tphl_s e_cycle_j e_dyn_j half_period_s leak_in0_w leak_in1_w leak_avg_w
-        y_in0_v y_in1_v ring_f_hz ring_swing_v}
+        tplh_s tphl_s e_cycle_j e_dyn_j half_period_s edge_s leak_in0_w leak_in1_w leak_avg_w
+        y_in0_v y_in1_v ring_f_hz ring_e_cycle_j ring_swing_v abstol_dc_a abstol_tran_a
+        gmin_dc_s gmin_tran_s imin_a imin_ratio imin_of}
+    # Figures that are "noswing" for a cell without swing.
+    variable swingcols {tplh_s tphl_s e_cycle_j e_dyn_j half_period_s edge_s ring_f_hz ring_e_cycle_j ring_swing_v}
     # Ports every compared inverter must have (names as in the kit and EFLAB layouts).
     variable ports {A Y VGND VPWR VNB VPB}
 }
@@ -156,39 +202,49 @@ proc ::cmp::header {title cfg} {
 
 # ---------------------------------------------------------------- FO4 deck
 
-# cfg keys: cell netlist ports lib process temp vdd options fanout h tr tstep dc(0|1)
+# cfg keys: cell netlist ports lib process temp vdd options fanout h tr tstep dc(0|1) probe(0|1),
+# and with dc: dc_option, tran_option (the control lines that set the DC sweep's and the
+# transient's gmin and abstol; options holds the transient's)
 # The FO4 bench (EFLAB specification, §6.3): source vin -> driver xdrv (same cell, loaded by
 # the DUT and fanout-1 more copies, so the DUT sees an FO4-shaped edge) -> DUT xdut (own supply
 # vdut, loaded by fanout copies).  A separate copy xlk with its own supply vlk and its input on
 # the ideal source gives the leakage at both input states in the DC sweep.
-# Input: low until h, then a square wave of period 2h (edges at h, 2h, 3h, ...).
+# Input: low until h, then a square wave of period 2h (edges at h, 2h, 3h, ...), edges tr long.
+# The DC currents of the DUT and of xlk, and the DUT's current at the end of each half, are read
+# on the ground side, through 0 V sources (vdutg, vlkg) between the cell's VGND and VNB and
+# ground: in a settled state the current into VPWR leaves by VGND and VNB.  Read through the
+# source at VDD instead, a current is computed from potentials near VDD, whose round-off through
+# the models' 50 ohm body resistors is about 1e-18 A at 0.20 V (the kit inverter's leakage at the
+# slow corner, about 2e-20 A, read as 1.7e-18 A that way).  The energy is the charge from VPWR.
 # Returns {deck expect} where expect lists the measure names.
 proc ::cmp::fo4_deck {cfg} {
     set cell [dict get $cfg cell]; set ports [dict get $cfg ports]
     set vdd [dict get $cfg vdd]; set vh [g [expr {$vdd / 2.0}]]
     set h [dict get $cfg h]; set tr [dict get $cfg tr]; set fo [dict get $cfg fanout]
+    if {!($tr > 0 && $tr < $h)} { error "FO4 deck: edge time $tr not within the half-period $h" }
     set l [header "EFLAB compare FO4 bench: $cell [dict get $cfg process] [dict get $cfg temp] C [g $vdd] V" $cfg]
-    lappend l "vdd vdd 0 [g $vdd]" "vdut vdut 0 [g $vdd]" "vlk vlk 0 [g $vdd]"
+    lappend l "vdd vdd 0 [g $vdd]" "vdut vdut 0 [g $vdd]" "vlk vlk 0 [g $vdd]" "vdutg gdut 0 0" "vlkg glk 0 0"
     lappend l "vin in 0 pulse(0 [g $vdd] [gt $h] [gt $tr] [gt $tr] [gt [expr {$h - $tr}]] [gt [expr {2.0 * $h}]])"
     set sup {VGND 0 VNB 0 VPWR vdd VPB vdd}
     lappend l [inst xdrv $cell $ports [dict merge $sup {A in Y a}]]
     for {set k 1} {$k < $fo} {incr k} {
         lappend l [inst xs$k $cell $ports [dict merge $sup [list A a Y s$k]]]
     }
-    lappend l [inst xdut $cell $ports {A a Y y VGND 0 VNB 0 VPWR vdut VPB vdut}]
+    lappend l [inst xdut $cell $ports {A a Y y VGND gdut VNB gdut VPWR vdut VPB vdut}]
     for {set k 1} {$k <= $fo} {incr k} {
         lappend l [inst xl$k $cell $ports [dict merge $sup [list A y Y o$k]]]
     }
-    lappend l [inst xlk $cell $ports {A in Y ylk VGND 0 VNB 0 VPWR vlk VPB vlk}]
+    lappend l [inst xlk $cell $ports {A in Y ylk VGND glk VNB glk VPWR vlk VPB vlk}]
     lappend l ".control" "set numdgt=10" "echo cmp-begin"
     set expect {}
     if {[dict get $cfg dc]} {
-        lappend l "dc vin 0 [g $vdd] [g $vdd]"
-        foreach {n v at} [list lk0 i(vlk) 0 lk1 i(vlk) $vdd yk0 v(ylk) 0 yk1 v(ylk) $vdd \
-                              fi0 i(vdut) 0 fi1 i(vdut) $vdd fy0 v(y) 0 fy1 v(y) $vdd] {
+        lappend l [dict get $cfg dc_option] "dc vin 0 [g $vdd] [g $vdd]"
+        foreach {n v at} [list lk0 i(vlkg) 0 lk1 i(vlkg) $vdd yk0 v(ylk) 0 yk1 v(ylk) $vdd \
+                              fi0 i(vdutg) 0 fi1 i(vdutg) $vdd fy0 v(y) 0 fy1 v(y) $vdd] {
             lappend l "meas dc $n find $v at=[g $at]"
             lappend expect $n
         }
+        lappend l [dict get $cfg tran_option]
     }
     set t2 [gt [expr {2.0 * $h}]]; set t3 [gt [expr {3.0 * $h}]]; set t4 [gt [expr {4.0 * $h}]]
     lappend l "tran [gt [dict get $cfg tstep]] $t4"
@@ -198,13 +254,13 @@ proc ::cmp::fo4_deck {cfg} {
     lappend expect tphl tplh
     if {!([dict exists $cfg probe] && [dict get $cfg probe])} {
         # One full input cycle, from h/100 before the edge at 2h to h/100 before the edge at
-        # 4h, and the levels at h/100 before each of the edges at 2h, 3h and 4h (the end of
-        # each half).
+        # 4h (charge from VPWR), and the levels and ground-side currents at h/100 before each
+        # of the edges at 2h, 3h and 4h (the end of each half).
         set d [expr {$h / 100.0}]
         foreach k {2 3 4} { set e$k [gt [expr {$k * $h - $d}]] }
         lappend l "meas tran q integ i(vdut) from=$e2 to=$e4"
-        foreach {n v t} [list sy2 v(y) $e2 si2 i(vdut) $e2 sy3 v(y) $e3 si3 i(vdut) $e3 \
-                              sy4 v(y) $e4 si4 i(vdut) $e4] {
+        foreach {n v t} [list sy2 v(y) $e2 si2 i(vdutg) $e2 sy3 v(y) $e3 si3 i(vdutg) $e3 \
+                              sy4 v(y) $e4 si4 i(vdutg) $e4] {
             lappend l "meas tran $n find $v at=$t"
         }
         lappend expect q sy2 si2 sy3 si3 sy4 si4
@@ -216,15 +272,18 @@ proc ::cmp::fo4_deck {cfg} {
 # ---------------------------------------------------------------- ring deck
 
 # cfg keys: cell netlist ports lib process temp vdd options stages tstep tstop rise_a rise_b
-# Ring of STAGES copies: stage k drives r(k+1), the last drives r0.  Initial condition: r(k)
-# at VDD for even k, 0 for odd k, which leaves stage STAGES-1 (even) inconsistent with r0, so the
-# ring starts.  Frequency from the rising VDD/2 crossings rise_a .. rise_b of r0.
+# Ring of STAGES copies on one supply vdd: stage k drives r(k+1), the last drives r0.  Initial
+# condition: r(k) at VDD for even k, 0 for odd k, which leaves stage STAGES-1 (even) inconsistent
+# with r0, so the ring starts; it runs until crossing rise_b of r0 (or tstop).  Frequency from the rising VDD/2 crossings rise_a .. rise_b of r0,
+# and the supply charge (qr, for the energy per cycle) and the swing of r0 between them.
 proc ::cmp::ring_deck {cfg} {
     set cell [dict get $cfg cell]; set ports [dict get $cfg ports]
     set vdd [dict get $cfg vdd]; set vh [g [expr {$vdd / 2.0}]]
     set n [dict get $cfg stages]
     if {$n < 3 || $n % 2 == 0} { error "ring needs an odd number of stages >= 3, got $n" }
     set l [header "EFLAB compare ring: $n x $cell [dict get $cfg process] [dict get $cfg temp] C [g $vdd] V" $cfg]
+    # The run stops once the netlist's measure tend (crossing rise_b) is found.
+    lappend l ".options autostop" ".meas tran tend when v(r0)=$vh rise=[dict get $cfg rise_b]"
     lappend l "vdd vdd 0 [g $vdd]"
     set ic {}
     for {set k 0} {$k < $n} {incr k} {
@@ -238,10 +297,12 @@ proc ::cmp::ring_deck {cfg} {
     lappend l "tran [gt [dict get $cfg tstep]] [gt $tstop]"
     lappend l "meas tran ta when v(r0)=$vh rise=[dict get $cfg rise_a]"
     lappend l "meas tran tb when v(r0)=$vh rise=[dict get $cfg rise_b]"
-    lappend l "meas tran rmax max v(r0) from=[gt [expr {$tstop / 2.0}]] to=[gt $tstop]"
-    lappend l "meas tran rmin min v(r0) from=[gt [expr {$tstop / 2.0}]] to=[gt $tstop]"
-    lappend l "echo cmp-end" ".endc" ".end"
-    return [list [join $l \n]\n {ta tb rmax rmin}]
+    lappend l "meas tran qr integ i(vdd) from=\$&ta to=\$&tb"
+    lappend l "meas tran rmax max v(r0) from=\$&ta to=\$&tb"
+    lappend l "meas tran rmin min v(r0) from=\$&ta to=\$&tb"
+    # quit: without it ngspice evaluates the netlist's measure once more after the block
+    lappend l "echo cmp-end" "quit" ".endc" ".end"
+    return [list [join $l \n]\n {ta tb qr rmax rmin}]
 }
 
 # ---------------------------------------------------------------- parser
@@ -262,6 +323,9 @@ proc ::cmp::benign_line {line} {
         {^Note: Starting true gmin stepping$}
         {^Note: Starting source stepping$}
         {^Note: Transient op started$}
+        {^Note: Autostop after [-+0-9.eE]+ s, all measurement conditions are fulfilled\.$}
+        {^\s*Measurements for Transient Analysis\s*$}
+        {^ngspice-[0-9]+ done$}
         {^cmp-begin$}
     } {
         if {[regexp $re $line]} { return 1 }
@@ -276,7 +340,7 @@ proc ::cmp::benign_line {line} {
 # unparsed line, a non-numeric value, a repeated name, and any name of EXPECT not reported.
 proc ::cmp::parse {text expect} {
     set out [dict create]
-    set began 0; set ended 0; set stepping 0
+    set began 0; set ended 0; set stepping 0; set rhs 0
     set n 0
     # ngspice ends progress lines with a carriage return only.
     foreach line [split [string map {\r \n} $text] \n] {
@@ -301,9 +365,19 @@ proc ::cmp::parse {text expect} {
         if {[regexp {^Error: measure\s+(\S+)\s} $line -> name]} {
             dict set out [string tolower $name] failed; continue
         }
-        if {[regexp {^\s*meas\s+\S+\s+(\S+)\s.*\sfailed!\s*$} $line -> name]} {
+        if {[regexp {^\s*\.?meas\s+\S+\s+(\S+)\s.*\sfailed!\s*$} $line -> name]} {
             dict set out [string tolower $name] failed; continue
         }
+        # A measure whose from= or to= names a failed measure ($&name): ngspice says so in two
+        # lines before its own failure; accepted only when that measure has failed.
+        if {[regexp {^Error: &(\w+): no such variable\.$} $line -> name]} {
+            set name [string tolower $name]
+            if {!([dict exists $out $name] && [dict get $out $name] eq "failed")} {
+                error "ngspice output line $n: $line (measure $name did not fail)"
+            }
+            set rhs 1; continue
+        }
+        if {$line eq {Error: RHS "" invalid} && $rhs} { set rhs 0; continue }
         if {[benign_line $line]} continue
         if {[regexp -nocase {\m(error|fatal|fail|failed|abort|aborted|singular|warning|cannot|can't|could not|not found|unknown|too small|no convergence|timestep)\M} $line]} {
             error "ngspice reported a fault at line $n: $line"
@@ -352,22 +426,23 @@ proc ::cmp::delay {m name swing} {
     return [need $m $name]
 }
 
-# Settled at the end of a half-period?  y, i: values in the run; ydc, idc: the DC values.
-proc ::cmp::settled {y ydc i idc vdd} {
+# Settled at the end of a half-period?  y, i: values in the run; ydc, idc: the DC values;
+# abstol: the corner's simulator abstol (A).
+proc ::cmp::settled {y ydc i idc vdd abstol} {
     variable settings
     set dv [expr {abs($y - $ydc)}]
     set di [expr {abs($i - $idc)}]
     expr {$dv <= [dict get $settings settle_v_frac] * $vdd
-          && $di <= [dict get $settings settle_i_frac] * abs($idc) + [dict get $settings abstol_a]}
+          && $di <= [dict get $settings settle_i_frac] * abs($idc) + $abstol}
 }
 
 # The final run's checks (at h/100 before the edges at 2h, 3h, 4h): the list of half-period ends that were not settled
 # (empty when all three were).  pm: probe measures (DC); fm: final measures.
-proc ::cmp::unsettled {pm fm vdd} {
+proc ::cmp::unsettled {pm fm vdd abstol} {
     set bad {}
     # At 2h and 4h the input had been high (vin = VDD), at 3h low (vin = 0).
     foreach {t st} {2 1 3 0 4 1} {
-        if {![settled [need $fm sy$t] [need $pm fy$st] [need $fm si$t] [need $pm fi$st] $vdd]} {
+        if {![settled [need $fm sy$t] [need $pm fy$st] [need $fm si$t] [need $pm fi$st] $vdd $abstol]} {
             lappend bad "${t}h"
         }
     }
@@ -375,19 +450,21 @@ proc ::cmp::unsettled {pm fm vdd} {
 }
 
 # Energies from one full input cycle (2h-h/100 .. 4h-h/100, two output transitions), in J:
-# e_cycle = VDD * |charge from the DUT supply| / 2;
-# e_dyn   = VDD * (|charge| - h*(|I_dc,in high| + |I_dc,in low|)) / 2, the same less the DC
-#           current of the FO4 circuit's DUT over each half.
+# e_cycle = VDD * charge from the DUT supply / 2 (q: the integral of i(vdut), negative when the
+#           source delivers charge);
+# e_dyn   = VDD * (charge - h*(I_dc,in high + I_dc,in low)) / 2, the same less the DC current of
+#           the FO4 circuit's DUT over each half (fi0, fi1: read on the ground side, positive).
 proc ::cmp::energies {pm fm vdd h} {
     set q [expr {-[need $fm q]}]
-    set ql [expr {-$h * ([need $pm fi0] + [need $pm fi1])}]
+    set ql [expr {$h * ([need $pm fi0] + [need $pm fi1])}]
     list [expr {$vdd * $q / 2.0}] [expr {$vdd * ($q - $ql) / 2.0}]
 }
 
-# Leakage power of the single cell with ideal input, W: {input low, input high, average}.
+# Leakage power of the single cell with ideal input, W: {input low, input high, average}
+# (lk0, lk1: its DC supply current read on the ground side, positive).
 proc ::cmp::leakage {pm vdd} {
-    set p0 [expr {-$vdd * [need $pm lk0]}]
-    set p1 [expr {-$vdd * [need $pm lk1]}]
+    set p0 [expr {$vdd * [need $pm lk0]}]
+    set p1 [expr {$vdd * [need $pm lk1]}]
     list $p0 $p1 [expr {($p0 + $p1) / 2.0}]
 }
 
@@ -398,12 +475,143 @@ proc ::cmp::ring_freq {m ra rb} {
     expr {($rb - $ra) / ($tb - $ta)}
 }
 
-# Half-period of the final run: k times the larger |delay| of the probe, rounded to 3
-# significant digits (so that round-off in the probe does not move the final decks).
+# Ring energy per cycle, J: VDD x the supply charge between crossings rise_a and rise_b
+# (measure qr) / the number of periods between them.  Also the mean supply current over those
+# periods (the current this figure rests on).  Returns {energy current}.
+proc ::cmp::ring_energy {m vdd ra rb} {
+    set ta [need $m ta]; set tb [need $m tb]
+    if {$tb <= $ta} { error "ring crossings out of order: ta $ta tb $tb" }
+    set q [expr {-[need $m qr]}]
+    if {$q <= 0} { error "ring supply charge [g $q] C over periods $ra..$rb is not positive" }
+    list [expr {$vdd * $q / ($rb - $ra)}] [expr {$q / ($tb - $ta)}]
+}
+
+# Half-period of the final run: k times the larger |delay|, rounded to 3 significant digits
+# (so that round-off in the probe does not move the final decks).
 proc ::cmp::half_period {k tplh tphl} {
     set m [expr {max(abs([number $tplh tpLH]), abs([number $tphl tpHL]))}]
     if {$m <= 0} { error "zero delay" }
     expr {double([format %.3g [expr {$k * $m}]])}
+}
+
+# Edge time of the final run's ideal source: the larger |delay| / div, 3 significant digits.
+proc ::cmp::edge_time {div tplh tphl} {
+    set m [expr {max(abs([number $tplh tpLH]), abs([number $tphl tpHL]))}]
+    if {$m <= 0} { error "zero delay" }
+    expr {double([format %.3g [expr {$m / $div}]])}
+}
+
+# Do the delays OLD (that set a run's half-period and edges) and NEW (that run's) agree: the
+# larger |delay| of each within REL of the new one?  1 or 0.
+proc ::cmp::delays_agree {old new rel} {
+    set mo [expr {max(abs([number [lindex $old 0] tpLH]), abs([number [lindex $old 1] tpHL]))}]
+    set mn [expr {max(abs([number [lindex $new 0] tpLH]), abs([number [lindex $new 1] tpHL]))}]
+    expr {abs($mo - $mn) <= $rel * $mn}
+}
+
+# ---------------------------------------------------------------- simulator resolution
+
+# EFLAB specification, §4.4: every current that a reported figure rests on must be at least
+# FACTOR (4.4.abstol_below_current, 100) x the abstol of the analysis that gave it, and
+# gmin x VDD (the current gmin adds across a junction at VDD) at most 1/FACTOR of it.
+# CURRENTS: list of {figure current_name value_A analysis}; ABSTOL, GMIN: dicts analysis ->
+# abstol (A), gmin (S).  A value that is not a number, or an analysis without an abstol or a
+# gmin, cannot be judged and is a fault.  Returns the list of faults, each naming the figure
+# and the current (empty: every one resolved).
+proc ::cmp::resolution_faults {what currents abstol gmin vdd factor} {
+    set faults {}
+    foreach c $currents {
+        lassign $c fig name i an
+        if {![is_number $i]} { lappend faults "$what: $fig rests on $name, which is not a number ('$i')"; continue }
+        if {![dict exists $abstol $an] || ![dict exists $gmin $an]} {
+            lappend faults "$what: $fig rests on $name from analysis '$an', which has no abstol or gmin"; continue
+        }
+        set ab [dict get $abstol $an]; set gm [dict get $gmin $an]
+        set a [expr {abs(double($i))}]
+        if {$a < $factor * $ab} {
+            lappend faults [format "%s: %s rests on %s = %.4g A, below %g x abstol (%g A, %s) (EFLAB specification §4.4)" \
+                $what $fig $name $a $factor $ab $an]
+        } elseif {$gm * $vdd > $a / $factor} {
+            lappend faults [format "%s: %s rests on %s = %.4g A, less than %g x gmin x VDD (%g S x %g V, %s) (EFLAB specification §4.4)" \
+                $what $fig $name $a $factor $gm $vdd $an]
+        }
+    }
+    return $faults
+}
+
+# The currents that the figures of one table row rest on, as {figure current_name value analysis}:
+# the leakage figures on the leakage copy's DC supply currents; the energies on the DUT's DC
+# supply currents at both input states (the settling check and the DC part of the dynamic
+# energy) and on the DUT's mean supply current over the integrated cycle (|q| / 2h); the ring
+# energy on the ring's mean supply current over the counted periods.  pm: probe measures;
+# swing: the cell swings (else no energy or ring figure exists); cycle_i, ring_i: the mean
+# currents ("" without swing).
+proc ::cmp::row_currents {pm swing cycle_i ring_i} {
+    set l [list [list leak_in0_w "leakage copy supply current, input low" [need $pm lk0] dc] \
+                [list leak_in1_w "leakage copy supply current, input high" [need $pm lk1] dc]]
+    if {$swing} {
+        lappend l [list e_cycle_j "FO4 DUT DC supply current, input low" [need $pm fi0] dc] \
+                  [list e_cycle_j "FO4 DUT DC supply current, input high" [need $pm fi1] dc] \
+                  [list e_cycle_j "FO4 DUT mean supply current over the cycle" $cycle_i tran] \
+                  [list ring_e_cycle_j "ring mean supply current over the counted periods" $ring_i tran]
+    }
+    return $l
+}
+
+# The current of CURRENTS (as row_currents) nearest its limit: the smallest current / abstol of
+# its analysis.  Returns {value ratio "figure: name (analysis)"}.
+proc ::cmp::smallest_current {currents abstol} {
+    set best {}
+    foreach c $currents {
+        lassign $c fig name i an
+        set a [expr {abs(double([number $i $name]))}]
+        set x [expr {$a / [dict get $abstol $an]}]
+        if {![llength $best] || $x < [lindex $best 1]} { set best [list $a $x "$fig: $name ($an)"] }
+    }
+    if {![llength $best]} { error "no current to compare" }
+    return $best
+}
+
+# ---------------------------------------------------------------- figure §6.4(b)
+
+# The energy-delay product figure of EFLAB specification, §6.4(b): the EFLAB cell's EDP at the
+# design supply, typical corner (mean of the FO4 tpLH and tpHL times the energy per transition,
+# e_cycle_j) at most EDP_MAX times the kit cell's, at no more than AREA_MAX times its area.
+# E, K: table rows (dicts with tplh_s tphl_s e_cycle_j e_dyn_j area_um2) of the EFLAB and the kit
+# cell.  A figure that is missing, "noswing", not a number, or a delay, energy per transition or
+# area that is not positive cannot be judged: the result is unmet, saying why.  The ratio with
+# the dynamic energy (e_dyn_j) is given in the detail, not judged.  Returns
+# {status detail edp_ratio area_ratio} (the ratios "" when not judged).
+proc ::cmp::edp_judge {e k edp_max area_max} {
+    set why {}
+    set v [dict create]
+    foreach {who r} [list eflab $e kit $k] {
+        foreach c {tplh_s tphl_s e_cycle_j e_dyn_j area_um2} {
+            if {![dict exists $r $c]} { lappend why "$who $c missing"; continue }
+            set x [dict get $r $c]
+            if {$x eq "noswing"} { lappend why "$who $c: no swing"; continue }
+            if {![is_number $x]} { lappend why "$who $c not a number ('$x')"; continue }
+            # the dynamic energy is printed beside the figure, not judged: any sign
+            if {$x <= 0 && $c ne "e_dyn_j"} { lappend why "$who $c [g $x] not positive"; continue }
+            dict set v $who,$c [expr {double($x)}]
+        }
+    }
+    if {[llength $why]} {
+        return [list unmet "not judged: [join $why {; }]" {} {}]
+    }
+    foreach who {eflab kit} {
+        set d($who) [expr {([dict get $v $who,tplh_s] + [dict get $v $who,tphl_s]) / 2.0}]
+        set edp($who) [expr {$d($who) * [dict get $v $who,e_cycle_j]}]
+        set edpd($who) [expr {$d($who) * [dict get $v $who,e_dyn_j]}]
+    }
+    set er [expr {$edp(eflab) / $edp(kit)}]
+    set erd [expr {$edpd(eflab) / $edpd(kit)}]
+    set ar [expr {[dict get $v eflab,area_um2] / [dict get $v kit,area_um2]}]
+    set ok [expr {$er <= $edp_max && $ar <= $area_max}]
+    set detail [format "EDP ratio %.4g (limit %g; mean FO4 delay x energy per transition: %.4g s x %.4g J = %.4g Js against %.4g s x %.4g J = %.4g Js); with the dynamic energy the ratio is %.4g; area ratio %.4g (limit %g: %.4g um2 against %.4g um2)" \
+        $er $edp_max $d(eflab) [dict get $v eflab,e_cycle_j] $edp(eflab) $d(kit) [dict get $v kit,e_cycle_j] $edp(kit) \
+        $erd $ar $area_max [dict get $v eflab,area_um2] [dict get $v kit,area_um2]]
+    return [list [expr {$ok ? "met" : "unmet"}] $detail $er $ar]
 }
 
 # Area and size from a .mag's FIXED_BBOX (magscale 1 2: 0.005 um units).
@@ -445,21 +653,24 @@ proc ::cmp::write_tsv {file rows} {
 
 # Read and check build/compare/compare.tsv: the header must be the columns; every row must
 # have every column; text columns non-empty; figures numbers (or "noswing" for the delay,
-# energy and ring columns); the rows must cover each cell of CELLS at each corner of CORNERS.
-proc ::cmp::read_tsv {text cells corners} {
+# energy and ring columns); the rows must cover each cell of CELLS at each corner of CORNERS and
+# each supply of SUPPLIES, once.  Returns a dict "cell,corner,vdd" -> row (vdd as in the table,
+# two decimals).
+proc ::cmp::vkey {v} { format %.2f $v }
+proc ::cmp::read_tsv {text cells corners supplies} {
     variable columns
+    variable swingcols
     set lines [split [string trimright $text \n] \n]
     if {[lindex $lines 0] ne [join $columns \t]} { error "compare table header is not: $columns" }
     set rows {}
     set n 1
-    set swingcols {tplh_s tphl_s e_cycle_j e_dyn_j half_period_s ring_f_hz ring_swing_v}
     foreach line [lrange $lines 1 end] {
         incr n
         set f [split $line \t]
         if {[llength $f] != [llength $columns]} { error "compare table line $n: [llength $f] fields, expected [llength $columns]" }
         set r [dict create]
         foreach c $columns v $f {
-            if {$c in {cell corner process}} {
+            if {$c in {cell corner process imin_of}} {
                 if {$v eq ""} { error "compare table line $n: empty $c" }
             } elseif {$v eq "noswing" && $c in $swingcols} {
             } else {
@@ -467,13 +678,15 @@ proc ::cmp::read_tsv {text cells corners} {
             }
             dict set r $c $v
         }
-        set key [dict get $r cell],[dict get $r corner]
+        set key [dict get $r cell],[dict get $r corner],[vkey [dict get $r vdd_v]]
         if {[dict exists $rows $key]} { error "compare table line $n: $key twice" }
         dict set rows $key $r
     }
     foreach c $cells {
         foreach k $corners {
-            if {![dict exists $rows $c,$k]} { error "compare table lacks $c at $k" }
+            foreach v $supplies {
+                if {![dict exists $rows $c,$k,[vkey $v]]} { error "compare table lacks $c at $k, [vkey $v] V" }
+            }
         }
     }
     return $rows
@@ -486,9 +699,9 @@ proc ::cmp::eng {v unit} {
     if {$v eq "noswing"} { return "no swing" }
     if {$v == 0} { return "0 $unit" }
     set e [expr {int(floor(log10(abs($v)) / 3.0)) * 3}]
-    if {$e < -18} { set e -18 }
+    if {$e < -24} { set e -24 }
     if {$e > 12} { set e 12 }
-    set p [dict get {-18 a -15 f -12 p -9 n -6 u -3 m 0 {} 3 k 6 M 9 G 12 T} $e]
+    set p [dict get {-24 y -21 z -18 a -15 f -12 p -9 n -6 u -3 m 0 {} 3 k 6 M 9 G 12 T} $e]
     return "[format %.4g [expr {$v / pow(10, $e)}]] $p$unit"
 }
 
@@ -503,40 +716,55 @@ proc ::cmp::commit {} {
     return [expr {[string trim $st] eq "" ? $h : "$h with uncommitted changes"}]
 }
 
-# Markdown report.  rows: dict from read_tsv; cells: {eflab kit} order; info: dict with
-# keys extraction, kitsource, bench, notes (list), unmet.
-proc ::cmp::report_md {rows cells corners info} {
+# Markdown report.  rows: dict from read_tsv; cells: {eflab kit} order; corners, supplies: the
+# table's order; info: dict with keys extraction, bench, notes (list), figure and row (each
+# {id status detail}).
+proc ::cmp::report_md {rows cells corners supplies info} {
     variable settings
-    set abstol [dict get $settings abstol_a]
     set s "# Kit comparison: inverter (EFLAB specification, §6.3)\n\n"
     append s "Command: `make compare`\n\ncommit: [::cmp::commit]\n\n"
     append s "[dict get $info extraction]\n\n[dict get $info bench]\n\n"
-    append s "| cell | corner | area | tpLH | tpHL | energy/transition (cycle/2) | dynamic energy/transition | half-period | leakage avg (in=0 / in=1) | 29-stage ring |\n"
-    append s "|---|---|---|---|---|---|---|---|---|---|\n"
-    set marked 0
+    set f [dict get $settings current_factor]
+    append s "Simulator options per corner (bench/simopts.tcl; EFLAB specification §4.4): the DC sweep (leakage, DC levels and DC currents) runs with the dc set, "
+    append s "the transients with the tran set (a smaller abstol stopped transients at an input edge). The run checks that every current a figure of the table rests on "
+    append s "(the leakage copy's DC supply current at each input state; the FO4 DUT's DC supply currents, on which the energies' settling check and DC part rest, "
+    append s "and its mean supply current over the integrated cycle; the ring's mean supply current over the counted periods) is at least $f x the abstol of its analysis "
+    append s "and at least $f x gmin x VDD, and fails otherwise. The current nearest that limit at each corner, in this run:\n\n"
+    append s "| corner | dc options | tran options | current nearest the limit | current / abstol |\n|---|---|---|---|---|\n"
     foreach k $corners {
+        set best {}
         foreach c $cells {
-            set r [dict get $rows $c,$k]
-            set lk {}
-            foreach col {leak_avg_w leak_in0_w leak_in1_w} {
-                set v [dict get $r $col]
-                set t [eng $v W]
-                # The supply current behind this power is within ten times the simulator's abstol.
-                if {abs($v) / [dict get $r vdd_v] < 10.0 * $abstol} { append t "\u00b9"; set marked 1 }
-                lappend lk $t
+            foreach v $supplies {
+                set r [dict get $rows $c,$k,[vkey $v]]
+                if {![llength $best] || [dict get $r imin_ratio] < [lindex $best 1]} {
+                    set best [list [dict get $r imin_a] [dict get $r imin_ratio] $c [dict get $r vdd_v] [dict get $r imin_of]]
+                }
             }
-            append s "| $c | $k ([dict get $r process] [dict get $r temp_c] C, [dict get $r vdd_v] V) "
-            append s "| [format %.4f [dict get $r area_um2]] um² ([dict get $r width_um] x [dict get $r height_um]) "
-            append s "| [eng [dict get $r tplh_s] s] | [eng [dict get $r tphl_s] s] "
-            append s "| [eng [dict get $r e_cycle_j] J] | [eng [dict get $r e_dyn_j] J] | [eng [dict get $r half_period_s] s] "
-            append s "| [lindex $lk 0] ([lindex $lk 1] / [lindex $lk 2]) | [eng [dict get $r ring_f_hz] Hz] |\n"
+        }
+        lassign $best i x c v of
+        lassign [dict get $settings corners $k] proc temp
+        append s "| $k ($proc $temp C) | [::eflab::simopts::options $k dc] | [::eflab::simopts::options $k tran] | [eng $i A] ($c, $v V, $of) | [format %.4g $x] |\n"
+    }
+    append s "\n| cell | corner | VDD | area | tpLH | tpHL | energy/transition (cycle/2) | dynamic energy/transition | half-period | leakage avg (in=0 / in=1) | 29-stage ring | ring energy/cycle |\n"
+    append s "|---|---|---|---|---|---|---|---|---|---|---|---|\n"
+    foreach k $corners {
+        foreach v $supplies {
+            foreach c $cells {
+                set r [dict get $rows $c,$k,[vkey $v]]
+                append s "| $c | $k ([dict get $r process] [dict get $r temp_c] C) | [dict get $r vdd_v] V "
+                append s "| [format %.4f [dict get $r area_um2]] um² ([dict get $r width_um] x [dict get $r height_um]) "
+                append s "| [eng [dict get $r tplh_s] s] | [eng [dict get $r tphl_s] s] "
+                append s "| [eng [dict get $r e_cycle_j] J] | [eng [dict get $r e_dyn_j] J] | [eng [dict get $r half_period_s] s] "
+                append s "| [eng [dict get $r leak_avg_w] W] ([eng [dict get $r leak_in0_w] W] / [eng [dict get $r leak_in1_w] W]) "
+                append s "| [eng [dict get $r ring_f_hz] Hz] | [eng [dict get $r ring_e_cycle_j] J] |\n"
+            }
         }
     }
     append s "\n"
-    if {$marked} {
-        append s "¹ supply current below 10 x the simulator's abstol ([g $abstol] A): the simulator resolves it to about abstol only.\n\n"
-    }
+    lassign [dict get $info figure] fid fst fdet
+    append s "Figure of EFLAB specification §6.4(b), `$fid`: **$fst**. $fdet\n\n"
     foreach n [dict get $info notes] { append s "- $n\n" }
-    append s "\nNot done (row compare.eflab__inv_1 stays unmet): [dict get $info unmet]\n"
+    lassign [dict get $info row] rid rst rdet
+    append s "\nRow `$rid`: **$rst**. $rdet\n"
     return $s
 }

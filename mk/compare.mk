@@ -1,7 +1,13 @@
-# Kit comparison of the inverter (EFLAB specification, §6.3), spine: 0.20 V, typical and slow
-# corners.  Extracts both cells with Magic and runs the ngspice benches (compare/compare.tcl).
-# `make compare` writes build/compare/compare.tsv, build/compare/compare.md and
-# build/results/compare.tsv; `make compare-update` rewrites the committed reports/compare.md.
+# Kit comparison of the inverter (EFLAB specification, §6.3): eflab__inv_1 against its kit twin at
+# every supply of §4.1 and every corner of §4.2 (read from the specification's values), with the
+# simulator options of each corner from bench/simopts.tcl (§4.4) and the figure of §6.4(b).
+# Extracts both cells with Magic and runs the ngspice benches (compare/compare.tcl), at most 3
+# ngspice runs at once, one thread each; a full run took about 4 to 5 minutes on the project's
+# machine while it was shared with other work.
+# `make compare` writes build/compare/ (compare.tsv, compare.md, runs.tsv, the decks and ngspice
+# outputs) and build/results/compare.tsv (the row compare.eflab__inv_1 and the figure
+# figure.edp.eflab__inv_1); `make compare-update` rewrites the committed reports/compare.md, which
+# names the commit it was made from (commit first, then run it).
 .PHONY: compare compare-update
 compare:
 	CMP_REPORT=$(BUILD)/compare/compare.md tclsh compare/compare.tcl
