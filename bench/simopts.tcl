@@ -22,12 +22,18 @@
 #                     pfet_01v8_hvt off-current plus that device's drain junction); with 1e-22 A
 #                     it came out 0.01 % higher, and every DC sweep of the bench ran at 1e-23
 #            fast     dc 1e-18 A: smallest 2.8e-11 A
-#          Transients cannot use the DC values: at abstol 1e-20 (slow corner) an FO4 deck of the
-#          bench stopped with "Timestep too small ... trouble with node vin#branch" at an input
-#          edge; 1e-19 ran.  The transient value is checked against the currents that a
-#          transient figure rests on (the mean supply current over the cycle or periods that an
-#          energy integrates), 1.7e-14 A and more in the comparison's run:
+#          Transients cannot use the DC values: at abstol 1e-20 (slow corner) FO4 decks of the
+#          bench stopped with "Timestep too small ... trouble with node vin#branch" (the kit
+#          inverter's final FO4 run at 0.40 V; the eflab inverter's probe at 0.20 V in an earlier
+#          form of the bench); 1e-19 ran.  The
+#          transient value is checked against the currents that a transient figure rests on (the
+#          mean supply current over the cycle or periods that an energy integrates), 1.7e-14 A
+#          and more in the comparison's run:
 #            typical  tran 1e-18 A;  slow  tran 1e-19 A;  fast  tran 1e-17 A.
+#          At the slow corner, with gmin, abstol, chgtol and vntol of the transient ten times
+#          lower, the eflab inverter's FO4 delays and energy at 0.20 V (also with reltol 1e-5)
+#          and the 29-stage rings' frequency and energy (eflab 0.20 V, kit 0.40 V) moved by
+#          0.02 % or less; supply charges are read on the ground side (compare/lib.tcl says why).
 #          A bench that sources this file must still check that each current it reports rests on
 #          at least 100 x the abstol of the analysis that gave it (compare/lib.tcl,
 #          cmp::resolution_faults): these values are no proof for cells they were not run on.

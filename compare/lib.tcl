@@ -210,12 +210,13 @@ proc ::cmp::header {title cfg} {
 # vdut, loaded by fanout copies).  A separate copy xlk with its own supply vlk and its input on
 # the ideal source gives the leakage at both input states in the DC sweep.
 # Input: low until h, then a square wave of period 2h (edges at h, 2h, 3h, ...), edges tr long.
-# The DC currents of the DUT and of xlk, and the DUT's current at the end of each half, are read
-# on the ground side, through 0 V sources (vdutg, vlkg) between the cell's VGND and VNB and
-# ground: in a settled state the current into VPWR leaves by VGND and VNB.  Read through the
-# source at VDD instead, a current is computed from potentials near VDD, whose round-off through
-# the models' 50 ohm body resistors is about 1e-18 A at 0.20 V (the kit inverter's leakage at the
-# slow corner, about 2e-20 A, read as 1.7e-18 A that way).  The energy is the charge from VPWR.
+# Every current and charge of the DUT and of xlk is read on the ground side, through 0 V sources
+# (vdutg, vlkg) between the cell's VGND and VNB and ground: in a settled state the current into
+# VPWR and VPB leaves by VGND and VNB, and over a full input cycle, from a settled state to the
+# same state, so does the charge.  Read through the source at VDD instead, a current is computed
+# from potentials near VDD, whose round-off through the models' 50 ohm body resistors is about
+# 1e-18 A at 0.20 V: the kit inverter's leakage at the slow corner, about 1.7e-20 A, read as
+# 1.7e-18 to 2.9e-18 A that way.
 # Returns {deck expect} where expect lists the measure names.
 proc ::cmp::fo4_deck {cfg} {
     set cell [dict get $cfg cell]; set ports [dict get $cfg ports]
@@ -254,11 +255,11 @@ proc ::cmp::fo4_deck {cfg} {
     lappend expect tphl tplh
     if {!([dict exists $cfg probe] && [dict get $cfg probe])} {
         # One full input cycle, from h/100 before the edge at 2h to h/100 before the edge at
-        # 4h (charge from VPWR), and the levels and ground-side currents at h/100 before each
-        # of the edges at 2h, 3h and 4h (the end of each half).
+        # 4h (its charge), and the levels and currents at h/100 before each of the edges at
+        # 2h, 3h and 4h (the end of each half).
         set d [expr {$h / 100.0}]
         foreach k {2 3 4} { set e$k [gt [expr {$k * $h - $d}]] }
-        lappend l "meas tran q integ i(vdut) from=$e2 to=$e4"
+        lappend l "meas tran q integ i(vdutg) from=$e2 to=$e4"
         foreach {n v t} [list sy2 v(y) $e2 si2 i(vdutg) $e2 sy3 v(y) $e3 si3 i(vdutg) $e3 \
                               sy4 v(y) $e4 si4 i(vdutg) $e4] {
             lappend l "meas tran $n find $v at=$t"
@@ -272,7 +273,12 @@ proc ::cmp::fo4_deck {cfg} {
 # ---------------------------------------------------------------- ring deck
 
 # cfg keys: cell netlist ports lib process temp vdd options stages tstep tstop rise_a rise_b
-# Ring of STAGES copies on one supply vdd: stage k drives r(k+1), the last drives r0.  Initial
+# Ring of STAGES copies on one supply vdd, their VGND and VNB on node gr, tied to ground by the 0 V
+# source vgr through which the supply charge is read (the ground side, as in the FO4 deck: over
+# whole periods the charge into VPWR and VPB leaves by VGND and VNB; read at VDD it carried the
+# round-off of the models' body resistors: for the kit inverter at the slow corner and 0.40 V
+# the charge of 8 periods read at VDD moved 22 % between abstol 1e-19 and 1e-21, read on the
+# ground side 0.03 %).  Stage k drives r(k+1), the last drives r0.  Initial
 # condition: r(k) at VDD for even k, 0 for odd k, which leaves stage STAGES-1 (even) inconsistent
 # with r0, so the ring starts; it runs until crossing rise_b of r0 (or tstop).  Frequency from the rising VDD/2 crossings rise_a .. rise_b of r0,
 # and the supply charge (qr, for the energy per cycle) and the swing of r0 between them.
@@ -284,11 +290,11 @@ proc ::cmp::ring_deck {cfg} {
     set l [header "EFLAB compare ring: $n x $cell [dict get $cfg process] [dict get $cfg temp] C [g $vdd] V" $cfg]
     # The run stops once the netlist's measure tend (crossing rise_b) is found.
     lappend l ".options autostop" ".meas tran tend when v(r0)=$vh rise=[dict get $cfg rise_b]"
-    lappend l "vdd vdd 0 [g $vdd]"
+    lappend l "vdd vdd 0 [g $vdd]" "vgr gr 0 0"
     set ic {}
     for {set k 0} {$k < $n} {incr k} {
         set nx [expr {($k + 1) % $n}]
-        lappend l [inst xr$k $cell $ports [list A r$k Y r$nx VGND 0 VNB 0 VPWR vdd VPB vdd]]
+        lappend l [inst xr$k $cell $ports [list A r$k Y r$nx VGND gr VNB gr VPWR vdd VPB vdd]]
         lappend ic "v(r$k)=[expr {$k % 2 ? 0 : [g $vdd]}]"
     }
     lappend l ".ic [join $ic { }]"
@@ -297,7 +303,7 @@ proc ::cmp::ring_deck {cfg} {
     lappend l "tran [gt [dict get $cfg tstep]] [gt $tstop]"
     lappend l "meas tran ta when v(r0)=$vh rise=[dict get $cfg rise_a]"
     lappend l "meas tran tb when v(r0)=$vh rise=[dict get $cfg rise_b]"
-    lappend l "meas tran qr integ i(vdd) from=\$&ta to=\$&tb"
+    lappend l "meas tran qr integ i(vgr) from=\$&ta to=\$&tb"
     lappend l "meas tran rmax max v(r0) from=\$&ta to=\$&tb"
     lappend l "meas tran rmin min v(r0) from=\$&ta to=\$&tb"
     # quit: without it ngspice evaluates the netlist's measure once more after the block
@@ -450,12 +456,11 @@ proc ::cmp::unsettled {pm fm vdd abstol} {
 }
 
 # Energies from one full input cycle (2h-h/100 .. 4h-h/100, two output transitions), in J:
-# e_cycle = VDD * charge from the DUT supply / 2 (q: the integral of i(vdut), negative when the
-#           source delivers charge);
+# e_cycle = VDD * the DUT's supply charge over the cycle / 2 (q, read on the ground side);
 # e_dyn   = VDD * (charge - h*(I_dc,in high + I_dc,in low)) / 2, the same less the DC current of
-#           the FO4 circuit's DUT over each half (fi0, fi1: read on the ground side, positive).
+#           the FO4 circuit's DUT over each half (fi0, fi1, read on the ground side).
 proc ::cmp::energies {pm fm vdd h} {
-    set q [expr {-[need $fm q]}]
+    set q [need $fm q]
     set ql [expr {$h * ([need $pm fi0] + [need $pm fi1])}]
     list [expr {$vdd * $q / 2.0}] [expr {$vdd * ($q - $ql) / 2.0}]
 }
@@ -476,12 +481,12 @@ proc ::cmp::ring_freq {m ra rb} {
 }
 
 # Ring energy per cycle, J: VDD x the supply charge between crossings rise_a and rise_b
-# (measure qr) / the number of periods between them.  Also the mean supply current over those
-# periods (the current this figure rests on).  Returns {energy current}.
+# (measure qr, read on the ground side) / the number of periods between them.  Also the mean
+# supply current over those periods (the current this figure rests on).  Returns {energy current}.
 proc ::cmp::ring_energy {m vdd ra rb} {
     set ta [need $m ta]; set tb [need $m tb]
     if {$tb <= $ta} { error "ring crossings out of order: ta $ta tb $tb" }
-    set q [expr {-[need $m qr]}]
+    set q [need $m qr]
     if {$q <= 0} { error "ring supply charge [g $q] C over periods $ra..$rb is not positive" }
     list [expr {$vdd * $q / ($rb - $ra)}] [expr {$q / ($tb - $ta)}]
 }

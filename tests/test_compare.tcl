@@ -123,7 +123,7 @@ test compare.eflab__inv_1/netlist-unknown-line-fails {a netlist line that is nei
 
 # ------------------------------------------------------------ decks
 
-test compare.eflab__inv_1/fo4-deck {FO4 deck: corner, options of both analyses, driver + 3 side loads, DUT on its own supply, 4 loads, leakage copy, DC currents on the ground side, ports in .subckt order} -body {
+test compare.eflab__inv_1/fo4-deck {FO4 deck: corner, options of both analyses, driver + 3 side loads, DUT on its own supply, 4 loads, leakage copy, currents and charge on the ground side, ports in .subckt order} -body {
     lassign [cmp::fo4_deck [test_cfg dc 1 probe 0]] deck expect
     set lines [split $deck \n]
     set r {}
@@ -140,7 +140,7 @@ test compare.eflab__inv_1/fo4-deck {FO4 deck: corner, options of both analyses, 
         {meas dc lk0 find i(vlkg) at=0} {meas dc fi1 find i(vdutg) at=0.2}
         {meas tran tphl trig v(a) val=0.1 rise=1 td=0.002 targ v(y) val=0.1 fall=1 td=0.002}
         {meas tran tplh trig v(a) val=0.1 fall=1 td=0.003 targ v(y) val=0.1 rise=1 td=0.003}
-        {meas tran q integ i(vdut) from=0.00199 to=0.00399}
+        {meas tran q integ i(vdutg) from=0.00199 to=0.00399}
         {meas tran si3 find i(vdutg) at=0.00299}
     } { lappend r [expr {$want in $lines}] }
     # the DC sweep runs with the dc options, the transient with the tran options
@@ -155,21 +155,21 @@ test compare.eflab__inv_1/fo4-deck-edge-within-half {an edge time not shorter th
          [catch {cmp::fo4_deck [test_cfg dc 0 h 1e-3 tr 0.999e-3]}]
 } -result {1 {FO4 deck: edge time 1e-3 not within the half-period 1e-3} 1 0}
 
-test compare.eflab__inv_1/ring-deck {ring deck: 29 stages closing on r0, alternating initial condition, crossings 3 and 11, stop at crossing 11, charge and swing between them} -body {
+test compare.eflab__inv_1/ring-deck {ring deck: 29 stages closing on r0, alternating initial condition, crossings 3 and 11, stop at crossing 11, charge (on the ground side) and swing between them} -body {
     lassign [cmp::ring_deck [test_cfg stages 29 tstep 1e-6 tstop 1e-2 rise_a 3 rise_b 11]] deck expect
     set lines [split $deck \n]
     set r [llength [lsearch -all -regexp $lines {^xr\d+ }]]
-    lappend r [expr {"xr28 r28 0 0 vdd vdd r0 sky130_fd_sc_hd__inv_1" in $lines}]
-    lappend r [expr {"xr0 r0 0 0 vdd vdd r1 sky130_fd_sc_hd__inv_1" in $lines}]
+    lappend r [expr {"xr28 r28 gr gr vdd vdd r0 sky130_fd_sc_hd__inv_1" in $lines}]
+    lappend r [expr {"xr0 r0 gr gr vdd vdd r1 sky130_fd_sc_hd__inv_1" in $lines}]
     set ic [lsearch -inline -regexp $lines {^\.ic }]
     lappend r [regexp { v\(r0\)=0\.2 v\(r1\)=0 } $ic] [regexp { v\(r28\)=0\.2$} $ic]
-    foreach want {{.options autostop} {.meas tran tend when v(r0)=0.1 rise=11} {tran 1e-06 0.01}
+    foreach want {{.options autostop} {.meas tran tend when v(r0)=0.1 rise=11} {vdd vdd 0 0.2} {vgr gr 0 0} {tran 1e-06 0.01}
         {meas tran ta when v(r0)=0.1 rise=3} {meas tran tb when v(r0)=0.1 rise=11}
-        {meas tran qr integ i(vdd) from=$&ta to=$&tb} {meas tran rmin min v(r0) from=$&ta to=$&tb} quit} {
+        {meas tran qr integ i(vgr) from=$&ta to=$&tb} {meas tran rmin min v(r0) from=$&ta to=$&tb} quit} {
         lappend r [expr {$want in $lines}]
     }
     lappend r $expect
-} -result {29 1 1 1 1 1 1 1 1 1 1 1 1 {ta tb qr rmax rmin}}
+} -result {29 1 1 1 1 1 1 1 1 1 1 1 1 1 1 {ta tb qr rmax rmin}}
 test compare.eflab__inv_1/ring-even-stages-fails {an even ring (no oscillation) is refused} -body {
     cmp::ring_deck [test_cfg stages 28 tstep 1e-6 tstop 1e-2 rise_a 3 rise_b 11]
 } -returnCodes error -match glob -result {ring needs an odd number*}
@@ -181,11 +181,11 @@ test compare.eflab__inv_1/parse-good {outputs of the bench's own runs parse, eve
     set f [cmp::parse [case fo4-good.out] [final_expect]]
     set g [cmp::parse [case ring-good.out] {ta tb qr rmax rmin}]
     list [dict size $p] [dict get $p yk0] [dict get $p lk0] [dict size $f] [dict get $f q] [dict get $g ta] [dict get $g qr] [dict get $g tend]
-} -result {10 0.1999884 5.971119e-14 9 -7.73677e-15 0.003748322 -5.56791e-13 0.0157017}
+} -result {10 0.1999884 5.971119e-14 9 7.73699e-15 0.00374832 5.56781e-13 0.0157017}
 test compare.eflab__inv_1/parse-ring-not-ended {a ring that did not reach its last crossing: that crossing and the measures between the crossings are marked failed} -body {
     set g [cmp::parse [case ring-noend.out] {ta tb qr rmax rmin}]
     list [dict get $g ta] [dict get $g tb] [dict get $g qr] [dict get $g rmax] [dict get $g tend]
-} -result {0.003748333 failed failed failed failed}
+} -result {0.003748331 failed failed failed failed}
 test compare.eflab__inv_1/parse-missing-variable-without-failed-measure-fails {ngspice's "no such variable" for a measure that did not fail is a fault} -body {
     cmp::parse [string map {{Error: measure  tb  when(WHEN) : out of interval} {}} [case ring-noend.out]] {ta}
 } -returnCodes error -match glob -result {*Error: &tb: no such variable. (measure tb did not fail)}
@@ -270,7 +270,7 @@ test compare.eflab__inv_1/delays-agree-limits {the delays that set a run agree w
     set r
 } -result {1 0 1 0 1 0}
 test compare.eflab__inv_1/energies {energy per transition = VDD x cycle charge / 2; dynamic less the DC current over each half} -body {
-    lassign [cmp::energies [dict create fi0 1e-14 fi1 3e-14] [dict create q -1e-14] 0.2 0.1] ec ed
+    lassign [cmp::energies [dict create fi0 1e-14 fi1 3e-14] [dict create q 1e-14] 0.2 0.1] ec ed
     list [format %.4g $ec] [format %.4g $ed]
 } -result {1e-15 6e-16}
 test compare.eflab__inv_1/leakage {leakage power at both input states and the average} -body {
@@ -280,8 +280,8 @@ test compare.eflab__inv_1/ring-frequency {8 periods between crossings 3 and 11; 
     list [cmp::ring_freq [dict create ta 1.0 tb 5.0] 3 11] [catch {cmp::ring_freq [dict create ta 5.0 tb 1.0] 3 11}]
 } -result {2.0 1}
 test compare.eflab__inv_1/ring-energy {ring energy per cycle = VDD x supply charge over the counted periods / their number; mean current; a charge that is not drawn is refused} -body {
-    lassign [cmp::ring_energy [dict create ta 1.0 tb 5.0 qr -8e-14] 0.2 3 11] e i
-    list [format %.4g $e] [format %.4g $i] [catch {cmp::ring_energy [dict create ta 1.0 tb 5.0 qr 8e-14] 0.2 3 11} m] $m \
+    lassign [cmp::ring_energy [dict create ta 1.0 tb 5.0 qr 8e-14] 0.2 3 11] e i
+    list [format %.4g $e] [format %.4g $i] [catch {cmp::ring_energy [dict create ta 1.0 tb 5.0 qr -8e-14] 0.2 3 11} m] $m \
          [catch {cmp::ring_energy [dict create ta 1.0 tb 5.0 qr failed] 0.2 3 11}]
 } -result {2e-15 2e-14 1 {ring supply charge -8e-14 C over periods 3..11 is not positive} 1}
 
