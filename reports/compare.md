@@ -2,11 +2,11 @@
 
 Command: `make compare`
 
-commit: c055023
+commit: 1365401
 
 Extraction (the same Magic commands for both cells: `extract style ngspice()`, `extract all`, `ext2spice lvs`, `ext2spice cthresh 0`, with the kit magicrc): eflab__inv_1 from labs/inv/eflab__inv_1.mag (sky130_fd_pr__nfet_01v8 w=0.84 l=0.415; sky130_fd_pr__pfet_01v8 w=0.44 l=0.15); sky130_fd_sc_hd__inv_1 from `gds read` of the kit's sky130_fd_sc_hd GDS at run time (sky130_fd_pr__nfet_01v8 w=0.65 l=0.15; sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15), and again from the kit .mag with its GDS pointer properties removed: the two kit netlists list the same devices and capacitors. Area: FIXED_BBOX of each .mag (the kit's equals its LEF SIZE).
 
-Bench, at each supply (0.20, 0.40, 0.60 V) and corner (typical (tt 25 C), slow (ss -40 C), fast (ff 125 C)); simulator options below. FO4 = ideal source -> driver (same cell, loaded by the DUT and 3 more copies) -> DUT (own supply) -> 4 copies. tpLH/tpHL: DUT input 50 % to DUT output 50 %. Energy per transition = VDD x supply charge of the DUT over one full input cycle (2 transitions) / 2, at the half-period shown (k x the larger |delay|, k = 20, raised x4 until every half-period end is within 1 % VDD of the DC level and 5 % + abstol of the DC current; source edges the larger |delay| / 50, from the delays of the run before, the run made again until its delays agree with those within 10 %); dynamic = the same less the DUT's DC current over each half. Leakage: VDD x supply current of one copy with its input at 0 / at VDD (DC). DC currents (leakage, the DUT's DC currents and its currents at the end of each half) are read on the ground side, through a 0 V source between the cell's VGND and VNB and ground: read through the source at VDD, a current carries the round-off of potentials near VDD through the models' 50 ohm body resistors, about 1e-18 A at 0.20 V. Ring: 29 copies on one supply, run until rising crossing 11 of one node; frequency over 8 periods from rising crossing 3 of one node on; energy per cycle = VDD x supply charge over those periods / 8. "no swing": the cell's DC output levels do not pass VDD/2 (the final and ring runs are then not made).
+Bench, at each supply (0.20, 0.40, 0.60 V) and corner (typical (tt 25 C), slow (ss -40 C), fast (ff 125 C)); simulator options below. FO4 = ideal source -> driver (same cell, loaded by the DUT and 3 more copies) -> DUT (own supply) -> 4 copies. tpLH/tpHL: DUT input 50 % to DUT output 50 %. Energy per transition = VDD x supply charge of the DUT over one full input cycle (2 transitions, from a settled state to the same state) / 2, at the half-period shown (k x the larger |delay|, k = 20, raised x4 until every half-period end is within 1 % VDD of the DC level and 5 % + abstol of the DC current; source edges the larger |delay| / 50, from the delays of the run before, the run made again until its delays agree with those within 10 %); dynamic = the same less the DUT's DC current over each half. Leakage: VDD x supply current of one copy with its input at 0 / at VDD (DC). Every supply current and charge (leakage, the DUT's DC currents, its currents at the end of each half, the cycle's charge, the ring's charge) is read on the ground side, through a 0 V source between the cells' VGND and VNB and ground: in a settled state, and over a full cycle or whole periods, what enters by VPWR and VPB leaves by VGND and VNB. Read through the source at VDD, a current carries the round-off of potentials near VDD through the models' 50 ohm body resistors: about 1e-18 A at 0.20 V in a DC reading (the kit inverter's slow-corner leakage with its input high, 1.7e-20 A on the ground side, read 1.7e-18 to 2.9e-18 A at VDD), and the charge of 8 periods of the kit ring at the slow corner and 0.40 V moved 22 % between transient abstol 1e-19 and 1e-21 read at VDD, 0.03 % read on the ground side. Ring: 29 copies on one supply, run until rising crossing 11 of one node; frequency over 8 periods from rising crossing 3 of one node on; energy per cycle = VDD x supply charge over those periods / 8. "no swing": the cell's DC output levels do not pass VDD/2 (the final and ring runs are then not made).
 
 Simulator options per corner (bench/simopts.tcl; EFLAB specification §4.4): the DC sweep (leakage, DC levels and DC currents) runs with the dc set, the transients with the tran set (a smaller abstol stopped transients at an input edge). The run checks that every current a figure of the table rests on (the leakage copy's DC supply current at each input state; the FO4 DUT's DC supply currents, on which the energies' settling check and DC part rest, and its mean supply current over the integrated cycle; the ring's mean supply current over the counted periods) is at least 100 x the abstol of its analysis and at least 100 x gmin x VDD, and fails otherwise. The current nearest that limit at each corner, in this run:
 
@@ -19,25 +19,25 @@ Simulator options per corner (bench/simopts.tcl; EFLAB specification §4.4): the
 | cell | corner | VDD | area | tpLH | tpHL | energy/transition (cycle/2) | dynamic energy/transition | half-period | leakage avg (in=0 / in=1) | 29-stage ring | ring energy/cycle |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | eflab__inv_1 | typical (tt 25 C) | 0.20 V | 7.0380 um² (1.380 x 5.100) | 1.943 us | 124.7 us | 773.7 aJ | 209.1 aJ | 2.49 ms | 225.7 fW (11.94 fW / 439.5 fW) | 669.3 Hz | 13.92 fJ |
-| sky130_fd_sc_hd__inv_1 | typical (tt 25 C) | 0.20 V | 3.7536 um² (1.380 x 2.720) | 4.564 ms | 1.941 ms | 313.3 aJ | 175.8 aJ | 91.2 ms | 1.503 fW (2.736 fW / 270.3 aW) | 12.16 Hz | 7.556 fJ |
-| eflab__inv_1 | typical (tt 25 C) | 0.40 V | 7.0380 um² (1.380 x 5.100) | 1.186 us | 1.451 us | 883.5 aJ | 866 aJ | 29 us | 605.9 fW (26 fW / 1.186 pW) | 35.82 kHz | 18.82 fJ |
-| sky130_fd_sc_hd__inv_1 | typical (tt 25 C) | 0.40 V | 3.7536 um² (1.380 x 2.720) | 18.76 us | 22.5 us | 710.8 aJ | 708.8 aJ | 450 us | 4.532 fW (8.407 fW / 656.1 aW) | 2.006 kHz | 16.53 fJ |
-| eflab__inv_1 | typical (tt 25 C) | 0.60 V | 7.0380 um² (1.380 x 5.100) | 46.27 ns | 68.14 ns | 2.141 fJ | 2.139 fJ | 1.36 us | 1.187 pW (41.8 fW / 2.332 pW) | 840.9 kHz | 44.94 fJ |
-| sky130_fd_sc_hd__inv_1 | typical (tt 25 C) | 0.60 V | 3.7536 um² (1.380 x 2.720) | 204.2 ns | 289.4 ns | 1.629 fJ | 1.629 fJ | 5.78 us | 9.421 fW (17.66 fW / 1.182 fW) | 170.5 kHz | 37.65 fJ |
-| eflab__inv_1 | slow (ss -40 C) | 0.20 V | 7.0380 um² (1.380 x 5.100) | 26.8 ms | 27.87 ms | 216.3 aJ | 206.4 aJ | 558 ms | 17.77 aW (15.24 aW / 20.3 aW) | 1.678 Hz | 4.784 fJ |
+| sky130_fd_sc_hd__inv_1 | typical (tt 25 C) | 0.20 V | 3.7536 um² (1.380 x 2.720) | 4.564 ms | 1.941 ms | 313.3 aJ | 175.8 aJ | 91.2 ms | 1.503 fW (2.736 fW / 270.3 aW) | 12.16 Hz | 7.544 fJ |
+| eflab__inv_1 | typical (tt 25 C) | 0.40 V | 7.0380 um² (1.380 x 5.100) | 1.186 us | 1.451 us | 883.4 aJ | 865.9 aJ | 29 us | 605.9 fW (26 fW / 1.186 pW) | 35.82 kHz | 18.82 fJ |
+| sky130_fd_sc_hd__inv_1 | typical (tt 25 C) | 0.40 V | 3.7536 um² (1.380 x 2.720) | 18.76 us | 22.5 us | 711 aJ | 709 aJ | 450 us | 4.532 fW (8.407 fW / 656.1 aW) | 2.006 kHz | 16.53 fJ |
+| eflab__inv_1 | typical (tt 25 C) | 0.60 V | 7.0380 um² (1.380 x 5.100) | 46.27 ns | 68.14 ns | 2.142 fJ | 2.141 fJ | 1.36 us | 1.187 pW (41.8 fW / 2.332 pW) | 840.9 kHz | 44.94 fJ |
+| sky130_fd_sc_hd__inv_1 | typical (tt 25 C) | 0.60 V | 3.7536 um² (1.380 x 2.720) | 204.2 ns | 289.4 ns | 1.63 fJ | 1.63 fJ | 5.78 us | 9.421 fW (17.66 fW / 1.182 fW) | 170.5 kHz | 37.65 fJ |
+| eflab__inv_1 | slow (ss -40 C) | 0.20 V | 7.0380 um² (1.380 x 5.100) | 26.8 ms | 27.87 ms | 216.2 aJ | 206.3 aJ | 558 ms | 17.77 aW (15.24 aW / 20.3 aW) | 1.678 Hz | 4.754 fJ |
 | sky130_fd_sc_hd__inv_1 | slow (ss -40 C) | 0.20 V | 3.7536 um² (1.380 x 2.720) | no swing | no swing | no swing | no swing | no swing | 331.1 zW (658.8 zW / 3.454 zW) | no swing | no swing |
-| eflab__inv_1 | slow (ss -40 C) | 0.40 V | 7.0380 um² (1.380 x 5.100) | 111.7 us | 139.1 us | 823.2 aJ | 823.1 aJ | 2.78 ms | 43.77 aW (33.54 aW / 54.01 aW) | 367.1 Hz | 17.82 fJ |
-| sky130_fd_sc_hd__inv_1 | slow (ss -40 C) | 0.40 V | 3.7536 um² (1.380 x 2.720) | 186.2 ms | 81.43 ms | 722.3 aJ | 716.5 aJ | 3.74 s | 1.551 aW (3.094 aW / 7.152 zW) | 300.7 mHz | 12.93 fJ |
+| eflab__inv_1 | slow (ss -40 C) | 0.40 V | 7.0380 um² (1.380 x 5.100) | 111.7 us | 139.1 us | 823.6 aJ | 823.5 aJ | 2.78 ms | 43.77 aW (33.54 aW / 54.01 aW) | 367.1 Hz | 17.82 fJ |
+| sky130_fd_sc_hd__inv_1 | slow (ss -40 C) | 0.40 V | 3.7536 um² (1.380 x 2.720) | 186.2 ms | 81.43 ms | 715.2 aJ | 709.4 aJ | 3.74 s | 1.551 aW (3.094 aW / 7.152 zW) | 300.7 mHz | 16.47 fJ |
 | eflab__inv_1 | slow (ss -40 C) | 0.60 V | 7.0380 um² (1.380 x 5.100) | 2.737 us | 3.618 us | 1.96 fJ | 1.96 fJ | 72.3 us | 80.01 aW (54.53 aW / 105.5 aW) | 14.66 kHz | 41.39 fJ |
-| sky130_fd_sc_hd__inv_1 | slow (ss -40 C) | 0.60 V | 3.7536 um² (1.380 x 2.720) | 117.7 us | 129 us | 1.589 fJ | 1.589 fJ | 2.58 ms | 3.486 aW (6.961 aW / 11.23 zW) | 328.2 Hz | 36.87 fJ |
+| sky130_fd_sc_hd__inv_1 | slow (ss -40 C) | 0.60 V | 3.7536 um² (1.380 x 2.720) | 117.7 us | 129 us | 1.591 fJ | 1.591 fJ | 2.58 ms | 3.486 aW (6.961 aW / 11.23 zW) | 328.2 Hz | 36.86 fJ |
 | eflab__inv_1 | fast (ff 125 C) | 0.20 V | 7.0380 um² (1.380 x 5.100) | no swing | no swing | no swing | no swing | no swing | 99.65 pW (6.078 pW / 193.2 pW) | no swing | no swing |
 | sky130_fd_sc_hd__inv_1 | fast (ff 125 C) | 0.20 V | 3.7536 um² (1.380 x 2.720) | 951 ns | 2.354 us | 585.8 aJ | 177.3 aJ | 46.9 us | 8.511 pW (4.201 pW / 12.82 pW) | 24.15 kHz | 14.39 fJ |
-| eflab__inv_1 | fast (ff 125 C) | 0.40 V | 7.0380 um² (1.380 x 5.100) | 17.72 ns | 80.05 ns | 2.35 fJ | 974.5 aJ | 1.6 us | 859.6 pW (12.79 pW / 1.706 nW) | 947.9 kHz | 45.24 fJ |
+| eflab__inv_1 | fast (ff 125 C) | 0.40 V | 7.0380 um² (1.380 x 5.100) | 17.72 ns | 80.05 ns | 2.351 fJ | 975.2 aJ | 1.6 us | 859.6 pW (12.79 pW / 1.706 nW) | 947.9 kHz | 45.24 fJ |
 | sky130_fd_sc_hd__inv_1 | fast (ff 125 C) | 0.40 V | 3.7536 um² (1.380 x 2.720) | 76.93 ns | 75.43 ns | 802.5 aJ | 764.3 aJ | 1.54 us | 24.8 pW (11.2 pW / 38.39 pW) | 557.8 kHz | 18.52 fJ |
 | eflab__inv_1 | fast (ff 125 C) | 0.60 V | 7.0380 um² (1.380 x 5.100) | 3.452 ns | 5.626 ns | 2.609 fJ | 2.428 fJ | 113 ns | 1.599 nW (19.93 pW / 3.178 nW) | 10.86 MHz | 54.04 fJ |
 | sky130_fd_sc_hd__inv_1 | fast (ff 125 C) | 0.60 V | 3.7536 um² (1.380 x 2.720) | 4.936 ns | 4.91 ns | 1.826 fJ | 1.821 fJ | 98.7 ns | 51.44 pW (21.38 pW / 81.49 pW) | 9.04 MHz | 41.28 fJ |
 
-Figure of EFLAB specification §6.4(b), `figure.edp.eflab__inv_1`: **unmet**. eflab__inv_1 against sky130_fd_sc_hd__inv_1 at 0.20 V, typical corner: EDP ratio 0.04807 (limit 0.01; mean FO4 delay x energy per transition: 6.332e-05 s x 7.737e-16 J = 4.899e-20 Js against 0.003252 s x 3.133e-16 J = 1.019e-18 Js); with the dynamic energy the ratio is 0.02316; area ratio 1.875 (limit 2: 7.038 um2 against 3.754 um2)
+Figure of EFLAB specification §6.4(b), `figure.edp.eflab__inv_1`: **unmet**. eflab__inv_1 against sky130_fd_sc_hd__inv_1 at 0.20 V, typical corner: EDP ratio 0.04808 (limit 0.01; mean FO4 delay x energy per transition: 6.332e-05 s x 7.737e-16 J = 4.899e-20 Js against 0.003252 s x 3.133e-16 J = 1.019e-18 Js); with the dynamic energy the ratio is 0.02316; area ratio 1.875 (limit 2: 7.038 um2 against 3.754 um2)
 
 - sky130_fd_sc_hd__inv_1 at slow, 0.20 V: no swing (a measured result): DC output 0.0833599 V with input low and 1.26048e-07 V with input high (VDD/2 = 0.10 V).
 - eflab__inv_1 at fast, 0.20 V: no swing (a measured result): DC output 0.199962 V with input low and 0.18556 V with input high (VDD/2 = 0.10 V).
