@@ -13,7 +13,8 @@
 #  3. Each netlist is copied to build/compare/net/ with its elements in a fixed order (see
 #     cmp::normalize_netlist).  Per cell, corner and supply, ngspice runs (at most 3 at once, one
 #     thread each; simulator options of the corner from bench/simopts.tcl):
-#     probe  FO4 bench with a 1000 s half-period, and a DC sweep at both input states: leakage
+#     probe  FO4 bench with a half-period from 1 ms up by 100x until it covers 20 x the delays, and
+#            a DC sweep at both input states: leakage
 #            of one copy with an ideal input, its DC output levels (do they pass VDD/2?), and the
 #            FO4 circuit's DC DUT supply currents and output levels;
 #     final  FO4 bench with half-period k * max(|tpLH|, |tpHL|) (3 digits; k = 20, then 80, then
@@ -237,12 +238,21 @@ proc ::cmp::chain {prio which cell corner process temp vdd} {
         fanout [dict get $s fanout] netlist [dict get $netfile $which]]
     set tag ${which}_${corner}_[string map {. v} $vk]
     set what "$cell, $corner ($process $temp C), $vk V"
-    # probe
-    set h [dict get $s probe_h_s]
-    set cfg [dict merge $base [dict create h $h tr [dict get $s probe_tr_s] tstep [expr {$h / 1000.0}] dc 1 probe 1]]
-    lassign [fo4_deck $cfg] deck expect
-    set pm [simulate fo4probe_$tag $deck $expect $prio]
-    set sw [swing $pm $vdd]
+    # probe: half-periods from probe_h_start up by probe_h_factor (at most probe_tries runs)
+    # until the half-period is at least probe_cover x the larger measured delay; a cell whose DC
+    # levels show no swing needs one probe only
+    set h [dict get $s probe_h_start]
+    for {set try 1} {1} {incr try} {
+        set cfg [dict merge $base [dict create h $h tr [expr {$h / 1000.0}] tstep [expr {$h / 1000.0}] dc 1 probe 1]]
+        lassign [fo4_deck $cfg] deck expect
+        set pm [simulate fo4probe_${tag}_$try $deck $expect $prio]
+        set sw [swing $pm $vdd]
+        if {![probe_short $pm $sw $h [dict get $s probe_cover]]} break
+        if {$try >= [dict get $s probe_tries]} {
+            error "$tag: probe runs up to a half-period of [g $h] s did not cover [dict get $s probe_cover] x the delays (tpLH [dict get $pm tplh], tpHL [dict get $pm tphl])"
+        }
+        set h [expr {$h * [dict get $s probe_h_factor]}]
+    }
     # The DC currents are known now: a figure resting on one the options do not resolve fails
     # the comparison here, before the longer runs.
     set f [resolution_faults $what [lsearch -all -inline -exact -index 3 [row_currents $pm $sw "" ""] dc] \

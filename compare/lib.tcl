@@ -32,8 +32,16 @@ namespace eval ::cmp {
     # limits of the figure (§6.4(b)) and of the current check (§4.4).  Simulator options per
     # corner: bench/simopts.tcl.  The project's choices:
     #  lab         the lab whose cell is compared; its .mag is labs/<lab>/<cell>.mag
-    #  probe_h_s   half-period of the probe run that finds the delays (and the DC levels)
-    #  probe_tr_s  edge time of the probe's ideal source
+    #  probe_h_start  half-period of the first probe run, which finds the delays (and the DC
+    #                 levels); its edges last 1/1000 of the half-period
+    #  probe_h_factor ... multiplied by probe_h_factor for the next probe while a delay measure
+    #                 failed or the half-period is shorter than probe_cover x the larger delay ...
+    #  probe_tries    ... at most probe_tries probe runs, then the comparison fails.  (One probe
+    #                 of 1000 s served every cell, supply and corner until the redrawn inverter:
+    #                 at 0.60 V typical its tens-of-ns edges at t = 2000 s needed time steps of
+    #                 5e-12 s, near the double-precision resolution of t, and ngspice stopped with
+    #                 "Timestep too small".  A first probe of 1 us or 10 us stopped the same way
+    #                 at its start for the kit cell at the slow corner, 0.40 V; 1 ms ran.)
     #  k_start     final half-period h = k * the larger |delay| ...
     #  k_factor    ... k multiplied by k_factor when the run was not settled ...
     #  edge_div    ... the ideal source's edges last the larger |delay| / edge_div ...
@@ -56,7 +64,7 @@ namespace eval ::cmp {
     #  jobs        ngspice runs at once (one thread each)
     variable settings [dict create \
         lab inv \
-        probe_h_s 1000.0 probe_tr_s 1e-6 \
+        probe_h_start 1e-3 probe_h_factor 100.0 probe_tries 5 probe_cover 20.0 \
         k_start 20.0 k_factor 4.0 edge_div 50.0 delay_rel 0.10 final_tries 6 \
         settle_v_frac 0.01 settle_i_frac 0.05 \
         ring_rise_a 3 ring_rise_b 11 ring_tstop_max 30.0 \
@@ -423,6 +431,17 @@ proc ::cmp::need {m name} {
 proc ::cmp::swing {m vdd} {
     set y0 [need $m yk0]; set y1 [need $m yk1]
     expr {$y0 > $vdd / 2.0 && $y1 < $vdd / 2.0}
+}
+
+# Is the probe run too short?  1 when the cell swings (DC) and a delay measure failed or the
+# half-period H is shorter than COVER x the larger |delay|; 0 otherwise (a cell with no swing has
+# no delay to cover).
+proc ::cmp::probe_short {m swing h cover} {
+    if {!$swing} { return 0 }
+    foreach n {tplh tphl} {
+        if {![dict exists $m $n] || [dict get $m $n] eq "failed"} { return 1 }
+    }
+    expr {$h < $cover * max(abs([dict get $m tplh]), abs([dict get $m tphl]))}
 }
 
 # A delay from a parsed run: the number, or "noswing" when the DC levels show no 50 %

@@ -92,6 +92,17 @@ test compare.eflab__inv_1/simopts-unknown-fails {an unknown corner or analysis i
 
 # ------------------------------------------------------------ netlist
 
+test compare.eflab__inv_1/probe-short-limits {a probe is too short when a delay measure failed or the half-period is below 20 x the larger delay (either edge); not for a cell with no swing} -body {
+    set m [dict create tplh 1e-3 tphl 2e-3]
+    list [::cmp::probe_short $m 1 0.0401 20] [::cmp::probe_short $m 1 0.0399 20] \
+         [::cmp::probe_short [dict create tplh 2e-3 tphl 1e-3] 1 0.0399 20] \
+         [::cmp::probe_short [dict create tplh -2e-3 tphl 1e-3] 1 0.0399 20] \
+         [::cmp::probe_short [dict create tplh failed tphl 1e-3] 1 1e3 20] \
+         [::cmp::probe_short [dict create tplh 1e-3 tphl failed] 1 1e3 20] \
+         [::cmp::probe_short [dict create tphl 1e-3] 1 1e3 20] \
+         [::cmp::probe_short [dict create tplh failed tphl failed] 0 1e-6 20]
+} -result {0 1 1 1 1 1 1 0}
+
 test compare.eflab__inv_1/ports-from-subckt {port order read from the .subckt line, continuation lines joined} -body {
     list [cmp::subckt_ports "* x\n.subckt sky130_fd_sc_hd__inv_1 A VGND VNB\n+ VPB VPWR Y\nX0 Y A\n.ends\n" sky130_fd_sc_hd__inv_1] \
          [cmp::subckt_ports ".subckt eflab__inv_1 A Y VGND VPWR VNB VPB\n.ends\n" eflab__inv_1]
@@ -479,14 +490,14 @@ test compare.eflab__inv_1/driver-wrong-kit-fails {a PDK_ROOT without the sky130A
     lassign [run_driver [file join $::cmp_dir compare.tcl] [list PDK_ROOT [file join $d nokit] EFLAB_BUILD $d CMP_REPORT [file join $d c.md]]] rc out
     list $rc [regexp {missing kit file} $out] [regexp {^compare.eflab__inv_1\tunmet\t} [::eflab::test::readfile [file join $d results compare.tsv]]]
 } -result {1 1 1}
-test compare.eflab__inv_1/driver-failed-measure-fails {a deck whose tpHL trigger is never crossed (patched copy of compare/lib.tcl) fails the comparison at its first run, no report written} -body {
+test compare.eflab__inv_1/driver-failed-measure-fails {a deck whose tpHL trigger is never crossed (patched copy of compare/lib.tcl) fails the comparison once its probe runs are spent, naming the failed measure; no report written} -body {
     set d [::eflab::test::scratch compare/failedmeasure]
     set src [copy_tree $d]
     file delete [file join $src lib.tcl]
     ::eflab::test::patched_copy [file join $::cmp_dir lib.tcl] [file join $::cmp_case tphl-never-crosses.patch] $src
     lassign [run_driver [file join $src compare.tcl] [list EFLAB_BUILD [file join $d build] CMP_REPORT [file join $d c.md]]] rc out
-    list $rc [regexp {measure tphl failed} $out] [file exists [file join $d c.md]] \
-         [regexp {^compare.eflab__inv_1\tunmet\tcompare failed: .*measure tphl failed} [::eflab::test::readfile [file join $d build results compare.tsv]]]
+    list $rc [regexp {probe runs up to a half-period of \S+ s did not cover 20.0 x the delays \(tpLH \S+, tpHL failed\)} $out] [file exists [file join $d c.md]] \
+         [regexp {^compare.eflab__inv_1\tunmet\tcompare failed: .*did not cover .*tpHL failed} [::eflab::test::readfile [file join $d build results compare.tsv]]]
 } -result {1 1 0 1}
 test compare.eflab__inv_1/driver-unresolved-current-fails {options whose abstol does not resolve a leakage current (the slow corner's DC abstol raised to 1e-17 A in a copy of bench/simopts.tcl) fail the comparison, naming the figure and the current} -body {
     set d [::eflab::test::scratch compare/unresolved]
