@@ -332,6 +332,18 @@ proc eflab::gate::sta_vs_sim {fsim psta tol} {
     }
 }
 
+# A simulation that could not run or failed: write DIR/sim_CORNER.txt (status FAIL and DETAIL),
+# the file block/run.tcl and block/figures.tcl read, when DIR and CORNER are known; print
+# "WHO: DETAIL" on stderr and exit 1.  Used by block/sim.tcl and block/kitring.tcl.
+proc eflab::gate::sim_fail {who dir corner detail} {
+    if {$dir ne "" && $corner ne ""} {
+        file mkdir $dir
+        set h [open [file join $dir sim_$corner.txt] w]
+        puts $h "status FAIL"; puts $h "detail [string map {\n { }} $detail]"; close $h
+    }
+    puts stderr "$who: $detail"; exit 1
+}
+
 # Read a "key value" file (block/sta.tcl output).
 proc eflab::gate::read_kv {file} {
     set d [dict create]

@@ -20,17 +20,13 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here config.tcl]
+source [file join $here gates.tcl]
 source [file join $root template cells.tcl]
 lassign $argv outdir
 set corner ""
 proc fail {msg} {
     global outdir corner
-    if {$outdir ne "" && $corner ne ""} {
-        file mkdir $outdir
-        set h [open [file join $outdir sim_$corner.txt] w]
-        puts $h "status FAIL"; puts $h "detail could not run: [string map {\n { }} $msg]"; close $h
-    }
-    puts stderr "kit ring: $msg"; exit 1
+    eflab::gate::sim_fail "kit ring" $outdir $corner "could not run: $msg"
 }
 if {$outdir eq "" || [llength $argv] != 1} { puts stderr "usage: kitring.tcl OUTDIR"; exit 1 }
 set outdir [file normalize $outdir]

@@ -27,12 +27,7 @@ source [file join $here gates.tcl]
 set opts [lassign $argv corner cspice outdir]
 proc fail {msg} {
     global outdir corner
-    if {$outdir ne "" && $corner ne ""} {
-        file mkdir $outdir
-        set h [open [file join $outdir sim_$corner.txt] w]
-        puts $h "status FAIL"; puts $h "detail [string map {\n { }} $msg]"; close $h
-    }
-    puts stderr "block sim: $msg"; exit 1
+    eflab::gate::sim_fail "block sim" $outdir $corner $msg
 }
 if {$outdir eq ""} { puts stderr "usage: sim.tcl CORNER C_SPICE OUTDIR ?-cell CELL? ?-top TOP? ?-tstop S?"; exit 1 }
 set cell  eflab__inv_1
