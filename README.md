@@ -28,14 +28,18 @@ block, `FLOW_HOME`; Magic, netgen, KLayout, ngspice, Icarus Verilog, OpenROAD an
 - `cells/`: release cells that are not labs (tap, fill) and `cells/draw/`, the hand-placement
   scripts that wrote each `.mag`.
 - `template/`: template constants (`template.tcl`), the template document (`template.md`), the
-  relaxed-rule table (`rules.tcl`), the cell list (`cells.tcl`) and the technology-LEF generator.
+  relaxed-rule table (`rules.tcl`), the cell list (`cells.tcl`), the reader of the specification's
+  values (`spec.tcl`) and the technology-LEF generator.
 - `grader/`: the Magic batch grader (`grade.tcl`), view rebuilding (`views.tcl`) and one file of
   checks per topic in `grader/checks/`.
 - `bench/`: the CoC bench (`bench/coc`: single devices, stacks, device pairs and the transient
   check, `make coc`; its report is reports/coc.md), the characteriser (`bench/char`), the function bench and
   the independent re-simulation bench (`bench/resim`).
-- `block/`: the routed block (OpenROAD script, SDC, merge, DRC, LVS, simulation, STA).
-- `compare/`: the kit comparison.
+- `block/`: the routed block (OpenROAD script, SDC, merge, DRC, LVS, simulation, STA), the kit
+  twin's ring in the block's topology (`block/kitring.tcl`) and the inverter's figures of merit of
+  §6.4(a)/(c) (`block/figures.tcl`, `make figures`).
+- `compare/`: the kit comparison at every supply and corner (`make compare`, reports/compare.md)
+  with the figure of §6.4(b); simulator options per corner for it in `bench/simopts.tcl`.
 - `lib/`: committed LEF and Liberty views.  `reports/`: short committed reports.
 - `tests/`: tcltest files (`tests/run.tcl` runs them), `tests/cases/` (self-written inputs),
   `tests/faults/` (deliberate test bugs as patches applied to copies), `tests/fixtures/`.
