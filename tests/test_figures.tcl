@@ -361,4 +361,33 @@ foreach {name opt file pat} {
     } -result {1 unmet 1 unmet}
 }
 
+# The kit ring of figure.inv-ring against the kit comparison's own ring (compare/lib.tcl's ring
+# deck and measures, a bench apart from block/sim.tcl) on the same extracted kit netlist, typical
+# corner, 0.20 V: the two benches must agree within 5 % on frequency and 15 % on energy per cycle
+# (the block's topology adds the buffer stage xbuf and its fan-out of 4 on node n0, which the
+# comparison's ring lacks: 1.3 % and 7.8 % apart in the run at 9f45491).  A factor of 2 or a
+# swapped figure fails.  Reads this run's build/compare/compare.tsv and build/figures/kitring.
+proc two_bench_kit {} {
+    set t [::eflab::test::readfile [file join $::fig_build compare compare.tsv]]
+    set lines [split [string trim $t] \n]
+    set hdr [split [lindex $lines 0] \t]
+    set row {}
+    foreach line [lrange $lines 1 end] {
+        set r [dict create]
+        foreach k $hdr v [split $line \t] { dict set r $k $v }
+        if {[dict get $r cell] eq "sky130_fd_sc_hd__inv_1" && [dict get $r corner] eq "typical" && [dict get $r vdd_v] == 0.2} { set row $r }
+    }
+    if {$row eq ""} { error "compare.tsv has no kit row at typical, 0.20 V" }
+    set kv [dict create]
+    foreach line [split [::eflab::test::readfile [file join $::fig_build figures kitring sim_tt_025C_0v20.txt]] \n] {
+        if {[regexp {^(\S+) (.*)$} $line -> k v]} { dict set kv $k $v }
+    }
+    foreach k {freq_hz energy_per_cycle_j} { if {![dict exists $kv $k]} { error "kit ring result has no $k" } }
+    list [expr {[dict get $kv freq_hz] / [dict get $row ring_f_hz]}] [expr {[dict get $kv energy_per_cycle_j] / [dict get $row ring_e_cycle_j]}]
+}
+test figure.inv-ring/kit-ring-two-benches-agree {the kit ring of the block's bench and of the kit comparison agree: frequency within 5 %, energy per cycle within 15 %} -body {
+    lassign [two_bench_kit] rf re
+    list [expr {abs($rf - 1.0) <= 0.05}] [expr {abs($re - 1.0) <= 0.15}]
+} -result {1 1}
+
 cleanupTests
