@@ -365,7 +365,8 @@ foreach {name opt file pat} {
 # deck and measures, a bench apart from block/sim.tcl) on the same extracted kit netlist, typical
 # corner, 0.20 V: the two benches must agree within 5 % on frequency and 15 % on energy per cycle
 # (the block's topology adds the buffer stage xbuf and its fan-out of 4 on node n0, which the
-# comparison's ring lacks: 1.3 % and 7.8 % apart in the run at 9f45491).  A factor of 2 or a
+# comparison's ring lacks: 1.3 % and 7.8 % apart between `make compare-update` at 21f5170 and
+# `make figures` at 8e11e83).  A factor of 2 or a
 # swapped figure fails.  Reads this run's build/compare/compare.tsv and build/figures/kitring.
 proc two_bench_kit {} {
     set t [::eflab::test::readfile [file join $::fig_build compare compare.tsv]]
