@@ -2,18 +2,20 @@
 # EFLAB kit ring of the figure of EFLAB specification §6.4(a): a 29-stage ring of the kit twin of
 # the inv lab's cell (6.1.labs, 6.3.kit_pairs: sky130_fd_sc_hd__inv_1), extracted and simulated
 # by the same bench as the routed block.
-#   tclsh block/kitring.tcl OUTDIR
+#   tclsh block/kitring.tcl OUTDIR NETDIR
+# NETDIR: the kit comparison's netlist folder (build/compare/net, written by `make compare`, which
+# runs first): NETDIR/<kitcell>.spice is the kit cell read from the kit's GDS library, extracted
+# with capacitance by compare/extract.tcl (the grader's C-netlist commands), checked there (ports,
+# two transistors, the GDS and .mag extractions equal) and written with its elements in a fixed
+# order.  The extraction is the comparison's; this script makes none of its own.
 # Steps:
-#  1. compare/extract.tcl in Magic with CMP_WHICH=kit: the kit cell read from the kit's GDS
-#     library and extracted with capacitance by the project's shared extractor (the grader's
-#     C-netlist commands), into OUTDIR/extract/kit/<kitcell>.spice.
-#  2. OUTDIR/ring<N>_kitinv.c.spice: that subcircuit and a subcircuit ring<N>_kitinv (ports VGND
+#  1. OUTDIR/ring<N>_kitinv.c.spice: that subcircuit and a subcircuit ring<N>_kitinv (ports VGND
 #     VPWR out) of the block's topology (block/ring.tcl): stages Xx0..Xx<N-1>, stage xI from node
 #     nI to n(I+1 mod N), the buffer Xxbuf from n0 to out; VPB on VPWR, VNB on VGND as in the
 #     block.  The kit ring has no routing wires: only the cells' own extracted capacitance (a
 #     kit ring with wire load would be slower and spend more energy per cycle, so the ratios of
 #     §6.4(a) taken against this ring are conservative).
-#  3. block/sim.tcl at the block's typical corner (tt, eflab::block::vdd) with -cell <kitcell>
+#  2. block/sim.tcl at the block's typical corner (tt, eflab::block::vdd) with -cell <kitcell>
 #     -top ring<N>_kitinv and the first stop time eflab::block::kit_tstop_guess: OUTDIR/sim_<corner>.txt.
 # Exit 1 when a step fails; a failure before the simulation writes OUTDIR/sim_<corner>.txt with
 # status FAIL and the reason.
@@ -22,50 +24,37 @@ set root [file dirname $here]
 source [file join $here config.tcl]
 source [file join $here gates.tcl]
 source [file join $root template cells.tcl]
-lassign $argv outdir
+source [file join $root template spec.tcl]
+lassign $argv outdir netdir
 set corner ""
 proc fail {msg} {
     global outdir corner
     eflab::gate::sim_fail "kit ring" $outdir $corner "could not run: $msg"
 }
-if {$outdir eq "" || [llength $argv] != 1} { puts stderr "usage: kitring.tcl OUTDIR"; exit 1 }
+if {$outdir eq "" || [llength $argv] != 2} { puts stderr "usage: kitring.tcl OUTDIR NETDIR"; exit 1 }
 set outdir [file normalize $outdir]
 
 # The typical corner of the block's configuration (the specification's typical model corner).
-set specf [file normalize [file join $root .. shared spec eflab-spec.tcl]]
-if {![file exists $specf]} { puts stderr "kit ring: missing specification values $specf"; exit 1 }
-namespace eval ::eflab_spec {}
-source $specf
-set spec $::eflab_spec::values
-set tmodel [lindex [dict get $spec 4.2.corners typical] 0]
+if {[catch {
+    set tmodel [lindex [dict get [::eflab::spec 4.2.corners] typical] 0]
+    set ecell [dict get [::eflab::spec 6.1.labs] inv]
+    set pairs [::eflab::spec 6.3.kit_pairs]
+} err]} { puts stderr "kit ring: $err"; exit 1 }
 foreach {c v} $eflab::block::corners { if {[lindex $v 0] eq $tmodel} { set corner $c } }
 if {$corner eq ""} { puts stderr "kit ring: no corner of model $tmodel in block/config.tcl"; exit 1 }
-
-set ecell [dict get [dict get $spec 6.1.labs] inv]
-if {![dict exists [dict get $spec 6.3.kit_pairs] $ecell]} { fail "no kit twin of $ecell in 6.3.kit_pairs" }
-set kcell [dict get [dict get $spec 6.3.kit_pairs] $ecell]
+if {![dict exists $pairs $ecell]} { fail "no kit twin of $ecell in 6.3.kit_pairs" }
+set kcell [dict get $pairs $ecell]
 set n $eflab::block::stages
 set top ring${n}_kitinv
 if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} { fail "PDK_ROOT is not set" }
-foreach t {magic ngspice} { if {[auto_execok $t] eq ""} { fail "$t not found on PATH" } }
-set magicrc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-if {![file exists $magicrc]} { fail "missing $magicrc" }
+if {[auto_execok ngspice] eq ""} { fail "ngspice not found on PATH" }
 file delete -force $outdir
 file mkdir $outdir
 set t0 [clock milliseconds]
 
-# ---- 1. extraction (compare/extract.tcl reads CMP_EFLAB_MAG's presence only for CMP_WHICH=kit)
-set xdir [file join $outdir extract]
-set env(CMP_OUT) $xdir
-set env(CMP_WHICH) kit
-set env(CMP_EFLAB_MAG) [file join $root [eflab::cells::get $ecell mag]]
-set env(CMP_KIT_CELL) $kcell
-set log [file join $outdir extract.log]
-if {[catch {exec magic -dnull -noconsole -rcfile $magicrc [file join $root compare extract.tcl] </dev/null >$log 2>@1} err]} {
-    fail "Magic extraction of $kcell failed (see $log): [lindex [split $err \n] 0]"
-}
-set kspice [file join $xdir kit $kcell.spice]
-if {![file exists [file join $xdir kit done]] || ![file exists $kspice]} { fail "Magic extraction of $kcell wrote no netlist (see $log)" }
+# ---- the kit cell as the comparison extracted it
+set kspice [file join [file normalize $netdir] $kcell.spice]
+if {![file exists $kspice]} { fail "missing $kspice (the kit comparison's netlist: run make compare first)" }
 set h [open $kspice]; set text [read $h]; close $h
 regsub -all {\n\+} $text " " text
 if {![regexp -line "^\\.subckt $kcell (.*)\$" $text -> ports]} { fail "no $kcell subcircuit in $kspice" }
@@ -75,7 +64,7 @@ if {![regexp "\n(\\.subckt $kcell .*?\n\\.ends)" "\n$text" -> sub]} { fail "no .
 set ndev [regexp -all -line {^X\S+ .* sky130_fd_pr__[np]fet\S*( |$)} $sub]
 if {$ndev != 2} { fail "$kcell: $ndev transistors extracted, expected 2" }
 
-# ---- 2. the ring netlist
+# ---- 1. the ring netlist
 proc inst {name a y} {
     global ports kcell
     set m [dict create A $a Y $y VGND VGND VNB VGND VPWR VPWR VPB VPWR]
@@ -84,7 +73,7 @@ proc inst {name a y} {
     return "$name [join $c { }] $kcell"
 }
 set s "* $n-stage ring of $kcell (block/kitring.tcl): the block's topology (block/ring.tcl), node n0\n"
-append s "* buffered to out by xbuf; the kit cell as extracted by compare/extract.tcl (CMP_WHICH=kit),\n"
+append s "* buffered to out by xbuf; the kit cell as the kit comparison extracted it ([file tail $kspice]),\n"
 append s "* no routing wires.\n\n$sub\n\n.subckt $top VGND VPWR out\n"
 append s "[inst Xxbuf n0 out]\n"
 for {set i 0} {$i < $n} {incr i} { append s "[inst Xx$i n$i n[expr {($i + 1) % $n}]]\n" }
@@ -92,7 +81,7 @@ append s ".ends\n"
 set net [file join $outdir $top.c.spice]
 set h [open $net w]; puts -nonewline $h $s; close $h
 
-# ---- 3. simulation by the block's bench
+# ---- 2. simulation by the block's bench
 set slog [file join $outdir sim_$corner.log]
 set rc [catch {exec [info nameofexecutable] [file join $here sim.tcl] $corner $net $outdir -cell $kcell -top $top \
     -tstop $eflab::block::kit_tstop_guess >$slog 2>@1} err]

@@ -7,13 +7,13 @@ block: $(TECHLEF) | check-env
 
 
 # Figures of merit of the inverter (EFLAB specification §6.4(a), §6.4(c)): the kit ring
-# (block/kitring.tcl: sky130_fd_sc_hd__inv_1 extracted by compare/extract.tcl, 29 stages,
-# simulated by block/sim.tcl at the typical corner) and block/figures.tcl, which reads it with the
+# (block/kitring.tcl: sky130_fd_sc_hd__inv_1 as `make compare` extracted it, build/compare/net,
+# 29 stages, simulated by block/sim.tcl at the typical corner) and block/figures.tcl, which reads it with the
 # block's simulations (make block) and the function bench's table (make char).  Rows go to
 # $(RESULTS)/figures.tsv; the target fails when a figure could not be computed (a computed
 # miss is on the unmet list, not a failure).
 .PHONY: figures
 figures: | check-env
-	@rc=0; tclsh block/kitring.tcl $(BUILD)/figures/kitring || rc=1; \
+	@rc=0; tclsh block/kitring.tcl $(BUILD)/figures/kitring $(BUILD)/compare/net || rc=1; \
 	EFLAB_BUILD=$(BUILD) tclsh block/figures.tcl -out $(RESULTS)/figures.tsv || rc=1; \
 	exit $$rc

@@ -238,14 +238,22 @@ foreach {name opts pat} {
 test figure.inv-ring/kitring-no-pdk {block/kitring.tcl without PDK_ROOT: exit 1, the kit sim file says FAIL, could not run} -body {
     set d [::eflab::test::scratch figures/kitring-nopdk]
     ::eflab::test::with_env PDK_ROOT "" {
-        lassign [::eflab::test::run tclsh [file join $::fig_root block kitring.tcl] $d] rc out
+        lassign [::eflab::test::run tclsh [file join $::fig_root block kitring.tcl] $d [file join $::fig_build compare net]] rc out
     }
     set kv [eflab::gate::read_kv [file join $d sim_tt_025C_0v20.txt]]
     list $rc [dict get $kv status] [dict get $kv detail]
 } -result {1 FAIL {could not run: PDK_ROOT is not set}}
-test figure.inv-ring/kitring-usage {block/kitring.tcl without its folder: exit 1} -body {
-    lindex [::eflab::test::run tclsh [file join $::fig_root block kitring.tcl]] 0
-} -result 1
+test figure.inv-ring/kitring-no-compare-netlist {block/kitring.tcl with a netlist folder that lacks the kit cell (no make compare): exit 1, FAIL naming the file} -body {
+    set d [::eflab::test::scratch figures/kitring-nonet]
+    file mkdir [file join $d net]
+    lassign [::eflab::test::run tclsh [file join $::fig_root block kitring.tcl] [file join $d out] [file join $d net]] rc out
+    set kv [eflab::gate::read_kv [file join $d out sim_tt_025C_0v20.txt]]
+    list $rc [dict get $kv status] [string match "could not run: missing [file join $d net sky130_fd_sc_hd__inv_1.spice] *" [dict get $kv detail]]
+} -result {1 FAIL 1}
+test figure.inv-ring/kitring-usage {block/kitring.tcl without its folders, or with one only: exit 1} -body {
+    list [lindex [::eflab::test::run tclsh [file join $::fig_root block kitring.tcl]] 0] \
+         [lindex [::eflab::test::run tclsh [file join $::fig_root block kitring.tcl] [::eflab::test::scratch figures/kitring-one]] 0]
+} -result {1 1}
 
 # ------------------------------------------------------------ the runs of make block and make figures
 
@@ -362,7 +370,8 @@ foreach {name opt file pat} {
 }
 
 # The kit ring of figure.inv-ring against the kit comparison's own ring (compare/lib.tcl's ring
-# deck and measures, a bench apart from block/sim.tcl) on the same extracted kit netlist, typical
+# deck and measures, a bench apart from block/sim.tcl) on the same extracted kit netlist
+# (block/kitring.tcl reads the comparison's build/compare/net), typical
 # corner, 0.20 V: the two benches must agree within 5 % on frequency and 15 % on energy per cycle
 # (the block's topology adds the buffer stage xbuf and its fan-out of 4 on node n0, which the
 # comparison's ring lacks: 1.3 % and 7.8 % apart between `make compare-update` at 21f5170 and
