@@ -23,6 +23,7 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here config.tcl]
+source [file join [file dirname $here] template spec.tcl]
 namespace eval eflab::fig {}
 
 proc eflab::fig::readfile {f} {
@@ -169,17 +170,13 @@ proc eflab::fig::main {argv} {
     set out [dict get $o -out]
     set results {}
     set failed 0
-    set specf [file normalize [file join $root .. shared spec eflab-spec.tcl]]
     set ecell eflab__inv_1
     if {[catch {
-        namespace eval ::eflab_spec {}
-        uplevel #0 [list source $specf]
-        set spec $::eflab_spec::values
-        set ecell [dict get [dict get $spec 6.1.labs] inv]
-        set kcell [dict get [dict get $spec 6.3.kit_pairs] $ecell]
-        set vdd [dict get $spec 4.1.design_supply_v]
-        set frac [dict get $spec 8.4.swing_fraction]
-        set corners [dict get $spec 4.2.corners]
+        set ecell [dict get [::eflab::spec 6.1.labs] inv]
+        set kcell [dict get [::eflab::spec 6.3.kit_pairs] $ecell]
+        set vdd [::eflab::spec 4.1.design_supply_v]
+        set frac [::eflab::spec 8.4.swing_fraction]
+        set corners [::eflab::spec 4.2.corners]
         # the block's corners of the typical and slow models, at the block's supply (= 4.1.design_supply_v)
         if {$eflab::block::vdd != $vdd} { error "block supply $eflab::block::vdd is not the design supply $vdd" }
         foreach which {typical slow} {
@@ -196,7 +193,7 @@ proc eflab::fig::main {argv} {
         if {[dict get $o -func] eq ""} { dict set o -func [file join $build func $ecell func.tsv] }
         set tt $name(typical); set ss $name(slow)
         if {[catch {inv_ring [file join [dict get $o -block] sim_$tt.txt] [file join [dict get $o -kit] sim_$tt.txt] \
-                $ecell $kcell [dict get $spec 6.4.ring_freq_ratio_min] [dict get $spec 6.4.ring_energy_ratio_max] $tt $vdd} r]} {
+                $ecell $kcell [::eflab::spec 6.4.ring_freq_ratio_min] [::eflab::spec 6.4.ring_energy_ratio_max] $tt $vdd} r]} {
             set r [list unmet "could not run: $r"]; set failed 1
         }
         lappend results [list figure.inv-ring {*}$r]

@@ -12,17 +12,9 @@ namespace eval ::cmp {
 # The per-corner simulator options (EFLAB specification, §4.4), shared with other benches.
 source [file join $::cmp::repo bench simopts.tcl]
 
-# A value of the EFLAB specification (eflab-spec.tcl in ../shared/spec beside the repository).
-proc ::cmp::spec {key} {
-    variable repo
-    if {![info exists ::eflab_spec::values]} {
-        set f [file join $repo .. shared spec eflab-spec.tcl]
-        if {![file readable $f]} { error "specification values $f not found" }
-        uplevel #0 [list source $f]
-    }
-    if {![dict exists $::eflab_spec::values $key]} { error "specification has no value $key" }
-    dict get $::eflab_spec::values $key
-}
+# A value of the EFLAB specification (template/spec.tcl).
+source [file join $::cmp::repo template spec.tcl]
+proc ::cmp::spec {key} { ::eflab::spec $key }
 
 namespace eval ::cmp {
     # Settings of the bench.  From the EFLAB specification (read, not retyped): the supplies

@@ -41,9 +41,10 @@ proc run_driver {script envpairs} {
 # D/shared standing for ../shared; returns the tree's compare folder.
 proc copy_tree {d} {
     set src [file join $d tree compare]
-    file mkdir $src [file join $d tree bench] [file join $d tree labs inv]
+    file mkdir $src [file join $d tree bench] [file join $d tree labs inv] [file join $d tree template]
     foreach f {compare.tcl extract.tcl lib.tcl} { file copy [file join $::cmp_dir $f] $src }
     file copy [file join $::eflab::test::root bench simopts.tcl] [file join $d tree bench]
+    file copy [file join $::eflab::test::root template spec.tcl] [file join $d tree template]
     file copy [file join $::eflab::test::root [lindex [dict get $::cmp::settings pair] 1]] [file join $d tree labs inv]
     file link -symbolic [file join $d shared] $::eflab::test::shared
     return $src

@@ -24,16 +24,13 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $eflab_root template rules.tcl]
 source [file join $eflab_root bench coc coclib.tcl]
+source [file join $eflab_root template spec.tcl]
 set start [expr {[info exists env(EFLAB_START)] && $env(EFLAB_START)}]
 
 # The CoC length of TYPE at width W (um) at the design supply, typical corner (reports/coc.tsv).
 proc coc_length {type w} {
     global eflab_root
-    set spec [file join $eflab_root .. shared spec eflab-spec.tcl]
-    if {![file exists $spec]} { error "missing the specification's values $spec" }
-    namespace eval ::eflab_spec {}
-    uplevel #0 [list source $spec]
-    set vdd [dict get $::eflab_spec::values 4.1.design_supply_v]
+    set vdd [::eflab::spec 4.1.design_supply_v]
     set t [::coc::read_table [file join $eflab_root reports coc.tsv]]
     set key [format "%s|%.4f|%.4f|%s" $type $w $vdd typical]
     if {![dict exists $t $key]} { error "reports/coc.tsv has no row $key" }
