@@ -44,6 +44,24 @@ proc ::eflab::test::patched_copy {file patchfile dir} {
 proc ::eflab::test::readfile {f} { set h [open $f]; set s [read $h]; close $h; return $s }
 proc ::eflab::test::writefile {f s} { file mkdir [file dirname $f]; set h [open $f w]; puts -nonewline $h $s; close $h }
 
+# Devices of a netlist (a hand-written schematic or ext2spice output): a sorted list of
+# {name type w l}, W and L as %.4f, one per line that names a sky130_fd_pr__ model (continuation
+# lines joined; comment and dot lines skipped).  A missing file, or a device line without both
+# w= and l=, is an error naming the file.
+proc ::eflab::test::netlist_devices {file} {
+    if {![file exists $file]} { error "missing netlist $file" }
+    set d {}
+    foreach line [split [string map {"\n+" " "} [readfile $file]] \n] {
+        if {[string index [string trim $line] 0] in {* .}} continue
+        if {![regexp {^\s*(\S+)\s.*\m(sky130_fd_pr__\w+)} $line -> name type]} continue
+        if {![regexp {(?:^|\s)w=([0-9.eE+-]+)} $line -> w] || ![regexp {(?:^|\s)l=([0-9.eE+-]+)} $line -> l]} {
+            error "$file: device line without w= and l=: $line"
+        }
+        lappend d [list $name $type [format %.4f $w] [format %.4f $l]]
+    }
+    lsort $d
+}
+
 # The spec's values (EFLAB specification, eflab-spec.tcl).
 proc ::eflab::test::spec {key} {
     variable shared

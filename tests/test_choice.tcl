@@ -21,26 +21,13 @@ proc choice_devices {gate {file ""}} {
         set nf [dict get $row ${s}_nf]
         if {![string is integer -strict $nf] || $nf < 1} { error "$file: gate $gate: ${s}_nf '$nf' is not a finger count" }
         for {set i 0} {$i < $nf} {incr i} {
-            lappend d [list [dict get $row ${s}_type] [format %.3f [dict get $row ${s}_w_um]] [format %.3f [dict get $row ${s}_l_um]]]
+            lappend d [list [dict get $row ${s}_type] [format %.4f [dict get $row ${s}_w_um]] [format %.4f [dict get $row ${s}_l_um]]]
         }
     }
     lsort $d
 }
-# Devices {type w l} of a netlist (schematic or ext2spice output): every line with a
-# sky130_fd_pr__ model and w=/l=; a device line without both is an error naming the file.
-proc netlist_devices {file} {
-    if {![file exists $file]} { error "missing netlist $file" }
-    set d {}
-    foreach line [split [string map {"\n+" " "} [::eflab::test::readfile $file]] \n] {
-        if {[string index [string trim $line] 0] in {* .}} continue
-        if {![regexp {\m(sky130_fd_pr__\w+)} $line -> type]} continue
-        if {![regexp {(?:^|\s)w=([0-9.eE+-]+)} $line -> w] || ![regexp {(?:^|\s)l=([0-9.eE+-]+)} $line -> l]} {
-            error "$file: device line without w= and l=: $line"
-        }
-        lappend d [list $type [format %.3f $w] [format %.3f $l]]
-    }
-    lsort $d
-}
+# Devices {type w l} of a netlist (schematic or ext2spice output; tests/lib.tcl reads it).
+proc netlist_devices {file} { lsort [lmap d [::eflab::test::netlist_devices $file] {lrange $d 1 end}] }
 # "" when FILE's devices equal the choice of GATE, else a message naming FILE.
 proc choice_mismatch {gate file {choicefile ""}} {
     set want [choice_devices $gate $choicefile]

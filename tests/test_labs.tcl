@@ -6,16 +6,8 @@ set root $::eflab::test::root
 source [file join $root template cells.tcl]
 set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
 
-# Devices {name type w l} of a hand-written schematic (one device per line, w= and l= last).
-proc schematic_devices {file} {
-    set r {}
-    foreach line [split [::eflab::test::readfile $file] \n] {
-        if {[regexp -nocase {^(X\S+)\s.*\s(sky130_fd_pr__\S+)\s+w=(\S+)\s+l=(\S+)\s*$} $line -> n t w l]} {
-            lappend r [list $n $t [format %.4f $w] [format %.4f $l]]
-        }
-    }
-    lsort $r
-}
+# Devices {name type w l} of a hand-written schematic (tests/lib.tcl).
+proc schematic_devices {file} { ::eflab::test::netlist_devices $file }
 # Devices {name type w l} of the table under "## Devices" in a lab README.
 proc readme_devices {file} {
     set r {}; set in 0
