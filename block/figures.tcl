@@ -201,6 +201,8 @@ proc eflab::fig::main {argv} {
             set r [list unmet "could not run: $r"]; set failed 1
         }
         lappend results [list figure.slow.$ecell {*}$r]
+        # §4.4's ten-fold tightening is not run on the rings behind figure.inv-ring.
+        lappend results [list sim.accuracy unmet "the routed ring's and the kit ring's frequency and energy per cycle (figure.inv-ring) are not run again with the simulator options tightened ten-fold (EFLAB specification §4.4)"]
     }
     file mkdir [file dirname [file normalize $out]]
     set h [open $out w]

@@ -408,7 +408,10 @@ dict set info notes $notes
 set rdet "every supply ($supplytext) at every corner ($cornertext) run for $ecell and $kcell ([llength $rows] rows in [file tail $tsv]); no swing: [expr {[llength $noswing] ? [join $noswing {; }] : {none}}]"
 dict set info row [list $row met $rdet]
 if {[catch {wr $report [cmp::report_md $table [list $ecell $kcell] $corners $supplies $info]} msg]} { die $msg }
-results [list [list $row met $rdet] [list $fig $fst $fdet]]
+# §4.4's ten-fold tightening is run on the Liberty figures (bench/char/accuracy.tcl) and the CoC
+# rings, not on this table: the row sim.accuracy stays unmet for it.
+set acc "the kit comparison's figures ([file tail $tsv]) are not run again with the simulator options tightened ten-fold (EFLAB specification §4.4); a check by hand before the inverter's re-size tightened the slow corner's transient options on one FO4 run and two rings (changes of 0.02 % or less), and the kit cell's FO4 deck at 0.40 V stopped at the tighter setting"
+results [list [list $row met $rdet] [list $fig $fst $fdet] [list sim.accuracy unmet $acc]]
 puts "compare: wrote $tsv, $report, $results ([format %.0f $secs] s, $::cmp::jobs::runs ngspice runs, at most $::cmp::jobs::max at once)"
 puts "compare: $fig $fst: $fdet"
 exit 0

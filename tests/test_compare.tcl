@@ -522,9 +522,10 @@ test compare.eflab__inv_1/run-matches-report {this run's make compare: the table
     set res [split [string trim [::eflab::test::readfile [file join $::eflab::test::build results compare.tsv]]] \n]
     set committed [file join $::eflab::test::root reports compare.md]
     list [dict size $t] [llength $res] [regexp {^compare.eflab__inv_1\tmet\tevery supply \(0.20, 0.40, 0.60 V\) at every corner } [lindex $res 0]] \
+         [regexp {^sim.accuracy\tunmet\tthe kit comparison's figures \(compare.tsv\) are not run again } [lindex $res 2]] \
          [regexp {^figure.edp.eflab__inv_1\t(met|unmet)\teflab__inv_1 against sky130_fd_sc_hd__inv_1 at 0.20 V, typical corner: EDP ratio [0-9.e+-]+ \(limit 0.01;.* area ratio [0-9.]+ \(limit 2:} [lindex $res 1]] \
          [expr {[file exists $committed] && [no_commit_line [::eflab::test::readfile $committed]] eq [no_commit_line [::eflab::test::readfile [file join $::cmp_build compare.md]]]}]
-} -result {18 2 1 1 1}
+} -result {18 3 1 1 1 1}
 test compare.eflab__inv_1/report-names-a-commit {the committed report names the commit of the tree that made it} -body {
     regexp -line {^commit: [0-9a-f]{7,}$} [::eflab::test::readfile [file join $::eflab::test::root reports compare.md]]
 } -result 1

@@ -305,7 +305,7 @@ test figure.inv-ring/built-kit-ring-topology {make figures: the kit ring netlist
     }
     list $n $bad
 } -result {29 {}}
-test figure.inv-ring/built-results {make figures: build/results/figures.tsv holds both rows, computed (no "could not run")} -body {
+test figure.inv-ring/built-results {make figures: build/results/figures.tsv holds both rows, computed (no "could not run"), and sim.accuracy unmet for the rings} -body {
     set s [rd [file join $::fig_build results figures.tsv]]
     set r {}
     foreach line [split [string trim $s] \n] {
@@ -313,7 +313,7 @@ test figure.inv-ring/built-results {make figures: build/results/figures.tsv hold
         lappend r $id [expr {$st in {met unmet}}] [string match "could not run*" $det]
     }
     set r
-} -result {figure.inv-ring 1 0 figure.slow.eflab__inv_1 1 0}
+} -result {figure.inv-ring 1 0 figure.slow.eflab__inv_1 1 0 sim.accuracy 1 0}
 
 # ------------------------------------------------------------ figure.slow.eflab__inv_1
 
