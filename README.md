@@ -34,12 +34,16 @@ block, `FLOW_HOME`; Magic, netgen, KLayout, ngspice, Icarus Verilog, OpenROAD an
   checks per topic in `grader/checks/`.
 - `bench/`: the CoC bench (`bench/coc`: single devices, stacks, device pairs and the transient
   check, `make coc`; its report is reports/coc.md), the characteriser (`bench/char`), the function bench and
-  the independent re-simulation bench (`bench/resim`).
+  the independent re-simulation bench (`bench/resim`); `bench/lib/` is the bench library that the CoC bench,
+  the characteriser, the function bench, the kit comparison and the block simulation share (number reader,
+  netlist ports and instances, deck header, the strict ngspice output parser, the job runner, the simulator
+  options per corner of EFLAB specification §4.4 and where supply currents are read).  The re-simulation
+  bench shares none of it, on purpose.
 - `block/`: the routed block (OpenROAD script, SDC, merge, DRC, LVS, simulation, STA), the kit
   twin's ring in the block's topology (`block/kitring.tcl`) and the inverter's figures of merit of
   §6.4(a)/(c) (`block/figures.tcl`, `make figures`).
 - `compare/`: the kit comparison at every supply and corner (`make compare`, reports/compare.md)
-  with the figure of §6.4(b); simulator options per corner for it in `bench/simopts.tcl`.
+  with the figure of §6.4(b); simulator options per corner in the bench library (`bench/lib/simopts.tcl`).
 - `lib/`: committed LEF and Liberty views.  `reports/`: short committed reports.
 - `tests/`: tcltest files (`tests/run.tcl` runs them), `tests/cases/` (self-written inputs),
   `tests/faults/` (deliberate test bugs as patches applied to copies), `tests/fixtures/`.
