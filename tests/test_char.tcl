@@ -37,40 +37,52 @@ test sim.accuracy/tightened-options-move-no-figure-over-1pct "options tightened 
         [regexp -all -line {\tdelay\t} $tsv] [regexp -all -line {\tenergy\t} $tsv] [regexp -all -line {\tMOVED$} $tsv]
 } -result {0 1 40 20 0}
 
-test sim.accuracy/gmin-at-most-1e-15 "every option set used resolves currents below the off-currents: gmin <= 1e-15 S, abstol and gmin x VDD <= off-current / the specification's 4.4.abstol_below_current" -body {
+test sim.accuracy/options-resolve-the-leakage "each Liberty file's options resolve the smallest current its figures rest on: gmin <= 4.4.max_gmin_s; the DC set's abstol and gmin x VDD, and the transient set's abstol (the windows' settled parts draw the leakage), at most 1/4.4.abstol_below_current of the smallest leakage current" -body {
     set div [::eflab::test::spec 4.4.abstol_below_current]
     set r {}
     foreach c {tt_025C_0v20 ss_n40C_0v20} {
-        set t [::eflab::test::readfile [file join $::t::root lib eflab_$c.lib]]
-        regexp -line {gmin=(\S+) abstol=(\S+)} $t -> gmin abstol
+        set t [::eflab::test::readfile [file join $::t::build char lib eflab_$c.lib]]
+        if {![regexp -line {DC runs \.options gmin=(\S+) abstol=(\S+) } $t -> dgmin dabstol] || ![regexp -line {transients \.options gmin=(\S+) abstol=(\S+) } $t -> tgmin tabstol]} {
+            error "$c: no option lines in the header"
+        }
         set leaks [regexp -all -inline {value : (\S+) ;\s+related_pg_pin} $t]
+        if {[llength $leaks] < 4} { error "$c: fewer than two leakage values" }
         set imin 1
         foreach {m v} $leaks { set i [expr {$v * 1e-12 / 0.2}]; if {$i < $imin} { set imin $i } }
-        lappend r [expr {$gmin <= [::eflab::test::spec 4.4.max_gmin_s]}] [expr {$abstol <= $imin / $div}] [expr {$gmin * 0.2 <= $imin / $div}]
+        lappend r [expr {$dgmin <= [::eflab::test::spec 4.4.max_gmin_s] && $tgmin <= [::eflab::test::spec 4.4.max_gmin_s]}] \
+            [expr {$dabstol <= $imin / $div}] [expr {$dgmin * 0.2 <= $imin / $div}] [expr {$tabstol <= $imin / $div}] [expr {$tgmin * 0.2 <= $imin / $div}]
     }
     set r
-} -result {1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1}
 
-test sim.accuracy/corner-options "corner options: lowered by decades to at most 1/100 (the specification's divisor) of the off-current, never raised" -body {
-    list [::eflab::test::spec 4.4.abstol_below_current] \
-         [::eflab::char::corner_options $::eflab::char::options 1.6e-17 0.2] \
-         [::eflab::char::corner_options $::eflab::char::options 1.0e-16 0.2] \
-         [::eflab::char::corner_options $::eflab::char::options 0.99e-16 0.2] \
-         [::eflab::char::corner_options $::eflab::char::options 6e-14 0.2]
-} -result {100 {gmin 1e-19 abstol 1e-19 chgtol 1e-20 reltol 1e-5 vntol 1e-7} {gmin 1e-18 abstol 1e-18 chgtol 1e-20 reltol 1e-5 vntol 1e-7} {gmin 1e-18 abstol 1e-19 chgtol 1e-20 reltol 1e-5 vntol 1e-7} {gmin 1e-18 abstol 1e-17 chgtol 1e-20 reltol 1e-5 vntol 1e-7}}
-
-test sim.accuracy/corner-options-divisor {the divisor is an argument (default: the specification's): 1/1000 gives a decade lower} -body {
-    ::eflab::char::corner_options $::eflab::char::options 1.6e-17 0.2 1000
-} -result {gmin 1e-20 abstol 1e-20 chgtol 1e-20 reltol 1e-5 vntol 1e-7}
+test sim.accuracy/char-options-from-the-library {the characteriser's options of a corner are the bench library's dc and tran sets at the fine precision} -body {
+    set r {}
+    foreach {c name} {tt_025C_0v20 typical ss_n40C_0v20 slow} {
+        set o [::eflab::char::sim_options [::eflab::char::corner $c]]
+        lappend r [expr {[dict get $o dc] eq [::eflab::simopts::values $name dc fine] && [dict get $o tran] eq [::eflab::simopts::values $name tran fine]}]
+    }
+    lappend r [catch {::eflab::char::sim_options [dict create name x model ss temp 25 vdd 0.2]}]
+} -result {1 1 1}
 
 foreach {name base tight want} {
     up-inside 100 100.99 1   up-past 100 101.01 0   down-inside 100 99.01 1   down-past 100 98.99 0
     neg-inside -0.002 -0.00201998 1   neg-past -0.002 -0.00202002 0
 } {
     test sim.accuracy/judge-$name "accuracy judge just [string map {- { }} $name] 1 %" -body {
-        lindex [::eflab::char::accuracy_judge $base $tight 0.01] 0
+        lindex [::eflab::char::accuracy_judge $base $tight [::eflab::test::spec 4.4.max_change_fraction]] 0
     } -result $want
 }
+test sim.accuracy/judge-near-zero-against-the-table {a figure near zero (at most 1 % of its table's largest entry) is judged against 1 % of that entry, just inside and just past, each side; one just above that size by its own change} -body {
+    set f [::eflab::test::spec 4.4.max_change_fraction]
+    list [::eflab::char::accuracy_judge -0.0005 -0.00149 $f 0.1] [::eflab::char::accuracy_judge -0.0005 -0.00151 $f 0.1] \
+         [lindex [::eflab::char::accuracy_judge -0.0005 0.00049 $f 0.1] 0] [lindex [::eflab::char::accuracy_judge -0.0005 0.00051 $f 0.1] 0] \
+         [lrange [::eflab::char::accuracy_judge 0.0011 0.00112 $f 0.1] 0 0] [lindex [::eflab::char::accuracy_judge 0.0011 0.00112 $f 0.1] 2]
+} -match regexp -result {^\{1 0\.009[89]\d* table\} \{0 0\.010[01]\d* table\} 1 0 0 self$}
+
+test sim.accuracy/accuracy-reads-the-spec {accuracy.tcl takes its limit and factor from the specification (4.4.max_change_fraction, 4.4.tightening_factor), and types neither 0.01 nor 10} -body {
+    set t [::eflab::test::readfile [file join $::t::root bench char accuracy.tcl]]
+    list [regexp {spec 4\.4\.max_change_fraction} $t] [regexp {spec 4\.4\.tightening_factor} $t] [regexp {set (limit|factor) (0\.01|10)\M} $t]
+} -result {1 1 0}
 
 test sim.accuracy/missing-run-fails "the accuracy check without a characterisation run fails" -body {
     lassign [::eflab::test::run $::t::tclsh [file join $::t::root bench char accuracy.tcl] -run [::eflab::test::scratch acc-none] \
@@ -96,6 +108,101 @@ test sim.accuracy/garbled-deck-fails "a deck whose options line differs from the
     list $rc [regexp {does not hold the run's options line} $o]
 } -result {1 1}
 
+# ------------------------------------------------------------------ leakage and internal power (issue 7, item 2)
+
+# The DC run of the inverter at corner C (build/char/run, make char) parsed with the bench library's
+# parser; and the inverter's transistors (canonical netlist of the run).
+proc ::t::dcrun {c} {
+    ::eflab::bench::parse [::eflab::test::readfile [file join $::t::build char run $c dc_eflab__inv_1.log]] {s0_ileak s1_ileak s0_idd s1_idd}
+}
+proc ::t::devs {} {
+    ::eflab::bench::transistors [::eflab::test::readfile [file join $::t::build char run netlists eflab__inv_1.spice]] eflab__inv_1
+}
+# Leakage values of the regenerated Liberty file of corner C: dict when -> W.
+proc ::t::libleak {c} {
+    set t [::eflab::test::readfile [file join $::t::build char lib eflab_$c.lib]]
+    set d [dict create]
+    foreach {m w v} [regexp -all -inline {when : "([^"]*)" ;\s*value : (\S+) ;} $t] { dict set d $w [expr {$v * 1e-12}] }
+    return $d
+}
+# The issue's limit for the leakage against the devices' own currents: 1 %.
+set ::t::leak_dev_limit 0.01
+test sim.accuracy/leakage-equals-off-device-current "the Liberty leakage per input state, / VDD, equals the channel current of the off device read from the same DC run (its BSIM4 id inside the kit's subcircuit) within 1 %, at both corners (A low: the nfet is off; A high: the pfet)" -body {
+    set r {}
+    foreach c {tt_025C_0v20 ss_n40C_0v20} {
+        set dc [::t::dcrun $c]
+        set leak [::t::libleak $c]
+        foreach {k when pol} {0 !A nfet 1 A pfet} {
+            set off [lsearch -all -inline -glob [::t::devs] "* sky130_fd_pr__${pol}_*"]
+            if {[llength $off] != 1} { error "$c: [llength $off] ${pol}s in the netlist" }
+            set id [::eflab::bench::getv $dc s${k}_[string tolower [lindex $off 0 0]]_id]
+            set il [expr {[dict get $leak $when] / 0.2}]
+            lappend r [expr {abs($il - $id) <= $::t::leak_dev_limit * abs($id)}]
+        }
+    }
+    set r
+} -result {1 1 1 1}
+test sim.accuracy/leakage-is-read-on-the-ground-side "the reported leakage is the ground-side reading of the DC run (s<k>_ileak), and that equals the off device's channel and junction currents (id + |ibd| + |ibs|) to 1e-4; the VPWR-side reading (s<k>_idd) is another number" -body {
+    set r {}
+    foreach c {tt_025C_0v20 ss_n40C_0v20} {
+        set dc [::t::dcrun $c]
+        set leak [::t::libleak $c]
+        foreach {k when pol} {0 !A nfet 1 A pfet} {
+            set x [string tolower [lindex [lsearch -inline -glob [::t::devs] "* sky130_fd_pr__${pol}_*"] 0]]
+            set dev [expr {[::eflab::bench::getv $dc s${k}_${x}_id] + abs([::eflab::bench::getv $dc s${k}_${x}_ibd]) + abs([::eflab::bench::getv $dc s${k}_${x}_ibs])}]
+            set il [::eflab::bench::getv $dc s${k}_ileak]
+            lappend r [expr {abs([dict get $leak $when] - 0.2 * $il) <= 1e-5 * abs(0.2 * $il)}] [expr {abs($il - $dev) <= 1e-4 * $dev}] \
+                [expr {[::eflab::bench::getv $dc s${k}_idd] != -$il}]
+        }
+    }
+    set r
+} -result {1 1 1 1 1 1 1 1 1 1 1 1}
+
+# Internal power of one arc by hand: slew index 3, load index 3 of A -> Y, both corners, from the
+# values the test reads itself out of the same run: the VPWR charge q<w>_3 of the transient (ngspice:
+# negative while VPWR supplies), the DC VPWR currents of both input states (s<k>_idd, the DC run),
+# the output's 50 % crossing (input edge + ramp/2 + delay d<w>_3), the integration end te<w>_3 and,
+# for the rising output (window 2: A falls), the load's share C_load x VDD x (v_end - v_start).
+test char.power/internal-energy-by-hand "rise_power\[3,3\] and fall_power\[3,3\] of the Liberty file equal VDD x (the VPWR charge less the DC VPWR current over the window) less, rising, C_load VDD dV (about C_load VDD^2), computed here from the run's own values" -body {
+    source [file join $::t::build char run manifest.tcl]
+    set r {}
+    foreach c {tt_025C_0v20 ss_n40C_0v20} {
+        set vdd [dict get $manifest corners $c corner vdd]
+        set cl [lindex [dict get $manifest corners $c index loads] 2]
+        set tm [dict get $manifest jobs $c/tran_eflab__inv_1_A_Y_s3 timing]
+        set tr [::eflab::bench::parse [::eflab::test::readfile [file join $::t::build char run $c tran_eflab__inv_1_A_Y_s3.log]] {}]
+        set dc [::t::dcrun $c]
+        # VPWR currents delivered in DC (positive): input low (state 0), input high (state 1)
+        set i0 [expr {-[::eflab::bench::getv $dc s0_idd]}]
+        set i1 [expr {-[::eflab::bench::getv $dc s1_idd]}]
+        set fl [::eflab::libread::flatten [dict get [::eflab::libread::cells [::eflab::libread::read [file join $::t::build char lib eflab_$c.lib]]] eflab__inv_1] ""]
+        foreach {w tname ts ia ib} [list 1 fall_power [dict get $tm t1] $i0 $i1  2 rise_power [dict get $tm t2] $i1 $i0] {
+            set q [expr {-[::eflab::bench::getv $tr q${w}_3]}]
+            set t50 [expr {$ts + [dict get $tm ramp] / 2.0 + [::eflab::bench::getv $tr d${w}_3]}]
+            set te [::eflab::bench::getv $tr te${w}_3]
+            set e [expr {$vdd * ($q - $ia * ($t50 - $ts) - $ib * ($te - $t50))}]
+            if {$w == 2} {
+                set dv [expr {[::eflab::bench::getv $tr vt2_3] - [::eflab::bench::getv $tr vs2_3]}]
+                # the load's share C_load VDD dV is C_load VDD^2 to 1 %: the output swings from its
+                # low level (1.55 mV at the typical corner) to within 0.05 mV of VDD
+                lappend r [expr {abs($cl * $vdd * $dv - $cl * $vdd * $vdd) <= 0.01 * $cl * $vdd * $vdd}]
+                set e [expr {$e - $cl * $vdd * $dv}]
+            }
+            set lv [lindex [dict get $fl "pin(Y)/internal_power(A)/$tname\(eflab_energy_5x5)/values\[3,3\]"] 1]
+            lappend r [expr {abs($e / 1e-15 - $lv) <= 1e-5 * abs($lv) + 1e-9}]
+        }
+    }
+    set r
+} -result {1 1 1 1 1 1}
+test char.power/report-says-what-it-integrates "the Liberty header and the characterisation report say which rails the internal energy integrates and that the input pin's charge is not in it" -body {
+    set r {}
+    foreach f [list [file join $::t::build char lib eflab_tt_025C_0v20.lib] [file join $::t::build char lib eflab_ss_n40C_0v20.lib] [file join $::t::build char report.md]] {
+        set t [string map {"\n * " " " "\n" " "} [::eflab::test::readfile $f]]
+        lappend r [regexp {the supply rails VPWR and VPB \(one source; VGND and VNB are not integrated\)} $t] [regexp {input pin's charge is not included} $t]
+    }
+    set r
+} -result {1 1 1 1 1 1}
+
 # ------------------------------------------------------------------ the characteriser's parser and runs
 
 foreach {file want} {
@@ -110,7 +217,7 @@ foreach {file want} {
 } {
     test char/parse-[file rootname $file] "the measure parser on $file: $want" -body {
         set t [::eflab::test::readfile [file join $::t::cases $file]]
-        if {[catch {::eflab::char::parse $t {d1_1 q1_1 te1_1 vt1_1}} r]} {
+        if {[catch {::eflab::bench::parse $t {d1_1 q1_1 te1_1 vt1_1}} r]} {
             expr {[regexp -- $want $r] ? "matched" : "other error: $r"}
         } else {
             expr {$want eq "ok" && [llength $r] == 8 ? "ok" : "parsed: $r"}
@@ -118,7 +225,7 @@ foreach {file want} {
     } -result [expr {$want eq "ok" ? "ok" : "matched"}]
 }
 test char/parse-missing-value "the parser fails when an expected measure is absent" -body {
-    list [catch {::eflab::char::parse [::eflab::test::readfile [file join $::t::cases ngspice_ok.out.txt]] {d1_1 d2_1}} r] $r
+    list [catch {::eflab::bench::parse [::eflab::test::readfile [file join $::t::cases ngspice_ok.out.txt]] {d1_1 d2_1}} r] $r
 } -result {1 {ngspice printed no value for d2_1}}
 
 test char/measure-failed-run-fails "a transient whose output never falls: the run fails on the failed measure" -body {
@@ -126,7 +233,8 @@ test char/measure-failed-run-fails "a transient whose output never falls: the ru
     set net [file join $::t::cases stuck_inv.spice]
     set info [::eflab::char::cellinfo eflab__inv_1]
     set arc [lindex [::eflab::char::arcs A Y {Y {!$A}}] 0]
-    lassign [::eflab::char::tran_deck eflab__inv_1 $net $info [::eflab::char::corner tt_025C_0v20] $::eflab::char::options \
+    set corner [::eflab::char::corner tt_025C_0v20]
+    lassign [::eflab::char::tran_deck eflab__inv_1 $net $info $corner [dict get [::eflab::char::sim_options $corner] tran] \
         $arc 1e-6 {2e-15 4e-15} 2e-4 1e-7] deck expect
     list [catch {::eflab::char::run_jobs [list [dict create name stuck dir $d deck $deck expect $expect]]} e] \
         [regexp {stuck: ngspice reported a fault at line \d+: .*measure +d1_1 .*} $e]

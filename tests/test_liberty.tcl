@@ -209,7 +209,7 @@ proc ::t::synthetic {slews loads} {
         leak {!A 1e-12 A 2e-12} caps {A {1e-15 1e-15}} arcs [list [list $arc $tabs]]]
     ::eflab::char::liberty_text [dict create corner [::eflab::char::corner tt_025C_0v20] \
         index [dict create slews $slews loads $loads cin 1e-15 tresp 1e-6] cells [list $cell] \
-        options $::eflab::char::options]
+        options [::eflab::char::sim_options [::eflab::char::corner tt_025C_0v20]]]
 }
 foreach {order slews loads} {
     ascending  {1e-6 2e-6 3e-6 4e-6 9e-6} {1e-15 2e-15 3e-15 4e-15 7e-15}

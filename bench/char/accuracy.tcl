@@ -1,10 +1,12 @@
 #!/usr/bin/env tclsh
 # Simulator-accuracy check (EFLAB specification, §4.4; row sim.accuracy): re-runs some of the
 # decks that produced a characterisation run's Liberty figures, once with the options they used
-# and once with every option (gmin, abstol, chgtol, reltol, vntol) tightened ten-fold, and shows
-# that no figure moves by more than 1 %.
+# and once with every option (gmin, abstol, chgtol, reltol, vntol) tightened by the
+# specification's 4.4.tightening_factor, and shows that no figure moves by more than
+# 4.4.max_change_fraction of itself, or, where the figure is near zero, of the largest entry of
+# its Liberty table.
 #
-#   tclsh bench/char/accuracy.tcl -run DIR -out DIR2 ?-slew N? ?-limit 0.01? ?-factor 10?
+#   tclsh bench/char/accuracy.tcl -run DIR -out DIR2 ?-slew N? ?-limit F? ?-factor N?
 #
 #   -run    a run folder of bench/char/char.tcl (its manifest.tcl and decks)
 #   -slew   the slew index whose table row is re-run, all 5 loads (default 3)
@@ -12,17 +14,27 @@
 # transient of that slew.  Figures: cell_rise, cell_fall, rise_transition, fall_transition
 # (delays), rise_power and fall_power (internal energies), the leakage per state and, at slew 3,
 # the pin capacitance.  The base run must reproduce the Liberty file's figures (to its 6 digits),
-# which shows that the decks are the ones reported.  Each figure is judged by its own relative
-# change, |tightened - base| / |base| <= 1 % (::eflab::char::accuracy_judge).  Writes
-# DIR2/accuracy.tsv (one line per figure) and prints the worst; exit 1 when a figure moves by
-# more than the limit or anything cannot run.
+# which shows that the decks are the ones reported.  Each figure is judged by
+# ::eflab::char::accuracy_judge: its change |tightened - base| against the limit (-limit, default
+# the specification's 4.4.max_change_fraction, 1 %) x |base|, or, for a figure near zero (at most
+# that limit x the largest |entry| of its Liberty table, the change the specification allows it),
+# against the limit x that largest entry; a figure outside the tables (leakage, pin capacitance)
+# by its own change.  -factor defaults to the specification's 4.4.tightening_factor (10).  Each
+# deck is re-run with its own analysis's options (the dc set for the DC deck, the tran set for the
+# transient) tightened.  Writes DIR2/accuracy.tsv (one line per figure, with the reference it was
+# judged against) and prints the worst; exit 1 when a figure moves by more than the limit or
+# anything cannot run.
 set here [file dirname [file normalize [info script]]]
 source [file join $here charlib.tcl]
 source [file join $here libread.tcl]
 
 proc fail {msg} { puts stderr "accuracy.tcl: FAIL: $msg"; exit 1 }
 
-set run ""; set out ""; set slew 3; set limit 0.01; set factor 10
+set run ""; set out ""; set slew 3
+if {[catch {
+    set limit [::eflab::spec 4.4.max_change_fraction]
+    set factor [::eflab::spec 4.4.tightening_factor]
+} err]} { fail $err }
 set args $argv
 while {[llength $args]} {
     set args [lassign $args a]
@@ -58,10 +70,10 @@ if {[catch {
         foreach j [list $tj $dj] {
             if {![dict exists $manifest jobs $j]} { error "the manifest has no job $j" }
         }
-        set base [dict get $cinf options]
-        set tight [::eflab::char::tightened $base $factor]
-        foreach {tag opts} [list base $base tight $tight] {
-            foreach j [list $tj $dj] {
+        foreach tag {base tight} {
+            foreach j [list $tj $dj] an {tran dc} {
+                set base [dict get $cinf options $an]
+                set opts [expr {$tag eq "base" ? $base : [::eflab::simopts::tightened $base $factor {gmin abstol chgtol reltol vntol}]}]
                 set deck [::eflab::char::readfile [dict get $manifest jobs $j deck]]
                 set want ".options [::eflab::char::optstring $base]"
                 if {[regexp -all -line "^[string map {. \\.} $want]\$" $deck] != 1} {
@@ -81,6 +93,7 @@ if {[catch {
     }
     set res [::eflab::char::run_jobs $jobs]
     set rows {}
+    set tmax [dict create]
     set worst 0.0; set wrow ""
     set nfig 0
     set bad {}
@@ -109,7 +122,7 @@ if {[catch {
             }
             set k 0
             foreach st [::eflab::char::states [dict get $info inputs]] {
-                dict set fig "leakage([::eflab::char::when $st])" $tag [expr {-[::eflab::char::getv $dc s${k}_idd] * $vdd / 1e-12}]
+                dict set fig "leakage([::eflab::char::when $st])" $tag [expr {[::eflab::char::getv $dc s${k}_ileak] * $vdd / 1e-12}]
                 incr k
             }
         }
@@ -133,6 +146,14 @@ if {[catch {
             if {[llength $hits] != 1} { error "$cn: the Liberty file has [llength $hits] figures $path" }
             set lv [lindex [dict get $lf [lindex $hits 0]] 1]
             set b [dict get $d base]
+            if {[regexp {^(\w+)\[(\d+),(\d+)\]$} $f -> t]} {
+                # the largest |entry| of the figure's whole Liberty table (all slews and loads)
+                set gp "[expr {[string match *_power $t] ? $ppath : $tpath}]/$t"
+                set tre "^[string map {( \\( ) \\) [ \\[ ] \\] ! \\!} $gp]\\(\[^)\]*\\)/values\\\[\\d+,\\d+\\\]\$"
+                set tv [lmap k [lsearch -all -inline -regexp [dict keys $lf] $tre] { expr {abs([lindex [dict get $lf $k] 1])} }]
+                if {[llength $tv] != 25} { error "$cn: the Liberty table of $f has [llength $tv] entries, not 25" }
+                dict set tmax $f [::eflab::char::maxof $tv]
+            }
             if {abs($lv - $b) > 1e-5 * abs($b) + 1e-12} {
                 lappend bad "$cn $f: the base re-run gives [::eflab::char::fmt $b], the Liberty file $lv: not the reported figure"
             }
@@ -140,14 +161,16 @@ if {[catch {
         dict for {f d} $fig {
             set b [dict get $d base]; set t [dict get $d tight]
             set kind [expr {[string match *_power* $f] ? "energy" : ([string match leakage* $f] ? "leakage" : ([string match *capacitance $f] ? "capacitance" : "delay"))}]
-            lassign [::eflab::char::accuracy_judge $b $t $limit] ok change
+            set tm [expr {[dict exists $tmax $f] ? [dict get $tmax $f] : ""}]
+            lassign [::eflab::char::accuracy_judge $b $t $limit $tm] ok change ref
             incr nfig
-            lappend rows [list $cn $f $kind [::eflab::char::fmt $b] [::eflab::char::fmt $t] [format %.4f [expr {100.0 * $change}]] [expr {$ok ? "ok" : "MOVED"}]]
+            set against [expr {$ref eq "table" ? "1 % of the table's largest |entry| [::eflab::char::fmt $tm]" : "itself"}]
+            lappend rows [list $cn $f $kind [::eflab::char::fmt $b] [::eflab::char::fmt $t] [format %.4f [expr {100.0 * $change}]] $against [expr {$ok ? "ok" : "MOVED"}]]
             if {$change > $worst || $wrow eq ""} { set worst $change; set wrow "$cn $f" }
-            if {!$ok} { lappend bad "$cn $f ($kind): [::eflab::char::fmt $b] -> [::eflab::char::fmt $t] with options /$factor: [format %.3f [expr {100.0 * $change}]] % > [expr {100.0 * $limit}] %" }
+            if {!$ok} { lappend bad "$cn $f ($kind): [::eflab::char::fmt $b] -> [::eflab::char::fmt $t] with options /$factor: [format %.3f [expr {100.0 * $change}]] % of $against > [expr {100.0 * $limit}] %" }
         }
     }
-    set txt "corner\tfigure\tkind\tbase\ttightened\tchange_pct\tverdict\n"
+    set txt "corner\tfigure\tkind\tbase\ttightened\tchange_pct\tjudged_against\tverdict\n"
     foreach r $rows { append txt [join $r \t]\n }
     ::eflab::char::writefile [file join $out accuracy.tsv] $txt
     set secs [expr {([clock milliseconds] - $t0) / 1000.0}]

@@ -56,7 +56,7 @@ if {[catch {
         if {[dict get $i kind] ne "logic"} { error "cell $n is of kind [dict get $i kind]: give it with -physical" }
         if {![file exists $f]} { error "missing netlist $f of $n" }
         set f [::eflab::char::canonical_netlist [file normalize $f] [file join $out netlists $n.spice] $n]
-        ::eflab::char::subckt_ports $f $n
+        ::eflab::bench::subckt_ports_file $f $n
         dict set i netlist $f
         dict set i area [::eflab::char::mag_area $m]
         dict set i arcs [::eflab::char::arcs [dict get $i inputs] [dict get $i outputs] [dict get $i functions]]
@@ -70,61 +70,40 @@ if {[catch {
         dict set i area [::eflab::char::mag_area $m]
         dict set cinfo $n $i
     }
-    set opts $::eflab::char::options
     set cdict [dict create]
-    foreach cn $corners { dict set cdict $cn [::eflab::char::corner $cn] }
-    foreach cn $corners { file delete -force [file join $libdir eflab_$cn.lib] [file join $out $cn] }
-
-    # Stage 1: DC runs at the base options, of the basis cell (with its drive currents) and of
-    # every logic cell: the smallest off-current sets the options of the corner (corner_options).
-    set jobs {}
-    foreach cn $corners {
-        set corner [dict get $cdict $cn]
-        lassign [::eflab::char::dc_deck $basis $basisnet $binfo $corner $opts 1] deck expect
-        lappend jobs [dict create name $cn/probe_dc dir [file join $out $cn] deck $deck expect $expect]
-        dict for {n i} $cinfo {
-            if {[dict get $i kind] ne "logic"} continue
-            lassign [::eflab::char::dc_deck $n [dict get $i netlist] $i $corner $opts 0] deck expect
-            lappend jobs [dict create name $cn/dc0_$n dir [file join $out $cn] deck $deck expect $expect]
-        }
-    }
-    set r0 [::eflab::char::run_jobs $jobs]
     set copts [dict create]
     foreach cn $corners {
-        set corner [dict get $cdict $cn]
-        set ioff {}
-        set k 0
-        foreach st [::eflab::char::states [dict get $binfo inputs]] {
-            lappend ioff [expr {abs([::eflab::char::getv [dict get $r0 $cn/probe_dc] s${k}_idd])}]
-            incr k
-        }
-        dict for {n i} $cinfo {
-            if {[dict get $i kind] ne "logic"} continue
-            set k 0
-            foreach st [::eflab::char::states [dict get $i inputs]] {
-                lappend ioff [expr {abs([::eflab::char::getv [dict get $r0 $cn/dc0_$n] s${k}_idd])}]
-                incr k
-            }
-        }
-        dict set copts $cn [::eflab::char::corner_options $opts [::eflab::char::minof $ioff] [dict get $corner vdd]]
+        dict set cdict $cn [::eflab::char::corner $cn]
+        # the corner's options from the bench library (bench/lib/simopts.tcl): dc and tran sets
+        dict set copts $cn [::eflab::char::sim_options [dict get $cdict $cn]]
     }
-    # Stage 2: leakage per state of each logic cell; probe transients of the basis cell; both at
-    # the corner's options.
+    foreach cn $corners { file delete -force [file join $libdir eflab_$cn.lib] [file join $out $cn] }
+
+    # Stage 1: DC runs at the corner's dc options: the basis cell with its drive currents (the
+    # probe's hold and ramp) and the leakage per state of each logic cell.
     set jobs {}
     foreach cn $corners {
         set corner [dict get $cdict $cn]
-        set o [dict get $copts $cn]
+        set o [dict get $copts $cn dc]
+        lassign [::eflab::char::dc_deck $basis $basisnet $binfo $corner $o 1] deck expect
+        lappend jobs [dict create name $cn/probe_dc dir [file join $out $cn] deck $deck expect $expect]
         dict for {n i} $cinfo {
             if {[dict get $i kind] ne "logic"} continue
             lassign [::eflab::char::dc_deck $n [dict get $i netlist] $i $corner $o 0] deck expect
             lappend jobs [dict create name $cn/dc_$n dir [file join $out $cn] deck $deck expect $expect]
         }
-        set hold [::eflab::char::probe_hold [dict get $r0 $cn/probe_dc] $binfo $corner]
-        lassign [::eflab::char::probe_deck $basis $basisnet $binfo $corner $o $barc $hold [dict get $r0 $cn/probe_dc]] deck expect
-        lappend jobs [dict create name $cn/probe_tran dir [file join $out $cn] deck $deck expect $expect]
     }
     set r1 [::eflab::char::run_jobs $jobs]
-    set r2 $r1
+    # Stage 2: probe transients of the basis cell at the corner's tran options.
+    set jobs {}
+    foreach cn $corners {
+        set corner [dict get $cdict $cn]
+        set o [dict get $copts $cn tran]
+        set hold [::eflab::char::probe_hold [dict get $r1 $cn/probe_dc] $binfo $corner]
+        lassign [::eflab::char::probe_deck $basis $basisnet $binfo $corner $o $barc $hold [dict get $r1 $cn/probe_dc]] deck expect
+        lappend jobs [dict create name $cn/probe_tran dir [file join $out $cn] deck $deck expect $expect]
+    }
+    set r2 [::eflab::char::run_jobs $jobs]
     # Stage 3: table transients.  The manifest (DIR/manifest.tcl) records what each deck is, for
     # the accuracy check (bench/char/accuracy.tcl) that re-runs some of them.
     set manifest [dict create corners {} jobs {} cells {}]
@@ -151,7 +130,7 @@ if {[catch {
                     # 2 significant digits: the time grid (and so the near-zero internal
                     # energies, some 1e-3 fJ) does not move with the probe's last digits.
                     set hold [::eflab::char::round_sig [expr {$ramp + $::eflab::char::hold_mult * [dict get $idx tresp]}] 2]
-                    lassign [::eflab::char::tran_deck $n [dict get $i netlist] $i $corner [dict get $copts $cn] $arc $s [dict get $idx loads] $hold \
+                    lassign [::eflab::char::tran_deck $n [dict get $i netlist] $i $corner [dict get $copts $cn tran] $arc $s [dict get $idx loads] $hold \
                         [expr {[lindex [dict get $idx slews] 0] / $::eflab::char::tmax_div}]] deck expect tm
                     set jn $cn/tran_${n}_[dict get $arc in]_[dict get $arc out]_s$si
                     lappend jobs [dict create name $jn dir [file join $out $cn] deck $deck expect $expect]
@@ -164,7 +143,7 @@ if {[catch {
     set r3 [::eflab::char::run_jobs $jobs]
     # Assemble and write.
     set rep "corner\tjob\tseconds\n"
-    foreach r [list $r0 $r1 $r3] {
+    foreach r [list $r1 $r2 $r3] {
         dict for {jn v} $r { append rep "[lindex [split $jn /] 0]\t[lindex [split $jn /] 1]\t[format %.1f [dict get $v _seconds]]\n" }
     }
     foreach cn $corners {
@@ -176,10 +155,14 @@ if {[catch {
             set c [dict create name $n kind [dict get $i kind] area [dict get $i area]]
             if {[dict get $i kind] eq "logic"} {
                 set dcres [dict get $r1 $cn/dc_$n]
+                # leakage per state: VDD x the DC current read on the ground side
                 set leak [dict create]
+                set cur {}
                 set k 0
                 foreach st [::eflab::char::states [dict get $i inputs]] {
-                    dict set leak [::eflab::char::when $st] [expr {-[::eflab::char::getv $dcres s${k}_idd] * [dict get $corner vdd]}]
+                    set il [::eflab::char::getv $dcres s${k}_ileak]
+                    dict set leak [::eflab::char::when $st] [expr {$il * [dict get $corner vdd]}]
+                    lappend cur [list "leakage([::eflab::char::when $st])" "DC current on the ground side" $il dc]
                     incr k
                 }
                 set arcs {}
@@ -192,6 +175,7 @@ if {[catch {
                         lappend tms [dict get $timings $jn]
                     }
                     set tab [::eflab::char::arc_tables $arc $i $corner [dict get $idx loads] $tr $tms $dcres]
+                    lappend cur {*}[dict get $tab currents]
                     lappend arcs [list $arc $tab]
                     if {![dict exists $caps [dict get $arc in]]} {
                         dict set caps [dict get $arc in] [list [dict get $tab cap_rise] [dict get $tab cap_fall]]
@@ -200,6 +184,9 @@ if {[catch {
                 foreach p [dict get $i inputs] {
                     if {![dict exists $caps $p]} { error "cell $n: input $p has no arc, so no measured pin capacitance" }
                 }
+                # EFLAB specification, §4.4: every current these figures rest on is resolved by
+                # the options of its analysis (at least 100 x abstol and 100 x gmin x VDD).
+                ::eflab::simopts::check "$n at $cn" $cur [dict get $copts $cn] [dict get $corner vdd]
                 dict set c inputs [dict get $i inputs]
                 dict set c outputs [dict get $i outputs]
                 dict set c functions [dict get $i functions]

@@ -1,6 +1,9 @@
-# EFLAB characteriser library: ngspice deck writers, a job pool (at most 3 ngspice processes,
-# one thread each), a strict parser of ngspice's measure printout, the table arithmetic and the
-# Liberty writer.  EFLAB specification, §4.4 (simulator options), §8.5 and §8.7 (Liberty).
+# EFLAB characteriser library: ngspice deck writers, the table arithmetic and the Liberty writer.
+# EFLAB specification, §4.4 (simulator options), §8.5 and §8.7 (Liberty).  What the benches share
+# (the number reader, the subcircuit-port reader, the instance writer, the deck header, the strict
+# parser of ngspice's output, the job runner and the simulator options per corner) is the bench
+# library's (bench/lib/bench.tcl); the independent re-simulation bench (bench/resim/resim.py)
+# shares none of it, on purpose.
 #
 # Every proc that finds a problem raises a Tcl error naming it; the command-line scripts turn it
 # into a message and exit status 1.  Nothing here passes, skips or guesses on a fault.
@@ -23,18 +26,27 @@
 #    Largest time step: 1/20 of the smallest slew index value (a step of 1/2000 of the run, as
 #    first used, moved the delays by 1.2 % and the energies by 3 % at the typical corner).
 #    Delay 50 % in to 50 % out, transition 20 % to 80 %.
-#  * Internal energy: VDD x the charge drawn from VPWR (VPWR and VPB tied to one source) over the
-#    integration window (below), less the DC leakage over it (the initial input state's up to
-#    the output's 50 % crossing, the final state's after it), less, for a rising output, the
-#    charge put on the load capacitor (C_load x VDD x dV_out).
-#    The switching energy of the load is left to the timer (OpenSTA: C V^2 / 2 per transition).
+#  * Internal energy: VDD x the charge drawn from the supply rails VPWR and VPB (tied to one
+#    source; VGND and VNB are not integrated) over the integration window (below), less the DC
+#    current drawn from that source over it (the initial input state's up to the output's 50 %
+#    crossing, the final state's after it), less, for a rising output, the charge put on the load
+#    capacitor (C_load x VDD x dV_out, dV_out the output's change over the window).  The input
+#    pin's charge (delivered by the ideal input source) is not included: it is the pin
+#    capacitance's.  The switching energy of the load is left to the timer (OpenSTA: C V^2 / 2
+#    per transition).  The window's charge and the DC current subtracted from it are both read at
+#    the VPWR source, so that the round-off both carry there (about 1e-18 A at 0.20 V, see
+#    bench/lib/simopts.tcl) cancels; a window that is not a full cycle cannot be read on the
+#    ground side, where the load's and the input's charges pass too.
 #  * Integration window of each copy: from the input edge to 10 output transitions after the
 #    later of the output's 50 % crossing and the end of the input ramp (shorter windows keep the
 #    leakage subtracted small; at the slow corner leakage over a whole hold would swamp the
 #    energy).  Settling: at that point and at the end of the hold the output must lie within
 #    0.5 % of VDD of its DC level, and the point must lie inside the hold; else the run fails.
-#  * Options per corner: see corner_options (abstol and gmin lowered below the off-currents).
-#  * Leakage per input state: VDD x the DC current drawn from VPWR, output unloaded.
+#  * Options per corner: the bench library's (bench/lib/simopts.tcl, fine precision): its dc set
+#    for the DC runs, its tran set for the transients; the run checks that every leakage current
+#    and every window's mean supply current is resolved by them (EFLAB specification, §4.4).
+#  * Leakage per input state: VDD x the DC current of the cell read on the ground side (through a
+#    0 V source between VGND and VNB and ground; bench/lib/simopts.tcl says why), output unloaded.
 #  * Pin capacitance: the charge delivered by the ideal input source over the rising (falling)
 #    integration window, less the DC input current over the window (split as for the energy),
 #    divided by VDD, at slew index 3
@@ -43,14 +55,11 @@
 namespace eval ::eflab::char {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname [file dirname $here]]
-    # Simulator options: the project's (gmin 1e-18, abstol 1e-17, chgtol 1e-20, reltol 1e-4,
-    # vntol 1e-7, gear) with reltol 1e-5: with 1e-4 the ten-fold tightening of EFLAB
-    # specification, §4.4 moved the slow corner's smallest internal energies (-0.002 fJ, the
-    # difference of two supply charges of 1e-17 C) by 1.2 %; 1e-5 costs no run time here (the
-    # largest time step sets the step count).  abstol and gmin are lowered further per corner
-    # (corner_options).
-    variable options [dict create gmin 1e-18 abstol 1e-17 chgtol 1e-20 reltol 1e-5 vntol 1e-7]
-    variable method gear
+    # Simulator options: the bench library's per corner at its fine precision (reltol 1e-5: with
+    # 1e-4 the ten-fold tightening of EFLAB specification, §4.4 moved the slow corner's smallest
+    # internal energies by 1.2 % of themselves; 1e-5 costs no run time here, the largest time
+    # step sets the step count).
+    variable precision fine
     # Corner models and temperatures (EFLAB specification, §4.2).
     variable corner_model {tt 25 ss -40 ff 125}
     # Thresholds in % of VDD.
@@ -61,14 +70,8 @@ namespace eval ::eflab::char {
     variable basis eflab__inv_1
     variable load_mult {1 2 4 8 16}
     variable probe_loads {1e-15 10e-15}
-    # At most 3 ngspice processes at once (the machine is shared); EFLAB_NGSPICE_JOBS (1..3)
-    # lowers it, e.g. when two grades run side by side.
-    variable maxjobs 3
-    if {[info exists ::env(EFLAB_NGSPICE_JOBS)] && [string is integer -strict $::env(EFLAB_NGSPICE_JOBS)] &&
-        $::env(EFLAB_NGSPICE_JOBS) >= 1 && $::env(EFLAB_NGSPICE_JOBS) < 3} {
-        set maxjobs $::env(EFLAB_NGSPICE_JOBS)
-    }
-    variable timeout_s 1200
+    # ngspice runs: the bench library's job runner (at most 3 at once, EFLAB_NGSPICE_JOBS lowers
+    # it; 1200 s each).
     # Settling limits (fraction of VDD; fraction of leakage, floor in A).
     variable settle_v 0.005
     # Integration window of a copy: from the input edge to settle_k output transitions after the
@@ -79,58 +82,18 @@ namespace eval ::eflab::char {
     variable hold_mult 10
     # Largest time step of a table transient: the smallest slew index value / tmax_div.
     variable tmax_div 20
-    variable pdk_lib ""
 }
 
 # ---------------------------------------------------------------- small helpers
 
-proc ::eflab::char::readfile {f} {
-    if {![file exists $f]} { error "missing file $f" }
-    set h [open $f]; set s [read $h]; close $h; return $s
-}
-proc ::eflab::char::writefile {f s} {
-    file mkdir [file dirname $f]
-    set h [open $f.tmp w]; puts -nonewline $h $s; close $h
-    file rename -force $f.tmp $f
-}
+# The bench library (bench/lib): its readers, writers and limits are used here under their own
+# names (imported, not copied).
+source [file join [file dirname [file dirname [file normalize [info script]]]] lib bench.tcl]
+namespace eval ::eflab::bench { namespace export readfile writefile is_number number maxof minof need_tool inst getv }
+namespace eval ::eflab::char { namespace import ::eflab::bench::* }
 
-proc ::eflab::char::pdk_lib {} {
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} { error "PDK_ROOT is not set" }
-    set lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    if {![file readable $lib]} { error "model library $lib not found (PDK_ROOT=$::env(PDK_ROOT))" }
-    return $lib
-}
-
-proc ::eflab::char::need_tool {name} {
-    if {[auto_execok $name] eq ""} { error "tool $name not found on PATH" }
-}
-
-# Options string for .options; OPTS a dict as ::eflab::char::options.
-proc ::eflab::char::optstring {opts} {
-    variable method
-    set s {}
-    foreach k {gmin abstol chgtol reltol vntol} { lappend s "$k=[dict get $opts $k]" }
-    lappend s "method=$method"
-    join $s " "
-}
-
-# Options tightened FACTOR-fold (EFLAB specification, §4.4).
-proc ::eflab::char::tightened {opts factor} {
-    set o [dict create]
-    dict for {k v} $opts { dict set o $k [format %.6g [expr {$v / double($factor)}]] }
-    return $o
-}
-
-# A finite number as ngspice or a Liberty file prints it; anything else is refused.
-proc ::eflab::char::is_number {s} {
-    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $s
-}
-proc ::eflab::char::number {s what} {
-    if {![is_number $s]} { error "non-numeric value '$s' for $what" }
-    set v [expr {double($s)}]
-    if {$v != $v || abs($v) > 1e300} { error "non-finite value '$s' for $what" }
-    return $v
-}
+# The model library (PDK_ROOT and the specification's kit and model library).
+proc ::eflab::char::pdk_lib {} { ::eflab::bench::model_lib }
 
 # Round to N significant digits (deterministic: through a %e string).
 proc ::eflab::char::round_sig {x {n 2}} {
@@ -148,47 +111,20 @@ proc ::eflab::char::fmt {x} {
 # Deck time value: 12 significant digits (a short ramp after a long hold stays distinct).
 proc ::eflab::char::ft {x} { format %.12g $x }
 
-# The largest and smallest of a list (for limits; never the last or first element).
-proc ::eflab::char::maxof {l} {
-    if {![llength $l]} { error "maxof: empty list" }
-    set m [lindex $l 0]
-    foreach v $l { if {$v > $m} { set m $v } }
-    return $m
-}
-proc ::eflab::char::minof {l} {
-    if {![llength $l]} { error "minof: empty list" }
-    set m [lindex $l 0]
-    foreach v $l { if {$v < $m} { set m $v } }
-    return $m
-}
-
 # A value of the EFLAB specification (template/spec.tcl).
-source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] template spec.tcl]
 proc ::eflab::char::spec {key} { ::eflab::spec $key }
 
-# Options for one corner (EFLAB specification, §4.4: abstol at most 1/100 of the smallest current
-# that a reported figure rests on; the divisor is the specification's 4.4.abstol_below_current,
-# read from eflab-spec.tcl).  From the base options, abstol and gmin x VDD are lowered by whole
-# decades until each is at most IOFF / that divisor, IOFF being the smallest DC supply current of
-# the basis cell over its input states at this corner (the smallest current a Liberty figure
-# rests on: leakage); never raised above the base values.  (Until the inverter's re-size the
-# divisor was 1000, a project value: with the redrawn cell it set abstol 1e-19 A at the slow
-# corner, and the ten-fold tightened run of the §4.4 test, at 1e-20 A, stopped with "Transient op
-# failed, timestep too small".)
-proc ::eflab::char::corner_options {base ioff vdd {divisor ""}} {
-    if {$divisor eq ""} { set divisor [spec 4.4.abstol_below_current] }
-    set o $base
-    set ioff [expr {abs($ioff)}]
-    if {$ioff <= 0} { error "corner options: zero off-current" }
-    set lim [expr {$ioff / double($divisor)}]
-    foreach {k x} [list abstol $lim gmin [expr {$lim / $vdd}]] {
-        set dec [expr {pow(10, floor(log10($x)))}]
-        set v [dict get $base $k]
-        if {$dec < $v} { set v [format %.0e $dec] }
-        dict set o $k $v
-    }
-    return $o
+# The simulator options of a corner (dict as ::eflab::char::corner returns): a dict dc -> option
+# values, tran -> option values, from the bench library (bench/lib/simopts.tcl) at this bench's
+# precision.  A model and temperature that are no corner of the specification are an error.
+proc ::eflab::char::sim_options {corner} {
+    variable precision
+    set c [::eflab::simopts::corner_of [dict get $corner model] [dict get $corner temp]]
+    dict create dc [::eflab::simopts::values $c dc $precision] tran [::eflab::simopts::values $c tran $precision]
 }
+
+# Options string for .options; OPTS a dict of option values (bench/lib/simopts.tcl).
+proc ::eflab::char::optstring {opts} { ::eflab::simopts::format_values $opts }
 
 # Corner name tt_025C_0v20 -> dict model tt temp 25 vdd 0.2 name tt_025C_0v20.
 proc ::eflab::char::corner {name} {
@@ -205,24 +141,6 @@ proc ::eflab::char::corner {name} {
 }
 
 # ---------------------------------------------------------------- cells and netlists
-
-# Ports of .subckt CELL in netlist file F (continuation lines joined).
-proc ::eflab::char::subckt_ports {f cell} {
-    set s [readfile $f]
-    regsub -all {\n\+} $s " " s
-    foreach line [split $s \n] {
-        if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s+(.*)$} $line -> name rest]} {
-            if {$name ne $cell} continue
-            set ports {}
-            foreach p $rest {
-                if {[string first = $p] >= 0} break
-                lappend ports $p
-            }
-            return $ports
-        }
-    }
-    error "netlist $f has no .subckt $cell"
-}
 
 # Canonical copy of an extracted netlist: Magic writes the same elements in a varying order from
 # one extraction to the next, and ngspice's results move with the order (by up to 0.7 % on the
@@ -356,41 +274,36 @@ proc ::eflab::char::mag_area {magfile} {
     return [expr {($x1-$x0) * ($y1-$y0) * 0.005 * 0.005}]
 }
 
-# Instance line of CELL (ports from its netlist): map pin -> node.
-proc ::eflab::char::inst {name cell ports map} {
-    set nodes {}
-    foreach p $ports {
-        if {![dict exists $map $p]} { error "no connection for pin $p of $cell" }
-        lappend nodes [dict get $map $p]
-    }
-    return "$name [join $nodes { }] $cell"
-}
-
 # ---------------------------------------------------------------- decks
 
+# The first lines of a deck (bench/lib's header): title, the corner's model library section and
+# temperature, the options OPTS (a dict of option values), the netlist.
 proc ::eflab::char::header {title corner netlist opts} {
-    set l {}
-    lappend l "* $title"
-    lappend l "* EFLAB characteriser (bench/char); corner [dict get $corner name]"
-    lappend l ".lib [pdk_lib] [dict get $corner model]"
-    lappend l ".include $netlist"
-    lappend l ".temp [dict get $corner temp]"
-    lappend l ".options [optstring $opts]"
-    return $l
+    ::eflab::bench::header [dict create title $title comments [list "EFLAB characteriser (bench/char); corner [dict get $corner name]"] \
+        lib [pdk_lib] model [dict get $corner model] temp [dict get $corner temp] options [optstring $opts] include [list $netlist]]
 }
 
-# DC deck: one copy of CELL, output(s) unloaded; for each input state an op printing the
-# supply current, the input source currents and the output voltages.  With DRIVE, a second copy
-# has each output held at VDD/2 by a source: its current is the output drive of the state.
-# Returns {deck expect}: expect = the printed names.
+# DC deck: one copy of CELL (x1), output(s) unloaded, its supply current read on the ground side
+# (bench/lib/simopts.tcl: the 0 V source vss1 between its VGND and VNB and ground); for each input
+# state an op printing
+#   s<k>_ileak      the DC current of the cell on the ground side (A, positive): the leakage
+#   s<k>_idd        the current of the VPWR source vdd1 (A, negative when it supplies): the DC
+#                   current subtracted from the table windows' VPWR charge (arc_tables)
+#   s<k>_iin_<pin>  the input sources' currents;  s<k>_v_<out>  the output voltages
+#   s<k>_<x>_<p>    for each transistor x of the cell and p in id, ibd, ibs: its BSIM4 drain
+#                   current and junction currents (bench/lib: device_vector), from the same op
+# With DRIVE, a second copy has each output held at VDD/2 by a source: its current is the output
+# drive of the state (s<k>_idr_<out>).  Returns {deck expect}: expect = the printed names.
 proc ::eflab::char::dc_deck {cell netlist info corner opts {drive 0}} {
     set vdd [dict get $corner vdd]
-    set ports [subckt_ports $netlist $cell]
+    set text [readfile $netlist]
+    set ports [::eflab::bench::subckt_ports $text $cell {} "netlist $netlist"]
+    set devs [::eflab::bench::transistors $text $cell]
     set l [header "DC: leakage per input state of $cell" $corner $netlist $opts]
     set inputs [dict get $info inputs]
     set outputs [dict get $info outputs]
-    lappend l "vdd1 vp1 0 $vdd"
-    set map [dict create VPWR vp1 VPB vp1 VGND 0 VNB 0]
+    lassign [::eflab::bench::supply_sources 1 $vdd] sl map
+    lappend l {*}$sl
     foreach p $inputs { lappend l "vi_$p in_$p 0 0"; dict set map $p in_$p }
     foreach o $outputs { dict set map $o out_$o }
     lappend l [inst x1 $cell $ports $map]
@@ -404,27 +317,31 @@ proc ::eflab::char::dc_deck {cell netlist info corner opts {drive 0}} {
         }
         lappend l [inst x2 $cell $ports $map2]
     }
-    lappend l ".control" "set numdgt=10" "echo eflab-meas-begin"
+    lappend l ".control" "set numdgt=10" "echo $::eflab::bench::begin"
     set expect {}
     set k 0
     foreach st [states $inputs] {
         foreach p $inputs { lappend l "alter vi_$p dc = [expr {[dict get $st $p] ? $vdd : 0}]" }
         lappend l "op"
-        set pr [list "s${k}_idd = i(vdd1)"]
+        set pr [list "s${k}_ileak = i(vss1)" "s${k}_idd = i(vdd1)"]
         foreach p $inputs { lappend pr "s${k}_iin_$p = i(vi_$p)" }
         foreach o $outputs { lappend pr "s${k}_v_$o = v(out_$o)" }
+        foreach d $devs {
+            foreach q {id ibd ibs} { lappend pr "s${k}_[string tolower [lindex $d 0]]_$q = [::eflab::bench::device_vector x1 $d $q]" }
+        }
         if {$drive} {
             foreach o $outputs { lappend pr "s${k}_idr_$o = i(vf_$o)" }
         }
         foreach p $pr {
-            lassign [split $p =] n e
-            set n [string trim $n]
-            lappend l "let $n = [string trim $e]" "print $n"
+            set i [string first = $p]
+            set n [string trim [string range $p 0 [expr {$i-1}]]]
+            set e [string trim [string range $p [expr {$i+1}] end]]
+            lappend l "let $n = $e" "print $n"
             lappend expect $n
         }
         incr k
     }
-    lappend l "echo eflab-meas-end" ".endc" ".end"
+    lappend l "echo $::eflab::bench::end" ".endc" ".end"
     return [list [join $l \n]\n $expect]
 }
 
@@ -437,7 +354,7 @@ proc ::eflab::char::tran_deck {cell netlist info corner opts arc slew loads hold
     variable thr
     variable settle_k
     set vdd [dict get $corner vdd]
-    set ports [subckt_ports $netlist $cell]
+    set ports [::eflab::bench::subckt_ports_file $netlist $cell]
     set lo [expr {[dict get $thr slew_lo] / 100.0}]
     set hi [expr {[dict get $thr slew_hi] / 100.0}]
     set ramp [expr {$slew / ($hi - $lo)}]
@@ -469,7 +386,7 @@ proc ::eflab::char::tran_deck {cell netlist info corner opts arc slew loads hold
     if {$tmax <= 0} { set tmax [expr {$tsim / 2000.0}] }
     lappend l ".control" "set numdgt=10"
     lappend l "tran [ft $tmax] [ft $tsim] 0 [ft $tmax]"
-    lappend l "echo eflab-meas-begin"
+    lappend l "echo $::eflab::bench::begin"
     set expect {}
     set vm [fmt [expr {$vdd * [dict get $thr in] / 100.0}]]
     set vo [fmt [expr {$vdd * [dict get $thr out] / 100.0}]]
@@ -510,199 +427,16 @@ proc ::eflab::char::tran_deck {cell netlist info corner opts arc slew loads hold
             }
         }
     }
-    lappend l "echo eflab-meas-end" ".endc" ".end"
+    lappend l "echo $::eflab::bench::end" ".endc" ".end"
     return [list [join $l \n]\n $expect [dict create t1 $t1 t2 $t2 tstop $tstop ramp $ramp]]
 }
 
-# ---------------------------------------------------------------- parser
+# ---------------------------------------------------------------- runs
 
-# Lines ngspice prints around a batch run that carry no result and no fault.
-proc ::eflab::char::benign {line} {
-    foreach re {
-        {^\s*$}
-        {^Note: Compatibility modes selected:[ a-z]*$}
-        {^Circuit: \* }
-        {^option SCALE: Scale is set to [-+0-9.eE]+ for instance and model parameters$}
-        {^Doing analysis at TEMP = [-0-9.]+ and TNOM = [-0-9.]+$}
-        {^Using SPARSE [0-9.]+ as Direct Linear Solver$}
-        {^(\s*Reference value\s*:\s*[-+0-9.eE]+)+\s*$}
-        {^No\. of Data Rows\s*:\s*[0-9]+\s*$}
-        {^Note: Simulation executed from \.control section\s*$}
-        {^Initial Transient Solution$}
-        {^-+$}
-        {^Node\s+Voltage$}
-        {^----\s+-------$}
-        {^\s*binary raw file\s}
-        {^Note: Starting (dynamic gmin|true gmin|source) stepping$}
-        {^Note: (Dynamic gmin|True gmin|Source) stepping completed$}
-    } {
-        if {[regexp $re $line]} { return 1 }
-    }
-    return 0
-}
-
-# Parse the output of one deck.  Between the markers only "name = number ..." lines; before them
-# only benign lines and the initial-solution table ("node value").  Errors on: a fault word
-# (error, warning, failed, ...), an unparsed line, a non-numeric value, a repeated or missing name,
-# a missing marker.  Returns dict name -> double.
-proc ::eflab::char::parse {text expect} {
-    set out [dict create]
-    set state pre
-    set n 0
-    set stepfail ""
-    foreach line [split $text \n] {
-        incr n
-        set line [string trimright $line \r]
-        # An operating-point method that failed is accepted only when a later one completes
-        # before the results (ngspice falls back from dynamic gmin stepping to true gmin
-        # stepping and source stepping).
-        if {$state eq "pre" && [regexp {^Warning: (Dynamic gmin|True gmin|Source) stepping failed$} $line]} {
-            set stepfail "line $n: $line"
-            continue
-        }
-        if {[regexp {^Note: (Dynamic gmin|True gmin|Source) stepping completed$} $line]} { set stepfail "" }
-        if {$line eq "eflab-meas-begin" && $stepfail ne ""} {
-            error "ngspice reported a fault at $stepfail (no later method completed)"
-        }
-        if {[regexp -nocase {(\merror|\mwarning|failed|\mfatal|\mabort|singular|too small|no convergence|\mnan\M|\minf\M|cannot|can't|could not|not found|unknown)} $line]} {
-            error "ngspice reported a fault at line $n: [string trim $line]"
-        }
-        switch -- $state {
-            pre {
-                if {$line eq "eflab-meas-begin"} { set state meas; continue }
-                if {[benign $line]} continue
-                if {[regexp {^[A-Za-z0-9_.#:\[\]]+\s+[-+0-9.eE]+$} $line]} continue
-                error "unparsed ngspice output line $n: $line"
-            }
-            meas {
-                if {$line eq "eflab-meas-end"} { set state post; continue }
-                if {[benign $line]} continue
-                if {[regexp {^\s*([A-Za-z0-9_]+)\s*=\s*(\S+)(\s+(targ|from|at)=.*)?$} $line -> name val]} {
-                    set name [string tolower $name]
-                    if {[dict exists $out $name]} { error "ngspice output line $n: $name printed twice" }
-                    dict set out $name [number $val "$name (ngspice output line $n)"]
-                    continue
-                }
-                error "unparsed ngspice output line $n: $line"
-            }
-            post {
-                if {[benign $line]} continue
-                error "ngspice output line $n after the end marker: $line"
-            }
-        }
-    }
-    if {$state ne "post"} { error "ngspice output has no [expr {$state eq "pre" ? "begin" : "end"}] marker (run cut short?)" }
-    foreach e $expect {
-        if {![dict exists $out [string tolower $e]]} { error "ngspice printed no value for $e" }
-    }
-    return $out
-}
-
-# A value of a parsed result (names are case-folded, as ngspice prints them).
-proc ::eflab::char::getv {res name} {
-    set n [string tolower $name]
-    if {![dict exists $res $n]} { error "no ngspice value $name" }
-    dict get $res $n
-}
-
-# ---------------------------------------------------------------- job pool
-
-# Run JOBS (list of dicts: name dir deck expect) with at most maxjobs ngspice processes at once,
-# one thread each (.spiceinit in each dir).  Writes DIR/NAME.sp and DIR/NAME.log.  Returns dict
-# name -> parsed values.  Any failure (exit status, timeout, parse error) raises an error naming
-# every failed job, after all running jobs have ended.
-proc ::eflab::char::run_jobs {jobs} {
-    variable maxjobs
-    variable timeout_s
-    need_tool ngspice
-    variable P
-    array unset P
-    set P(queue) $jobs
-    set P(running) 0
-    set P(results) [dict create]
-    set P(errors) {}
-    set P(done) 0
-    set P(total) [llength $jobs]
-    if {!$P(total)} { return [dict create] }
-    while {$P(done) < $P(total)} {
-        while {$P(running) < $maxjobs && [llength $P(queue)]} {
-            set P(queue) [lassign $P(queue) job]
-            start_job $job
-        }
-        vwait ::eflab::char::P(tick)
-    }
-    if {[llength $P(errors)]} { error [join $P(errors) "; "] }
-    return $P(results)
-}
-
-proc ::eflab::char::start_job {job} {
-    variable P
-    variable timeout_s
-    set name [dict get $job name]
-    set dir [dict get $job dir]
-    file mkdir $dir
-    writefile [file join $dir .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-    set base [file tail $name]
-    writefile [file join $dir $base.sp] [dict get $job deck]
-    set here [pwd]
-    cd $dir
-    if {[catch {open |[list ngspice -b $base.sp 2>@1] r} ch]} {
-        cd $here
-        lappend P(errors) "$name: ngspice could not start: $ch"
-        incr P(done); set P(tick) 1
-        return
-    }
-    cd $here
-    fconfigure $ch -blocking 0 -translation auto
-    set P(buf,$ch) ""
-    set P(job,$ch) $job
-    set P(t0,$ch) [clock milliseconds]
-    set P(timer,$ch) [after [expr {$timeout_s * 1000}] [list ::eflab::char::timeout_job $ch]]
-    incr P(running)
-    fileevent $ch readable [list ::eflab::char::read_job $ch]
-}
-
-proc ::eflab::char::timeout_job {ch} {
-    variable P
-    variable timeout_s
-    set P(timedout,$ch) 1
-    foreach p [pid $ch] { catch {exec kill $p} }
-}
-
-proc ::eflab::char::read_job {ch} {
-    variable P
-    append P(buf,$ch) [read $ch]
-    if {![eof $ch]} return
-    fileevent $ch readable {}
-    after cancel $P(timer,$ch)
-    fconfigure $ch -blocking 1
-    set rc [catch {close $ch} cerr opts]
-    set job $P(job,$ch)
-    set name [dict get $job name]
-    set dir [dict get $job dir]
-    set secs [expr {([clock milliseconds] - $P(t0,$ch)) / 1000.0}]
-    set log [file join $dir [file tail $name].log]
-    writefile $log $P(buf,$ch)
-    if {[info exists P(timedout,$ch)]} {
-        lappend P(errors) "$name: ngspice timed out after $::eflab::char::timeout_s s"
-    } elseif {$rc} {
-        set ec [dict get $opts -errorcode]
-        if {[lindex $ec 0] eq "CHILDSTATUS"} {
-            lappend P(errors) "$name: ngspice exited with status [lindex $ec 2] (see $log)"
-        } else {
-            lappend P(errors) "$name: ngspice failed: $cerr"
-        }
-    } elseif {[catch {parse $P(buf,$ch) [dict get $job expect]} r]} {
-        lappend P(errors) "$name: $r (see $log)"
-    } else {
-        dict set P(results) $name $r
-        dict set P(results) $name _seconds $secs
-    }
-    unset P(buf,$ch) P(job,$ch) P(t0,$ch) P(timer,$ch)
-    incr P(running) -1
-    incr P(done)
-    set P(tick) 1
-}
+# Run JOBS (list of dicts: name dir deck expect) through the bench library's job runner and its
+# strict parser (bench/lib/jobs.tcl, run_decks): DIR/NAME.sp and DIR/NAME.log; returns dict name ->
+# parsed values (and _seconds); any failure raises an error naming every failed job.
+proc ::eflab::char::run_jobs {jobs} { ::eflab::bench::run_decks $jobs }
 
 # ---------------------------------------------------------------- probe and index values
 
@@ -790,8 +524,10 @@ proc ::eflab::char::index_values {pres corner} {
 
 # Tables of one arc from the 5 transient results (one per slew) and the cell's DC results.
 # Returns dict cell_rise cell_fall rise_transition fall_transition rise_power fall_power:
-# each a 5x5 list of lists [slew][load] in Liberty units; and cap_rise cap_fall (F) from
-# slew index 3, load index 3.
+# each a 5x5 list of lists [slew][load] in Liberty units; cap_rise cap_fall (F) from slew index 3,
+# load index 3; and currents: the currents these figures rest on (EFLAB specification, §4.4), a
+# list of {figure name value_A analysis}: per window the VPWR current of its settled parts and
+# the mean input current over it (tran), and the DC VPWR currents subtracted (dc).
 # SIS: the slew index of each result (default 1..5, all of them).
 proc ::eflab::char::arc_tables {arc info corner loads tranres timings dcres {sis {1 2 3 4 5}}} {
     variable units
@@ -817,7 +553,10 @@ proc ::eflab::char::arc_tables {arc info corner loads tranres timings dcres {sis
         set sidx($v) $idx
     }
     set T [dict create]
-    foreach name {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} { dict set T $name {} }
+    foreach name {cell_rise cell_fall rise_transition fall_transition rise_power fall_power currents} { dict set T $name {} }
+    foreach v {0 1} {
+        dict lappend T currents [list "internal energies" "DC current of VPWR subtracted, $in = $v" [getv $dcres s$sidx($v)_idd] dc]
+    }
     if {[llength $sis] != [llength $tranres] || [llength $timings] != [llength $tranres]} {
         error "arc_tables: [llength $tranres] results, [llength $timings] timings, [llength $sis] slew indices"
     }
@@ -829,8 +568,9 @@ proc ::eflab::char::arc_tables {arc info corner loads tranres timings dcres {sis
                 # initial and final input state of window w: input low then high (w=1), or the reverse
                 set s0 $sidx([expr {$w == 1 ? 0 : 1}])
                 set s $sidx([expr {$w == 1 ? 1 : 0}])
-                set ileak [getv $dcres s${s}_idd]
-                set ileak0 [getv $dcres s${s0}_idd]
+                # the DC current of the VPWR source (negative: it supplies) in the final and initial state
+                set idc [getv $dcres s${s}_idd]
+                set idc0 [getv $dcres s${s0}_idd]
                 set iin [getv $dcres s${s}_iin_$in]
                 set iin0 [getv $dcres s${s0}_iin_$in]
                 set vdc [getv $dcres s${s}_v_$out]
@@ -850,14 +590,23 @@ proc ::eflab::char::arc_tables {arc info corner loads tranres timings dcres {sis
                 set ve [getv $res ve${w}_$k]
                 set dly [expr {[getv $res d${w}_$k] / [dict get $units time]}]
                 set trn [expr {[getv $res t${w}_$k] / [dict get $units time]}]
-                # Leakage reference: the initial state's DC current up to the output's 50 %
+                # DC reference: the initial state's DC VPWR current up to the output's 50 %
                 # crossing, the final state's after it, up to the integration end.
                 set t50 [expr {$ts + [dict get $tm ramp] * [dict get $thr in] / 100.0 + [getv $res d${w}_$k]}]
                 set t50 [expr {min(max($t50, $ts), $tend)}]
                 set dta [expr {$t50 - $ts}]
                 set dtb [expr {$tend - $t50}]
                 # charges: ngspice's i(v) is positive into the source's + terminal.
-                set qdd [expr {-[getv $res q${w}_$k] + $ileak0 * $dta + $ileak * $dtb}]
+                set qdd [expr {-[getv $res q${w}_$k] + $idc0 * $dta + $idc * $dtb}]
+                # what the energy rests on: the VPWR current in the window's settled parts, the DC
+                # current of its initial and final state (the smaller; the mean over the window is
+                # no measure: there the output's edge returns charge to VPWR through its
+                # capacitance and the net can come near zero); the pin capacitance on the input
+                # source's mean current over the window.
+                dict lappend T currents [list "${outdir}_power\[$si,$k\]" "VPWR current in the window's settled parts" \
+                    [expr {min(abs($idc0), abs($idc))}] tran] \
+                    [list "pin capacitance (slew $si, load $k)" "mean input current over the window" \
+                    [expr {[getv $res qi${w}_$k] / ($tend - $ts)}] tran]
                 set e [expr {$vdd * $qdd}]
                 if {$outdir eq "rise"} {
                     set dv [expr {[getv $res vt${w}_$k] - [getv $res vs${w}_$k]}]
@@ -923,16 +672,22 @@ proc ::eflab::char::liberty_text {lib} {
     set L {}
     lappend L "/* eflab_$cname -- EFLAB standard cells, [dict get $corner model] at [dict get $corner temp] C, VDD [fmt $vdd] V."
     lappend L " * Generated by bench/char/char.tcl (EFLAB specification, 8.5 and 8.7); do not edit by hand."
-    lappend L " * ngspice on each cell's RC-extracted netlist, sky130A combined models, .options [optstring [dict get $lib options]]"
-    lappend L " * (abstol and gmin x VDD at most 1/[spec 4.4.abstol_below_current] of the basis cell's smallest off-current, EFLAB specification, 4.4)."
+    set o [dict get $lib options]
+    lappend L " * ngspice on each cell's RC-extracted netlist, sky130A combined models; options (bench/lib/simopts.tcl, EFLAB"
+    lappend L " * specification, 4.4): DC runs .options [optstring [dict get $o dc]],"
+    lappend L " * transients .options [optstring [dict get $o tran]]; every leakage current and the supply"
+    lappend L " * current of every window's settled parts is at least [spec 4.4.abstol_below_current] x the abstol (and gmin x VDD) of its analysis."
     lappend L " * Index values from a probe of $basis at this corner: loads = Cin x {[join $::eflab::char::load_mult {, }]} with"
     lappend L " * Cin = [fmt [expr {[dict get $idx cin] / $cs}]] ff; slews geometric from the faster output transition at load index 1 to twice"
     lappend L " * the slower at load index 5; 2 significant digits.  Delay 50 % to 50 %, transition 20 % to 80 %."
-    lappend L " * Internal energy: supply energy from the input edge to $::eflab::char::settle_k output transitions after the later of the"
-    lappend L " * output's 50 % crossing and the input ramp's end, less the DC leakage (initial state up to the output's"
-    lappend L " * 50 % crossing, final state after), less C_load VDD dV_out on a rising output; the load's switching"
-    lappend L " * energy is left to the timer.  Pin capacitance: input charge over the same window / VDD at slew index 3,"
-    lappend L " * load index 3; capacitance = mean of rise and fall. */"
+    lappend L " * Internal energy: VDD x the charge drawn from the supply rails VPWR and VPB (one source; VGND and VNB are"
+    lappend L " * not integrated) from the input edge to $::eflab::char::settle_k output transitions after the later of the output's"
+    lappend L " * 50 % crossing and the input ramp's end, less that source's DC current over the same time (initial state up"
+    lappend L " * to the output's 50 % crossing, final state after), less C_load VDD dV_out on a rising output; the input"
+    lappend L " * pin's charge is not included (it is the pin capacitance's) and the load's switching energy is left to"
+    lappend L " * the timer.  Pin capacitance: input charge over the same window / VDD at slew index 3, load index 3;"
+    lappend L " * capacitance = mean of rise and fall.  Leakage: VDD x the DC current of the cell read on its ground"
+    lappend L " * side (VGND and VNB), output unloaded. */"
     lappend L "library (eflab_$cname) \{"
     lappend L "    technology (cmos) ;"
     lappend L "    delay_model : table_lookup ;"
@@ -1081,12 +836,6 @@ proc ::eflab::char::liberty_text {lib} {
 
 # ---------------------------------------------------------------- accuracy (EFLAB specification, §4.4)
 
-# Judge one figure of the accuracy check: BASE with the run's options, TIGHT with them tightened.
-# The change is |TIGHT - BASE| / |BASE| (a figure of 0 must stay 0).  Returns {ok change}; ok
-# when change <= LIMIT.
-proc ::eflab::char::accuracy_judge {base tight limit} {
-    set den [expr {abs($base)}]
-    set d [expr {abs($tight - $base)}]
-    if {$den == 0} { set ch [expr {$d == 0 ? 0.0 : 1e300}] } else { set ch [expr {$d / $den}] }
-    list [expr {$ch <= $limit}] $ch
-}
+# Judge one figure of the accuracy check (EFLAB specification, §4.4): the bench library's judge
+# (::eflab::simopts::judge), under this name.
+interp alias {} ::eflab::char::accuracy_judge {} ::eflab::simopts::judge

@@ -224,6 +224,12 @@ proc report {steps cells logic secs charsecs} {
     lappend L "commit: $head" ""
     lappend L "Liberty files: lib/eflab_tt_025C_0v20.lib, lib/eflab_ss_n40C_0v20.lib (time unit 1 us, capacitance 1 fF,"
     lappend L "leakage 1 pW, internal energy 1 fJ).  Method: the header of bench/char/charlib.tcl." ""
+    lappend L "Internal power (rise_power, fall_power): VDD x the charge drawn from the supply rails VPWR and VPB (one"
+    lappend L "source; VGND and VNB are not integrated) over the integration window, less that source's DC current over"
+    lappend L "the window, less C_load x VDD x dV_out on a rising output.  The input pin's charge is not included (it is"
+    lappend L "the pin capacitance's), nor is the load's switching energy (left to the timer).  Leakage: VDD x the DC"
+    lappend L "current of the cell read on its ground side (VGND and VNB), which equals the off devices' channel and"
+    lappend L "junction currents (bench/lib/simopts.tcl says why it is not read at VPWR)." ""
     foreach c $corners {
         set f [file join $cdir lib eflab_$c.lib]
         if {![file exists $f]} { lappend L "## $c" "" "not generated" ""; continue }
@@ -236,9 +242,11 @@ proc report {steps cells logic secs charsecs} {
         }
         lappend L "## $c" ""
         lappend L "Slew index (us): [join [lmap x $idx1 {::eflab::char::fmt $x}] {, }]; load index (fF): [join [lmap x $idx2 {::eflab::char::fmt $x}] {, }]."
-        set opt ""
-        regexp -line {\.options (.*)$} [::eflab::char::readfile $f] -> opt
-        lappend L "Simulator options: $opt" ""
+        set odc ""; set otr ""
+        regexp -line {DC runs \.options (.*),$} [::eflab::char::readfile $f] -> odc
+        regexp -line {transients \.options (.*); every} [::eflab::char::readfile $f] -> otr
+        if {$odc eq "" || $otr eq ""} { error "$f: no simulator options in its header" }
+        lappend L "Simulator options (bench/lib/simopts.tcl): DC runs $odc; transients $otr." ""
         lappend L "| cell | arc | cell_rise | cell_fall | rise_tr | fall_tr | rise_power | fall_power | pin cap | leakage per state |"
         lappend L "|---|---|---|---|---|---|---|---|---|---|"
         set lc [::eflab::libread::cells $lib]

@@ -8,7 +8,10 @@
 # a fan-out of 4: four copies of the cell's own RC-extracted netlist (their first input on the
 # output).  Each output's logic level is compared with the cell's Verilog model run in Icarus
 # (and the model with the function of template/cells.tcl); the swing limit is 10 % of VDD at each
-# rail over every vector.  Writes DIR/func.tsv; prints the worst swing margin and where; last
+# rail over every vector.  Simulator options: the bench library's dc set of each corner (fine
+# precision); the DUT's supply current in every state, read on its ground side, must be resolved
+# by them (EFLAB specification, §4.4), else the bench fails.  Writes DIR/func.tsv; prints the
+# worst swing margin and where; last
 # line "func: PASS ..." or "func: FAIL ...", exit 0 or 1.  Cells of kind tap or fill have no
 # logic: asked for one, the bench fails (their DC test is elsewhere).
 set here [file dirname [file normalize [info script]]]
@@ -35,7 +38,7 @@ if {$cell eq "" || $netlist eq "" || $model eq "" || $out eq ""} { done 0 "usage
 
 set t0 [clock milliseconds]
 if {[catch {
-    foreach t {ngspice iverilog vvp} { ::eflab::char::need_tool $t }
+    foreach t {ngspice iverilog vvp} { ::eflab::bench::need_tool $t }
     ::eflab::char::pdk_lib
     set out [file normalize $out]
     set netlist [file normalize $netlist]
@@ -66,6 +69,7 @@ if {[catch {
     set rows {}
     foreach c $::eflab::func::corners {
         set r [dict get $res $c]
+        set corner [::eflab::char::corner [::eflab::func::cname $c 0.20]]
         set si 0
         foreach v $::eflab::func::supplies {
             incr si
@@ -76,6 +80,10 @@ if {[catch {
                     set volts [::eflab::char::getv $r v${si}_${k}_$o]
                     lappend rows [list [::eflab::func::cname $c $v] $v $b $o $volts [dict get $mv $b $o]]
                 }
+                # the levels rest on the DUT's currents, the smallest its supply current
+                ::eflab::simopts::check "$cell at [::eflab::func::cname $c $v], inputs $b" \
+                    [list [list "DC levels" "DUT supply current on the ground side" [::eflab::char::getv $r i${si}_$k] dc]] \
+                    [dict create dc [::eflab::func::options $corner]] $v
                 incr k
             }
         }

@@ -1,6 +1,7 @@
 # EFLAB function bench library (EFLAB specification, §8.4): the DC deck over corners, supplies
 # and input vectors, the Icarus testbench of the cell's Verilog model, and the judgement.
-# Decks run through the characteriser's job pool and strict parser (bench/char/charlib.tcl).
+# Decks run through the bench library's job runner and strict parser (bench/lib), with its
+# simulator options per corner (bench/lib/simopts.tcl: the dc set, fine precision).
 namespace eval ::eflab::func {
     variable here [file dirname [file normalize [info script]]]
     # Corners and supplies of §8.4 (typical and slow corners, every supply of §4.1).
@@ -10,10 +11,12 @@ namespace eval ::eflab::func {
     variable swing 0.10
     # Fan-out of the load (§8.4): 4 copies of the cell's own RC-extracted netlist on each output.
     variable fanout 4
-    # DC options: the characteriser's base options with abstol and gmin at the slow corner's
-    # values (they resolve off-currents of some 1e-17 A; EFLAB specification, §4.4).
-    variable options [dict create gmin 1e-20 abstol 1e-20 chgtol 1e-20 reltol 1e-5 vntol 1e-7]
+    # Simulator options: the bench library's dc set of each corner at the fine precision
+    # (reltol 1e-5).  The bench checks that the DUT's supply current in every state, read on the
+    # ground side, is resolved by them (EFLAB specification, §4.4).
+    variable precision fine
 }
+source [file join [file dirname $::eflab::func::here] lib bench.tcl]
 source [file join [file dirname $::eflab::func::here] char charlib.tcl]
 
 # Corner name of a corner prefix and a supply: tt_025C 0.20 -> tt_025C_0v20.
@@ -29,31 +32,39 @@ proc ::eflab::func::bits {inputs st} {
     return $s
 }
 
+# The option values of a corner (dict as ::eflab::char::corner returns): the bench library's dc
+# set at this bench's precision.
+proc ::eflab::func::options {corner} {
+    variable precision
+    ::eflab::simopts::values [::eflab::simopts::corner_of [dict get $corner model] [dict get $corner temp]] dc $precision
+}
+
 # DC deck of one corner: the cell with a fan-out of FANOUT copies of itself on each output (each
 # copy's first input on the output, its other inputs at VGND); for each supply and input vector
-# an op printing every output.  Returns {deck expect}.
+# an op printing every output (v<s>_<k>_<out>) and the DUT's supply current read on its ground
+# side (i<s>_<k>, through the 0 V source vss between its VGND and VNB and ground).  Returns
+# {deck expect}.
 proc ::eflab::func::deck {cell netlist info corner supplies} {
-    variable options
     variable fanout
-    set ports [::eflab::char::subckt_ports $netlist $cell]
+    set ports [::eflab::bench::subckt_ports_file $netlist $cell]
     set inputs [dict get $info inputs]
     set outputs [dict get $info outputs]
-    set l [::eflab::char::header "FUNCTION: $cell, fan-out of $fanout on each output" $corner $netlist $options]
-    lappend l "vdd vdd 0 [lindex $supplies 0]"
-    set map [dict create VPWR vdd VPB vdd VGND 0 VNB 0]
+    set l [::eflab::char::header "FUNCTION: $cell, fan-out of $fanout on each output" $corner $netlist [options $corner]]
+    lappend l "vdd vdd 0 [lindex $supplies 0]" "vss vss 0 0"
+    set map [dict create VPWR vdd VPB vdd VGND vss VNB vss]
     foreach p $inputs { lappend l "vi_$p in_$p 0 0"; dict set map $p in_$p }
     foreach o $outputs { dict set map $o out_$o }
-    lappend l [::eflab::char::inst xdut $cell $ports $map]
+    lappend l [::eflab::bench::inst xdut $cell $ports $map]
     foreach o $outputs {
         for {set k 1} {$k <= $fanout} {incr k} {
             set m [dict create VPWR vdd VPB vdd VGND 0 VNB 0]
             set j 0
             foreach p $inputs { dict set m $p [expr {$j == 0 ? "out_$o" : 0}]; incr j }
             foreach q $outputs { dict set m $q ld_${o}_${k}_$q }
-            lappend l [::eflab::char::inst xld_${o}_$k $cell $ports $m]
+            lappend l [::eflab::bench::inst xld_${o}_$k $cell $ports $m]
         }
     }
-    lappend l ".control" "set numdgt=10" "echo eflab-meas-begin"
+    lappend l ".control" "set numdgt=10" "echo $::eflab::bench::begin"
     set expect {}
     set si 0
     foreach v $supplies {
@@ -68,10 +79,12 @@ proc ::eflab::func::deck {cell netlist info corner supplies} {
                 lappend l "let $n = v(out_$o)" "print $n"
                 lappend expect $n
             }
+            lappend l "let i${si}_${k} = i(vss)" "print i${si}_${k}"
+            lappend expect i${si}_${k}
             incr k
         }
     }
-    lappend l "echo eflab-meas-end" ".endc" ".end"
+    lappend l "echo $::eflab::bench::end" ".endc" ".end"
     list [join $l \n]\n $expect
 }
 
@@ -79,7 +92,7 @@ proc ::eflab::func::deck {cell netlist info corner supplies} {
 # "VEC <bits> <output values>".  Returns dict bits -> {out value ...}; errors on x/z or anything
 # unparsed.
 proc ::eflab::func::verilog {cell vfile info dir} {
-    foreach t {iverilog vvp} { ::eflab::char::need_tool $t }
+    foreach t {iverilog vvp} { ::eflab::bench::need_tool $t }
     if {![file exists $vfile]} { error "missing Verilog model $vfile" }
     set inputs [dict get $info inputs]
     set outputs [dict get $info outputs]
