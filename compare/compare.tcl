@@ -12,7 +12,7 @@
 #  2. Area from FIXED_BBOX of the EFLAB .mag and of the kit .mag; the kit's LEF SIZE must agree.
 #  3. Each netlist is copied to build/compare/net/ with its elements in a fixed order (see
 #     cmp::normalize_netlist).  Per cell, corner and supply, ngspice runs (at most 3 at once, one
-#     thread each; simulator options of the corner from bench/simopts.tcl):
+#     thread each; simulator options of the corner from bench/lib/simopts.tcl):
 #     probe  FO4 bench with a half-period from 1 ms up by 100x until it covers 20 x the delays, and
 #            a DC sweep at both input states: leakage
 #            of one copy with an ideal input, its DC output levels (do they pass VDD/2?), and the
@@ -30,11 +30,16 @@
 #     ring figures (the final and ring runs are not made for it): a measured result.
 #  4. Every current that a figure rests on is checked against the corner's abstol and gmin
 #     (EFLAB specification §4.4, cmp::resolution_faults): a current not resolved fails the
-#     comparison, naming the figure and the current.
+#     comparison, naming the figure and the current.  Then each row's last probe, final FO4 run
+#     and ring run again with gmin, abstol, chgtol and vntol of both option sets divided by the
+#     specification's 4.4.tightening_factor (cmp::tight_row); every figure of the row must move by
+#     at most 4.4.max_change_fraction (cmp::accuracy): build/compare/accuracy.tsv and the row
+#     sim.accuracy (met, or unmet naming the figure or the run that failed; such a failure does
+#     not fail the comparison itself).
 #  5. build/compare/compare.tsv, read back by the report parser; the figure of §6.4(b)
 #     (cmp::edp_judge); the report (reports/compare.md); build/results/compare.tsv with the row
-#     compare.<cell> (met when every supply and corner was run for both cells) and the figure
-#     figure.edp.<cell> (met or unmet as judged).
+#     compare.<cell> (met when every supply and corner was run for both cells), the figure
+#     figure.edp.<cell> (met or unmet as judged) and sim.accuracy (step 4).
 # Exit 1 on any failure (the first failed run stops the others), with build/results/compare.tsv
 # saying unmet and why, and no report written.
 set here [file dirname [file normalize [info script]]]
@@ -137,88 +142,28 @@ if {$lefsize ne [dict get $size kit]} { die "$kcell: LEF SIZE $lefsize differs f
 # ---------------------------------------------------------------- 3. simulation
 set sim [file join $out sim]
 file mkdir $sim
-wr [file join $sim .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 cd $sim
 
-namespace eval ::cmp::jobs {
-    variable queue {}
-    variable running {}
-    variable max [dict get $::cmp::settings jobs]
-    variable runs 0
-    variable aborted 0
-}
-
-# Run DECK (a file name in the sim folder) from inside a coroutine; returns {status text}.
-# PRIO orders the queue: the smallest first, then first come.
-proc ::cmp::jobs::run {deck prio} {
-    variable queue
-    lappend queue [list $prio [incr ::cmp::jobs::seq] $deck [info coroutine]]
-    after idle ::cmp::jobs::pump
-    return [yield]
-}
-
-proc ::cmp::jobs::pump {} {
-    variable queue; variable running; variable max; variable runs; variable aborted
-    if {$aborted} return
-    while {[llength $running] < $max && [llength $queue]} {
-        set queue [lsort -index 0 -real [lsort -index 1 -integer $queue]]
-        set queue [lassign $queue job]
-        lassign $job prio seq deck coro
-        incr runs
-        set ::cmp::jobs::start($deck) [clock milliseconds]
-        set ch [open |[list ngspice -b $deck 2>@1] r]
-        lappend running $ch
-        fconfigure $ch -blocking 0
-        set tmo [after [expr {int([dict get $::cmp::settings timeout_s] * 1000)}] [list ::cmp::jobs::timeout $ch]]
-        set ::cmp::jobs::buf($ch) ""
-        set ::cmp::jobs::tmo($ch) 0
-        fileevent $ch readable [list ::cmp::jobs::readable $ch $deck $coro $tmo]
-    }
-}
-
-proc ::cmp::jobs::timeout {ch} {
-    set ::cmp::jobs::tmo($ch) 1
-    foreach p [pid $ch] { catch {exec kill $p} }
-}
-
-# Stop: no new run starts, the running ones are killed, the queued ones are answered "aborted".
-proc ::cmp::jobs::abort {} {
-    variable queue; variable running; variable aborted
-    if {$aborted} return
-    set aborted 1
-    foreach ch $running { set ::cmp::jobs::tmo($ch) 2; foreach p [pid $ch] { catch {exec kill $p} } }
-    foreach job $queue { after idle [list [lindex $job 3] [list aborted ""]] }
-    set queue {}
-}
-
-proc ::cmp::jobs::readable {ch deck coro tmo} {
-    variable running
-    append ::cmp::jobs::buf($ch) [read $ch]
-    if {![eof $ch]} return
-    after cancel $tmo
-    fconfigure $ch -blocking 1
-    set rc [catch {close $ch} msg]
-    set text $::cmp::jobs::buf($ch)
-    set timedout $::cmp::jobs::tmo($ch)
-    unset ::cmp::jobs::buf($ch) ::cmp::jobs::tmo($ch)
-    wr [file rootname $deck].out $text
-    lappend ::cmp::jobs::log [list [file rootname $deck] [format %.1f [expr {([clock milliseconds] - $::cmp::jobs::start($deck)) / 1000.0}]]]
-    set running [lsearch -all -inline -not -exact $running $ch]
-    set status ok
-    if {$timedout == 1} { set status "timed out after [dict get $::cmp::settings timeout_s] s" } \
-    elseif {$timedout == 2} { set status aborted } \
-    elseif {$rc} { set status "ngspice exited with an error: $msg" }
-    after idle [list $coro [list $status $text]]
-    after idle ::cmp::jobs::pump
-}
+# ngspice runs: the bench library's job runner (bench/lib/jobs.tcl), at most its limit at once,
+# one thread each; every run is logged for build/compare/runs.tsv.
+namespace eval ::cmp::jobs { variable runs 0; variable log {} }
 
 # Write a deck, run it, parse it; errors name the deck.
 proc ::cmp::simulate {name deck expect prio} {
-    wr $name.sp $deck
-    lassign [::cmp::jobs::run $name.sp $prio] status text
-    if {$status eq "aborted"} { error "$name: aborted" }
-    if {$status ne "ok"} { error "$name: $status" }
-    if {[catch {::cmp::parse $text $expect} m]} { error "$name: $m (see [file join [pwd] $name.out])" }
+    global sim
+    wr [file join $sim $name.sp] $deck
+    incr ::cmp::jobs::runs
+    set r [::eflab::bench::run_here [dict create name $name dir $sim deck $name.sp log [file join $sim $name.out] \
+        timeout [dict get $::cmp::settings timeout_s] prio $prio]]
+    lappend ::cmp::jobs::log [list $name [format %.1f [dict get $r seconds]]]
+    switch -- [dict get $r status] {
+        ok      {}
+        aborted { error "$name: aborted" }
+        timeout { error "$name: timed out after [dict get $::cmp::settings timeout_s] s" }
+        exit    { error "$name: ngspice exited with an error (status [dict get $r rc])" }
+        default { error "$name: [dict get $r out]" }
+    }
+    if {[catch {::cmp::parse [dict get $r out] $expect} m]} { error "$name: $m (see [file join $sim $name.out])" }
     return $m
 }
 
@@ -246,6 +191,7 @@ proc ::cmp::chain {prio which cell corner process temp vdd} {
         set cfg [dict merge $base [dict create h $h tr [expr {$h / 1000.0}] tstep [expr {$h / 1000.0}] dc 1 probe 1]]
         lassign [fo4_deck $cfg] deck expect
         set pm [simulate fo4probe_${tag}_$try $deck $expect $prio]
+        set pcfg $cfg
         set sw [swing $pm $vdd]
         if {![probe_short $pm $sw $h [dict get $s probe_cover]]} break
         if {$try >= [dict get $s probe_tries]} {
@@ -279,6 +225,7 @@ proc ::cmp::chain {prio which cell corner process temp vdd} {
             set cfg [dict merge $base [dict create h $h tr $tr tstep [expr {$h / 1000.0}] dc 0 probe 0]]
             lassign [fo4_deck $cfg] deck expect
             set fm [simulate fo4_${tag}_$try $deck $expect $prio]
+            set fcfg $cfg
             set dn [list [need $fm tplh] [need $fm tphl]]
             # the settling check compares the transient's currents with the DC ones: the
             # larger (transient) abstol bounds what it resolves
@@ -308,6 +255,7 @@ proc ::cmp::chain {prio which cell corner process temp vdd} {
             tstep [expr {$pest / [dict get $s ring_steps]}] tstop $tstop rise_a $ra rise_b $rb]]
         lassign [ring_deck $cfg] deck expect
         set rm [simulate ring_$tag $deck $expect $prio]
+        set rcfg $cfg
         if {[dict get $rm ta] eq "failed" || [dict get $rm tb] eq "failed"} {
             error "$tag: the ring did not reach rising crossing $rb of r0 in [g $tstop] s (see [file join [pwd] ring_$tag.out])"
         }
@@ -323,6 +271,48 @@ proc ::cmp::chain {prio which cell corner process temp vdd} {
     set f [resolution_faults $what $cur $abstol $gmin $vdd [dict get $s current_factor]]
     if {[llength $f]} { error "simulator resolution: [join $f {; }]" }
     set ::cmp::rows($which,$corner,$vk) $r
+    # EFLAB specification, §4.4: the row's last probe, its final FO4 run and its ring again with
+    # the corner's options tightened; a run that cannot be made is recorded (the row sim.accuracy
+    # then says so), it does not fail the comparison.
+    if {![info exists fcfg]} { set fcfg ""; set rcfg "" }
+    if {[catch {tight_row $prio $tag $corner $vdd $pcfg $fcfg $rcfg $sw} t]} {
+        if {[string match *aborted $t]} { error $t }
+        set t [dict create error $t]
+    }
+    set ::cmp::tight($which,$corner,$vk) $t
+}
+
+# The figures of one row again, from its last probe PCFG, final FO4 run FCFG and ring RCFG (deck
+# settings; the last two "" without swing SW) with gmin, abstol, chgtol and vntol of both analyses
+# divided by 4.4.tightening_factor (::eflab::simopts::tightened; reltol is not tightened: a ring at
+# reltol 1e-5 stopped with "Timestep too small").  Returns a dict figure -> value (the columns
+# leak_in0_w leak_in1_w and, with swing, tplh_s tphl_s e_cycle_j e_dyn_j ring_f_hz ring_e_cycle_j).
+proc ::cmp::tight_row {prio tag corner vdd pcfg fcfg rcfg sw} {
+    variable settings
+    set f [spec 4.4.tightening_factor]
+    set tdc [::eflab::simopts::tightened [::eflab::simopts::values $corner dc] $f]
+    set ttr [::eflab::simopts::tightened [::eflab::simopts::values $corner tran] $f]
+    set o [dict create options [::eflab::simopts::format_values $ttr] \
+        dc_option [::eflab::simopts::option_line_of $tdc] tran_option [::eflab::simopts::option_line_of $ttr]]
+    lassign [fo4_deck [dict merge $pcfg $o]] deck expect
+    set pm [simulate tight_fo4probe_$tag $deck $expect $prio]
+    lassign [leakage $pm $vdd] l0 l1
+    set t [dict create leak_in0_w [g $l0] leak_in1_w [g $l1]]
+    if {!$sw} { return $t }
+    lassign [fo4_deck [dict merge $fcfg $o]] deck expect
+    set fm [simulate tight_fo4_$tag $deck $expect $prio]
+    lassign [energies $pm $fm $vdd [dict get $fcfg h]] ec ed
+    dict set t tplh_s [g [need $fm tplh]]; dict set t tphl_s [g [need $fm tphl]]
+    dict set t e_cycle_j [g $ec]; dict set t e_dyn_j [g $ed]
+    lassign [ring_deck [dict merge $rcfg $o]] deck expect
+    set rm [simulate tight_ring_$tag $deck $expect $prio]
+    set ra [dict get $settings ring_rise_a]; set rb [dict get $settings ring_rise_b]
+    if {[dict get $rm ta] eq "failed" || [dict get $rm tb] eq "failed"} {
+        error "$tag: the ring with tightened options did not reach rising crossing $rb of r0"
+    }
+    dict set t ring_f_hz [g [ring_freq $rm $ra $rb]]
+    dict set t ring_e_cycle_j [g [lindex [ring_energy $rm $vdd $ra $rb] 0]]
+    return $t
 }
 
 set ::cmp::pending 0
@@ -330,7 +320,7 @@ set ::cmp::errors {}
 proc ::cmp::chain_body {args} {
     if {[catch {::cmp::chain {*}$args} msg]} {
         if {![string match *aborted $msg]} { lappend ::cmp::errors $msg }
-        ::cmp::jobs::abort
+        ::eflab::bench::abort
     }
     incr ::cmp::pending -1
     if {$::cmp::pending == 0} { set ::cmp::done 1 }
@@ -349,7 +339,7 @@ foreach vdd [lsort -real -decreasing $supplies] {
 }
 vwait ::cmp::done
 cd $root
-if {[info exists ::cmp::jobs::log]} {
+if {[llength $::cmp::jobs::log]} {
     wr [file join $out runs.tsv] "run\tseconds\n[join [lmap x $::cmp::jobs::log {join $x \t}] \n]\n"
 }
 if {[llength $::cmp::errors]} { die [join $::cmp::errors "; "] }
@@ -403,15 +393,24 @@ foreach corner $corners {
         }
     }
 }
+# EFLAB specification, §4.4: the table's figures again with the options tightened.
+set tk [dict create]
+foreach k [array names ::cmp::tight] {
+    lassign [split $k ,] which corner vk
+    dict set tk [expr {$which eq "eflab" ? $ecell : $kcell}],$corner,$vk $::cmp::tight($k)
+}
+if {[catch {cmp::accuracy $table $tk [cmp::spec 4.4.max_change_fraction]} a]} { die "accuracy: $a" }
+lassign $a accok accdet accrows
+set atxt "row\tfigure\tbase\ttightened\tchange_pct\tjudged_against\tverdict\n"
+foreach r $accrows { append atxt [join $r \t]\n }
+wr [file join $out accuracy.tsv] $atxt
+lappend notes "Accuracy (EFLAB specification §4.4), [expr {$accok ? "met" : "not met"}]: $accdet (build/compare/accuracy.tsv)."
 lappend notes "Netlists, decks and ngspice outputs of a run: build/compare/ (`make compare`)."
 dict set info notes $notes
 set rdet "every supply ($supplytext) at every corner ($cornertext) run for $ecell and $kcell ([llength $rows] rows in [file tail $tsv]); no swing: [expr {[llength $noswing] ? [join $noswing {; }] : {none}}]"
 dict set info row [list $row met $rdet]
 if {[catch {wr $report [cmp::report_md $table [list $ecell $kcell] $corners $supplies $info]} msg]} { die $msg }
-# §4.4's ten-fold tightening is run on the Liberty figures (bench/char/accuracy.tcl) and the CoC
-# rings, not on this table: the row sim.accuracy stays unmet for it.
-set acc "the kit comparison's figures ([file tail $tsv]) are not run again with the simulator options tightened ten-fold (EFLAB specification §4.4); a check by hand before the inverter's re-size tightened the slow corner's transient options on one FO4 run and two rings (changes of 0.02 % or less), and the kit cell's FO4 deck at 0.40 V stopped at the tighter setting"
-results [list [list $row met $rdet] [list $fig $fst $fdet] [list sim.accuracy unmet $acc]]
-puts "compare: wrote $tsv, $report, $results ([format %.0f $secs] s, $::cmp::jobs::runs ngspice runs, at most $::cmp::jobs::max at once)"
+results [list [list $row met $rdet] [list $fig $fst $fdet] [list sim.accuracy [expr {$accok ? "met" : "unmet"}] "kit comparison: $accdet"]]
+puts "compare: wrote $tsv, $report, $results ([format %.0f $secs] s, $::cmp::jobs::runs ngspice runs, at most $::eflab::bench::max_jobs at once)"
 puts "compare: $fig $fst: $fdet"
 exit 0

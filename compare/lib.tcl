@@ -1,7 +1,9 @@
 # EFLAB kit comparison (EFLAB specification, §6.3): deck writers for the FO4 and ring benches,
-# a strict parser of ngspice's control-mode output, the figures derived from the measures,
-# and the table writer/reader and markdown report writer.  Pure Tcl (tclsh); the driver is
-# compare/compare.tcl and the extraction is compare/extract.tcl (inside Magic).
+# the figures derived from the measures, and the table writer/reader and markdown report writer.
+# Pure Tcl (tclsh); the driver is compare/compare.tcl and the extraction is compare/extract.tcl
+# (inside Magic).  The number reader, the subcircuit-port reader, the instance writer, the deck
+# header, the strict parser of ngspice's output, the job runner, the simulator options per corner
+# and the resolution check are the bench library's (bench/lib/bench.tcl).
 #
 # Every proc that finds a problem raises a Tcl error whose message names it.
 
@@ -9,11 +11,19 @@ namespace eval ::cmp {
     variable here [file dirname [file normalize [info script]]]
     variable repo [file dirname $here]
 }
-# The per-corner simulator options (EFLAB specification, §4.4), shared with other benches.
-source [file join $::cmp::repo bench simopts.tcl]
+# The bench library: the per-corner simulator options (EFLAB specification, §4.4) and what the
+# benches share, used here under their own names (imported, not copied).
+source [file join $::cmp::repo bench lib bench.tcl]
+namespace eval ::eflab::bench { namespace export is_number number inst }
+namespace eval ::eflab::simopts { namespace export resolution_faults }
+namespace eval ::cmp {
+    namespace import ::eflab::bench::is_number ::eflab::bench::number ::eflab::bench::inst
+    namespace import ::eflab::simopts::resolution_faults
+}
+# The number of measure NAME in a parsed result; a failed or missing measure is an error.
+interp alias {} ::cmp::need {} ::eflab::bench::getv
 
 # A value of the EFLAB specification (template/spec.tcl).
-source [file join $::cmp::repo template spec.tcl]
 proc ::cmp::spec {key} { ::eflab::spec $key }
 
 namespace eval ::cmp {
@@ -22,7 +32,7 @@ namespace eval ::cmp {
     # (§4.2, 4.2.corners), the fan-out (§6.3, 6.3.fanout), the ring's stages (§9.1,
     # 9.1.ring_stages), the lab cell (§6.1, 6.1.labs) and its kit twin (§6.3, 6.3.kit_pairs), the
     # limits of the figure (§6.4(b)) and of the current check (§4.4).  Simulator options per
-    # corner: bench/simopts.tcl.  The project's choices:
+    # corner: bench/lib/simopts.tcl.  The project's choices:
     #  lab         the lab whose cell is compared; its .mag is labs/<lab>/<cell>.mag
     #  probe_h_start  half-period of the first probe run, which finds the delays (and the DC
     #                 levels); its edges last 1/1000 of the half-period
@@ -53,7 +63,7 @@ namespace eval ::cmp {
     #                 not reached crossing b by then fails the comparison
     #  ring_steps  largest time step of a ring run: the period estimate / ring_steps
     #  timeout_s   time limit of one Magic or ngspice run (a run cut off fails the comparison)
-    #  jobs        ngspice runs at once (one thread each)
+    #  ngspice runs at once: the bench library's job runner (at most 3, one thread each)
     variable settings [dict create \
         lab inv \
         probe_h_start 1e-3 probe_h_factor 100.0 probe_tries 5 probe_cover 20.0 \
@@ -61,7 +71,7 @@ namespace eval ::cmp {
         settle_v_frac 0.01 settle_i_frac 0.05 \
         ring_rise_a 3 ring_rise_b 11 ring_tstop_max 30.0 \
         ring_steps 3000.0 \
-        timeout_s 600 jobs 3]
+        timeout_s 600]
     # The specification's values, read once.
     set ecell [dict get [spec 6.1.labs] [dict get $settings lab]]
     dict set settings pair [list $ecell labs/[dict get $settings lab]/$ecell.mag [dict get [spec 6.3.kit_pairs] $ecell]]
@@ -91,36 +101,17 @@ namespace eval ::cmp {
 
 # ---------------------------------------------------------------- numbers
 
-proc ::cmp::is_number {s} {
-    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $s]
-}
-
-proc ::cmp::number {s what} {
-    if {![is_number $s]} { error "non-numeric value '$s' for $what" }
-    set v [expr {double($s)}]
-    if {$v != $v || abs($v) > 1e300} { error "non-finite value '$s' for $what" }
-    return $v
-}
-
 proc ::cmp::g {x} { return [format %.6g $x] }
 # Times in a deck: ten digits, so that edges and measure points computed from h line up.
 proc ::cmp::gt {x} { return [format %.10g $x] }
 
 # ---------------------------------------------------------------- netlist
 
-# The port list of ".subckt CELL ..." in TEXT (continuation lines joined).  Errors when the
+# The port list of ".subckt CELL ..." in TEXT (the bench library's reader): an error when the
 # subckt is absent or its ports are not exactly the inverter's ports.
 proc ::cmp::subckt_ports {text cell} {
     variable ports
-    set text [regsub -all {\n\+} $text " "]
-    if {![regexp -line -nocase "^\\.subckt\\s+[string map {. \\.} $cell]\\s+(.*)\$" $text -> plist]} {
-        error "netlist has no .subckt $cell"
-    }
-    set plist [regexp -all -inline {\S+} $plist]
-    if {[lsort $plist] ne [lsort $ports]} {
-        error ".subckt $cell has ports {$plist}, expected the set {$ports}"
-    }
-    return $plist
+    ::eflab::bench::subckt_ports $text $cell $ports
 }
 
 # Devices of the extracted netlist: sorted list of "model w=.. l=.." (one per transistor).
@@ -178,26 +169,11 @@ proc ::cmp::normalize_netlist {text cell} {
     return $out
 }
 
-# One instance line; CONN maps port name -> node.
-proc ::cmp::inst {name cell ports conn} {
-    set l $name
-    foreach p $ports {
-        if {![dict exists $conn $p]} { error "instance $name: port $p not connected" }
-        lappend l [dict get $conn $p]
-    }
-    lappend l $cell
-    return [join $l " "]
-}
-
+# The first lines of a deck (the bench library's header): title, model library section,
+# temperature, options, no initial-solution printout, the netlist.
 proc ::cmp::header {title cfg} {
-    set l {}
-    lappend l "* $title"
-    lappend l ".lib [dict get $cfg lib] [dict get $cfg process]"
-    lappend l ".temp [dict get $cfg temp]"
-    lappend l ".options [dict get $cfg options]"
-    lappend l ".options noinit noacct"
-    lappend l ".include [dict get $cfg netlist]"
-    return $l
+    ::eflab::bench::header [dict create title $title lib [dict get $cfg lib] model [dict get $cfg process] \
+        temp [dict get $cfg temp] options [dict get $cfg options] more {{noinit noacct}} include [list [dict get $cfg netlist]]]
 }
 
 # ---------------------------------------------------------------- FO4 deck
@@ -236,7 +212,7 @@ proc ::cmp::fo4_deck {cfg} {
         lappend l [inst xl$k $cell $ports [dict merge $sup [list A y Y o$k]]]
     }
     lappend l [inst xlk $cell $ports {A in Y ylk VGND glk VNB glk VPWR vlk VPB vlk}]
-    lappend l ".control" "set numdgt=10" "echo cmp-begin"
+    lappend l ".control" "set numdgt=10" "echo $::eflab::bench::begin"
     set expect {}
     if {[dict get $cfg dc]} {
         lappend l [dict get $cfg dc_option] "dc vin 0 [g $vdd] [g $vdd]"
@@ -266,7 +242,7 @@ proc ::cmp::fo4_deck {cfg} {
         }
         lappend expect q sy2 si2 sy3 si3 sy4 si4
     }
-    lappend l "echo cmp-end" ".endc" ".end"
+    lappend l "echo $::eflab::bench::end" ".endc" ".end"
     return [list [join $l \n]\n $expect]
 }
 
@@ -299,7 +275,7 @@ proc ::cmp::ring_deck {cfg} {
     }
     lappend l ".ic [join $ic { }]"
     set tstop [dict get $cfg tstop]
-    lappend l ".control" "set numdgt=10" "echo cmp-begin"
+    lappend l ".control" "set numdgt=10" "echo $::eflab::bench::begin"
     lappend l "tran [gt [dict get $cfg tstep]] [gt $tstop]"
     lappend l "meas tran ta when v(r0)=$vh rise=[dict get $cfg rise_a]"
     lappend l "meas tran tb when v(r0)=$vh rise=[dict get $cfg rise_b]"
@@ -307,112 +283,18 @@ proc ::cmp::ring_deck {cfg} {
     lappend l "meas tran rmax max v(r0) from=\$&ta to=\$&tb"
     lappend l "meas tran rmin min v(r0) from=\$&ta to=\$&tb"
     # quit: without it ngspice evaluates the netlist's measure once more after the block
-    lappend l "echo cmp-end" "quit" ".endc" ".end"
+    lappend l "echo $::eflab::bench::end" "quit" ".endc" ".end"
     return [list [join $l \n]\n {ta tb qr rmax rmin}]
 }
 
 # ---------------------------------------------------------------- parser
 
-# Lines ngspice 45 prints in a control-mode batch run that carry no result and no fault.
-proc ::cmp::benign_line {line} {
-    foreach re {
-        {^\s*$}
-        {^Note: Compatibility modes selected:[ a-z]*$}
-        {(?i)^circuit: \* eflab compare }
-        {^option SCALE: Scale is set to [-+0-9.eE]+ for instance and model parameters$}
-        {^Doing analysis at TEMP = [-0-9.]+ and TNOM = [-0-9.]+$}
-        {^Using SPARSE [0-9.]+ as Direct Linear Solver$}
-        {^\s*Reference value\s*:\s*[-+0-9.eE]+\s*$}
-        {^No\. of Data Rows\s*:\s*[0-9]+\s*$}
-        {^Note: Simulation executed from \.control section\s*$}
-        {^Note: Starting dynamic gmin stepping$}
-        {^Note: Starting true gmin stepping$}
-        {^Note: Starting source stepping$}
-        {^Note: Transient op started$}
-        {^Note: Autostop after [-+0-9.eE]+ s, all measurement conditions are fulfilled\.$}
-        {^\s*Measurements for Transient Analysis\s*$}
-        {^ngspice-[0-9]+ done$}
-        {^cmp-begin$}
-    } {
-        if {[regexp $re $line]} { return 1 }
-    }
-    return 0
-}
-
-# Parse the output TEXT of a deck.  Returns a dict name -> number, or name -> "failed" for a
-# measure ngspice reported as failed (the caller decides; see ::cmp::need).  Errors on: a
-# missing begin or end marker, an error/warning line that is not a failed measure or the
-# gmin/source-stepping fallback that ended in "Transient op finished successfully", any
-# unparsed line, a non-numeric value, a repeated name, and any name of EXPECT not reported.
+# Parse the output TEXT of a deck with the bench library's strict parser in the comparison's
+# dialect: a measure ngspice reports as failed is returned as "failed" (the caller judges it:
+# ::cmp::need refuses it, a cell without swing has no crossing), and the transient-op fall-back
+# after failed op-point stepping counts as a completed method.  Errors name the fault.
 proc ::cmp::parse {text expect} {
-    set out [dict create]
-    set began 0; set ended 0; set stepping 0; set rhs 0
-    set n 0
-    # ngspice ends progress lines with a carriage return only.
-    foreach line [split [string map {\r \n} $text] \n] {
-        incr n
-        if {$ended} {
-            if {[benign_line $line]} continue
-            error "ngspice output line $n after the end marker: $line"
-        }
-        if {$line eq "cmp-begin"} { set began 1; continue }
-        if {$line eq "cmp-end"} {
-            if {!$began} { error "ngspice output: end marker without begin marker" }
-            if {$stepping} { error "ngspice output: op-point stepping failed and the transient op did not finish" }
-            set ended 1; continue
-        }
-        if {[regexp {^Warning: (Dynamic gmin|True gmin|source) stepping failed$} $line]} {
-            set stepping 1; continue
-        }
-        if {$line eq "Note: Transient op finished successfully"} {
-            if {!$stepping} { error "ngspice output line $n: transient op without a stepping failure" }
-            set stepping 0; continue
-        }
-        if {[regexp {^Error: measure\s+(\S+)\s} $line -> name]} {
-            dict set out [string tolower $name] failed; continue
-        }
-        if {[regexp {^\s*\.?meas\s+\S+\s+(\S+)\s.*\sfailed!\s*$} $line -> name]} {
-            dict set out [string tolower $name] failed; continue
-        }
-        # A measure whose from= or to= names a failed measure ($&name): ngspice says so in two
-        # lines before its own failure; accepted only when that measure has failed.
-        if {[regexp {^Error: &(\w+): no such variable\.$} $line -> name]} {
-            set name [string tolower $name]
-            if {!([dict exists $out $name] && [dict get $out $name] eq "failed")} {
-                error "ngspice output line $n: $line (measure $name did not fail)"
-            }
-            set rhs 1; continue
-        }
-        if {$line eq {Error: RHS "" invalid} && $rhs} { set rhs 0; continue }
-        if {[benign_line $line]} continue
-        if {[regexp -nocase {\m(error|fatal|fail|failed|abort|aborted|singular|warning|cannot|can't|could not|not found|unknown|too small|no convergence|timestep)\M} $line]} {
-            error "ngspice reported a fault at line $n: $line"
-        }
-        if {[regexp {^(\w+)\s+=\s+(\S+)(\s+(targ|from|at)=\s*\S+(\s+(trig|to)=\s*\S+)?)?\s*$} $line -> name val]} {
-            set name [string tolower $name]
-            if {[dict exists $out $name] && [dict get $out $name] ne "failed"} {
-                error "ngspice output line $n: $name reported twice"
-            }
-            if {[dict exists $out $name]} continue
-            dict set out $name [number $val "$name (line $n)"]
-            continue
-        }
-        error "unparsed ngspice output line $n: $line"
-    }
-    if {!$began} { error "ngspice output has no begin marker (deck not run)" }
-    if {!$ended} { error "ngspice output has no end marker (run cut short)" }
-    foreach e $expect {
-        if {![dict exists $out $e]} { error "ngspice output lacks measure $e" }
-    }
-    return $out
-}
-
-# The number of measure NAME in parsed dict M; a failed or missing measure is an error.
-proc ::cmp::need {m name} {
-    if {![dict exists $m $name]} { error "measure $name missing" }
-    set v [dict get $m $name]
-    if {$v eq "failed"} { error "measure $name failed" }
-    return $v
+    ::eflab::bench::parse $text $expect -failed mark -tranop accept
 }
 
 # ---------------------------------------------------------------- figures
@@ -527,33 +409,8 @@ proc ::cmp::delays_agree {old new rel} {
 
 # ---------------------------------------------------------------- simulator resolution
 
-# EFLAB specification, §4.4: every current that a reported figure rests on must be at least
-# FACTOR (4.4.abstol_below_current, 100) x the abstol of the analysis that gave it, and
-# gmin x VDD (the current gmin adds across a junction at VDD) at most 1/FACTOR of it.
-# CURRENTS: list of {figure current_name value_A analysis}; ABSTOL, GMIN: dicts analysis ->
-# abstol (A), gmin (S).  A value that is not a number, or an analysis without an abstol or a
-# gmin, cannot be judged and is a fault.  Returns the list of faults, each naming the figure
-# and the current (empty: every one resolved).
-proc ::cmp::resolution_faults {what currents abstol gmin vdd factor} {
-    set faults {}
-    foreach c $currents {
-        lassign $c fig name i an
-        if {![is_number $i]} { lappend faults "$what: $fig rests on $name, which is not a number ('$i')"; continue }
-        if {![dict exists $abstol $an] || ![dict exists $gmin $an]} {
-            lappend faults "$what: $fig rests on $name from analysis '$an', which has no abstol or gmin"; continue
-        }
-        set ab [dict get $abstol $an]; set gm [dict get $gmin $an]
-        set a [expr {abs(double($i))}]
-        if {$a < $factor * $ab} {
-            lappend faults [format "%s: %s rests on %s = %.4g A, below %g x abstol (%g A, %s) (EFLAB specification §4.4)" \
-                $what $fig $name $a $factor $ab $an]
-        } elseif {$gm * $vdd > $a / $factor} {
-            lappend faults [format "%s: %s rests on %s = %.4g A, less than %g x gmin x VDD (%g S x %g V, %s) (EFLAB specification §4.4)" \
-                $what $fig $name $a $factor $gm $vdd $an]
-        }
-    }
-    return $faults
-}
+# EFLAB specification, §4.4: the resolution check is the bench library's
+# (::eflab::simopts::resolution_faults, imported as ::cmp::resolution_faults).
 
 # The currents that the figures of one table row rest on, as {figure current_name value analysis}:
 # the leakage figures on the leakage copy's DC supply currents; the energies on the DUT's DC
@@ -586,6 +443,57 @@ proc ::cmp::smallest_current {currents abstol} {
     }
     if {![llength $best]} { error "no current to compare" }
     return $best
+}
+
+# ---------------------------------------------------------------- accuracy (§4.4)
+
+# The figures of the table that the accuracy test re-runs (compare.tcl, ::cmp::tight_row).
+variable ::cmp::accuracy_columns {leak_in0_w leak_in1_w tplh_s tphl_s e_cycle_j e_dyn_j ring_f_hz ring_e_cycle_j}
+
+# EFLAB specification, §4.4 on the comparison's table: ROWS (dict key -> row, as read_tsv) with
+# the same figures TIGHT (dict key -> dict column -> value, from the runs with the options
+# tightened; or a dict with "error" for a row whose tightened runs could not be made).  Each figure
+# is judged by ::eflab::simopts::judge against LIMIT, its table being its column at its corner
+# (every cell and supply).  Returns {ok detail rows}: ok 1 when every figure of every row was
+# re-run and moved by at most the limit; detail names the worst change (or what failed); rows
+# lists {key column base tightened change_pct judged_against verdict}.
+proc ::cmp::accuracy {rows tight limit} {
+    variable accuracy_columns
+    set out {}; set bad {}
+    set worst ""; set wch -1
+    # the largest |value| of each column at each corner
+    set cmax [dict create]
+    dict for {key r} $rows {
+        foreach c $accuracy_columns {
+            set v [dict get $r $c]
+            if {![is_number $v]} continue
+            set k [dict get $r corner],$c
+            if {![dict exists $cmax $k] || abs($v) > [dict get $cmax $k]} { dict set cmax $k [expr {abs($v)}] }
+        }
+    }
+    dict for {key r} $rows {
+        if {![dict exists $tight $key]} { lappend bad "$key: no run with tightened options"; continue }
+        set t [dict get $tight $key]
+        if {[dict exists $t error]} { lappend bad "$key: the run with tightened options could not be made: [dict get $t error]"; continue }
+        foreach c $accuracy_columns {
+            set b [dict get $r $c]
+            if {$b eq "noswing"} {
+                if {[dict exists $t $c]} { lappend bad "$key: $c has no swing but a tightened value" }
+                continue
+            }
+            if {![dict exists $t $c]} { lappend bad "$key: no tightened $c"; continue }
+            set tv [dict get $t $c]
+            lassign [::eflab::simopts::judge $b $tv $limit [dict get $cmax [dict get $r corner],$c]] ok ch ref
+            set against [expr {$ref eq "table" ? "the column's largest |value| at the corner" : "itself"}]
+            lappend out [list $key $c $b $tv [format %.4f [expr {100.0 * $ch}]] $against [expr {$ok ? "ok" : "MOVED"}]]
+            if {$ch > $wch} { set wch $ch; set worst "$key $c: $b -> $tv ([format %.3f [expr {100.0 * $ch}]] % of $against)" }
+            if {!$ok} { lappend bad "$key $c moved [format %.3f [expr {100.0 * $ch}]] % of $against ($b -> $tv), more than [expr {100.0 * $limit}] %" }
+        }
+    }
+    if {![llength $out] && ![llength $bad]} { lappend bad "no figure was re-run" }
+    set n [llength $out]
+    if {[llength $bad]} { return [list 0 "[join $bad {; }]" $out] }
+    list 1 "$n figures of the table ([join $accuracy_columns {, }]) re-run with gmin, abstol, chgtol and vntol of both analyses tightened [spec 4.4.tightening_factor]-fold: worst change $worst, limit [expr {100.0 * $limit}] % (EFLAB specification §4.4)" $out
 }
 
 # ---------------------------------------------------------------- figure §6.4(b)
@@ -741,7 +649,7 @@ proc ::cmp::report_md {rows cells corners supplies info} {
     append s "Command: `make compare`\n\ncommit: [::cmp::commit]\n\n"
     append s "[dict get $info extraction]\n\n[dict get $info bench]\n\n"
     set f [dict get $settings current_factor]
-    append s "Simulator options per corner (bench/simopts.tcl; EFLAB specification §4.4): the DC sweep (leakage, DC levels and DC currents) runs with the dc set, "
+    append s "Simulator options per corner (bench/lib/simopts.tcl; EFLAB specification §4.4): the DC sweep (leakage, DC levels and DC currents) runs with the dc set, "
     append s "the transients with the tran set (a smaller abstol stopped transients at an input edge). The run checks that every current a figure of the table rests on "
     append s "(the leakage copy's DC supply current at each input state; the FO4 DUT's DC supply currents, on which the energies' settling check and DC part rest, "
     append s "and its mean supply current over the integrated cycle; the ring's mean supply current over the counted periods) is at least $f x the abstol of its analysis "

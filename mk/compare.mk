@@ -1,6 +1,6 @@
 # Kit comparison of the inverter (EFLAB specification, §6.3): eflab__inv_1 against its kit twin at
 # every supply of §4.1 and every corner of §4.2 (read from the specification's values), with the
-# simulator options of each corner from bench/simopts.tcl (§4.4) and the figure of §6.4(b).
+# simulator options of each corner from bench/lib/simopts.tcl (§4.4) and the figure of §6.4(b).
 # Extracts both cells with Magic and runs the ngspice benches (compare/compare.tcl), at most 3
 # ngspice runs at once, one thread each; a full run took about 4 to 5 minutes on the project's
 # machine while it was shared with other work.

@@ -1,13 +1,14 @@
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 # Tests of the kit comparison of the inverter (EFLAB specification, §6.3; every supply of §4.1 at
 # every corner of §4.2; the figure of §6.4(b); the simulator resolution of §4.4):
-# compare/lib.tcl and bench/simopts.tcl procs on small inputs (tests/cases/compare/: ngspice
+# compare/lib.tcl procs on small inputs (tests/cases/compare/: ngspice
 # outputs of the bench's own runs and variants of them made by hand, and tables), Magic runs of
 # compare/extract.tcl with a kit cell the kit lacks, fast fault runs of compare/compare.tcl (two
 # with a patched copy: a measure that cannot find its crossing, and options that do not resolve
 # a leakage current; each stops at its first failed run), and the outputs of this run's
 # `make compare` (build/compare/; the tests do not run it again) checked against the committed
-# reports/compare.md.
+# reports/compare.md.  The bench library's procs (simulator options, parser, resolution check) are
+# tested in tests/test_benchlib.tcl; here in the comparison's use.
 
 set ::cmp_dir  [file join $::eflab::test::root compare]
 set ::cmp_case [file join $::eflab::test::cases compare]
@@ -37,13 +38,13 @@ proc run_driver {script envpairs} {
     }
     return $r
 }
-# A copy of the comparison's sources in D/tree (compare/, bench/simopts.tcl, the lab's .mag) with
-# D/shared standing for ../shared; returns the tree's compare folder.
+# A copy of the comparison's sources in D/tree (compare/, the bench library bench/lib/, the lab's
+# .mag) with D/shared standing for ../shared; returns the tree's compare folder.
 proc copy_tree {d} {
     set src [file join $d tree compare]
-    file mkdir $src [file join $d tree bench] [file join $d tree labs inv] [file join $d tree template]
+    file mkdir $src [file join $d tree bench lib] [file join $d tree labs inv] [file join $d tree template]
     foreach f {compare.tcl extract.tcl lib.tcl} { file copy [file join $::cmp_dir $f] $src }
-    file copy [file join $::eflab::test::root bench simopts.tcl] [file join $d tree bench]
+    foreach f [glob -directory [file join $::eflab::test::root bench lib] *.tcl] { file copy $f [file join $d tree bench lib] }
     file copy [file join $::eflab::test::root template spec.tcl] [file join $d tree template]
     file copy [file join $::eflab::test::root [lindex [dict get $::cmp::settings pair] 1]] [file join $d tree labs inv]
     file link -symbolic [file join $d shared] $::eflab::test::shared
@@ -69,7 +70,7 @@ test compare.eflab__inv_1/settings-match-spec {supplies, design supply, corners,
     lappend r [expr {[dict get $s current_factor] == [::eflab::test::spec 4.4.abstol_below_current]}]
 } -result {1 1 1 1 1 1 1 1 1 1 1}
 
-# ------------------------------------------------------------ simulator options (bench/simopts.tcl)
+# ------------------------------------------------------------ simulator options (bench/lib/simopts.tcl)
 
 test compare.eflab__inv_1/simopts-every-corner {options for every corner of the specification, both analyses; gmin at most the specification's limit and gmin x the largest supply at most the analysis's abstol} -body {
     set r {}
@@ -83,14 +84,6 @@ test compare.eflab__inv_1/simopts-every-corner {options for every corner of the 
     }
     list [lsort [::eflab::simopts::corners]] [lsort [dict keys [::eflab::test::spec 4.2.corners]]] $r
 } -result {{fast slow typical} {fast slow typical} {1 1 1 1 1 1 1 1 1}}
-test compare.eflab__inv_1/simopts-strings {option string and control line of a corner} -body {
-    list [::eflab::simopts::options slow dc] [::eflab::simopts::options slow tran] [::eflab::simopts::option_line slow dc] \
-         [::eflab::simopts::abstol slow dc] [::eflab::simopts::gmin slow tran]
-} -result {{gmin=1e-24 abstol=1e-23 chgtol=1e-20 reltol=1e-4 vntol=1e-7 method=gear} {gmin=1e-20 abstol=1e-19 chgtol=1e-20 reltol=1e-4 vntol=1e-7 method=gear} {option gmin=1e-24 abstol=1e-23} 1e-23 1e-20}
-test compare.eflab__inv_1/simopts-unknown-fails {an unknown corner or analysis is an error, not a default} -body {
-    list [catch {::eflab::simopts::options nokit dc} m1] $m1 [catch {::eflab::simopts::abstol slow ac} m2] $m2
-} -result {1 {simulator options: no corner 'nokit' (known: typical, slow, fast)} 1 {simulator options: no analysis 'ac' (known: dc, tran)}}
-
 # ------------------------------------------------------------ netlist
 
 test compare.eflab__inv_1/probe-short-limits {a probe is too short when a delay measure failed or the half-period is below 20 x the larger delay (either edge); not for a cell with no swing} -body {
@@ -221,10 +214,10 @@ foreach {name msg} {
     garbled-line.out  {unparsed ngspice output line*}
     truncated.out     {*no end marker*}
     no-begin.out      {*begin marker*}
-    missing-value.out {ngspice output lacks measure q}
-    nan.out           {non-numeric value 'nan'*}
+    missing-value.out {ngspice printed no value for q}
+    nan.out           {ngspice reported a fault at line *nan}
     error.out         {ngspice reported a fault*no such vector*}
-    duplicate.out     {*sy2 reported twice}
+    duplicate.out     {*sy2 printed twice}
 } {
     test compare.eflab__inv_1/parse-refuses-$name "a garbled or incomplete output ($name) fails the parser" -body {
         cmp::parse [case $name] [final_expect]
@@ -335,6 +328,68 @@ test compare.eflab__inv_1/resolution-nearest-both-orders {the current reported n
         lassign $l i x of; list $i [format %.4g $x] $of
     }
 } -result {{5e-18 50 {ring: b (tran)}} {5e-18 50 {ring: b (tran)}}}
+
+# ------------------------------------------------------------ accuracy (§4.4): the tightened runs
+
+# Two rows at the slow corner (a cell with swing, one without) and the tightened figures of each,
+# each the row's value times the factor given (1.0 unless named).
+proc acc_rows {} {
+    set a [dict create cell e corner slow vdd_v 0.20 leak_in0_w 1e-17 leak_in1_w 2e-17 tplh_s 1e-3 tphl_s 2e-3 \
+        e_cycle_j 1e-15 e_dyn_j 1e-18 ring_f_hz 10.0 ring_e_cycle_j 2e-15]
+    set b [dict create cell k corner slow vdd_v 0.20 leak_in0_w 3e-18 leak_in1_w 4e-21 tplh_s noswing tphl_s noswing \
+        e_cycle_j noswing e_dyn_j noswing ring_f_hz noswing ring_e_cycle_j noswing]
+    dict create e,slow,0.20 $a k,slow,0.20 $b
+}
+proc acc_tight {rows args} {
+    set t [dict create]
+    dict for {key r} $rows {
+        dict for {c v} $r {
+            if {$c ni $::cmp::accuracy_columns || $v eq "noswing"} continue
+            set f [expr {[dict exists $args $key,$c] ? [dict get $args $key,$c] : 1.0}]
+            dict set t $key $c [expr {$v * $f}]
+        }
+    }
+    return $t
+}
+test sim.accuracy/compare-all-within {every figure of the table re-run, none moved: met; figures without swing are not re-run} -body {
+    set rows [acc_rows]
+    lassign [cmp::accuracy $rows [acc_tight $rows] 0.01] ok det out
+    list $ok [llength $out] [string match "10 figures of the table (leak_in0_w, *) re-run with gmin, abstol, chgtol and vntol of both analyses tightened 10-fold: worst change *" $det]
+} -result {1 10 1}
+foreach {name key f want} {
+    delay-up-inside   e,slow,0.20,tphl_s 1.0099 1   delay-up-past   e,slow,0.20,tphl_s 1.0101 0
+    ring-down-inside  e,slow,0.20,ring_f_hz 0.9901 1  ring-down-past  e,slow,0.20,ring_f_hz 0.9899 0
+    leak-up-past      k,slow,0.20,leak_in0_w 1.0101 0
+} {
+    test sim.accuracy/compare-$name "a tightened $key of x $f: [expr {$want ? "met" : "unmet, naming it"}]" -body {
+        set rows [acc_rows]
+        lassign [cmp::accuracy $rows [acc_tight $rows $key $f] 0.01] ok det
+        list $ok [expr {$want || [string match "*[join [lrange [split $key ,] 0 2] ,] [lindex [split $key ,] 3] moved *" $det]}]
+    } -result [list $want 1]
+}
+test sim.accuracy/compare-near-zero-against-the-column {a figure at most 1 % of its column's largest value at the corner (leak_in1_w 4e-21 against 2e-17) is judged against 1 % of that value: moved 100 % of itself, met; moved 1.01 % of the column's largest, unmet} -body {
+    set rows [acc_rows]
+    lassign [cmp::accuracy $rows [acc_tight $rows k,slow,0.20,leak_in1_w 2.0] 0.01] ok1
+    lassign [cmp::accuracy $rows [dict set t [acc_tight $rows] k,slow,0.20 leak_in1_w [expr {4e-21 + 0.0101 * 2e-17}]] 0.01] ok2
+    list $ok1 $ok2
+} -result {1 0}
+test sim.accuracy/compare-missing-or-failed-run {a row whose tightened runs could not be made, or that lacks a figure, is unmet, naming it; no table at all is unmet} -body {
+    set rows [acc_rows]
+    set t [acc_tight $rows]
+    lassign [cmp::accuracy $rows [dict set t k,slow,0.20 [dict create error "Timestep too small"]] 0.01] ok1 d1
+    set t [acc_tight $rows]
+    lassign [cmp::accuracy $rows [dict unset t e,slow,0.20 leak_in0_w] 0.01] ok2 d2
+    lassign [cmp::accuracy $rows [dict create] 0.01] ok3 d3
+    lassign [cmp::accuracy [dict create] [dict create] 0.01] ok4 d4
+    list $ok1 [string match "*k,slow,0.20: the run with tightened options could not be made: Timestep too small*" $d1] \
+         $ok2 [string match "*e,slow,0.20: no tightened leak_in0_w*" $d2] $ok3 $ok4 $d4
+} -result {0 1 0 1 0 0 {no figure was re-run}}
+test sim.accuracy/compare-worst-both-orders {the worst change is named whichever row holds it} -body {
+    set rows [acc_rows]
+    lassign [cmp::accuracy $rows [acc_tight $rows e,slow,0.20,tplh_s 1.005 k,slow,0.20,leak_in0_w 1.002] 0.01] ok1 d1
+    lassign [cmp::accuracy $rows [acc_tight $rows e,slow,0.20,tplh_s 1.002 k,slow,0.20,leak_in0_w 1.005] 0.01] ok2 d2
+    list [string match "*worst change e,slow,0.20 tplh_s: *" $d1] [string match "*worst change k,slow,0.20 leak_in0_w: *" $d2]
+} -result {1 1}
 
 # ------------------------------------------------------------ figure §6.4(b)
 
@@ -500,10 +555,10 @@ test compare.eflab__inv_1/driver-failed-measure-fails {a deck whose tpHL trigger
     list $rc [regexp {probe runs up to a half-period of \S+ s did not cover 20.0 x the delays \(tpLH \S+, tpHL failed\)} $out] [file exists [file join $d c.md]] \
          [regexp {^compare.eflab__inv_1\tunmet\tcompare failed: .*did not cover .*tpHL failed} [::eflab::test::readfile [file join $d build results compare.tsv]]]
 } -result {1 1 0 1}
-test compare.eflab__inv_1/driver-unresolved-current-fails {options whose abstol does not resolve a leakage current (the slow corner's DC abstol raised to 1e-17 A in a copy of bench/simopts.tcl) fail the comparison, naming the figure and the current} -body {
+test compare.eflab__inv_1/driver-unresolved-current-fails {options whose abstol does not resolve a leakage current (the slow corner's DC abstol raised to 1e-17 A in a copy of bench/lib/simopts.tcl) fail the comparison, naming the figure and the current} -body {
     set d [::eflab::test::scratch compare/unresolved]
     set src [copy_tree $d]
-    set f [file join $d tree bench simopts.tcl]
+    set f [file join $d tree bench lib simopts.tcl]
     set t [::eflab::test::readfile $f]
     if {![regsub {(\n\s*slow\s+\{dc \{abstol )1e-23 } $t {\11e-17 } u]} { error "simopts.tcl copy not changed" }
     ::eflab::test::writefile $f $u
@@ -517,12 +572,12 @@ test compare.eflab__inv_1/driver-unresolved-current-fails {options whose abstol 
 # A report without its "commit:" line (the one line that differs between the tree that made the
 # committed report and the tree that runs the test).
 proc no_commit_line {s} { regsub -all -line {^commit: .*$} $s {} }
-test compare.eflab__inv_1/run-matches-report {this run's make compare: the table of both cells at every supply and corner, the row met, the figure judged, the report equal to reports/compare.md} -body {
+test compare.eflab__inv_1/run-matches-report {this run's make compare: the table of both cells at every supply and corner, the row met, the figure judged, every figure re-run with the options tightened and within the limit of §4.4 (sim.accuracy met), the report equal to reports/compare.md} -body {
     set t [cmp::read_tsv [::eflab::test::readfile [file join $::cmp_build compare.tsv]] $::cmp_cells $::cmp_corners $::cmp_supplies]
     set res [split [string trim [::eflab::test::readfile [file join $::eflab::test::build results compare.tsv]]] \n]
     set committed [file join $::eflab::test::root reports compare.md]
     list [dict size $t] [llength $res] [regexp {^compare.eflab__inv_1\tmet\tevery supply \(0.20, 0.40, 0.60 V\) at every corner } [lindex $res 0]] \
-         [regexp {^sim.accuracy\tunmet\tthe kit comparison's figures \(compare.tsv\) are not run again } [lindex $res 2]] \
+         [regexp {^sim.accuracy\tmet\tkit comparison: \d+ figures of the table \(leak_in0_w, .*\) re-run with gmin, abstol, chgtol and vntol of both analyses tightened 10-fold: worst change .* limit 1.0 % \(EFLAB specification §4.4\)$} [lindex $res 2]] \
          [regexp {^figure.edp.eflab__inv_1\t(met|unmet)\teflab__inv_1 against sky130_fd_sc_hd__inv_1 at 0.20 V, typical corner: EDP ratio [0-9.e+-]+ \(limit 0.01;.* area ratio [0-9.]+ \(limit 2:} [lindex $res 1]] \
          [expr {[file exists $committed] && [no_commit_line [::eflab::test::readfile $committed]] eq [no_commit_line [::eflab::test::readfile [file join $::cmp_build compare.md]]]}]
 } -result {18 3 1 1 1 1}
