@@ -16,6 +16,14 @@
 #                     volts; the margin_pct_vdd column must agree with it), and the block's
 #                     slow-corner simulation (sim_<ss corner>.txt of -block) has status PASS
 #                     (oscillates with full swing).  Met only when both hold.
+#   sim.accuracy      EFLAB specification §4.4 on these rings: each sim file read (the block's at the
+#                     typical and the slow corner, the kit's) gives the frequency and energy per
+#                     cycle of its last run again with the options tightened (block/sim.tcl:
+#                     tight_freq_hz, tight_energy_per_cycle_j); each must lie within
+#                     4.4.max_change_fraction of the run's (::eflab::simopts::judge).  A sim file
+#                     that passed without them, or with tight_error, cannot be judged: could not
+#                     run.  A simulation that failed (status FAIL, a computed miss of its own row)
+#                     leaves nothing to re-run: unmet, saying so.
 # Limits and names come from the specification's values (../shared/spec/eflab-spec.tcl) and the
 # block's corners (block/config.tcl).  A missing, empty or garbled input file, a missing key or
 # column, or an unparsed line makes the row unmet with "could not run: ..." and the script exit 1.
@@ -24,6 +32,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here config.tcl]
 source [file join [file dirname $here] template spec.tcl]
+source [file join [file dirname $here] bench lib bench.tcl]
 namespace eval eflab::fig {}
 
 proc eflab::fig::readfile {f} {
@@ -157,6 +166,38 @@ proc eflab::fig::slow {funcf simf corner vdd frac} {
     list [expr {[llength $bad] || $blockfail ? "unmet" : "met"}] "$fdet; $sdet"
 }
 
+# sim.accuracy from ring simulations: FILES a list of {what file}; LIMIT 4.4.max_change_fraction.
+# Each file must hold a passed simulation with freq_hz and energy_per_cycle_j and their tightened
+# values; each pair is judged by ::eflab::simopts::judge.  Returns {met|unmet detail}, the detail
+# naming the largest change; error when a file cannot be judged.
+proc eflab::fig::accuracy {files limit} {
+    set worst -1; set wdet ""; set bad {}; set all {}; set failed {}
+    foreach wf $files {
+        lassign $wf what f
+        set d [read_sim $f]
+        if {[dict get $d status] ne "PASS"} { lappend failed "$what: simulation status FAIL, nothing to re-run"; continue }
+        if {[dict exists $d tight_error]} { error "$what ($f): the run with tightened options failed: [dict get $d tight_error]" }
+        if {[dict exists $d energy_error]} { error "$what ($f): no energy per cycle: [dict get $d energy_error]" }
+        foreach k {freq_hz energy_per_cycle_j} {
+            foreach kk [list $k tight_$k] {
+                if {![dict exists $d $kk]} { error "$what ($f): no $kk" }
+                if {![::eflab::bench::is_number [dict get $d $kk]]} { error "$what ($f): $kk '[dict get $d $kk]' is not a number" }
+            }
+            lassign [::eflab::simopts::judge [dict get $d $k] [dict get $d tight_$k] $limit] ok ch
+            set one [format "%s %s %.6g -> %.6g (%.3f %%)" $what $k [dict get $d $k] [dict get $d tight_$k] [expr {100.0 * $ch}]]
+            lappend all $one
+            if {$ch > $worst} { set worst $ch; set wdet $one }
+            if {!$ok} { lappend bad $one }
+        }
+    }
+    if {![llength $all] && ![llength $failed]} { error "no ring simulation to judge" }
+    if {![llength $all]} { return [list unmet "not judged: [join $failed {; }]"] }
+    set det "ring frequency and energy per cycle with gmin, abstol, chgtol and vntol tightened [::eflab::spec 4.4.tightening_factor]-fold (EFLAB specification §4.4): largest change $wdet, limit [expr {100.0 * $limit}] %; [join $all {; }]"
+    if {[llength $bad]} { return [list unmet "moved more than [expr {100.0 * $limit}] %: [join $bad {; }]; $det"] }
+    if {[llength $failed]} { return [list unmet "not judged: [join $failed {; }]; $det"] }
+    list met $det
+}
+
 proc eflab::fig::main {argv} {
     global root env
     set build [expr {[info exists env(EFLAB_BUILD)] && $env(EFLAB_BUILD) ne "" ? [file normalize $env(EFLAB_BUILD)] : [file join $root build]}]
@@ -187,7 +228,7 @@ proc eflab::fig::main {argv} {
             if {$name($which) eq ""} { error "no $which corner ([dict get $corners $which]) in block/config.tcl" }
         }
     } err]} {
-        foreach row [list figure.inv-ring figure.slow.$ecell] { lappend results [list $row unmet "could not run: $err"] }
+        foreach row [list figure.inv-ring figure.slow.$ecell sim.accuracy] { lappend results [list $row unmet "could not run: $err"] }
         set failed 1
     } else {
         if {[dict get $o -func] eq ""} { dict set o -func [file join $build func $ecell func.tsv] }
@@ -201,8 +242,13 @@ proc eflab::fig::main {argv} {
             set r [list unmet "could not run: $r"]; set failed 1
         }
         lappend results [list figure.slow.$ecell {*}$r]
-        # §4.4's ten-fold tightening is not run on the rings behind figure.inv-ring.
-        lappend results [list sim.accuracy unmet "the routed ring's and the kit ring's frequency and energy per cycle (figure.inv-ring) are not run again with the simulator options tightened ten-fold (EFLAB specification §4.4)"]
+        # §4.4 on the rings these figures rest on
+        if {[catch {accuracy [list [list "block ring at $tt" [file join [dict get $o -block] sim_$tt.txt]] \
+                [list "block ring at $ss" [file join [dict get $o -block] sim_$ss.txt]] \
+                [list "kit ring at $tt" [file join [dict get $o -kit] sim_$tt.txt]]] [::eflab::spec 4.4.max_change_fraction]} r]} {
+            set r [list unmet "could not run: $r"]; set failed 1
+        }
+        lappend results [list sim.accuracy {*}$r]
     }
     file mkdir [file dirname [file normalize $out]]
     set h [open $out w]

@@ -308,16 +308,6 @@ proc eflab::gate::read_wrdata {file} {
     list $ts $vs
 }
 
-# An ngspice log: errors and failed measurements.  Returns "" or the first problem.
-proc eflab::gate::ngspice_log_problem {log} {
-    set s [readfile $log]
-    foreach line [split $s \n] {
-        if {[regexp -nocase {failed!|^\s*error|fatal|singular matrix|timestep too small|aborted} $line]} { return [string trim $line] }
-    }
-    if {![regexp {No\. of Data Rows\s*:\s*\d+} $s]} { return "no data rows reported in $log" }
-    return ""
-}
-
 # ---- STA against simulation -------------------------------------------------------------------
 # Relative difference of the simulated frequency and 1 / STA period: within TOL.
 proc eflab::gate::sta_vs_sim {fsim psta tol} {

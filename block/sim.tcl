@@ -8,22 +8,34 @@
 # corner's eflab::block::sim_tstop_guess).  The same bench serves the kit ring of §6.4(a)
 # (block/kitring.tcl): a netlist of the same topology, subcircuit TOP with ports VGND VPWR out,
 # stages Xx0..Xx<N-1> and the buffer Xxbuf of CELL.  The supply is eflab::block::vdd.  `out`
-# carries a fan-out-of-4 load: four CELL of the same extracted netlist, on a supply of their own
-# (Vpwrl), so that the ring's supply Vpwr feeds only the subcircuit TOP (the ring stages, the
-# buffer xbuf and the wiring in the netlist).  The ring is started by an initial condition (ring
-# nodes alternately VDD and 0, so one stage starts in conflict).
+# carries a fan-out-of-4 load: four CELL of the same extracted netlist, on supplies of their own
+# (Vpwrl, Vgndl), so that the ring's supply Vpwr and its ground source Vgnd serve only the
+# subcircuit TOP (the ring stages, the buffer xbuf and the wiring in the netlist).  The ring is
+# started by an initial condition (ring nodes alternately VDD and 0, so one stage starts in
+# conflict).  Simulator options: the bench library's (bench/lib/simopts.tcl), the tran set of the
+# corner (EFLAB specification §4.4), standard precision; the ring's mean ground current over the
+# counted periods (the current its energy rests on) must be resolved by them, else the run fails.
 # The transient is bounded by a count of periods: a first run to the tstop guess; when it holds
 # fewer rising crossings of `out` than needed, a longer run (from the period seen, or 8 times
 # longer when fewer than 2 crossings), at most eflab::block::sim_tries runs.
-# Energy per cycle: VDD x the charge drawn from Vpwr between the first and the last of the
+# Energy per cycle: VDD x the charge of the ring's supply between the first and the last of the
 # rising crossings of `out` that the frequency is measured over, / the number of periods
-# (eflab::gate::energy_per_cycle, trapezoidal rule over ngspice's time points).
+# (eflab::gate::energy_per_cycle, trapezoidal rule over ngspice's time points).  The charge is read
+# on the ground side, at Vgnd (bench/lib/simopts.tcl says why): over whole periods what enters
+# the subcircuit by VPWR leaves by VGND (the charge into `out` returns over each period).
+# Accuracy (EFLAB specification §4.4): the last run is made again with gmin, abstol, chgtol and
+# vntol divided by 4.4.tightening_factor (reltol is not tightened: a ring at reltol 1e-5 stopped
+# with "Timestep too small"); its frequency and energy per cycle are written as tight_freq_hz and
+# tight_energy_per_cycle_j (or tight_error) for block/figures.tcl to judge.
+# ngspice runs through the bench library's job runner; its output must pass the library's strict
+# parser (markers, no fault line, no unparsed line).
 # Writes OUTDIR/sim_<corner>.txt: key value lines (status, detail, freq_hz, energy_per_cycle_j,
 # ...), and exits 1 when the ring does not oscillate with full swing or the simulation could not
 # run.  A charge that cannot be measured writes energy_error instead of energy_per_cycle_j.
 set here [file dirname [file normalize [info script]]]
 source [file join $here config.tcl]
 source [file join $here gates.tcl]
+source [file join [file dirname $here] bench lib bench.tcl]
 set opts [lassign $argv corner cspice outdir]
 proc fail {msg} {
     global outdir corner
@@ -49,8 +61,12 @@ if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} { fail "PDK_ROOT is no
 if {![dict exists $eflab::block::corners $corner]} { fail "unknown corner $corner" }
 if {[auto_execok ngspice] eq ""} { fail "ngspice not found on PATH" }
 lassign [dict get $eflab::block::corners $corner] model temp
-set lib [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-if {![file exists $lib]} { fail "missing $lib" }
+if {[catch {::eflab::bench::model_lib} lib]} { fail $lib }
+# the corner's options (bench/lib/simopts.tcl) and their tightened set (§4.4)
+if {[catch {
+    set sopts [::eflab::simopts::values [::eflab::simopts::corner_of $model $temp] tran]
+    set topts [::eflab::simopts::tightened $sopts [::eflab::spec 4.4.tightening_factor]]
+} err]} { fail $err }
 if {![file exists $cspice]} { fail "missing extracted netlist $cspice" }
 set vdd $eflab::block::vdd
 set n   $eflab::block::stages
@@ -128,29 +144,46 @@ set probe "xblk.[dict get $nodes 0]"
 set feeds "[dict size $nodes] ring stages of $cell"
 if {$hasbuf} { append feeds ", the output buffer xbuf" }
 if {[llength $others]} { append feeds ", [llength $others] other instance(s) ([join [lrange $others 0 4] { }])" }
-append feeds " and the wiring of $top; the fan-out-of-4 load on out has its own supply"
+append feeds " and the wiring of $top; the fan-out-of-4 load on out has its own supply and ground"
 
-proc deck {tstop} {
+proc deck {tstop opts} {
     global corner model temp lib net vdd top topconn invports ic probe cell
-    set s "* EFLAB block $top at $corner, [format %.2f $vdd] V: extracted with C (block/sim.tcl)\n"
-    append s ".lib \"$lib\" $model\n.include \"$net\"\n.temp $temp\n"
-    append s ".options gmin=1e-18 abstol=1e-17 chgtol=1e-20 reltol=1e-4 vntol=1e-7 method=gear\n"
+    set l [::eflab::bench::header [dict create title "EFLAB block $top at $corner, [format %.2f $vdd] V: extracted with C (block/sim.tcl)" \
+        lib "\"$lib\"" model $model temp $temp options [::eflab::simopts::format_values $opts] include [list "\"$net\""]]]
+    set s "[join $l \n]\n"
     append s "Vpwr vpwr 0 $vdd\nVgnd vgnd 0 0\n"
     append s "Xblk [join $topconn { }] $top\n"
-    append s "* fan-out-of-4 load on out, on its own supply (not counted in the energy per cycle)\n"
-    append s "Vpwrl vpwrl 0 $vdd\n"
+    append s "* fan-out-of-4 load on out, on its own supply and ground (not counted in the energy per cycle)\n"
+    append s "Vpwrl vpwrl 0 $vdd\nVgndl vgndl 0 0\n"
     for {set k 0} {$k < 4} {incr k} {
-        append s "Xload$k [join [conn $invports [list A out Y load$k VGND vgnd VNB vgnd VPWR vpwrl VPB vpwrl]] { }] $cell\n"
+        append s "Xload$k [join [conn $invports [list A out Y load$k VGND vgndl VNB vgndl VPWR vpwrl VPB vpwrl]] { }] $cell\n"
     }
     append s ".ic [join $ic { }]\n"
-    append s ".control\ntran [format %.6g [expr {$tstop/2000.0}]] [format %.6g $tstop]\n"
-    append s "wrdata out.dat v(out)\nwrdata node.dat v($probe)\nwrdata pwr.dat i(vpwr)\n.endc\n.end\n"
+    append s ".control\ntran [format %.6g [expr {$tstop/2000.0}]] [format %.6g $tstop]\necho $::eflab::bench::begin\n"
+    append s "wrdata out.dat v(out)\nwrdata node.dat v($probe)\nwrdata gnd.dat i(vgnd)\necho $::eflab::bench::end\n.endc\n.end\n"
     return $s
 }
 
-set h [open [file join $dir .spiceinit] w]
-puts $h "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-close $h
+# One run of DECK (a file in the run folder) through the bench library's runner and parser;
+# returns "" or what went wrong.
+proc run_deck {name} {
+    global dir
+    foreach f {out.dat node.dat gnd.dat} { file delete -force [file join $dir $f] }
+    set r [dict get [::eflab::bench::run_batch [list [dict create name $name dir $dir deck $name.sp log [file join $dir $name.log]]]] $name]
+    if {[dict get $r status] ne "ok"} { return "ngspice $name: [dict get $r status] (exit status [dict get $r rc]; see $dir/$name.log)" }
+    if {[catch {::eflab::bench::parse [dict get $r out] {}} err]} { return "ngspice $name: $err (see $dir/$name.log)" }
+    foreach f {out.dat node.dat gnd.dat} { if {![file exists [file join $dir $f]]} { return "ngspice $name wrote no $f" } }
+    return ""
+}
+
+# The ground current read from gnd.dat as the ring's supply current in the sign of
+# eflab::gate::supply_charge (negative while the supply delivers): i(Vgnd) is positive while the
+# ring's current flows into Vgnd, so its negation.
+proc supply_wave {} {
+    global dir
+    lassign [eflab::gate::read_wrdata [file join $dir gnd.dat]] tw iw
+    list $tw [lmap x $iw { expr {-$x} }]
+}
 set skip  $eflab::block::sim_skip_periods
 set nmeas $eflab::block::sim_periods
 set need  [expr {$skip + $nmeas + 1}]
@@ -160,13 +193,9 @@ set t0 [clock milliseconds]
 while 1 {
     incr runs
     set d [file join $dir run$runs.sp]
-    set h [open $d w]; puts -nonewline $h [deck $tstop]; close $h
-    file delete -force [file join $dir out.dat] [file join $dir node.dat] [file join $dir pwr.dat]
-    set rc [catch {exec sh -c "cd '$dir' && ngspice -b run$runs.sp > run$runs.log 2>&1"} err]
-    if {$rc} { fail "ngspice run $runs exited non-zero: [lindex [split $err \n] 0] (see $dir/run$runs.log)" }
-    set prob [eflab::gate::ngspice_log_problem [file join $dir run$runs.log]]
-    if {$prob ne ""} { fail "ngspice run $runs: $prob" }
-    foreach f {out.dat node.dat pwr.dat} { if {![file exists [file join $dir $f]]} { fail "ngspice run $runs wrote no $f" } }
+    set h [open $d w]; puts -nonewline $h [deck $tstop $sopts]; close $h
+    set prob [run_deck run$runs]
+    if {$prob ne ""} { fail $prob }
     lassign [eflab::gate::read_wrdata [file join $dir out.dat]] ts vs
     set c [eflab::gate::crossings $ts $vs [expr {$vdd/2.0}]]
     if {[llength $c] >= $need} break
@@ -187,12 +216,37 @@ lassign [eflab::gate::oscillation $tn $vn $vdd $skip $nmeas $eflab::block::swing
 set status [expr {$st eq "PASS" && $st2 eq "PASS" ? "PASS" : "FAIL"}]
 # Energy per cycle over the periods of out that the frequency is measured over.
 set edet ""
-if {[catch {eflab::gate::read_wrdata [file join $dir pwr.dat]} tw]} {
+if {[catch {supply_wave} tw]} {
     set energy [list FAIL "could not read the supply current: $tw"]
 } else {
     set energy [eflab::gate::energy_per_cycle $ts $vs {*}$tw $vdd $skip $nmeas]
 }
 lassign $energy est edet ed
+# EFLAB specification §4.4: the energy rests on the ring's mean supply current over the counted
+# periods; it must be resolved by the options.
+if {$est eq "PASS"} {
+    set imean [expr {[dict get $ed charge_c] / ([dict get $ed window_t1_s] - [dict get $ed window_t0_s])}]
+    if {[catch {::eflab::simopts::check "block ring at $corner" [list [list energy_per_cycle_j "mean supply current over the counted periods" $imean tran]] \
+            [dict create tran $sopts] $vdd} err]} {
+        set est FAIL; set edet $err
+    }
+}
+# The same run with the options tightened (the accuracy test of §4.4).
+set tight {}
+set h [open [file join $dir tight.sp] w]; puts -nonewline $h [deck $tstop $topts]; close $h
+set prob [run_deck tight]
+if {$prob ne ""} {
+    lappend tight tight_error $prob
+} elseif {[catch {
+    lassign [eflab::gate::read_wrdata [file join $dir out.dat]] tts tvs
+    lassign [eflab::gate::oscillation $tts $tvs $vdd $skip $nmeas $eflab::block::swing_frac] tst tdet tdd
+    if {$tst ne "PASS"} { error "tightened run: $tdet" }
+    lassign [eflab::gate::energy_per_cycle $tts $tvs {*}[supply_wave] $vdd $skip $nmeas] tst tdet ted
+    if {$tst ne "PASS"} { error "tightened run: $tdet" }
+    lappend tight tight_freq_hz [dict get $tdd freq_hz] tight_energy_per_cycle_j [dict get $ted energy_per_cycle_j]
+} err]} {
+    set tight [list tight_error $err]
+}
 set h [open [file join $outdir sim_$corner.txt] w]
 puts $h "status $status"
 puts $h "detail out: $det; ring node [dict get $nodes 0]: $det2; energy: $edet; Vpwr feeds $feeds"
@@ -204,6 +258,9 @@ if {$est eq "PASS"} {
 } else {
     puts $h "energy_error [string map {\n { }} $edet]"
 }
+foreach {k v} $tight { puts $h "$k [string map {\n { }} $v]" }
+puts $h "options [::eflab::simopts::format_values $sopts]"
+puts $h "tight_options [::eflab::simopts::format_values $topts]"
 puts $h "supply_feeds $feeds"
 puts $h "cell $cell"
 puts $h "top $top"

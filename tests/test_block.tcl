@@ -443,14 +443,8 @@ test block.sim.ss_n40C_0v20/wrdata-garbled {a garbled wrdata line is an error; a
     set f [wr [file join $d f.dat] " 0.0 0.1\n 1e-3 0.2\n"]
     list [catch {eflab::gate::read_wrdata $g}] [eflab::gate::read_wrdata $f]
 } -result {1 {{0.0 1e-3} {0.1 0.2}}}
-test block.sim.ss_n40C_0v20/ngspice-log {failed!, errors and a log without data rows are problems; a clean log is not} -body {
-    set d [::eflab::test::scratch block.sim.ss_n40C_0v20/log]
-    set ok "Circuit: x\nNo. of Data Rows : 1234\n"
-    list [eflab::gate::ngspice_log_problem [wr [file join $d a] $ok]] \
-         [eflab::gate::ngspice_log_problem [wr [file join $d b] "$ok\nt1 failed!\n"]] \
-         [eflab::gate::ngspice_log_problem [wr [file join $d c] "Error: no such vector\n$ok"]] \
-         [expr {[eflab::gate::ngspice_log_problem [wr [file join $d e] "Circuit: x\n"]] ne ""}]
-} -result {{} {t1 failed!} {Error: no such vector} 1}
+# (block/sim.tcl reads its ngspice output with the bench library's strict parser:
+# tests/test_benchlib.tcl tests it on a block-simulation log.)
 
 # ------------------------------------------------------------ STA against simulation (figure)
 

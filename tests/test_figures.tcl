@@ -257,26 +257,27 @@ test figure.inv-ring/kitring-usage {block/kitring.tcl without its folders, or wi
 
 # ------------------------------------------------------------ the runs of make block and make figures
 
-test figure.inv-ring/built-block-energy {make block: the tt simulation's energy per cycle = VDD x charge / periods, Vpwr feeds the ring and xbuf} -body {
+test figure.inv-ring/built-block-energy {make block: the tt simulation's energy per cycle = VDD x charge / periods, Vpwr feeds the ring and xbuf, the load has its own supply and ground} -body {
     set kv [eflab::gate::read_kv [file join $::fig_build block sim sim_tt_025C_0v20.txt]]
     set e [dict get $kv energy_per_cycle_j]
     list [dict get $kv status] [dict get $kv cell] [expr {$e > 0}] \
         [expr {abs($e - [spec 4.1.design_supply_v] * [dict get $kv charge_c] / [dict get $kv energy_periods]) <= 1e-12 * $e}] \
-        [dict get $kv energy_periods] [string match "29 ring stages of eflab__inv_1, the output buffer xbuf and the wiring of ring29_inv; *own supply" [dict get $kv supply_feeds]]
+        [dict get $kv energy_periods] [string match "29 ring stages of eflab__inv_1, the output buffer xbuf and the wiring of ring29_inv; *own supply and ground" [dict get $kv supply_feeds]]
 } -result {PASS eflab__inv_1 1 1 5 1}
 foreach {what dir cell} {block {block sim sim_tt_025C_0v20} eflab__inv_1 kit {figures kitring sim_tt_025C_0v20} sky130_fd_sc_hd__inv_1} {
-    test figure.inv-ring/built-$what-deck-load-supply "the $what ring's last deck: the fan-out-of-4 load of four $cell on its own supply Vpwrl, the current of Vpwr written" -body {
+    test figure.inv-ring/built-$what-deck-load-supply "the $what ring's last deck: the fan-out-of-4 load of four $cell on its own supply Vpwrl and ground Vgndl, the current of the ring's ground source Vgnd written (the ground side, bench/lib/simopts.tcl)" -body {
         set d [file join $::fig_build {*}$dir]
         set decks [lsort -dictionary [glob -directory $d run*.sp]]
         set s [rd [lindex $decks end]]
         set loads [regexp -all -inline -line {^Xload\d .*$} $s]
         set ok 0
-        foreach l $loads { if {[regexp " vpwrl .*$cell\$" $l] && ![regexp { vpwr } $l]} { incr ok } }
+        foreach l $loads { if {[regexp " vpwrl .*$cell\$" $l] && [regexp { vgndl } $l] && ![regexp { vpwr | vgnd } $l]} { incr ok } }
         set vl ""; set vp ""
         regexp -line {^Vpwrl vpwrl 0 (\S+)$} $s -> vl
         regexp -line {^Vpwr vpwr 0 (\S+)$} $s -> vp
-        list [llength $loads] $ok [expr {$vl == $vp && $vp == [spec 4.1.design_supply_v]}] [regexp -line {^Xblk .* vpwr .*$} $s] [regexp -line {^wrdata pwr\.dat i\(vpwr\)$} $s]
-    } -result {4 4 1 1 1}
+        list [llength $loads] $ok [expr {$vl == $vp && $vp == [spec 4.1.design_supply_v]}] [regexp -line {^Xblk .* vpwr .*$} $s] \
+            [regexp -line {^Vgnd vgnd 0 0$} $s] [regexp -line {^Vgndl vgndl 0 0$} $s] [regexp -line {^wrdata gnd\.dat i\(vgnd\)$} $s]
+    } -result {4 4 1 1 1 1 1}
 }
 test figure.inv-ring/built-kit-ring {make figures: the kit ring oscillates with full swing at tt, with an energy per cycle, Vpwr feeding its 29 stages and xbuf} -body {
     set kv [eflab::gate::read_kv [file join $::fig_build figures kitring sim_tt_025C_0v20.txt]]
@@ -305,7 +306,7 @@ test figure.inv-ring/built-kit-ring-topology {make figures: the kit ring netlist
     }
     list $n $bad
 } -result {29 {}}
-test figure.inv-ring/built-results {make figures: build/results/figures.tsv holds both rows, computed (no "could not run"), and sim.accuracy unmet for the rings} -body {
+test figure.inv-ring/built-results {make figures: build/results/figures.tsv holds both rows and sim.accuracy for the rings, computed (no "could not run")} -body {
     set s [rd [file join $::fig_build results figures.tsv]]
     set r {}
     foreach line [split [string trim $s] \n] {
@@ -314,6 +315,60 @@ test figure.inv-ring/built-results {make figures: build/results/figures.tsv hold
     }
     set r
 } -result {figure.inv-ring 1 0 figure.slow.eflab__inv_1 1 0 sim.accuracy 1 0}
+
+# ------------------------------------------------------------ sim.accuracy of the rings (§4.4)
+
+# A copy of a case sim file with its tightened values set to the run's times FF and FE.
+proc tightvar {dir name from ff fe} {
+    set s [rd $from]
+    regexp -line {^freq_hz (\S+)$} $s -> f
+    regexp -line {^energy_per_cycle_j (\S+)$} $s -> e
+    simvar $dir $name $from tight_freq_hz [expr {$f * $ff}] tight_energy_per_cycle_j [expr {$e * $fe}]
+}
+test sim.accuracy/rings-case-files {the case files' tightened runs (changes 0.01 % to 0.05 %): met, exit 0, the largest change named} -body {
+    set r [figrun acc-ok]
+    list [lindex $r 0] [row_st $r sim.accuracy] [string match "*largest change block ring at tt_025C_0v20 energy_per_cycle_j * (0.050 %), limit 1.0 %*" [row_det $r sim.accuracy]]
+} -result {0 met 1}
+foreach {name ff fe want} {
+    freq-up-inside 1.0099 1.0 met    freq-up-past 1.0101 1.0 unmet
+    freq-down-inside 0.9901 1.0 met  freq-down-past 0.9899 1.0 unmet
+    energy-up-inside 1.0 1.0099 met  energy-up-past 1.0 1.0101 unmet
+    energy-down-inside 1.0 0.9901 met energy-down-past 1.0 0.9899 unmet
+} {
+    test sim.accuracy/rings-$name "the block ring's tightened frequency x $ff and energy x $fe: $want (limit 4.4.max_change_fraction, 1 %)" -body {
+        set d [::eflab::test::scratch figures/accvar-$name]
+        set r [figrun acc-$name -block_tt [tightvar $d b.txt [fcase block_tt.txt] $ff $fe]]
+        list [lindex $r 0] [row_st $r sim.accuracy]
+    } -result [list 0 $want]
+}
+test sim.accuracy/rings-largest-change-both-orders {the largest change is named whichever file holds it (block 0.5 % and kit 0.2 %, then the reverse)} -body {
+    set d [::eflab::test::scratch figures/accvar-order]
+    set r1 [figrun acc-order1 -block_tt [tightvar $d b1.txt [fcase block_tt.txt] 1.005 1.0] -kit_tt [tightvar $d k1.txt [fcase kit_tt.txt] 1.002 1.0]]
+    set r2 [figrun acc-order2 -block_tt [tightvar $d b2.txt [fcase block_tt.txt] 1.002 1.0] -kit_tt [tightvar $d k2.txt [fcase kit_tt.txt] 1.005 1.0]]
+    list [string match "*largest change block ring at tt_025C_0v20 freq_hz * (0.500 %)*" [row_det $r1 sim.accuracy]] \
+         [string match "*largest change kit ring at tt_025C_0v20 freq_hz * (0.500 %)*" [row_det $r2 sim.accuracy]]
+} -result {1 1}
+test sim.accuracy/rings-no-tightened-run {a passed sim file without its tightened values: could not run, exit 1} -body {
+    set d [::eflab::test::scratch figures/accvar-none]
+    set f [wr [file join $d k.txt] [regsub -all -line {^tight_.*\n} [rd [fcase kit_tt.txt]] ""]]
+    set r [figrun acc-none -kit_tt $f]
+    list [lindex $r 0] [row_st $r sim.accuracy] [string match "could not run: kit ring * no tight_freq_hz" [row_det $r sim.accuracy]]
+} -result {1 unmet 1}
+test sim.accuracy/rings-tightened-run-failed {a tightened run that failed (tight_error): could not run, exit 1} -body {
+    set d [::eflab::test::scratch figures/accvar-err]
+    set f [wr [file join $d b.txt] "[regsub -all -line {^tight_.*\n} [rd [fcase block_tt.txt]] ""]tight_error ngspice tight: Timestep too small\n"]
+    set r [figrun acc-err -block_tt $f]
+    list [lindex $r 0] [row_st $r sim.accuracy] [string match "could not run: block ring * the run with tightened options failed: ngspice tight: Timestep too small" [row_det $r sim.accuracy]]
+} -result {1 unmet 1}
+test sim.accuracy/rings-garbled-tightened-value {a tightened frequency that is not a number: could not run} -body {
+    set d [::eflab::test::scratch figures/accvar-garbled]
+    set r [figrun acc-garbled -block_ss [simvar $d s.txt [fcase block_ss.txt] tight_freq_hz fast]]
+    list [lindex $r 0] [row_st $r sim.accuracy] [string match "could not run: *tight_freq_hz 'fast' is not a number" [row_det $r sim.accuracy]]
+} -result {1 unmet 1}
+test sim.accuracy/rings-failed-simulation {a slow-corner ring that did not oscillate leaves nothing to re-run: unmet (not judged), exit 0} -body {
+    set r [figrun acc-ssfail -block_ss [fcase block_ss_fail.txt]]
+    list [lindex $r 0] [row_st $r sim.accuracy] [string match "not judged: block ring at ss_n40C_0v20: simulation status FAIL, nothing to re-run; *" [row_det $r sim.accuracy]]
+} -result {0 unmet 1}
 
 # ------------------------------------------------------------ figure.slow.eflab__inv_1
 

@@ -22,3 +22,8 @@ Written by hand:
   `no_margin_column`, `short_line` (line 5 without its last two fields), `volts_not_a_number`,
   `margin_disagrees` (margin column 5.000 against volts giving 9.981), `empty`; and
 - `func_corner_vdd_disagree.tsv`: func.tsv with the ss 0.40 V row of input 0 named ss_n40C_0v20.
+
+Added by hand (issue 7, EFLAB specification §4.4): `block_tt.txt`, `block_ss.txt` and `kit_tt.txt` end in
+`tight_freq_hz` and `tight_energy_per_cycle_j` lines, the values block/sim.tcl now writes for its run
+with the options tightened: the run's own frequency and energy times 1.0002 and 0.9995 (block tt),
+1.0001 and 1.0003 (block ss), 0.9999 and 1.0004 (kit), so that sim.accuracy is met on the case files.
