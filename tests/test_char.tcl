@@ -160,10 +160,11 @@ test sim.accuracy/leakage-is-read-on-the-ground-side "the reported leakage is th
 
 # Internal power of one arc by hand: slew index 3, load index 3 of A -> Y, both corners, from the
 # values the test reads itself out of the same run: the VPWR charge q<w>_3 of the transient (ngspice:
-# negative while VPWR supplies), the DC VPWR currents of both input states (s<k>_idd, the DC run),
-# the output's 50 % crossing (input edge + ramp/2 + delay d<w>_3), the integration end te<w>_3 and,
-# for the rising output (window 2: A falls), the load's share C_load x VDD x (v_end - v_start).
-test char.power/internal-energy-by-hand "rise_power\[3,3\] and fall_power\[3,3\] of the Liberty file equal VDD x (the VPWR charge less the DC VPWR current over the window) less, rising, C_load VDD dV (about C_load VDD^2), computed here from the run's own values" -body {
+# negative while VPWR supplies), the copy's VPWR current settled in each input state (is1_3 before
+# the rising input edge, is2_3 before the falling one, is3_3 at the run's end), the output's 50 % crossing
+# (input edge + ramp/2 + delay d<w>_3), the integration end te<w>_3 and, for the rising output
+# (window 2: A falls), the load's share C_load x VDD x (v_end - v_start).
+test char.power/internal-energy-by-hand "rise_power\[3,3\] and fall_power\[3,3\] of the Liberty file equal VDD x (the VPWR charge less the settled VPWR current over the window) less, rising, C_load VDD dV (about C_load VDD^2), computed here from the run's own values" -body {
     source [file join $::t::build char run manifest.tcl]
     set r {}
     foreach c {tt_025C_0v20 ss_n40C_0v20} {
@@ -171,12 +172,13 @@ test char.power/internal-energy-by-hand "rise_power\[3,3\] and fall_power\[3,3\]
         set cl [lindex [dict get $manifest corners $c index loads] 2]
         set tm [dict get $manifest jobs $c/tran_eflab__inv_1_A_Y_s3 timing]
         set tr [::eflab::bench::parse [::eflab::test::readfile [file join $::t::build char run $c tran_eflab__inv_1_A_Y_s3.log]] {}]
-        set dc [::t::dcrun $c]
-        # VPWR currents delivered in DC (positive): input low (state 0), input high (state 1)
-        set i0 [expr {-[::eflab::bench::getv $dc s0_idd]}]
-        set i1 [expr {-[::eflab::bench::getv $dc s1_idd]}]
+        # VPWR currents delivered (positive), settled: input low before the rising edge (is1_3),
+        # input high before the falling edge (is2_3), input low at the end (is3_3)
+        set i1 [expr {-[::eflab::bench::getv $tr is1_3]}]
+        set i2 [expr {-[::eflab::bench::getv $tr is2_3]}]
+        set i3 [expr {-[::eflab::bench::getv $tr is3_3]}]
         set fl [::eflab::libread::flatten [dict get [::eflab::libread::cells [::eflab::libread::read [file join $::t::build char lib eflab_$c.lib]]] eflab__inv_1] ""]
-        foreach {w tname ts ia ib} [list 1 fall_power [dict get $tm t1] $i0 $i1  2 rise_power [dict get $tm t2] $i1 $i0] {
+        foreach {w tname ts ia ib} [list 1 fall_power [dict get $tm t1] $i1 $i2  2 rise_power [dict get $tm t2] $i2 $i3] {
             set q [expr {-[::eflab::bench::getv $tr q${w}_3]}]
             set t50 [expr {$ts + [dict get $tm ramp] / 2.0 + [::eflab::bench::getv $tr d${w}_3]}]
             set te [::eflab::bench::getv $tr te${w}_3]
@@ -194,6 +196,31 @@ test char.power/internal-energy-by-hand "rise_power\[3,3\] and fall_power\[3,3\]
     }
     set r
 } -result {1 1 1 1 1 1}
+# arc_tables on a synthetic run (one load): the settled VPWR currents is<n> of the copy must lie within
+# settle_i (5 %) of the DC run's VPWR current of their state, just inside and just past each side.
+proc ::t::synth_tables {f1 {drop ""}} {
+    set res [dict create d1_1 1e-3 t1_1 1e-3 te1_1 1.5 q1_1 -1e-16 qi1_1 1e-16 vt1_1 0.0 vs1_1 0.2 ve1_1 0.0 \
+        d2_1 1e-3 t2_1 1e-3 te2_1 2.5 q2_1 -3e-16 qi2_1 -1e-16 vt2_1 0.2 vs2_1 0.0 ve2_1 0.2 \
+        is1_1 [expr {-1e-16 * $f1}] is2_1 -2e-16 is3_1 -1e-16]
+    if {$drop ne ""} { dict unset res $drop }
+    set dc [dict create s0_idd -1e-16 s1_idd -2e-16 s0_iin_a 0 s1_iin_a 0 s0_v_y 0.2 s1_v_y 0.0]
+    ::eflab::char::arc_tables [dict create in A out Y sense negative_unate side {}] [dict create inputs A outputs Y] \
+        [::eflab::char::corner tt_025C_0v20] {1e-15} [list $res] [list [dict create t1 1.0 t2 2.0 tstop 3.0 ramp 0.1]] $dc {3}
+}
+foreach {name f want} {up-inside 1.049 0 up-past 1.051 1 down-inside 0.951 0 down-past 0.949 1} {
+    test char.power/settled-current-$name "a settled VPWR current x $f of the DC run's: [expr {$want ? "the run fails, naming it" : "accepted"}]" -body {
+        list [catch {::t::synth_tables $f} m] [expr {!$want || [string match "slew index 3 load index 1 window 1: the VPWR current * A of the initial state is not settled to its DC value -1e-16 A (within 5 %)" $m]}]
+    } -result [list $want 1]
+}
+test char.power/settled-current-missing-fails {a run without the settled current of a state fails} -body {
+    list [catch {::t::synth_tables 1.0 is2_1} m] $m
+} -result {1 {no ngspice value is2_1}}
+test char.power/synthetic-energy {the synthetic run's energies by the method: falling VDD (Q - I0 dta - I1 dtb), rising less C VDD dV} -body {
+    set T [::t::synth_tables 1.0]
+    # fall: t50 = 1 + 0.05 + 1e-3; VDD (1e-16 - 1e-16 x 0.051 - 2e-16 x 0.449); rise: t50 = 2.051
+    list [format %.6g [lindex [dict get $T fall_power] 0 0]] [format %.6g [lindex [dict get $T rise_power] 0 0]]
+} -result [list [format %.6g [expr {0.2 * (1e-16 - 1e-16 * 0.051 - 2e-16 * 0.449) / 1e-15}]] [format %.6g [expr {(0.2 * (3e-16 - 2e-16 * 0.051 - 1e-16 * 0.449) - 1e-15 * 0.2 * 0.2) / 1e-15}]]]
+
 test char.power/report-says-what-it-integrates "the Liberty header and the characterisation report say which rails the internal energy integrates and that the input pin's charge is not in it" -body {
     set r {}
     foreach f [list [file join $::t::build char lib eflab_tt_025C_0v20.lib] [file join $::t::build char lib eflab_ss_n40C_0v20.lib] [file join $::t::build char report.md]] {

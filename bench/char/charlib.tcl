@@ -27,16 +27,18 @@
 #    first used, moved the delays by 1.2 % and the energies by 3 % at the typical corner).
 #    Delay 50 % in to 50 % out, transition 20 % to 80 %.
 #  * Internal energy: VDD x the charge drawn from the supply rails VPWR and VPB (tied to one
-#    source; VGND and VNB are not integrated) over the integration window (below), less the DC
-#    current drawn from that source over it (the initial input state's up to the output's 50 %
-#    crossing, the final state's after it), less, for a rising output, the charge put on the load
-#    capacitor (C_load x VDD x dV_out, dV_out the output's change over the window).  The input
-#    pin's charge (delivered by the ideal input source) is not included: it is the pin
-#    capacitance's.  The switching energy of the load is left to the timer (OpenSTA: C V^2 / 2
-#    per transition).  The window's charge and the DC current subtracted from it are both read at
-#    the VPWR source, so that the round-off both carry there (about 1e-18 A at 0.20 V, see
-#    bench/lib/simopts.tcl) cancels; a window that is not a full cycle cannot be read on the
-#    ground side, where the load's and the input's charges pass too.
+#    source; VGND and VNB are not integrated) over the integration window (below), less the
+#    current that source draws from the copy settled in the initial input state (half a ramp
+#    before the input edge) up to the output's 50 % crossing and settled in the final state (at
+#    the window's end) after it, less, for a rising output, the charge put on the load capacitor (C_load x VDD x
+#    dV_out, dV_out the output's change over the window).  The input pin's charge (delivered by
+#    the ideal input source) is not included: it is the pin capacitance's.  The switching energy
+#    of the load is left to the timer (OpenSTA: C V^2 / 2 per transition).  The window's charge
+#    and the settled currents subtracted from it are read at the same VPWR source in the same run,
+#    so that the round-off that source carries (about 1e-18 A at 0.20 V, different for each copy
+#    and for the DC run; bench/lib/simopts.tcl) cancels; each settled current must lie within
+#    settle_i of the DC run's VPWR current of its state.  A window that is not a full cycle
+#    cannot be read on the ground side, where the load's and the input's charges pass too.
 #  * Integration window of each copy: from the input edge to 10 output transitions after the
 #    later of the output's 50 % crossing and the end of the input ramp (shorter windows keep the
 #    leakage subtracted small; at the slow corner leakage over a whole hold would swamp the
@@ -74,6 +76,9 @@ namespace eval ::eflab::char {
     # it; 1200 s each).
     # Settling limits (fraction of VDD; fraction of leakage, floor in A).
     variable settle_v 0.005
+    # ... and the VPWR current settled in each state within settle_i of the DC run's (the VPWR
+    # reading's round-off, about 1e-18 A at 0.20 V, is 1 % of the slow corner's leakage).
+    variable settle_i 0.05
     # Integration window of a copy: from the input edge to settle_k output transitions after the
     # later of the output's 50 % crossing and the input ramp's end.
     variable settle_k 10
@@ -418,6 +423,12 @@ proc ::eflab::char::tran_deck {cell netlist info corner opts arc slew loads hold
             lappend m "meas tran vt${w}_$k find $y at= \$&$te"
             lappend m "meas tran vs${w}_$k find $y at=$tsf"
             lappend m "meas tran ve${w}_$k find $y at=$tef"
+            # the copy's VPWR current settled in the window's initial state, half a ramp before its
+            # input edge (at the edge itself the ramp's displacement current through the input's
+            # capacitance to VPWR and VPB has begun); the final state's is the next window's, or
+            # at the run's end
+            lappend m "meas tran is${w}_$k find i(vdd$k) at=[ft [expr {$ts - $ramp / 2.0}]]"
+            if {$w == 2} { lappend m "meas tran is3_$k find i(vdd$k) at=$tef" }
             foreach x $m {
                 lappend l $x
                 switch -- [lindex $x 0] {
@@ -527,11 +538,12 @@ proc ::eflab::char::index_values {pres corner} {
 # each a 5x5 list of lists [slew][load] in Liberty units; cap_rise cap_fall (F) from slew index 3,
 # load index 3; and currents: the currents these figures rest on (EFLAB specification, §4.4), a
 # list of {figure name value_A analysis}: per window the VPWR current of its settled parts and
-# the mean input current over it (tran), and the DC VPWR currents subtracted (dc).
+# the mean input current over it (tran).
 # SIS: the slew index of each result (default 1..5, all of them).
 proc ::eflab::char::arc_tables {arc info corner loads tranres timings dcres {sis {1 2 3 4 5}}} {
     variable units
     variable settle_v
+    variable settle_i
     variable thr
     set vdd [dict get $corner vdd]
     set neg [expr {[dict get $arc sense] eq "negative_unate"}]
@@ -554,9 +566,6 @@ proc ::eflab::char::arc_tables {arc info corner loads tranres timings dcres {sis
     }
     set T [dict create]
     foreach name {cell_rise cell_fall rise_transition fall_transition rise_power fall_power currents} { dict set T $name {} }
-    foreach v {0 1} {
-        dict lappend T currents [list "internal energies" "DC current of VPWR subtracted, $in = $v" [getv $dcres s$sidx($v)_idd] dc]
-    }
     if {[llength $sis] != [llength $tranres] || [llength $timings] != [llength $tranres]} {
         error "arc_tables: [llength $tranres] results, [llength $timings] timings, [llength $sis] slew indices"
     }
@@ -568,9 +577,19 @@ proc ::eflab::char::arc_tables {arc info corner loads tranres timings dcres {sis
                 # initial and final input state of window w: input low then high (w=1), or the reverse
                 set s0 $sidx([expr {$w == 1 ? 0 : 1}])
                 set s $sidx([expr {$w == 1 ? 1 : 0}])
-                # the DC current of the VPWR source (negative: it supplies) in the final and initial state
-                set idc [getv $dcres s${s}_idd]
-                set idc0 [getv $dcres s${s0}_idd]
+                # the copy's VPWR current (negative: it supplies) settled in the initial and the
+                # final state of the window, read in the same run (is<w>, is<w+1>): the VPWR
+                # source's round-off (about 1e-18 A at 0.20 V, bench/lib/simopts.tcl) differs from
+                # copy to copy and from the DC run, and cancels only against the copy's own reading.
+                # Each must lie within settle_i of the DC run's VPWR current of its state.
+                set idc0 [getv $res is${w}_$k]
+                set idc [getv $res is[expr {$w + 1}]_$k]
+                foreach {ix st where} [list $idc0 $s0 "initial" $idc $s "final"] {
+                    set ir [getv $dcres s${st}_idd]
+                    if {abs($ix - $ir) > $settle_i * abs($ir)} {
+                        error "slew index $si load index $k window $w: the VPWR current [fmt $ix] A of the $where state is not settled to its DC value [fmt $ir] A (within [fmt [expr {100 * $settle_i}]] %)"
+                    }
+                }
                 set iin [getv $dcres s${s}_iin_$in]
                 set iin0 [getv $dcres s${s0}_iin_$in]
                 set vdc [getv $dcres s${s}_v_$out]
@@ -590,7 +609,7 @@ proc ::eflab::char::arc_tables {arc info corner loads tranres timings dcres {sis
                 set ve [getv $res ve${w}_$k]
                 set dly [expr {[getv $res d${w}_$k] / [dict get $units time]}]
                 set trn [expr {[getv $res t${w}_$k] / [dict get $units time]}]
-                # DC reference: the initial state's DC VPWR current up to the output's 50 %
+                # Reference: the initial state's settled VPWR current up to the output's 50 %
                 # crossing, the final state's after it, up to the integration end.
                 set t50 [expr {$ts + [dict get $tm ramp] * [dict get $thr in] / 100.0 + [getv $res d${w}_$k]}]
                 set t50 [expr {min(max($t50, $ts), $tend)}]
@@ -598,11 +617,11 @@ proc ::eflab::char::arc_tables {arc info corner loads tranres timings dcres {sis
                 set dtb [expr {$tend - $t50}]
                 # charges: ngspice's i(v) is positive into the source's + terminal.
                 set qdd [expr {-[getv $res q${w}_$k] + $idc0 * $dta + $idc * $dtb}]
-                # what the energy rests on: the VPWR current in the window's settled parts, the DC
-                # current of its initial and final state (the smaller; the mean over the window is
-                # no measure: there the output's edge returns charge to VPWR through its
-                # capacitance and the net can come near zero); the pin capacitance on the input
-                # source's mean current over the window.
+                # what the energy rests on: the VPWR current in the window's settled parts, in its
+                # initial and final state (the smaller; the mean over the window is no measure:
+                # there the output's edge returns charge to VPWR through its capacitance and the
+                # net can come near zero); the pin capacitance on the input source's mean current
+                # over the window.
                 dict lappend T currents [list "${outdir}_power\[$si,$k\]" "VPWR current in the window's settled parts" \
                     [expr {min(abs($idc0), abs($idc))}] tran] \
                     [list "pin capacitance (slew $si, load $k)" "mean input current over the window" \
@@ -682,8 +701,8 @@ proc ::eflab::char::liberty_text {lib} {
     lappend L " * the slower at load index 5; 2 significant digits.  Delay 50 % to 50 %, transition 20 % to 80 %."
     lappend L " * Internal energy: VDD x the charge drawn from the supply rails VPWR and VPB (one source; VGND and VNB are"
     lappend L " * not integrated) from the input edge to $::eflab::char::settle_k output transitions after the later of the output's"
-    lappend L " * 50 % crossing and the input ramp's end, less that source's DC current over the same time (initial state up"
-    lappend L " * to the output's 50 % crossing, final state after), less C_load VDD dV_out on a rising output; the input"
+    lappend L " * 50 % crossing and the input ramp's end, less that source's settled current in the same run over the same time"
+    lappend L " * (initial state up to the output's 50 % crossing, final state after), less C_load VDD dV_out on a rising output; the input"
     lappend L " * pin's charge is not included (it is the pin capacitance's) and the load's switching energy is left to"
     lappend L " * the timer.  Pin capacitance: input charge over the same window / VDD at slew index 3, load index 3;"
     lappend L " * capacitance = mean of rise and fall.  Leakage: VDD x the DC current of the cell read on its ground"
