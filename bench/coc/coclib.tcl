@@ -1,6 +1,9 @@
-# CoC bench library: device types, specification values, deck writers, the ngspice output parser,
-# CoC arithmetic, table I/O and the job runner shared by the single-device bench (coc.tcl), the
-# stack bench (stack.tcl) and the ring bench (ring.tcl).  Method: EFLAB specification, §5.1-§5.3;
+# CoC bench library: device types, specification values, deck writers, the parser of ngspice's
+# `show` tables, CoC arithmetic and table I/O shared by the single-device bench (coc.tcl), the
+# stack bench (stack.tcl) and the ring bench (ring.tcl).  The number reader, the deck header, the
+# benign-line filter and fault words, the model library and the ngspice job runner are the bench
+# library's (bench/lib/bench.tcl), shared with the characteriser, the function bench, the kit
+# comparison and the block simulation.  Method: EFLAB specification, §5.1-§5.3;
 # "Sub-threshold channel-length optimisation thesis (Current-over-Capacitance method)", §5.1.
 #
 # Every proc that finds a problem raises a Tcl error whose message names it; callers turn that
@@ -62,8 +65,12 @@ namespace eval ::coc {
 
 # ---------------------------------------------------------------- specification and kit
 
+# The bench library: its number reader is used here under its own names (imported, not copied).
+source [file join [file dirname [file dirname [file normalize [info script]]]] lib bench.tcl]
+namespace eval ::eflab::bench { namespace export is_number number }
+namespace eval ::coc { namespace import ::eflab::bench::is_number ::eflab::bench::number }
+
 # A value of the EFLAB specification (template/spec.tcl).
-source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] template spec.tcl]
 proc ::coc::spec {key} { ::eflab::spec $key }
 
 # The type's record; an unknown type is an error naming it.
@@ -107,14 +114,8 @@ proc ::coc::wmin_draw_nm {} {
     expr {round([dict get [::eflab::rules::get difftap.2] relaxed] * 1000)}
 }
 
-# The model library (§2.3: the combined library is the only model source).
-proc ::coc::model_lib {} {
-    global env
-    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} { error "PDK_ROOT is not set" }
-    set lib [file join $env(PDK_ROOT) [spec 2.1.kit] [spec 2.3.model_library]]
-    if {![file readable $lib]} { error "model library $lib not found (PDK_ROOT=$env(PDK_ROOT))" }
-    return $lib
-}
+# The model library (§2.3: the combined library is the only model source): the bench library's.
+proc ::coc::model_lib {} { ::eflab::bench::model_lib }
 
 # Corner name (typical|slow|fast) -> {model corner, temperature} (§4.2).
 proc ::coc::corner {name} {
@@ -184,18 +185,7 @@ proc ::coc::options {argv defaults usage} {
 
 # ---------------------------------------------------------------- numbers and grid
 
-# A plain finite decimal number as ngspice prints it; anything else (nan, inf, 'failed',
-# garbage, empty) is refused.
-proc ::coc::is_number {s} {
-    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $s]
-}
-
-proc ::coc::number {s what} {
-    if {![is_number $s]} { error "non-numeric value '$s' for $what" }
-    set v [expr {double($s)}]
-    if {$v != $v || abs($v) > 1e300} { error "non-finite value '$s' for $what" }
-    return $v
-}
+# (coc::is_number and coc::number: the bench library's, imported above.)
 
 # L grid in integer nanometres, lmin..lmax inclusive, step nm.
 proc ::coc::lgrid_nm {lmin_nm lmax_nm step_nm} {
@@ -222,13 +212,13 @@ proc ::coc::adpd {w_nm} {
 
 # ---------------------------------------------------------------- sweep decks
 
-# The first lines of every bench deck: title, model library section, temperature, options and,
-# when cfg has a non-empty solver, the solver option.  cfg: title lib corner temp options ?solver?.
+# The first lines of every bench deck (the bench library's header): title, model library section,
+# temperature, options and, when cfg has a non-empty solver, the solver option.  cfg: title lib
+# corner temp options ?solver?.
 proc ::coc::deck_header {cfg} {
-    set lines [list "* [dict get $cfg title]" ".lib [dict get $cfg lib] [dict get $cfg corner]" \
-        ".temp [dict get $cfg temp]" ".options [dict get $cfg options]"]
-    if {[dict exists $cfg solver] && [dict get $cfg solver] ne ""} { lappend lines ".options [dict get $cfg solver]" }
-    return $lines
+    ::eflab::bench::header [dict create title [dict get $cfg title] lib [dict get $cfg lib] model [dict get $cfg corner] \
+        temp [dict get $cfg temp] options [dict get $cfg options] \
+        more [list [expr {[dict exists $cfg solver] ? [dict get $cfg solver] : ""}]]]
 }
 
 # Instance name: x<code><tag><W nm, 4 digits><bias>, e.g. xn18w0420a.  TAG names the role.
@@ -362,31 +352,15 @@ proc ::coc::sweep_deck {cfg} {
 
 # ---------------------------------------------------------------- parser
 
-# Lines ngspice 45 prints in a batch sweep run that carry no result and no fault.
+# Lines of a sweep run that carry no result and no fault: the bench library's benign lines and the
+# repair deck's printed roots (vroot<k> = value).
 proc ::coc::benign_line {line} {
-    foreach re {
-        {^\s*$}
-        {^Note: Compatibility modes selected:[ a-z]*$}
-        {^Circuit: \* }
-        {^Reset re-loads circuit \* }
-        {^option SCALE: Scale is set to [-+0-9.eE]+ for instance and model parameters$}
-        {^Doing analysis at TEMP = [-0-9.]+ and TNOM = [-0-9.]+$}
-        {^Using (SPARSE [0-9.]+|KLU) as Direct Linear Solver$}
-        {^\s*Reference value\s*:\s*[-+0-9.eE]+\s*$}
-        {^No\. of Data Rows\s*:\s*[0-9]+\s*$}
-        {^Note: Simulation executed from \.control section\s*$}
-        {^\s*BSIM4v?[0-9]*: Berkeley Short Channel IGFET Model-4\s*$}
-        {^vroot[0-9]+c?\s+=\s+[-+]?[0-9.]+([eE][-+]?[0-9]+)?\s*$}
-    } {
-        if {[regexp $re $line]} { return 1 }
-    }
-    return 0
+    if {[::eflab::bench::benign $line]} { return 1 }
+    regexp {^vroot[0-9]+c?\s+=\s+[-+]?[0-9.]+([eE][-+]?[0-9]+)?\s*$} $line
 }
 
-# Words that mark a fault in any ngspice output line.
-proc ::coc::fault_line {line} {
-    regexp -nocase {\m(error|fatal|failed|abort|aborted|singular|warning|cannot|can't|could not|not found|unknown|too small|no convergence|nan|inf|timestep|transient op)\M} $line
-}
+# Words that mark a fault in any ngspice output line: the bench library's.
+proc ::coc::fault_line {line} { ::eflab::bench::fault_line $line }
 
 # Walk ngspice output TEXT line by line (carriage returns count as line ends): BODY runs in the
 # caller's frame with the caller's variables `line` and `n` (the line number) set, for each line
@@ -756,46 +730,36 @@ proc ::coc::parse_print {text {expect {}}} {
 
 # ---------------------------------------------------------------- running ngspice
 
-# Write DIR/NAME.sp and DIR/.spiceinit (one thread).  Returns the deck path.
+# Write DIR/NAME.sp and DIR/.spiceinit (the bench library's: one thread).  Returns the deck path.
 proc ::coc::write_deck {dir name deck} {
     file mkdir $dir
     foreach f [glob -nocomplain -directory $dir *] { file delete -force $f }
-    set h [open [file join $dir .spiceinit] w]
-    puts $h "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-    close $h
+    ::eflab::bench::write_spiceinit $dir
     set f [file join $dir $name.sp]
     set h [open $f w]; puts -nonewline $h $deck; close $h
     return $f
 }
 
-# Run jobs, at most J at once; each job is {name dir deck}: `ngspice -b deck` in dir, output in
-# dir/ngspice.log, error stream in dir/ngspice.err.  Returns a dict name -> {rc seconds log err}.  rc is ngspice's exit status (a
-# status other than 0 is a failure; 0 is not a pass: the caller parses the log).
+# Run jobs through the bench library's job runner, at most J at once (and never more than its own
+# limit); each job is {name dir deck}: `ngspice -b deck` in dir, output in dir/ngspice.log, error
+# stream in dir/ngspice.err.  Returns a dict name -> {rc seconds log err}.  rc is ngspice's exit
+# status (a status other than 0 is a failure; 0 is not a pass: the caller parses the log); a run
+# that could not start is an error.
 proc ::coc::run_jobs {jobs j} {
-    if {[auto_execok ngspice] eq ""} { error "ngspice not on PATH" }
-    set queue $jobs
-    set running {}
+    ::eflab::bench::need_tool ngspice
+    ::eflab::bench::set_max_jobs $j
+    set specs {}
+    foreach job $jobs {
+        lassign $job name dir deck
+        lappend specs [dict create name $name dir $dir deck [file tail $deck] \
+            log [file join $dir ngspice.log] err [file join $dir ngspice.err]]
+    }
     set res [dict create]
-    while {[llength $queue] || [llength $running]} {
-        while {[llength $running] < $j && [llength $queue]} {
-            set queue [lassign $queue job]
-            lassign $job name dir deck
-            set done [file join $dir ngspice.done]
-            file delete -force $done
-            set cmd "cd [list $dir] && t0=\$(date +%s.%N); ngspice -b [list [file tail $deck]] > ngspice.log 2> ngspice.err; rc=\$?; t1=\$(date +%s.%N); echo \"\$rc \$t0 \$t1\" > ngspice.done.tmp && mv ngspice.done.tmp ngspice.done"
-            exec sh -c $cmd &
-            lappend running [list $name $dir]
-        }
-        after 200
-        set still {}
-        foreach r $running {
-            lassign $r name dir
-            set done [file join $dir ngspice.done]
-            if {![file exists $done]} { lappend still $r; continue }
-            set h [open $done]; lassign [read $h] rc t0 t1; close $h
-            dict set res $name [list $rc [format %.1f [expr {$t1 - $t0}]] [file join $dir ngspice.log] [file join $dir ngspice.err]]
-        }
-        set running $still
+    dict for {name r} [::eflab::bench::run_batch $specs] {
+        set rc [dict get $r rc]
+        if {[dict get $r status] eq "nostart"} { error "ngspice session $name: [dict get $r out]" }
+        set dir [lindex [lsearch -inline -index 0 $jobs $name] 1]
+        dict set res $name [list $rc [format %.1f [dict get $r seconds]] [file join $dir ngspice.log] [file join $dir ngspice.err]]
     }
     return $res
 }

@@ -143,17 +143,11 @@ proc ::ring::deck {cfg} {
     return "[join $lines \n]\n"
 }
 
-# Lines of a transient run that carry no result and no fault.
+# Lines of a transient run that carry no result and no fault: the CoC bench's benign lines (the
+# bench library's, which hold the initial-solution table's heading) and the table's rows.
 proc ::ring::benign {line} {
     if {[::coc::benign_line $line]} { return 1 }
-    foreach re {
-        {^Initial Transient Solution$}
-        {^-+$}
-        {^Node\s+Voltage$}
-        {^----\s+-------$}
-        {^\S+\s+[-+0-9.eE]+$}
-    } { if {[regexp $re $line]} { return 1 } }
-    return 0
+    regexp {^\S+\s+[-+0-9.eE]+$} $line
 }
 
 # Parse a ring run: TEXT its output, ERR its error stream.  Returns a dict id -> dict status
