@@ -274,6 +274,19 @@ test char/missing-netlist-fails "the characteriser with a missing netlist fails"
     list $rc [regexp {char.tcl: FAIL: missing netlist} $o] [file exists $d/lib/eflab_tt_025C_0v20.lib]
 } -result {1 1 0}
 
+test char/netlist-ports-must-be-the-pins "a netlist whose .subckt lacks the input A (an unfinished layout) or has a port more is refused before any run, naming the ports; no Liberty file" -body {
+    set d [::eflab::test::scratch char-ports]
+    set extra [file join $d extra.spice]
+    ::eflab::test::writefile $extra [string map {".subckt eflab__inv_1 A Y VGND" ".subckt eflab__inv_1 A B Y VGND"} [::eflab::test::readfile [file join $::t::cases stuck_inv.spice]]]
+    set r {}
+    foreach {tag net} [list missing [file join $::t::cases noport_inv.spice] extra $extra] {
+        lassign [::eflab::test::run $::t::tclsh [file join $::t::root bench char char.tcl] -out $d/$tag -libdir $d/$tag/lib \
+            -basis [::t::netlist] -cell eflab__inv_1 $net [file join $::t::root labs inv eflab__inv_1.mag]] rc o
+        lappend r $rc [regexp {char.tcl: FAIL: cell eflab__inv_1: \.subckt eflab__inv_1 has ports \{[^\}]*\}, expected the set \{A Y VGND VPWR VNB VPB\}} $o] \
+            [file exists $d/$tag/lib/eflab_tt_025C_0v20.lib] [file exists $d/$tag/tt_025C_0v20]
+    }
+    set r
+} -result {1 1 0 0 1 1 0 0}
 test char/wrong-kit-fails "a PDK_ROOT holding only the made-up kit nokit fails clearly" -body {
     set d [::eflab::test::scratch char-nokit]
     file mkdir [file join $d pdk nokit libs.tech combined]
@@ -376,6 +389,10 @@ test function/garbled-netlist-fails "a netlist whose subcircuit is cut fails" -b
     list $rc [regexp {func: FAIL could not run} $o]
 } -result {1 1}
 
+test function/netlist-without-input-port-fails "a netlist whose .subckt lacks the input A is refused before any run" -body {
+    lassign [::t::func [::eflab::test::scratch func-noport] -cell eflab__inv_1 -netlist [file join $::t::cases noport_inv.spice] -model [::t::model]] rc o
+    list $rc [regexp {func: FAIL could not run: \.subckt eflab__inv_1 has ports \{Y VGND VPWR VNB VPB\}, expected the set \{A Y VGND VPWR VNB VPB\}} $o]
+} -result {1 1}
 test function/stuck-netlist-fails "a netlist whose output never falls fails the function and the swing" -body {
     lassign [::t::func [::eflab::test::scratch func-stuck] -cell eflab__inv_1 -netlist [file join $::t::cases stuck_inv.spice] -model [::t::model]] rc o
     list $rc [regexp {inputs 1: Y = \S+ V reads 1, the model gives 0} $o]

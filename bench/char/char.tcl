@@ -48,6 +48,7 @@ if {[catch {
     if {![file exists $basisnet]} { error "missing basis netlist $basisnet" }
     set basisnet [::eflab::char::canonical_netlist $basisnet [file join $out netlists basis_$basis.spice] $basis]
     set binfo [::eflab::char::cellinfo $basis]
+    if {[catch {::eflab::bench::subckt_ports_file $basisnet $basis [::eflab::char::cell_ports $binfo]} err]} { error "basis cell $basis: $err" }
     set barc [lindex [::eflab::char::arcs [dict get $binfo inputs] [dict get $binfo outputs] [dict get $binfo functions]] 0]
     set cinfo [dict create]
     foreach c $cells {
@@ -56,7 +57,9 @@ if {[catch {
         if {[dict get $i kind] ne "logic"} { error "cell $n is of kind [dict get $i kind]: give it with -physical" }
         if {![file exists $f]} { error "missing netlist $f of $n" }
         set f [::eflab::char::canonical_netlist [file normalize $f] [file join $out netlists $n.spice] $n]
-        ::eflab::bench::subckt_ports_file $f $n
+        # the netlist's ports are the cell's pins (a netlist without them, as from an unfinished
+        # layout, would leave the devices floating: refused here, before any run)
+        if {[catch {::eflab::bench::subckt_ports_file $f $n [::eflab::char::cell_ports $i]} err]} { error "cell $n: $err" }
         dict set i netlist $f
         dict set i area [::eflab::char::mag_area $m]
         dict set i arcs [::eflab::char::arcs [dict get $i inputs] [dict get $i outputs] [dict get $i functions]]

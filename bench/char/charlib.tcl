@@ -186,6 +186,12 @@ proc ::eflab::char::canonical_netlist {src dst cell} {
     return $dst
 }
 
+# The ports a logic cell's netlist must have: its inputs and outputs (template/cells.tcl) and the
+# four supply pins.  INFO: a cell record of cellinfo.
+proc ::eflab::char::cell_ports {info} {
+    concat [dict get $info inputs] [dict get $info outputs] {VGND VPWR VNB VPB}
+}
+
 # Tcl function expression of the cell (cells.tcl) -> value for an assignment dict.
 proc ::eflab::char::evalfn {expr assign} {
     dict with assign {}

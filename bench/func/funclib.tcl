@@ -46,7 +46,7 @@ proc ::eflab::func::options {corner} {
 # {deck expect}.
 proc ::eflab::func::deck {cell netlist info corner supplies} {
     variable fanout
-    set ports [::eflab::bench::subckt_ports_file $netlist $cell]
+    set ports [::eflab::bench::subckt_ports_file $netlist $cell [::eflab::char::cell_ports $info]]
     set inputs [dict get $info inputs]
     set outputs [dict get $info outputs]
     set l [::eflab::char::header "FUNCTION: $cell, fan-out of $fanout on each output" $corner $netlist [options $corner]]
