@@ -198,12 +198,12 @@ test char.power/internal-energy-by-hand "rise_power\[3,3\] and fall_power\[3,3\]
 } -result {1 1 1 1 1 1}
 # arc_tables on a synthetic run (one load): the settled VPWR currents is<n> of the copy must lie within
 # settle_i (5 %) of the DC run's VPWR current of their state, just inside and just past each side.
-proc ::t::synth_tables {f1 {drop ""}} {
+proc ::t::synth_tables {f1 {drop ""} {i0 -1e-16} {i1 -2e-16}} {
     set res [dict create d1_1 1e-3 t1_1 1e-3 te1_1 1.5 q1_1 -1e-16 qi1_1 1e-16 vt1_1 0.0 vs1_1 0.2 ve1_1 0.0 \
         d2_1 1e-3 t2_1 1e-3 te2_1 2.5 q2_1 -3e-16 qi2_1 -1e-16 vt2_1 0.2 vs2_1 0.0 ve2_1 0.2 \
-        is1_1 [expr {-1e-16 * $f1}] is2_1 -2e-16 is3_1 -1e-16]
+        is1_1 [expr {$i0 * $f1}] is2_1 $i1 is3_1 $i0]
     if {$drop ne ""} { dict unset res $drop }
-    set dc [dict create s0_idd -1e-16 s1_idd -2e-16 s0_iin_a 0 s1_iin_a 0 s0_v_y 0.2 s1_v_y 0.0]
+    set dc [dict create s0_idd $i0 s1_idd $i1 s0_iin_a 0 s1_iin_a 0 s0_v_y 0.2 s1_v_y 0.0]
     ::eflab::char::arc_tables [dict create in A out Y sense negative_unate side {}] [dict create inputs A outputs Y] \
         [::eflab::char::corner tt_025C_0v20] {1e-15} [list $res] [list [dict create t1 1.0 t2 2.0 tstop 3.0 ramp 0.1]] $dc {3}
 }
@@ -215,6 +215,17 @@ foreach {name f want} {up-inside 1.049 0 up-past 1.051 1 down-inside 0.951 0 dow
 test char.power/settled-current-missing-fails {a run without the settled current of a state fails} -body {
     list [catch {::t::synth_tables 1.0 is2_1} m] $m
 } -result {1 {no ngspice value is2_1}}
+test sim.accuracy/energy-rests-on-the-smaller-settled-current "an energy rests on the smaller of the window's two settled VPWR currents, whichever state draws less (state 0 1e-16 A and state 1 2e-16 A, then the reverse)" -body {
+    set r {}
+    foreach {i0 i1} {-1e-16 -2e-16 -2e-16 -1e-16} {
+        set T [::t::synth_tables 1.0 "" $i0 $i1]
+        foreach f {fall_power rise_power} {
+            set c [lsearch -exact -inline -index 0 [dict get $T currents] "$f\[3,1\]"]
+            lappend r [format %.3g [lindex $c 2]]
+        }
+    }
+    set r
+} -result {1e-16 1e-16 1e-16 1e-16}
 test char.power/synthetic-energy {the synthetic run's energies by the method: falling VDD (Q - I0 dta - I1 dtb), rising less C VDD dV} -body {
     set T [::t::synth_tables 1.0]
     # fall: t50 = 1 + 0.05 + 1e-3; VDD (1e-16 - 1e-16 x 0.051 - 2e-16 x 0.449); rise: t50 = 2.051
