@@ -1,8 +1,10 @@
 # EFLAB grader: rebuild every view of a cell from its .mag (EFLAB specification §8.1), inside Magic.
-# Writes into OUT: <cell>.gds, <cell>.lef, lvs.spice, c.spice, rc.spice, and for DRC
+# Writes into OUT: <cell>.gds, <cell>.lef, lvs.spice, c.spice, rc.magic.spice (Magic's RC netlist),
+# rc.spice (the same with each net's capacitance counted once, grader/rccaps.tcl), and for DRC
 # <cell>_taptest.gds (tap | cell | tap) and <cell>_array.gds (3 columns x 2 rows, the upper row
 # mirrored, tap cells at both row ends), per §8.2.
 namespace eval eflab::views {}
+source [file join [file dirname [file normalize [info script]]] rccaps.tcl]
 
 # Units of a .mag under "magscale 1 2": 0.005 um.
 proc eflab::views::u {um} { expr {int(round($um / 0.005))} }
@@ -115,17 +117,23 @@ proc eflab::views::build {mag out} {
         ext2spice lvs
         ext2spice cthresh 0
         ext2spice extresist on
-        ext2spice -o [file join $out rc.spice]
+        ext2spice -o [file join $out rc.magic.spice]
         ext2spice extresist off
     } else {
         ext2spice lvs
         ext2spice cthresh 0
-        ext2spice -o [file join $out rc.spice]
+        ext2spice -o [file join $out rc.magic.spice]
     }
-    dict set ctx spice_rc [file join $out rc.spice]
-    foreach f {lvs.spice c.spice rc.spice} {
+    foreach f {lvs.spice c.spice rc.magic.spice} {
         if {![file exists [file join $out $f]]} { error "extraction wrote no $f" }
     }
+    # Magic's RC netlist counts each net's coupling capacitance twice (grader/rccaps.tcl says
+    # where and why); rc.spice is that netlist with each net's capacitance counted once, checked
+    # net by net against the C-only netlist.
+    eflab::grade::writefile [file join $out rc.spice] [eflab::rccaps::correct \
+        [eflab::grade::readfile [file join $out rc.magic.spice]] \
+        [eflab::grade::readfile [file join $out c.spice]] $cell]
+    dict set ctx spice_rc [file join $out rc.spice]
     # DRC arrangements
     foreach v {taptest array} {
         load ${cell}_$v -dereference

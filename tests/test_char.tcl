@@ -21,6 +21,7 @@ proc ::t::py {code} {
     ::eflab::test::run $::t::python -B -c "import sys; sys.path.insert(0, '[file join $::t::root bench resim]'); import resim; $code"
 }
 # A folder of links to the given tools only (for runs where a tool must be missing).
+proc ::t::mag {} { file join $::t::root labs inv eflab__inv_1.mag }
 proc ::t::bin {name tools} {
     set d [::eflab::test::scratch $name]
     foreach t $tools { file link -symbolic [file join $d $t] [lindex [auto_execok $t] 0] }
@@ -321,11 +322,58 @@ test resim/liberty-function-parser "Liberty boolean functions" -body {
 
 test resim/reference-passes "the committed tables of the inverter's arc re-simulate within 5 % or 2 ps at both corners" -body {
     set out [::eflab::test::scratch resim-ok]
-    lassign [::eflab::test::run $::t::python [file join $::t::root bench resim resim.py] --cell eflab__inv_1 --netlist [::t::netlist] \
+    lassign [::eflab::test::run $::t::python [file join $::t::root bench resim resim.py] --cell eflab__inv_1 --mag [::t::mag] \
         --out $out --liberty [file join $::t::root lib eflab_tt_025C_0v20.lib] --liberty [file join $::t::root lib eflab_ss_n40C_0v20.lib]] rc o
     list $rc [regexp {resim: PASS eflab__inv_1 A -> Y at slew index 3, load index 3 in 2 Liberty file\(s\): worst error} $o] \
-        [regexp -all -line {\tok$} [::eflab::test::readfile [file join $out resim.tsv]]]
-} -result {0 1 8}
+        [regexp -all -line {\tok$} [::eflab::test::readfile [file join $out resim.tsv]]] \
+        [file exists [file join $out extract eflab__inv_1.spice]]
+} -result {0 1 8 1}
+
+# Issue 7 item 1: the re-simulation must not share the netlist file with the characteriser.
+test resim/own-extraction "the characterisation gate and the grader's resim check give the bench the layout (--mag), not a netlist" -body {
+    set r {}
+    foreach f {bench/char/make.tcl grader/checks/char.tcl} {
+        set t [::eflab::test::readfile [file join $::t::root $f]]
+        set i [string last resim.py $t]
+        set call [string range $t $i [expr {$i + 300}]]
+        lappend r [regexp -- {--mag } $call] [regexp -- {--netlist} $call]
+    }
+    set r
+} -result {1 0 1 0}
+test resim/own-extraction-is-capacitance-only "the bench's own netlist holds the devices and capacitors, no resistor, under .subckt eflab__inv_1" -body {
+    set out [::eflab::test::scratch resim-own]
+    ::eflab::test::run $::t::python [file join $::t::root bench resim resim.py] --cell eflab__inv_1 --mag [::t::mag] \
+        --out $out --liberty [file join $::t::root lib eflab_tt_025C_0v20.lib]
+    set t [::eflab::test::readfile [file join $out extract eflab__inv_1.spice]]
+    list [regexp -line {^\.subckt eflab__inv_1 A Y VGND VPWR VNB VPB$} $t] [llength [regexp -all -line -inline {^X\S+ .*sky130_fd_pr__} $t]] \
+        [expr {[llength [regexp -all -line -inline {^C\S+ } $t]] > 0}] [llength [regexp -all -line -inline {^R\S+ } $t]]
+} -result {1 2 1 0}
+test resim/missing-layout-fails "a missing layout fails the re-simulation, naming it" -body {
+    lassign [::eflab::test::run $::t::python [file join $::t::root bench resim resim.py] --cell eflab__inv_1 \
+        --mag [file join $::t::cases nonexistent eflab__inv_1.mag] --out [::eflab::test::scratch resim-nomag] \
+        --liberty [file join $::t::root lib eflab_tt_025C_0v20.lib]] rc o
+    list $rc [regexp {resim: FAIL could not run: missing layout \S*nonexistent/eflab__inv_1.mag} $o]
+} -result {1 1}
+test resim/magic-missing-fails "without magic the re-simulation of a layout fails" -body {
+    set bin [::t::bin resim-nomagic {ngspice}]
+    ::eflab::test::with_env PATH $bin {
+        lassign [::eflab::test::run $::t::python [file join $::t::root bench resim resim.py] --cell eflab__inv_1 --mag [::t::mag] \
+            --out [::eflab::test::scratch resim-nomagic-out] --liberty [file join $::t::root lib eflab_tt_025C_0v20.lib]] rc o
+    }
+    list $rc [regexp {tool magic not found} $o]
+} -result {1 1}
+test resim/layout-without-devices-fails "a layout whose extraction holds no device fails the re-simulation" -body {
+    set d [::eflab::test::scratch resim-nodev]
+    file copy [file join $::t::root cells eflab__fill_1.mag] [file join $d eflab__inv_1.mag]
+    lassign [::eflab::test::run $::t::python [file join $::t::root bench resim resim.py] --cell eflab__inv_1 \
+        --mag [file join $d eflab__inv_1.mag] --out [file join $d out] --liberty [file join $::t::root lib eflab_tt_025C_0v20.lib]] rc o
+    list $rc [regexp {resim: FAIL could not run: .*holds no device} $o]
+} -result {1 1}
+test resim/netlist-and-layout-exclusive "the bench takes a layout or a netlist, not both" -body {
+    lassign [::eflab::test::run $::t::python [file join $::t::root bench resim resim.py] --cell eflab__inv_1 --mag [::t::mag] \
+        --netlist [::t::netlist] --out [::eflab::test::scratch resim-both] --liberty [file join $::t::root lib eflab_tt_025C_0v20.lib]] rc o
+    list [expr {$rc != 0}] [regexp {not allowed with argument} $o]
+} -result {1 1}
 
 test resim/ngspice-missing-fails "without ngspice the re-simulation fails" -body {
     set bin [::t::bin resim-nong {}]

@@ -20,7 +20,7 @@ proc ::t::libcheck {args} { ::eflab::test::run $::t::tclsh [file join $::t::root
 proc ::t::lib2v {args} { ::eflab::test::run $::t::tclsh [file join $::t::root bench char lib2v.tcl] {*}$args }
 proc ::t::resim {out args} {
     ::eflab::test::run $::t::python [file join $::t::root bench resim resim.py] --cell eflab__inv_1 \
-        --netlist [::t::netlist] --out $out {*}$args
+        --mag [file join $::t::root labs inv eflab__inv_1.mag] --out $out {*}$args
 }
 # A folder holding both corners' committed files, the typical one patched with PATCH.
 proc ::t::patched_libdir {name patch} {

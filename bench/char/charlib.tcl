@@ -6,7 +6,8 @@
 # into a message and exit status 1.  Nothing here passes, skips or guesses on a fault.
 #
 # Method (written into each Liberty file's header as well):
-#  * Netlists: the RC-extracted netlist of each logic cell (views rebuilt from the .mag, §8.1).
+#  * Netlists: the RC-extracted netlist of each logic cell (views rebuilt from the .mag, §8.1),
+#    with each net's capacitance counted once (grader/rccaps.tcl).
 #  * Index values, per corner, from a probe of the basis cell (the reference eflab__inv_1, its
 #    RC-extracted netlist; the hand schematic has no junction areas and leaks 100 times more at
 #    the slow corner) so that every cell of a library shares one grid:

@@ -165,8 +165,9 @@ proc build {results} {
         set t [clock milliseconds]
         set la {}
         foreach f $comm { lappend la --liberty $f }
+        # the re-simulation extracts its own netlist from the layout (bench/resim/resim.py --mag)
         lassign [run [file join $build resim $cell.log] $py [file join $root bench resim resim.py] --cell $cell \
-            --netlist $net --out [file join $build resim $cell] {*}$la] rc out
+            --mag [file join $root [::eflab::cells::get $cell mag]] --out [file join $build resim $cell] {*}$la] rc out
         lappend steps [list "resim $cell" $rc [expr {([clock milliseconds]-$t)/1000.0}] [lastline $out]]
         if {$rc} { foreach c $corners { note $c "$cell re-simulation: [lastline $out]" } }
     }

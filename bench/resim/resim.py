@@ -7,9 +7,19 @@ code with the characteriser (bench/char, Tcl): it has its own Liberty reader, de
 waveform reader and crossing arithmetic, and it measures from the waveform that ngspice writes
 with wrdata rather than with ngspice's .measure.
 
-    python3 bench/resim/resim.py --cell NAME --netlist RC.spice --out DIR
+    python3 bench/resim/resim.py --cell NAME (--mag CELL.mag | --netlist NET.spice) --out DIR
                                  --liberty LIB [--liberty LIB ...]
                                  [--slew-index 3] [--load-index 3]
+
+--mag (what the characterisation gate passes): the bench extracts its own netlist from the
+layout with Magic into DIR/extract, so that it shares no netlist file with the characteriser.
+It extracts capacitance only (ext2spice cthresh 0, no extresist): Magic's extresist counts each
+net's coupling capacitance twice (the characteriser corrects that in grader/rccaps.tcl; this
+bench does not use that code), while the C-only netlist counts it once.  The wire resistance it
+leaves out is some hundreds of ohms to a few kilohms per net in the inverter's RC extraction
+(0.1 to 3.9 kilohm, build/char/views/eflab__inv_1/rc.spice), against well under 1 fF per net:
+a few picoseconds, against table entries of microseconds at 0.20 V.  --netlist takes a netlist
+as given (the tests plant netlists this way).
 
 For each Liberty file: the cell's first output pin, its first timing group (related pin and
 sense), the other inputs at the first values (binary count) under which the output follows the
@@ -346,6 +356,53 @@ def lib_corner(lib):
     return dict(model=model, temp=temp, vdd=vdd, th=th, derate=derate)
 
 
+# ------------------------------------------------------------------ own extraction
+
+EXTRACT_TCL = """# written by bench/resim/resim.py: extraction of %(cell)s for the re-simulation
+drc off
+load %(cell)s -dereference
+select top cell
+extract style ngspice()
+extract all
+ext2spice format ngspice
+ext2spice subcircuit top on
+ext2spice cthresh 0
+ext2spice -o %(cell)s.spice
+quit -noprompt
+"""
+
+
+def extract(mag, cell, out):
+    """Extract CELL from MAG with Magic (capacitance, no resistance) in OUT; return the netlist."""
+    if shutil.which("magic") is None:
+        raise ResimError("tool magic not found on PATH")
+    rc = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "magic", "sky130A.magicrc")
+    if not os.path.exists(rc):
+        raise ResimError("magic start-up file %s not found" % rc)
+    if not os.path.exists(mag):
+        raise ResimError("missing layout %s" % mag)
+    if os.path.basename(mag) != cell + ".mag":
+        raise ResimError("layout %s is not %s.mag" % (mag, cell))
+    os.makedirs(out)
+    shutil.copy(mag, os.path.join(out, cell + ".mag"))
+    with open(os.path.join(out, "extract.tcl"), "w") as fh:
+        fh.write(EXTRACT_TCL % dict(cell=cell))
+    with open(os.path.join(out, "magic.log"), "w") as log:
+        p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, "extract.tcl"], cwd=out,
+                           stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
+    net = os.path.join(out, cell + ".spice")
+    if p.returncode != 0:
+        raise ResimError("magic exited with status %d (see %s)" % (p.returncode, os.path.join(out, "magic.log")))
+    if not os.path.exists(net):
+        raise ResimError("magic wrote no netlist (see %s)" % os.path.join(out, "magic.log"))
+    with open(net) as fh:
+        text = fh.read()
+    if not re.search(r"^X\S*\s.*sky130_fd_pr__", text, re.M):
+        raise ResimError("the extracted netlist %s holds no device" % net)
+    subckt_ports(net, cell)
+    return net
+
+
 # ------------------------------------------------------------------ the deck and its waveform
 
 def subckt_ports(netlist, cell):
@@ -534,7 +591,9 @@ def main(argv):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--liberty", action="append", required=True)
     ap.add_argument("--cell", required=True)
-    ap.add_argument("--netlist", required=True)
+    src = ap.add_mutually_exclusive_group(required=True)
+    src.add_argument("--mag")
+    src.add_argument("--netlist")
     ap.add_argument("--out", required=True)
     ap.add_argument("--slew-index", type=int, default=3)
     ap.add_argument("--load-index", type=int, default=3)
@@ -548,13 +607,16 @@ def main(argv):
         raise ResimError("model library %s not found" % pdk_lib)
     if shutil.which("ngspice") is None:
         raise ResimError("tool ngspice not found on PATH")
-    netlist = os.path.abspath(a.netlist)
-    if not os.path.exists(netlist):
-        raise ResimError("missing netlist %s" % netlist)
     out = os.path.abspath(a.out)
     if os.path.isdir(out):
         shutil.rmtree(out)
     os.makedirs(out)
+    if a.mag:
+        netlist = extract(os.path.abspath(a.mag), a.cell, os.path.join(out, "extract"))
+    else:
+        netlist = os.path.abspath(a.netlist)
+        if not os.path.exists(netlist):
+            raise ResimError("missing netlist %s" % netlist)
     runs = []
     for k, lf in enumerate(a.liberty):
         if not os.path.exists(lf):
@@ -647,6 +709,6 @@ if __name__ == "__main__":
     except ResimError as e:
         print("resim: FAIL could not run: %s" % e)
         sys.exit(1)
-    except (OSError, ValueError, KeyError, IndexError) as e:
+    except (OSError, ValueError, KeyError, IndexError, subprocess.SubprocessError) as e:
         print("resim: FAIL could not run: %s: %s" % (type(e).__name__, e))
         sys.exit(1)

@@ -195,7 +195,7 @@ proc eflab::charcheck::resim {ctx} {
     set args {}
     foreach c $corners { lappend args --liberty [file join $dir eflab_$c.lib] }
     lassign [bench resim [file join [dict get $ctx out] resim.log] $timeout_s [python] \
-        [file join [dict get $ctx root] bench resim resim.py] --cell $cell --netlist [dict get $ctx spice_rc] \
+        [file join [dict get $ctx root] bench resim resim.py] --cell $cell --mag [dict get $ctx mag] \
         --out [file join [dict get $ctx out] resim] {*}$args] v d
     list $v "against the $which Liberty files: $d"
 }

@@ -1,0 +1,122 @@
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
+# Capacitance of the RC-extracted netlists counted once (EFLAB specification §8.1, §8.4; issue 7
+# item 1).  grader/rccaps.tcl corrects Magic's RC netlist (rc.magic.spice) into rc.spice; here
+# each net's total capacitance in every built rc.spice is compared with the C-only netlist of
+# the same extraction (within 1 %), Magic's own RC netlist must show the doubling, and
+# hand-written cases (tests/cases/rccaps/) put one net just past 1 % on each side.
+set root $::eflab::test::root
+set build $::eflab::test::build
+source [file join $root grader rccaps.tcl]
+source [file join $root template cells.tcl]
+set cases [file join $::eflab::test::cases rccaps]
+proc rd {f} { ::eflab::test::readfile $f }
+
+# The views folders holding rc.spice: the characteriser's (make char) and the grader's (make
+# grade-all) for every logic cell.  A missing folder or file fails the test that reads it.
+set logic [::eflab::cells::names logic]
+foreach cell $logic {
+    foreach {what dir} [list char [file join $build char views $cell] grade [file join $build grade $cell]] {
+        test rccaps/$what-$cell-once "$what views of $cell: each net's total capacitance in rc.spice equals the C-only netlist's within 1 %" -body {
+            foreach f {rc.spice c.spice rc.magic.spice} {
+                if {![file exists [file join $dir $f]]} { error "missing [file join $dir $f]" }
+            }
+            eflab::rccaps::net_faults [rd [file join $dir rc.spice]] [rd [file join $dir c.spice]] $cell
+        } -result {}
+        test rccaps/$what-$cell-magic-doubles "$what views of $cell: Magic's own RC netlist fails the same comparison on the gate net" -body {
+            set f [eflab::rccaps::net_faults [rd [file join $dir rc.magic.spice]] [rd [file join $dir c.spice]] $cell]
+            regexp {(^|\{)net A: } $f
+        } -result 1
+    }
+}
+
+# Hand-written cell rct: the correction and the comparison.
+test rccaps/case-corrects "the hand-written Magic-form RC netlist is corrected to the C-only totals" -body {
+    set t [eflab::rccaps::correct [rd [file join $cases rc.magic.spice]] [rd [file join $cases c.spice]] rct]
+    set ps [eflab::rccaps::pair_sums [eflab::rccaps::parse $t rct] \
+        [eflab::rccaps::net_map [eflab::rccaps::parse $t rct] {A Y G S}]]
+    list [eflab::rccaps::net_faults $t [rd [file join $cases c.spice]] rct] \
+        [lmap k {{A S} {S Y} {G S} {A Y} {A G}} { format %.4f [expr {[dict get $ps $k] * 1e15}] }]
+} -result {{} {0.3000 0.2000 0.5000 0.1000 0.0500}}
+
+test rccaps/case-spread-kept "the correction keeps Magic's spread of a net's capacitance over its resistor nodes in proportion" -body {
+    set t [eflab::rccaps::correct [rd [file join $cases rc.magic.spice]] [rd [file join $cases c.spice]] rct]
+    set v {}
+    foreach c [dict get [eflab::rccaps::parse $t rct] caps] {
+        lassign $c n a b x
+        if {$a in {A A.n0 A.t0}} { dict set v $a $x }
+    }
+    # A: 0.35 : 0.06 : 0.04 scaled to 0.3 fF
+    lmap n {A A.n0 A.t0} { format %.5f [expr {[dict get $v $n] * 1e15}] }
+} -result {0.23333 0.04000 0.02667}
+
+test rccaps/case-magic-form-fails "the uncorrected hand-written netlist fails the per-net comparison, naming each doubled net" -body {
+    set f [eflab::rccaps::net_faults [rd [file join $cases rc.magic.spice]] [rd [file join $cases c.spice]] rct]
+    lmap m $f { lindex $m 1 }
+} -result {A: G: S: Y:}
+
+# One net scaled by FACTOR (its capacitors to S only) in the corrected netlist.
+proc scaled {factor net} {
+    set t [eflab::rccaps::correct [rd [file join $::cases rc.magic.spice]] [rd [file join $::cases c.spice]] rct]
+    set out {}
+    foreach line [split $t \n] {
+        if {[regexp {^(C\S*) (\S+) (\S+) (\S+)f$} $line -> n a b v] && $b eq "S" && [string match $net* $a]} {
+            set line [format "%s %s %s %.9gf" $n $a $b [expr {$v * $factor}]]
+        }
+        lappend out $line
+    }
+    join $out \n
+}
+# Y's total is 0.3 fF, of which 0.2 fF to S: a factor f on those moves Y's total by (f-1) x 2/3.
+foreach {name factor fails} {
+    doubled        2.0     1
+    above-1pc      1.0153  1
+    within-above   1.0143  0
+    below-1pc      0.9847  1
+    within-below   0.9857  0
+} {
+    test rccaps/case-net-y-$name "net Y's capacitance to the substrate x $factor: [expr {$fails ? {fails, naming Y} : {passes}}]" -body {
+        set f [eflab::rccaps::net_faults [scaled $factor Y] [rd [file join $::cases c.spice]] rct]
+        list [expr {[llength $f] > 0}] [expr {[lsearch -glob $f "net Y: *"] >= 0}] \
+            [llength [lsearch -all -glob $f "net A: *"]] [llength [lsearch -all -glob $f "net G: *"]]
+    } -result [list $fails $fails 0 0]
+}
+
+# Inputs the correction cannot read or does not know: each is an error naming it.
+proc case_error {body} {
+    if {[catch {uplevel 1 $body} e]} { return $e }
+    return "no error"
+}
+set C [rd [file join $cases c.spice]]
+set R [rd [file join $cases rc.magic.spice]]
+test rccaps/garbled-cap-line "a capacitor line with a garbled value is an error" -body {
+    case_error { eflab::rccaps::correct [string map {"C3 A.n0 S 0.06f" "C3 A.n0 S 0.0x6f"} $R] $C rct }
+} -result {unparsed value '0.0x6f'}
+test rccaps/short-cap-line "a capacitor line without its value is an error" -body {
+    case_error { eflab::rccaps::correct [string map {"C3 A.n0 S 0.06f" "C3 A.n0 S"} $R] $C rct }
+} -result {unparsed capacitor line: C3 A.n0 S}
+test rccaps/unknown-line "an element line of an unknown kind is an error" -body {
+    case_error { eflab::rccaps::correct [string map {"R3 G G.t0 30" "L3 G G.t0 30"} $R] $C rct }
+} -result {unparsed netlist line: L3 G G.t0 30}
+test rccaps/missing-subckt "a netlist without the cell's .subckt is an error" -body {
+    case_error { eflab::rccaps::correct [string map {".subckt rct" ".subckt other"} $R] $C rct }
+} -result {netlist has no .subckt rct}
+test rccaps/missing-c-netlist "a missing C-only netlist is an error naming it" -body {
+    case_error { eflab::rccaps::readfile [file join $cases nonexistent.spice] }
+} -match glob -result {missing netlist *nonexistent.spice}
+test rccaps/two-nets-joined "a resistor joining two nets of the C-only netlist is an error" -body {
+    case_error { eflab::rccaps::correct [string map {"R3 G G.t0 30" "R3 G Y.t0 30"} $R] $C rct }
+} -match glob -result {RC netlist: resistor-connected nodes * hold 2 nets of the C-only netlist (G Y), not one}
+test rccaps/pair-one-side "a capacitance between two nets that the C-only netlist lacks is an error" -body {
+    case_error { eflab::rccaps::correct [string map {"C8 G.t0 S 0.05f" "C8 G.t0 Y 0.05f"} $R] $C rct }
+} -result {RC netlist: capacitance between G and Y is absent from the C-only netlist}
+test rccaps/excess-unknown "an excess that is not the coupling total of either net is an error" -body {
+    case_error { eflab::rccaps::correct [string map {"C6 Y.t0 S 0.07f" "C6 Y.t0 S 0.09f"} $R] $C rct }
+} -result {RC netlist: capacitance between S and Y is 0.32 fF against 0.2 fF in the C-only netlist, and the excess is not the coupling total of either net}
+test rccaps/reldiff-both-orders "the relative difference is taken against the larger value, in either order" -body {
+    list [eflab::rccaps::reldiff 1.0 1.25] [eflab::rccaps::reldiff 1.25 1.0]
+} -result {0.2 0.2}
+test rccaps/value-suffixes "SPICE values with scale suffixes" -body {
+    lmap v {0.5f 2p 3 1e-15 4a 1.5u} { format %.3g [eflab::rccaps::value $v] }
+} -result {5e-16 2e-12 3 1e-15 4e-18 1.5e-06}
+
+cleanupTests

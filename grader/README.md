@@ -9,6 +9,12 @@ It rebuilds every view of the submitted `.mag` (`grader/views.tcl`, §8.1), runs
 `grader/checks/*.tcl`, prints one `CHECK <name> PASS|FAIL <points>/<max> <detail>` line per check
 and `SCORE <got>/<max>`, and exits 1 when any check fails or the views cannot be built.
 
+The RC netlist `rc.spice` that the function check and the characteriser simulate is
+Magic's RC netlist (`rc.magic.spice`) with each net's capacitance counted
+once: Magic 8.3.629's `extresist` adds every coupling capacitance to the substrate as well
+(`grader/rccaps.tcl` says where and how it is corrected); the views fail to build when a net's
+total capacitance then differs from the C-only netlist's by more than 1 % (tests/test_rccaps.tcl).
+
 ## Environment
 
 | variable          | meaning |
