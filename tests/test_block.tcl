@@ -57,16 +57,28 @@ proc sdc_variant {name from to} {
     if {$n eq $s} { error "variant $name: '$from' not found" }
     wr [file join $d ring29_inv.sdc] $n
 }
-foreach {name from to} {
-    derate-early-changed {set eflab_sdc_derate_early 0.95} {set eflab_sdc_derate_early 0.96}
-    derate-late-changed  {set eflab_sdc_derate_late  1.05} {set eflab_sdc_derate_late  1.04}
-    slew-index-changed   {set eflab_sdc_slew_index   3}    {set eflab_sdc_slew_index   2}
-    load-pins-changed    {set eflab_sdc_load_pins    4}    {set eflab_sdc_load_pins    5}
+# Each SDC value changed to just past the specification's on each side (the derates by one step of
+# the SDC's two decimals, the slew index and the load by one): every change is caught.
+proc sdc_line {var val} {
+    # the SDC's own spacing: the names are padded to the longest, eflab_sdc_derate_early
+    format "set %-22s %s" $var $val
+}
+foreach {key var step} {
+    9.4.derate_early         eflab_sdc_derate_early 0.01
+    9.4.derate_late          eflab_sdc_derate_late  0.01
+    9.4.input_slew_index     eflab_sdc_slew_index   1
+    9.4.output_load_inv1_pins eflab_sdc_load_pins   1
 } {
-    test block.timing-setup/$name "a copy of the SDC with one value changed ($name) is caught" -body {
-        set f [sdc_variant $name $from $to]
-        llength [eflab::gate::timing_setup_mismatches $f $eflab::block::corners [specdict]]
-    } -result 1
+    foreach {side sign} {above 1 below -1} {
+        set name [string map {9.4. "" _ -} $key]-$side
+        test block.timing-setup/sdc-$name "a copy of the SDC with $var one step $side the specification's $key is caught" -body {
+            set v [::eflab::test::spec $key]
+            set w [expr {$v + $sign * $step}]
+            if {$step < 1} { set w [format %.2f $w] }
+            set f [sdc_variant $name [sdc_line $var $v] [sdc_line $var $w]]
+            llength [eflab::gate::timing_setup_mismatches $f $eflab::block::corners [specdict]]
+        } -result 1
+    }
 }
 test block.timing-setup/sdc-load-command-removed {a copy of the SDC without its set_load fails} -body {
     set f [sdc_variant no-load {set_load $eflab_sdc_load [all_outputs]} {}]
@@ -76,7 +88,8 @@ test block.timing-setup/sdc-missing {a missing SDC fails} -body {
     string match "SDC: missing file*" [lindex [eflab::gate::timing_setup_mismatches [bcase nosuch.sdc] $eflab::block::corners [specdict]] 0]
 } -result 1
 test block.timing-setup/sdc-value-set-twice {an SDC that sets a value twice fails} -body {
-    set f [sdc_variant twice {set eflab_sdc_derate_late  1.05} "set eflab_sdc_derate_late  1.05\nset eflab_sdc_derate_late  1.05"]
+    set l [sdc_line eflab_sdc_derate_late [::eflab::test::spec 9.4.derate_late]]
+    set f [sdc_variant twice $l "$l\n$l"]
     string match "*2 times*" [eflab::gate::timing_setup_mismatches $f $eflab::block::corners [specdict]]
 } -result 1
 test block.timing-setup/corner-rc-swapped {corner/RC pairs with tt on the max rules are caught} -body {
@@ -98,29 +111,62 @@ test block.timing-setup/scripts-use-config-corners {sta.tcl and sim.tcl take cor
     set r
 } -result {0 1 0 1}
 
-# The values an STA run applied (block/sta.tcl output) against the specification.
+# The values an STA run applied (block/sta.tcl output) against the specification: the derates,
+# slew index and load pins are the specification's (§9.4), the slews and the pin capacitance those
+# of tests/cases/block/tiny.lib, the arrival ratios off the derates by what OpenSTA printed on it.
 proc kv_ok {} {
-    dict create sdc_derate_early 0.95 sdc_derate_late 1.05 sdc_slew_index 3 sdc_input_slew 4000 \
-        lib_slew_index {100 1000 4000 16000 50000} sdc_load_pins 4 sdc_load 3.0 lib_inv1_a_cap 0.75 \
-        late_ratio 1.0500000343 early_ratio 0.9500000905 rules rules.openrcx.sky130A.nom.calibre
+    set idx {100 1000 4000 16000 50000}
+    set cap 0.75
+    set e [::eflab::test::spec 9.4.derate_early]; set l [::eflab::test::spec 9.4.derate_late]
+    set si [::eflab::test::spec 9.4.input_slew_index]; set lp [::eflab::test::spec 9.4.output_load_inv1_pins]
+    dict create sdc_derate_early $e sdc_derate_late $l sdc_slew_index $si sdc_input_slew [lindex $idx [expr {$si - 1}]] \
+        lib_slew_index $idx sdc_load_pins $lp sdc_load [expr {$lp * $cap}] lib_inv1_a_cap $cap \
+        late_ratio [expr {$l + 3.43e-8}] early_ratio [expr {$e + 9.05e-8}] rules [dict get [::eflab::test::spec 4.3.corner_rc] tt]
+}
+# KEY of kv_ok replaced by EXPR, evaluated with e, l (derates), si (slew index), idx (slews), lp
+# (load pins) and want (the load the specification asks for) set.
+proc kv_with {key expr} {
+    set kv [kv_ok]
+    set e [dict get $kv sdc_derate_early]; set l [dict get $kv sdc_derate_late]
+    set si [dict get $kv sdc_slew_index]; set idx [dict get $kv lib_slew_index]
+    set lp [dict get $kv sdc_load_pins]; set want [dict get $kv sdc_load]
+    dict replace $kv $key [expr $expr]
 }
 test block.timing-setup/applied-ok {applied values equal to §9.4 pass} -body {
     st [eflab::gate::timing_applied [kv_ok] [specdict] tt]
 } -result PASS
-foreach {name key val} {
-    late-ratio-just-past   late_ratio  1.05011
-    early-ratio-just-past  early_ratio 0.94989
-    slew-not-third-index   sdc_input_slew 1000
-    load-not-four-pins     sdc_load 3.000001
-    rules-of-other-corner  rules rules.openrcx.sky130A.max.calibre
+# Each applied value just past its limit on each side fails; just inside on each side passes.
+# The arrival ratios may differ from the derates by 1e-4 (block/gates.tcl), the load from the
+# specification's pins x the pin capacitance by 1e-9 of it; the derates and the slew are exact.
+foreach {name key expr want} {
+    late-ratio-just-past-above     late_ratio       {$l + 1.1e-4}      FAIL
+    late-ratio-just-past-below     late_ratio       {$l - 1.1e-4}      FAIL
+    late-ratio-just-inside-above   late_ratio       {$l + 0.9e-4}      PASS
+    late-ratio-just-inside-below   late_ratio       {$l - 0.9e-4}      PASS
+    early-ratio-just-past-above    early_ratio      {$e + 1.1e-4}      FAIL
+    early-ratio-just-past-below    early_ratio      {$e - 1.1e-4}      FAIL
+    early-ratio-just-inside-above  early_ratio      {$e + 0.9e-4}      PASS
+    early-ratio-just-inside-below  early_ratio      {$e - 0.9e-4}      PASS
+    late-derate-above              sdc_derate_late  {$l + 0.01}        FAIL
+    late-derate-below              sdc_derate_late  {$l - 0.01}        FAIL
+    early-derate-above             sdc_derate_early {$e + 0.01}        FAIL
+    early-derate-below             sdc_derate_early {$e - 0.01}        FAIL
+    slew-index-above               sdc_input_slew   {[lindex $idx $si]}            FAIL
+    slew-index-below               sdc_input_slew   {[lindex $idx [expr {$si - 2}]]} FAIL
+    load-just-past-above           sdc_load         {$want * (1 + 1.1e-9)} FAIL
+    load-just-past-below           sdc_load         {$want * (1 - 1.1e-9)} FAIL
+    load-just-inside-above         sdc_load         {$want * (1 + 0.9e-9)} PASS
+    load-just-inside-below         sdc_load         {$want * (1 - 0.9e-9)} PASS
+    load-one-pin-more              sdc_load         {$want * ($lp + 1) / $lp}      FAIL
+    load-one-pin-fewer             sdc_load         {$want * ($lp - 1) / $lp}      FAIL
 } {
-    test block.timing-setup/applied-$name "applied values: $name fails" -body {
-        st [eflab::gate::timing_applied [dict replace [kv_ok] $key $val] [specdict] tt]
-    } -result FAIL
+    test block.timing-setup/applied-$name "applied values: [string map {- { }} $name] ($key = $expr) gives $want" -body {
+        st [eflab::gate::timing_applied [kv_with $key $expr] [specdict] tt]
+    } -result $want
 }
-test block.timing-setup/applied-ratio-just-inside {arrival ratios within 1e-4 of the derates pass} -body {
-    st [eflab::gate::timing_applied [dict replace [kv_ok] late_ratio 1.05009 early_ratio 0.94991] [specdict] tt]
-} -result PASS
+test block.timing-setup/applied-rules-of-other-corner {applied values: the slow corner's RC rules at tt fail} -body {
+    st [eflab::gate::timing_applied [dict replace [kv_ok] rules [dict get [::eflab::test::spec 4.3.corner_rc] ss]] [specdict] tt]
+} -result FAIL
 test block.timing-setup/applied-missing-key {an STA output without the load fails} -body {
     st [eflab::gate::timing_applied [dict remove [kv_ok] sdc_load] [specdict] tt]
 } -result FAIL
@@ -149,6 +195,12 @@ test block.timing-setup/liberty-inline-index-same {an inline slew index equal to
 test block.timing-setup/liberty-slew-index-out-of-range {a 6th slew of a 5-slew table is an error} -body {
     list [catch {eflab::lib::slew_at [bcase tiny.lib] 6} e] [string match "*out of range*" $e]
 } -result {1 1}
+test block.timing-setup/liberty-slew-index-below-range {a slew index 0 (below the first) is an error} -body {
+    list [catch {eflab::lib::slew_at [bcase tiny.lib] 0} e] [string match "*out of range*" $e]
+} -result {1 1}
+test block.timing-setup/liberty-slew-index-range-ends {the first and the 5th slew of a 5-slew table are read} -body {
+    list [eflab::lib::slew_at [bcase tiny.lib] 1] [eflab::lib::slew_at [bcase tiny.lib] 5]
+} -result {100 50000}
 test block.timing-setup/liberty-no-pin-cap {a pin without capacitance is an error} -body {
     set f [lib_variant nocap {capacitance : 0.75 ;} {}]
     list [catch {eflab::lib::pin_cap $f eflab__inv_1 A} e] [string match "*no numeric capacitance*" $e]
