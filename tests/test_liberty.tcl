@@ -163,21 +163,29 @@ proc ::t::mini {name from to} {
 proc ::t::cmp {f} {
     lindex [::eflab::libread::compare $f [file join $::t::cases mini_base.lib] c1] 0
 }
-foreach {name from to want} {
-    rel-up-inside   {\("100, 200", \\\n\s+"300} {("100.99, 200", "300} 1
-    rel-up-past     {\("100, 200", \\\n\s+"300} {("101.01, 200", "300} 0
-    rel-down-inside {\("100, 200", \\\n\s+"300} {("99.01, 200", "300} 1
-    rel-down-past   {\("100, 200", \\\n\s+"300} {("98.99, 200", "300} 0
-    abs-up-inside   {"0.000001, 400"} {"0.00000149, 400"} 1
-    abs-up-past     {"0.000001, 400"} {"0.00000151, 400"} 0
-    abs-down-inside {"0.000001, 400"} {"0.00000051, 400"} 1
-    abs-down-past   {"0.000001, 400"} {"0.00000049, 400"} 0
-    cap-up-inside   {capacitance : 2 ;} {capacitance : 2.0198 ;} 1
-    cap-up-past     {capacitance : 2 ;} {capacitance : 2.0202 ;} 0
+# Each limit just inside (0.99 of the allowance) and just past (1.01 of it) on each side, from the
+# specification's 1 % (8.5.liberty_rel_tol) and 0.5 ps (8.5.liberty_abs_tol_s; the mini file's time
+# unit is 1 us): a delay of 100 (relative limit), a delay of 0.000001 (the absolute floor) and the
+# pin capacitance of 2 fF (relative only).  FROM is the figure's text in tests/cases/char/mini_base.lib.
+proc ::t::limit_value {base kind side k} {
+    set rel [::eflab::test::spec 8.5.liberty_rel_tol]
+    set abs_us [expr {[::eflab::test::spec 8.5.liberty_abs_tol_s] / 1e-6}]
+    set allow [expr {$kind eq "abs" ? $abs_us : $rel * abs($base)}]
+    format %.10g [expr {$base + ($side eq "up" ? 1 : -1) * $k * $allow}]
+}
+foreach {kind base from pre post} {
+    rel 100      {\("100, 200", \\\n\s+"300}  {("} {, 200", "300}
+    abs 0.000001 {"0.000001, 400"}             {"}  {, 400"}
+    cap 2        {capacitance : 2 ;}           {capacitance : } { ;}
 } {
-    test liberty/compare-limit-$name "committed figure just [string map {- { }} $name] the 1 % / 0.5 ps allowance" -body {
-        ::t::cmp [::t::mini $name $from $to]
-    } -result $want
+    foreach side {up down} {
+        foreach {where k want} {inside 0.99 1 past 1.01 0} {
+            set name $kind-$side-$where
+            test liberty/compare-limit-$name "committed figure just $where the 1 % / 0.5 ps allowance ($kind, $side)" -body {
+                ::t::cmp [::t::mini $name $from "$pre[::t::limit_value $base [expr {$kind eq "abs" ? "abs" : "rel"}] $side $k]$post"]
+            } -result $want
+        }
+    }
 }
 
 test liberty/compare-abs-floor-not-on-capacitance "the 0.5 ps floor applies to time figures only" -body {
@@ -245,6 +253,14 @@ test liberty/content-rejects-smallest-max-capacitance "max_capacitance at the sm
     lassign [::t::libcheck content [::t::synthetic_file maxcap-small {{max_capacitance : 7 ;} {max_capacitance : 1 ;}}] eflab__inv_1] rc o
     list $rc [regexp {max_capacitance 1(\.0)? is not the largest index value 7} $o]
 } -result {1 1}
+test liberty/content-rejects-max-transition-above-largest "max_transition above the largest slew index fails" -body {
+    lassign [::t::libcheck content [::t::synthetic_file maxtr-above {{max_transition : 9 ;} {max_transition : 9.000001 ;}}] eflab__inv_1] rc o
+    list $rc [regexp {max_transition 9.000001 is not the largest index value 9} $o]
+} -result {1 1}
+test liberty/content-rejects-max-capacitance-above-largest "max_capacitance above the largest load index fails" -body {
+    lassign [::t::libcheck content [::t::synthetic_file maxcap-above {{max_capacitance : 7 ;} {max_capacitance : 7.000001 ;}}] eflab__inv_1] rc o
+    list $rc [regexp {max_capacitance 7.000001 is not the largest index value 7} $o]
+} -result {1 1}
 test liberty/content-rejects-missing-leakage-state "a missing leakage_power state fails" -body {
     lassign [::t::libcheck content [::t::synthetic_file noleak {{when : "A" ;} {when : "B" ;}}] eflab__inv_1] rc o
     list $rc [regexp {no leakage_power for state A} $o]
@@ -265,12 +281,22 @@ test liberty/verilog-delays-equal-generated "the model's specify block equals th
         [::eflab::test::scratch lib2v-ok]] rc o
     list $rc [regexp {lib2v: PASS .*Icarus -gspecify shows 1 arc} $o]
 } -result {0 1}
-test liberty/verilog-delay-1ps-off-fails "a specify delay 1 ps off the generated one fails" -body {
-    set d [::eflab::test::scratch lib2v-1ps]
-    set v [::eflab::test::patched_copy [file join $::t::root labs inv eflab__inv_1.v] [file join $::t::root tests faults liberty-verilog-delay-1ps.patch] $d]
-    lassign [::t::lib2v check [::t::committed tt_025C_0v20] eflab__inv_1 $v $d] rc o
-    list $rc [regexp {lib2v: FAIL .*differs} $o]
-} -result {1 1}
+# The check's limit on each side of each delay: 1 ps (the model's precision) longer and shorter,
+# rise and fall, each a patch of tests/faults/ (tests/faults/make-liberty-delay-halved.tcl); the
+# unpatched model (verilog-delays-equal-generated) is the case on the limit that passes.
+foreach {tag patch} {
+    rise-plus   liberty-verilog-delay-1ps.patch
+    rise-minus  liberty-verilog-delay-rise-minus-1ps.patch
+    fall-plus   liberty-verilog-delay-fall-plus-1ps.patch
+    fall-minus  liberty-verilog-delay-fall-minus-1ps.patch
+} {
+    test liberty/verilog-delay-$tag-1ps-off-fails "a specify delay 1 ps off the generated one ($tag) fails" -body {
+        set d [::eflab::test::scratch lib2v-$tag-1ps]
+        set v [::eflab::test::patched_copy [file join $::t::root labs inv eflab__inv_1.v] [file join $::t::root tests faults $patch] $d]
+        lassign [::t::lib2v check [::t::committed tt_025C_0v20] eflab__inv_1 $v $d] rc o
+        list $rc [regexp {lib2v: FAIL .*differs} $o]
+    } -result {1 1}
+}
 test liberty/verilog-delay-empty-specify-fails "a model without delays fails" -body {
     lassign [::t::lib2v check [::t::committed tt_025C_0v20] eflab__inv_1 [file join $::t::cases eflab__inv_1_nospecify.v] \
         [::eflab::test::scratch lib2v-empty]] rc o

@@ -7,6 +7,9 @@
 #   tests/faults/liberty-garbled-line.patch   the same entry made unreadable ("27.5x")
 #   tests/faults/liberty-verilog-delay-1ps.patch  the rise delay of labs/inv/eflab__inv_1.v's
 #                                             specify block 1 ps longer than the Liberty's
+#   tests/faults/liberty-verilog-delay-rise-minus-1ps.patch, -fall-plus-1ps.patch,
+#   -fall-minus-1ps.patch                     the rise delay 1 ps shorter, the fall delay 1 ps
+#                                             longer, the fall delay 1 ps shorter
 # All are deliberate test bugs, applied by tests to copies, never to lib/.  Run by
 # `make char-update` after lib/ changes (a patch of an older file would no longer apply).
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
@@ -60,25 +63,40 @@ foreach {name new what} [list liberty-delay-halved $half "halves" liberty-garble
     if {[string index $diff end] ne "\n"} { puts $h "" }
     close $h
 }
-# The Verilog model: the rise delay of the first specify path 1 ps longer.
+# The Verilog model: the rise or the fall delay of the first specify path 1 ps (the model's time
+# precision, `timescale 1ns/1ps) longer or shorter than the generated one: the limit of the
+# verilog_delays check on each side, for each delay.
 set vf [file join $root labs inv eflab__inv_1.v]
 set h [open $vf]; set vtext [read $h]; close $h
 set vlines [split $vtext \n]
 set at [lsearch -regexp $vlines {^\s*\(A => Y\) = \([0-9.]+, [0-9.]+\);$}]
 if {$at < 0} { puts "make-liberty-delay-halved: FAIL no specify path A => Y in $vf"; exit 1 }
-regexp {^(\s*\(A => Y\) = \()([0-9.]+)(, [0-9.]+\);)$} [lindex $vlines $at] -> pre r post
-set r2 [format %.3f [expr {$r + 0.001}]]
-set tmp [file join $root build tests faults eflab__inv_1.v]
-set h [open $tmp w]; puts -nonewline $h [join [lreplace $vlines $at $at "$pre$r2$post"] \n]; close $h
-catch {exec diff -u --label a/labs/inv/eflab__inv_1.v --label b/labs/inv/eflab__inv_1.v $vf $tmp} diff
-regsub {\nchild process exited abnormally$} $diff "" diff
-if {![string match "--- a/labs/*" $diff]} { puts "make-liberty-delay-halved: FAIL diff: $diff"; exit 1 }
-set h [open [file join $root tests faults liberty-verilog-delay-1ps.patch] w]
-puts $h "DELIBERATE TEST BUG (planted fault, EFLAB specification 8.5): the rise delay of eflab__inv_1's specify"
-puts $h "path A => Y made 1 ps longer than the one generated from lib/eflab_tt_025C_0v20.lib ($r -> $r2 ns).  Applied"
-puts $h "by tests to a copy only; written by tests/faults/make-liberty-delay-halved.tcl."
-puts -nonewline $h $diff
-if {[string index $diff end] ne "\n"} { puts $h "" }
-close $h
+regexp {^(\s*\(A => Y\) = \()([0-9.]+), ([0-9.]+)(\);)$} [lindex $vlines $at] -> pre r f post
+set vdone {}
+foreach {name which step} {
+    liberty-verilog-delay-1ps            rise  0.001
+    liberty-verilog-delay-rise-minus-1ps rise -0.001
+    liberty-verilog-delay-fall-plus-1ps  fall  0.001
+    liberty-verilog-delay-fall-minus-1ps fall -0.001
+} {
+    if {$which eq "rise"} { set old $r } else { set old $f }
+    set new [format %.3f [expr {$old + $step}]]
+    if {$new < 0} { puts "make-liberty-delay-halved: FAIL the $which delay $old ns is below 1 ps"; exit 1 }
+    set line [expr {$which eq "rise" ? "$pre$new, $f$post" : "$pre$r, $new$post"}]
+    set tmp [file join $root build tests faults $name.v]
+    file mkdir [file dirname $tmp]
+    set h [open $tmp w]; puts -nonewline $h [join [lreplace $vlines $at $at $line] \n]; close $h
+    catch {exec diff -u --label a/labs/inv/eflab__inv_1.v --label b/labs/inv/eflab__inv_1.v $vf $tmp} diff
+    regsub {\nchild process exited abnormally$} $diff "" diff
+    if {![string match "--- a/labs/*" $diff]} { puts "make-liberty-delay-halved: FAIL diff: $diff"; exit 1 }
+    set h [open [file join $root tests faults $name.patch] w]
+    puts $h "DELIBERATE TEST BUG (planted fault, EFLAB specification 8.5): the $which delay of eflab__inv_1's specify"
+    puts $h "path A => Y made 1 ps [expr {$step > 0 ? "longer" : "shorter"}] than the one generated from lib/eflab_tt_025C_0v20.lib ($old -> $new ns).  Applied"
+    puts $h "by tests to a copy only; written by tests/faults/make-liberty-delay-halved.tcl."
+    puts -nonewline $h $diff
+    if {[string index $diff end] ne "\n"} { puts $h "" }
+    close $h
+    lappend vdone "$name.patch ($old -> $new ns)"
+}
 
-puts "make-liberty-delay-halved: wrote tests/faults/liberty-delay-halved.patch ($x -> $half) liberty-garbled-line.patch and liberty-verilog-delay-1ps.patch ($r -> $r2 ns)"
+puts "make-liberty-delay-halved: wrote tests/faults/liberty-delay-halved.patch ($x -> $half) liberty-garbled-line.patch and [join $vdone {, }]"
