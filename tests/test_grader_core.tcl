@@ -434,17 +434,27 @@ test template.wells-implants/template-lvtn-removed-fails {MASKHINTS_LVTN removed
         [string match "*nsdm*" $d] [string match "*psdm*" $d] [string match "*nwell*" $d] [string match "*pin *" $d]
 } -result {template=FAIL 1 0 0 0 0}
 
-# Pin A's shape (x = 0.125..0.67, y = 2.105..2.565 um) shrunk to the edges of the mcon square
-# centred on the li1 grid point (0.23, 2.21) um (x = 0.145..0.315, y = 2.125..2.295 um), and 0.005 um
-# past them.
-foreach {tag patch side} {x0v150 template-pin-a-x0v150.patch "left edge at x = 0.150 um" y2v130 template-pin-a-y2v130.patch "lower edge at y = 2.130 um"} {
+# Pin A's shape (x = 0.125..0.67, y = 2.105..2.565 um) shrunk to each of the four edges of the mcon
+# square centred on the li1 grid point (0.23, 2.21) um (x = 0.145..0.315, y = 2.125..2.295 um), and
+# 0.005 um past each of them.
+foreach {tag patch side} {
+    x0v150      template-pin-a-x0v150.patch      "left edge at x = 0.150 um"
+    y2v130      template-pin-a-y2v130.patch      "lower edge at y = 2.130 um"
+    right-0v310 template-pin-a-right-0v310.patch "right edge at x = 0.310 um"
+    top-2v290   template-pin-a-top-2v290.patch   "upper edge at y = 2.290 um"
+} {
     test template.li1-tracks/template-pin-a-$tag-no-mcon-site-fails-alone "pin A's shape with its $side, 0.005 um inside the mcon square: template FAILs on pin A, pin Y passes" -body {
         set r [::core::grade_mag_patch grader-core/template-pin-a-$tag $patch template]
         set d [::core::detail $r template]
         list [::core::st $r template] [string match "*1 template error(s): pin A:*encloses no mcon square centred on a li1 grid point*" $d] [string match "*pin Y*" $d]
     } -result {template=FAIL 1 0}
 }
-foreach {tag patch side} {x0v145 template-pin-a-x0v145.patch "left edge at x = 0.145 um" y2v125 template-pin-a-y2v125.patch "lower edge at y = 2.125 um"} {
+foreach {tag patch side} {
+    x0v145      template-pin-a-x0v145.patch      "left edge at x = 0.145 um"
+    y2v125      template-pin-a-y2v125.patch      "lower edge at y = 2.125 um"
+    right-0v315 template-pin-a-right-0v315.patch "right edge at x = 0.315 um"
+    top-2v295   template-pin-a-top-2v295.patch   "upper edge at y = 2.295 um"
+} {
     test template.li1-tracks/template-pin-a-$tag-mcon-site-on-edge-passes "pin A's shape with its $side, on the mcon square's edge: template PASSes" -body {
         set r [::core::grade_mag_patch grader-core/template-pin-a-$tag $patch template]
         ::core::st $r template
@@ -519,19 +529,31 @@ test grader-core/lef-committed-missing-fails {a reference cell whose committed L
     list [lindex $r 0] [string match "*committed LEF*is missing*" [lindex $r 1]]
 } -result {FAIL 1}
 
-test grader-core/lef-rect-0v005-beyond-shape-fails-alone {pin A's RECT widened to x = 0.675 um, 0.005 um past its li1 pad: FAIL on pin A only} -body {
-    set r [::core::lefcheck lef-pin-a-x1v675.patch]
-    list [lindex $r 0] [string match "*committed: PIN A RECT 0.125 2.105 0.675 2.565 on li1 is off the layout's li1 of net A*" [lindex $r 1]] \
-        [string match "*PIN Y*" [lindex $r 1]]
-} -result {FAIL 1 0}
+# Pin A's RECT (x = 0.125..0.67, y = 2.105..2.565 um, its whole li1 pad; the committed LEF, which
+# passes above, is the case on each of the pad's four edges) widened by 0.005 um past each edge of
+# the pad: off the net.
+foreach {tag patch rect} {
+    right-0v675  lef-pin-a-x1v675.patch       {0.125 2.105 0.675 2.565}
+    left-0v120   lef-pin-a-left-0v120.patch   {0.12 2.105 0.67 2.565}
+    bottom-2v100 lef-pin-a-bottom-2v100.patch {0.125 2.1 0.67 2.565}
+    top-2v570    lef-pin-a-top-2v570.patch    {0.125 2.105 0.67 2.57}
+} {
+    test grader-core/lef-rect-$tag-beyond-shape-fails-alone "pin A's RECT widened 0.005 um past its li1 pad ($tag): FAIL on pin A only" -body {
+        set r [::core::lefcheck $patch]
+        list [lindex $r 0] [string match "*committed: PIN A RECT $rect on li1 is off the layout's li1 of net A*" [lindex $r 1]] \
+            [string match "*PIN Y*" [lindex $r 1]]
+    } -result {FAIL 1 0}
+}
 
-# Pin A's RECT (x = 0.125..0.67, y = 2.105..2.565 um) shrunk on its pad to the edges of the mcon
-# square centred on the li1 grid point (0.23, 2.21) um (x = 0.145..0.315, y = 2.125..2.295 um), and
-# 0.005 um past them; and to x = 0.23 um, where it holds the grid point but no mcon square.
+# Pin A's RECT shrunk on its pad to each of the four edges of the mcon square centred on the li1
+# grid point (0.23, 2.21) um (x = 0.145..0.315, y = 2.125..2.295 um), and 0.005 um past each of
+# them; and to x = 0.23 um, where it holds the grid point but no mcon square.
 foreach {tag patch what} {
-    x0v150 lef-pin-a-x0v150.patch "x = 0.150..0.67 um, 0.005 um inside the mcon square's left edge"
-    y2v130 lef-pin-a-y2v130.patch "y = 2.130..2.565 um, 0.005 um above the mcon square's lower edge"
-    x0v230 lef-pin-a-x0v230.patch "x = 0.23..0.67 um, holding the grid point (0.23, 2.21) but no mcon square"
+    x0v150     lef-pin-a-x0v150.patch     "x = 0.150..0.67 um, 0.005 um inside the mcon square's left edge"
+    y2v130     lef-pin-a-y2v130.patch     "y = 2.130..2.565 um, 0.005 um above the mcon square's lower edge"
+    right-0v310 lef-pin-a-right-0v310.patch "x = 0.125..0.310 um, 0.005 um inside the mcon square's right edge"
+    top-2v290  lef-pin-a-top-2v290.patch  "y = 2.105..2.290 um, 0.005 um below the mcon square's upper edge"
+    x0v230     lef-pin-a-x0v230.patch     "x = 0.23..0.67 um, holding the grid point (0.23, 2.21) but no mcon square"
 } {
     test grader-core/lef-rect-$tag-no-mcon-site-fails "pin A's RECT shrunk to $what: FAIL on the mcon-site rule" -body {
         set r [::core::lefcheck $patch]
@@ -539,14 +561,72 @@ foreach {tag patch what} {
     } -result {FAIL 1}
 }
 foreach {tag patch what} {
-    x0v145 lef-pin-a-x0v145.patch "x = 0.145..0.67 um, its left edge on the mcon square's"
-    y2v125 lef-pin-a-y2v125.patch "y = 2.125..2.565 um, its lower edge on the mcon square's"
+    x0v145     lef-pin-a-x0v145.patch     "x = 0.145..0.67 um, its left edge on the mcon square's"
+    y2v125     lef-pin-a-y2v125.patch     "y = 2.125..2.565 um, its lower edge on the mcon square's"
+    right-0v315 lef-pin-a-right-0v315.patch "x = 0.125..0.315 um, its right edge on the mcon square's"
+    top-2v295  lef-pin-a-top-2v295.patch  "y = 2.105..2.295 um, its upper edge on the mcon square's"
 } {
     test grader-core/lef-rect-$tag-mcon-site-on-edge-geometry-passes "pin A's RECT at $what: the geometry rules pass (only the equality with the regenerated LEF fails)" -body {
         set r [::core::lefcheck $patch]
         list [lindex $r 0] [string match "1 LEF error(s): committed LEF eflab__inv_1.lef differs*" [lindex $r 1]]
     } -result {FAIL 1}
 }
+
+# The RECTs of the patches above sit where the limits are: one edge moved, to the pad's edge plus
+# or minus 0.005 um (Magic's grid), or to an edge of the mcon square (the kit's ct.1 cut, from the
+# relaxed-rule table) centred on the li1 grid point of the specification (§3.2) whose square lies in
+# the pad, or 0.005 um inside it; the pad is pin A's RECT in the committed LEF.
+proc ::core::rect_of_patch {patch sign} {
+    set t [::eflab::test::readfile [file join $::core::faults $patch]]
+    if {![regexp -line "^\\$sign\\s+RECT (\\S+) (\\S+) (\\S+) (\\S+) ;\\s*\$" $t -> a b c d]} { error "$patch: no '$sign RECT' line" }
+    list $a $b $c $d
+}
+test grader-core/lef-pin-patches-at-the-limits {each lef-pin-a patch moves one edge of pin A's RECT to the limit it is named for, from the specification's li1 grid and the ct.1 cut} -body {
+    ::core::load_grader
+    if {![namespace exists ::eflab::rules]} { source [file join $::core::root template rules.tcl] }
+    set step 0.005
+    set h [expr {[dict get [eflab::rules::get ct.1] relaxed] / 2.0}]
+    lassign [::eflab::test::spec 3.2.li1_grid_x_um] gx0 gdx
+    lassign [::eflab::test::spec 3.2.li1_grid_y_um] gy0 gdy
+    set lef [::eflab::test::readfile [file join $::core::root lib eflab__inv_1.lef]]
+    regexp {PIN A\s.*?LAYER li1 ;\s+RECT (\S+) (\S+) (\S+) (\S+) ;} $lef -> px0 py0 px1 py1
+    # the grid point whose mcon square lies in the pad (the only one: checked)
+    set pts {}
+    for {set k 0} {$gx0 + $k * $gdx <= $px1} {incr k} {
+        for {set j 0} {$gy0 + $j * $gdy <= $py1} {incr j} {
+            set x [expr {$gx0 + $k * $gdx}]; set y [expr {$gy0 + $j * $gdy}]
+            if {$x - $h >= $px0 - 1e-9 && $y - $h >= $py0 - 1e-9 && $x + $h <= $px1 + 1e-9 && $y + $h <= $py1 + 1e-9} { lappend pts [list $x $y] }
+        }
+    }
+    lassign [lindex $pts 0] gx gy
+    set sq [list [expr {$gx - $h}] [expr {$gy - $h}] [expr {$gx + $h}] [expr {$gy + $h}]]
+    set pad [list $px0 $py0 $px1 $py1]
+    set r [list [llength $pts]]
+    foreach {patch edge want} [list \
+        lef-pin-a-left-0v120.patch   0 [expr {$px0 - $step}] \
+        lef-pin-a-bottom-2v100.patch 1 [expr {$py0 - $step}] \
+        lef-pin-a-x1v675.patch       2 [expr {$px1 + $step}] \
+        lef-pin-a-top-2v570.patch    3 [expr {$py1 + $step}] \
+        lef-pin-a-x0v150.patch       0 [expr {[lindex $sq 0] + $step}] \
+        lef-pin-a-y2v130.patch       1 [expr {[lindex $sq 1] + $step}] \
+        lef-pin-a-right-0v310.patch  2 [expr {[lindex $sq 2] - $step}] \
+        lef-pin-a-top-2v290.patch    3 [expr {[lindex $sq 3] - $step}] \
+        lef-pin-a-x0v145.patch       0 [lindex $sq 0] \
+        lef-pin-a-y2v125.patch       1 [lindex $sq 1] \
+        lef-pin-a-right-0v315.patch  2 [lindex $sq 2] \
+        lef-pin-a-top-2v295.patch    3 [lindex $sq 3] \
+        lef-pin-a-x0v230.patch       0 $gx] {
+        set old [::core::rect_of_patch $patch -]
+        set new [::core::rect_of_patch $patch +]
+        set ok 1
+        for {set i 0} {$i < 4} {incr i} {
+            set w [expr {$i == $edge ? $want : [lindex $pad $i]}]
+            if {abs([lindex $old $i] - [lindex $pad $i]) > 1e-9 || abs([lindex $new $i] - $w) > 1e-9} { set ok 0 }
+        }
+        lappend r [expr {$ok ? "ok" : "$patch: [join $new { }]"}]
+    }
+    set r
+} -result {1 ok ok ok ok ok ok ok ok ok ok ok ok ok}
 
 # ---------------------------------------------------------------------------------------------
 # xor: copies of a kit cell made at run time from the kit's GDS, in build/tests only
