@@ -391,11 +391,17 @@ test resim/stuck-netlist-fails "a netlist whose output never falls fails the re-
     list $rc [regexp {resim: FAIL could not run: eflab_tt_025C_0v20: no falling crossing} $o]
 } -result {1 1}
 
-test resim/off-grid-point-fails "a table point outside the 5x5 grid fails" -body {
-    lassign [::eflab::test::run $::t::python [file join $::t::root bench resim resim.py] --cell eflab__inv_1 --netlist [::t::netlist] \
-        --out [::eflab::test::scratch resim-grid] --liberty [file join $::t::root lib eflab_tt_025C_0v20.lib] --slew-index 6] rc o
-    list $rc [regexp {table point \(6, 3\) outside} $o]
-} -result {1 1}
+# Just past the 5x5 grid on each side, for each index (the other at 3).
+foreach {tag opt v want} {
+    slew-6 --slew-index 6 {\(6, 3\)}   slew-0 --slew-index 0 {\(0, 3\)}
+    load-6 --load-index 6 {\(3, 6\)}   load-0 --load-index 0 {\(3, 0\)}
+} {
+    test resim/off-grid-point-$tag-fails "a table point just outside the 5x5 grid ($opt $v) fails" -body {
+        lassign [::eflab::test::run $::t::python [file join $::t::root bench resim resim.py] --cell eflab__inv_1 --netlist [::t::netlist] \
+            --out [::eflab::test::scratch resim-grid-$tag] --liberty [file join $::t::root lib eflab_tt_025C_0v20.lib] $opt $v] rc o
+        list $rc [regexp "table point $want outside" $o]
+    } -result {1 1}
+}
 
 # ------------------------------------------------------------------ the grader's function check
 
