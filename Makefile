@@ -32,8 +32,11 @@ include $(sort $(wildcard mk/*.mk))
 # The order of EFLAB specification §12.1: the central cells (every cell graded, the lab cells and
 # their starting layouts), then the routed block; no sequential cell exists yet; then the rest
 # (characterisation reports, the kit comparison, the inverter's figures of merit of §6.4 read
-# from the block, char and kit-ring runs, the CoC bench).  make runs prerequisites in this order.
-build-all: grade-all block char compare figures coc
+# from the block, char and kit-ring runs, the CoC bench), and last the check of the committed
+# reports (reports/*.md, labs/*/datasheet.md) against the twins those steps regenerated, every
+# figure within the Liberty tolerance of §8.5 (scripts/reports.tcl, mk/reports.mk).  make runs
+# prerequisites in this order.
+build-all: grade-all block char compare figures coc reports
 
 # Every gate runs even when an earlier one fails (make -k); CI fails on any failure, after the
 # tests have run and the unmet list has been printed.

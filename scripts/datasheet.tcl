@@ -1,14 +1,33 @@
 #!/usr/bin/env tclsh
 # Write each lab cell's datasheet (labs/<lab>/datasheet.md) from the committed views: the LEF
 # (size, pins), the hand-written schematic (devices), the CoC report and the Liberty files in lib/.
-#   tclsh scripts/datasheet.tcl ?-check? ?CELL ...?
+#   tclsh scripts/datasheet.tcl ?-check? ?-lib DIR -out DIR? ?CELL ...?
 # With -check, compares each regenerated datasheet with the committed one and exits 1 on a
 # difference; exits 1 too when a view is missing or a figure cannot be read.
+# With -lib DIR -out DIR (make char: DIR = build/char/lib and build/char/datasheets), the Liberty
+# figures are read from DIR's eflab_*.lib files instead of lib/ and each datasheet is written to
+# OUT/<lab folder>/datasheet.md: the regenerated twin that scripts/reports.tcl compares with the
+# committed datasheet.
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root template cells.tcl]
 source [file join $root bench coc coclib.tcl]
 set check 0
-if {[lindex $argv 0] eq "-check"} { set check 1; set argv [lrange $argv 1 end] }
+set libdir [file join $root lib]
+set outdir ""
+set given {}
+while {[string match -* [lindex $argv 0]]} {
+    set argv [lassign $argv o]
+    lappend given $o
+    switch -- $o {
+        -check { set check 1 }
+        -lib { set argv [lassign $argv libdir] }
+        -out { set argv [lassign $argv outdir] }
+        default { puts "datasheet: unknown option $o"; exit 1 }
+    }
+}
+if {("-lib" in $given) != ("-out" in $given) || ($check && "-out" in $given) || ("-out" in $given && $outdir eq "")} {
+    puts "usage: datasheet.tcl ?-check? ?-lib DIR -out DIR? ?CELL ...? (-lib and -out together, not with -check)"; exit 1
+}
 set cells [expr {[llength $argv] ? $argv : [eflab::cells::names logic]}]
 proc rd {f} { if {![file exists $f]} { error "missing $f" }; set h [open $f]; set s [read $h]; close $h; return $s }
 
@@ -50,7 +69,7 @@ proc idx {s which} {
 proc sig {x} { format %.3g $x }
 
 proc datasheet {cell} {
-    global root
+    global root libdir
     set lab [eflab::cells::get $cell lab]
     set out "# Datasheet: `$cell`\n\n"
     append out "Written by `tclsh scripts/datasheet.tcl` from the committed views (lib/, reports/coc.tsv, the\n"
@@ -97,8 +116,8 @@ proc datasheet {cell} {
     append out "Table point: input slew index 3, output load index 3 (of 5 x 5). Delays 50 %-50 %, transitions 20 %-80 %.\n\n"
     append out "| corner | slew idx 3 | load idx 3 | cell_rise | cell_fall | rise_transition | fall_transition | pin cap | leakage (mean; per state) | max_transition | max_capacitance |\n"
     append out "|---|---|---|---|---|---|---|---|---|---|---|\n"
-    set libs [lsort [glob -nocomplain [file join $root lib eflab_*.lib]]]
-    if {![llength $libs]} { error "no Liberty file in lib/" }
+    set libs [lsort [glob -nocomplain [file join $libdir eflab_*.lib]]]
+    if {![llength $libs]} { error "no Liberty file in $libdir" }
     foreach lf $libs {
         set s [rd $lf]
         set tu [attr $s time_unit]; set cu [lindex [regexp -inline {capacitive_load_unit\s*\(\s*1\s*,\s*(\w+)\s*\)} $s] 1]
@@ -124,12 +143,14 @@ proc datasheet {cell} {
 set rc 0
 foreach c $cells {
     set f [file join $root [eflab::cells::get $c lab] datasheet.md]
+    if {$outdir ne ""} { set f [file join $outdir [file tail [eflab::cells::get $c lab]] datasheet.md] }
     if {[catch {datasheet $c} ds]} { puts "datasheet $c: $ds"; set rc 1; continue }
     if {$check} {
         if {![file exists $f]} { puts "datasheet $c: $f missing"; set rc 1; continue }
         if {[rd $f] ne $ds} { puts "datasheet $c: $f differs from the regenerated datasheet"; set rc 1; continue }
         puts "datasheet $c: $f equals the regenerated one"
     } else {
+        file mkdir [file dirname $f]
         set h [open $f w]; puts -nonewline $h $ds; close $h
         puts "datasheet $c: wrote $f"
     }

@@ -14,11 +14,15 @@
 #   committed typical file (bench/char/lib2v.tcl); the function bench (bench/func) passes; the
 #   independent re-simulation (bench/resim) of one arc per logic cell lies within 5 % or 2 ps of
 #   the committed tables.  Writes build/char/report.md (figures), build/char/steps.md (the
-#   steps' verdicts) and the rows liberty.<corner> to
-#   RESULTS_TSV (default build/results/char.tsv).  Every step runs; exit 1 when any failed.
+#   steps' verdicts), each lab's datasheet from the regenerated Liberty files
+#   (build/char/datasheets/<lab>/datasheet.md, scripts/datasheet.tcl -lib) and the rows
+#   liberty.<corner> to RESULTS_TSV (default build/results/char.tsv).  The report and the
+#   datasheets are the twins that scripts/reports.tcl (make reports) compares with reports/char.md
+#   and labs/<lab>/datasheet.md.  Every step runs; exit 1 when any failed.
 # update: copies build/char/lib/*.lib to lib/, writes each logic cell's specify block from the
 #   new lib/eflab_tt_025C_0v20.lib, rewrites tests/faults/liberty-delay-halved.patch for the new
-#   file and copies the report to reports/char.md.  Run `make char` after it.
+#   file, rewrites the labs' datasheets from the new lib/ (scripts/datasheet.tcl) and copies the
+#   report to reports/char.md.  Run `make char` after it.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
 source [file join $here charlib.tcl]
@@ -87,6 +91,9 @@ proc update {} {
     lassign [run [file join $cdir fault_patch.log] $tclsh [file join $root tests faults make-liberty-delay-halved.tcl]] rc out
     if {$rc} { error "fault patch: [lastline $out]" }
     say [lastline $out]
+    lassign [run [file join $cdir datasheet_update.log] $tclsh [file join $root scripts datasheet.tcl]] rc out
+    if {$rc} { error "datasheets: [lastline $out]" }
+    say [lastline $out]
     if {[file exists [file join $cdir report.md]]} {
         file mkdir [file join $root reports]
         file copy -force [file join $cdir report.md] [file join $root reports char.md]
@@ -149,6 +156,13 @@ proc build {results} {
         lappend steps [list "compare $c" $rc 0 [lastline $out]]
         if {$rc} { note $c "committed vs regenerated: [lastline $out]" }
     }
+    # 3b. the labs' datasheets from the regenerated Liberty files: the twins of the committed
+    # datasheets for scripts/reports.tcl
+    set dsdir [file join $cdir datasheets]
+    file delete -force $dsdir
+    lassign [run [file join $cdir datasheets.log] $tclsh [file join $root scripts datasheet.tcl] \
+        -lib [file join $cdir lib] -out $dsdir] rc out
+    lappend steps [list datasheets $rc 0 [lastline $out]]
     # 4. per logic cell: Verilog delays, function, re-simulation
     set py [expr {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne "" ? $env(PYTHON_EXE) : "python3"}]
     foreach cell $logic {

@@ -44,3 +44,4 @@ block, `FLOW_HOME`; Magic, netgen, KLayout, ngspice, Icarus Verilog, OpenROAD an
 - `tests/`: tcltest files (`tests/run.tcl` runs them), `tests/cases/` (self-written inputs),
   `tests/faults/` (deliberate test bugs as patches applied to copies), `tests/fixtures/`.
 - `scripts/unmet.tcl`: the unmet list (EFLAB specification §12.3).
+- `scripts/reports.tcl` (`make reports`, last in `make build-all`): every figure of reports/*.md and labs/*/datasheet.md against the twin this run regenerated (build/char/report.md and datasheets/, build/compare/compare.md, build/block/block.md by `block/report.tcl`, build/coc/coc.md), within the Liberty tolerance of §8.5.
