@@ -10,8 +10,8 @@
 # delay entries of the Liberty files the STA read (lib/, counted here), the commit (git).  From
 # block/config.tcl, template/template.tcl and the specification's values: the floorplan, straps,
 # density, seed, tap distance, corners, simulation counts and the timing set-up; the rest is the
-# method as block/*.tcl implements it, written here as text.  A missing or garbled input is an
-# error: nothing is written and the exit status is 1.
+# method as block/*.tcl implements it, written here as text.  The output file is deleted first; a
+# missing or garbled input is an error: nothing is written and the exit status is 1.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here config.tcl]
@@ -82,6 +82,8 @@ proc main {argv} {
         if {![dict exists $o $k] || $v eq ""} { error "usage: report.tcl ?-results DIR? ?-sim DIR? ?-out FILE?" }
         dict set o $k $v
     }
+    # an earlier run's report goes first: a failed run leaves none to stand in for this one's
+    file delete -force [dict get $o -out]
     set top $eflab::block::top
     set n $eflab::block::stages
     set corners $eflab::block::corners

@@ -6,10 +6,12 @@
 # machine while it was shared with other work.
 # `make compare` writes build/compare/ (compare.tsv, compare.md, runs.tsv, the decks and ngspice
 # outputs) and build/results/compare.tsv (the row compare.eflab__inv_1 and the figure
-# figure.edp.eflab__inv_1); `make compare-update` rewrites the committed reports/compare.md, which
+# figure.edp.eflab__inv_1; the report is removed first, so that a run that stops early leaves no
+# earlier one for `make reports` to compare); `make compare-update` rewrites the committed reports/compare.md, which
 # names the commit it was made from (commit first, then run it).
 .PHONY: compare compare-update
 compare:
+	@rm -f $(BUILD)/compare/compare.md
 	CMP_REPORT=$(BUILD)/compare/compare.md tclsh compare/compare.tcl
 
 compare-update:

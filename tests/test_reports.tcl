@@ -325,4 +325,29 @@ test reports.block/deck-without-options-fails {block/report.tcl on a deck withou
     lassign [::eflab::test::run tclsh [file join $::rp_root block report.tcl] -results [file join $b results] -sim [file join $b sim] -out [file join $b block.md]] rc msg
     list $rc [file exists [file join $b block.md]] [string match "*no .options line*" $msg]
 } -result {1 0 1}
+# --- no twin from an earlier run stands in for this run's -----------------------------------
+test reports.fresh/char-twins-removed-first {make char (bench/char/make.tcl build) removes the report and datasheet twins before anything else: a run that stops at once leaves neither} -body {
+    set b [::eflab::test::scratch reports/fresh-char]
+    wr [file join $b char report.md] "old\n"
+    wr [file join $b char datasheets inv datasheet.md] "old\n"
+    set r [::eflab::test::with_env EFLAB_BUILD $b {
+        ::eflab::test::run env -u PDK_ROOT tclsh [file join $::rp_root bench char make.tcl] build [file join $b results char.tsv]
+    }]
+    list [lindex $r 0] [file exists [file join $b char report.md]] [file exists [file join $b char datasheets]]
+} -result {1 0 0}
+test reports.fresh/block-twin-removed-first {block/report.tcl removes its output first: failing on a missing input, it leaves no earlier report} -body {
+    set d [::eflab::test::scratch reports/fresh-block]
+    set out [wr [file join $d block.md] "old\n"]
+    lassign [::eflab::test::run tclsh [file join $::rp_root block report.tcl] -results [file join $d none] -sim [file join $d none] -out $out] rc msg
+    list $rc [file exists $out]
+} -result {1 0}
+test reports.fresh/compare-and-coc-twins-removed-first {make compare and make coc remove their reports before the first bench runs} -body {
+    lassign [::eflab::test::run make -C $::rp_root -n compare coc BUILD=/nowhere] rc out
+    set lines [split $out \n]
+    set rmc [lsearch -regexp $lines {^rm -f /nowhere/compare/compare\.md$}]
+    set cmp [lsearch -regexp $lines {compare/compare\.tcl}]
+    set rmo [lsearch -regexp $lines {^rm -f \S+/coc\.tsv /nowhere/coc/coc\.md$}]
+    set coc [lsearch -regexp $lines {bench/coc/coc\.tcl}]
+    list $rc [expr {$rmc >= 0 && $rmc < $cmp}] [expr {$rmo >= 0 && $rmo < $coc}]
+} -result {0 1 1}
 cleanupTests

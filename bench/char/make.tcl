@@ -104,6 +104,9 @@ proc update {} {
 proc build {results} {
     global root cdir corners other_rows tclsh env build
     set t0 [clock milliseconds]
+    # the twins of the committed report and datasheets go first: a run that stops early leaves
+    # none from an earlier run for scripts/reports.tcl to compare
+    file delete -force [file join $cdir report.md] [file join $cdir datasheets]
     set fails {}
     set steps {}
     set lc [file join $root bench char libcheck.tcl]
