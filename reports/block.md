@@ -3,7 +3,9 @@
 The block `ring29_inv`: a 29-stage ring of `eflab__inv_1` (stage xI drives xI+1, x28 drives x0),
 ring node n0 buffered by one more `eflab__inv_1` (`xbuf`) to the output port `out`; tap cells by
 the tap policy; fill. Built by `make block` (`tclsh block/run.tcl`), rows written to
-`build/results/block.tsv`; the make target fails when a gate fails or cannot run.
+`build/results/block.tsv`; the make target fails when a gate fails or cannot run. This report
+is written by `block/report.tcl` (`make figures`, build/block/block.md; `make block-update` copies
+it here) and compared with this run's by `scripts/reports.tcl` (`make reports`).
 
 ## What runs
 
@@ -17,20 +19,19 @@ the tap policy; fill. Built by `make block` (`tclsh block/run.tcl`), rows writte
 | extraction | `block/extract.tcl`: `gds read` of the merged GDS, `extract all`, `ext2spice lvs` and with C (`cthresh 0`) | Magic |
 | LVS | `block/lvs.tcl`: layout netlist vs `write_verilog` output read by netgen's Verilog reader with the hand-written cell schematics; kit setup + `ignore class` for tap/fill | netgen |
 | simulation | `block/sim.tcl` per corner, both corners in parallel | ngspice |
-| ring period | `block/sta.tcl` per corner: Liberty + `ring29_inv.sdc` + `extract_parasitics` (OpenRCX, tt: nom rules, ss: max rules) | openroad (OpenSTA) |
+| ring period | `block/sta.tcl` per corner: Liberty + `ring29_inv.sdc` + `extract_parasitics` (OpenRCX, tt_025C_0v20: rules.openrcx.sky130A.nom.calibre, ss_n40C_0v20: rules.openrcx.sky130A.max.calibre) | openroad (OpenSTA) |
 
 The judges of every report are in `block/gates.tcl`; tests in `tests/test_block.tcl`.
 
 ## Results of `make block`
 
-Run: `make block` and then `make figures` in the working tree at commit 8e11e83 (clean); this
-machine, 8 cores shared with other work; not a `.ci/run` clone. Rows from
-`build/results/block.tsv` and `build/results/figures.tsv`. The committed cells at that commit:
-`eflab__inv_1` redrawn by the CoC bench's choice (sky130_fd_pr__nfet_01v8_lvt W 0.44 um L 0.44 um,
-sky130_fd_pr__pfet_01v8 W 0.60 um L 0.15 um; reports/coc.md, "Device pairs") and the Liberty files
-made by `make char` at 3380c03. Each gate is written as `block.spine.<gate>`; the specification's
-rows `block.<gate>` speak of the whole block of §9.1 and stay on the unmet list until the nand2,
-nor2 and a21oi rings and the release cells of §6.2 are in it.
+Written by `make figures` at commit 5a272b5 from the rows of the same build's `make block`
+(`build/results/block.tsv`) and `make figures` (`build/results/figures.tsv`). The cell eflab__inv_1
+(devices of its schematic labs/inv/eflab__inv_1.spice: XMN sky130_fd_pr__nfet_01v8_lvt W 0.44 um L 0.44 um; XMP sky130_fd_pr__pfet_01v8 W 0.60 um L 0.15 um); the STA
+reads the committed Liberty files (lib/eflab_tt_025C_0v20.lib, lib/eflab_ss_n40C_0v20.lib). Each gate is written as
+`block.spine.<gate>`; the specification's rows `block.<gate>` speak of the whole block of §9.1
+and stay on the unmet list until the nand2, nor2 and a21oi rings and the release cells of §6.2
+are in it.
 
 | gate | result |
 | --- | --- |
@@ -38,46 +39,46 @@ nor2 and a21oi rings and the release cells of §6.2 are in it.
 | block.spine.drc-magic | met: Magic drc(full): 0 errors |
 | block.spine.drc-klayout | met: KLayout deck: 0 errors in 236 categories |
 | block.spine.lvs | met: netgen: circuits match uniquely, pins VGND VPWR out |
-| block.spine.sim.tt_025C_0v20 | met: out: f = 2656.68 Hz over 5 periods, lowest peak 0.2022 V (limit 0.1800), highest trough 0.0011 V (limit 0.0200); ring node x0_A: f = 2656.68 Hz over 5 periods, lowest peak 0.2052 V (limit 0.1800), highest trough -0.0002 V (limit 0.0200); energy: 8.69737e-15 J per cycle (0.20 V x 2.17434e-13 C from the ring's supply over 5 periods, 0.000770059 s .. 0.0026521 s); Vpwr feeds 29 ring stages of eflab__inv_1, the output buffer xbuf and the wiring of ring29_inv; the fan-out-of-4 load on out has its own supply (1 run(s), tstop 0.025 s, 66.47 s) |
-| block.spine.sim.ss_n40C_0v20 | met: out: f = 5.07499 Hz over 5 periods, lowest peak 0.2023 V (limit 0.1800), highest trough -0.0028 V (limit 0.0200); ring node x0_A: f = 5.07499 Hz over 5 periods, lowest peak 0.2070 V (limit 0.1800), highest trough -0.0074 V (limit 0.0200); energy: 4.98806e-15 J per cycle (0.20 V x 1.24702e-13 C from the ring's supply over 5 periods, 0.402254 s .. 1.38748 s); Vpwr feeds 29 ring stages of eflab__inv_1, the output buffer xbuf and the wiring of ring29_inv; the fan-out-of-4 load on out has its own supply (1 run(s), tstop 15.0 s, 33.715 s) |
-| block.spine.sta-vs-sim | met: tt_025C_0v20: sim 2656.7 Hz, STA 2694.7 Hz (period 0.00037111 s), difference 1.4 % (limit 10 %); ss_n40C_0v20: sim 5.075 Hz, STA 5.6184 Hz (period 0.17799 s), difference 9.7 % (limit 10 %) |
+| block.spine.sim.tt_025C_0v20 | met: out: f = 2656.68 Hz over 5 periods, lowest peak 0.2022 V (limit 0.1800), highest trough 0.0011 V (limit 0.0200); ring node x0_A: f = 2656.68 Hz over 5 periods, lowest peak 0.2052 V (limit 0.1800), highest trough -0.0002 V (limit 0.0200); energy: 8.69738e-15 J per cycle (0.20 V x 2.17435e-13 C from the ring's supply over 5 periods, 0.000770053 s .. 0.0026521 s); Vpwr feeds 29 ring stages of eflab__inv_1, the output buffer xbuf and the wiring of ring29_inv; the fan-out-of-4 load on out has its own supply (1 run(s), tstop 0.025 s, 76.151 s) |
+| block.spine.sim.ss_n40C_0v20 | met: out: f = 5.07491 Hz over 5 periods, lowest peak 0.2023 V (limit 0.1800), highest trough -0.0027 V (limit 0.0200); ring node x0_A: f = 5.07491 Hz over 5 periods, lowest peak 0.2073 V (limit 0.1800), highest trough -0.0074 V (limit 0.0200); energy: 4.98727e-15 J per cycle (0.20 V x 1.24682e-13 C from the ring's supply over 5 periods, 0.402245 s .. 1.38748 s); Vpwr feeds 29 ring stages of eflab__inv_1, the output buffer xbuf and the wiring of ring29_inv; the fan-out-of-4 load on out has its own supply (1 run(s), tstop 15.0 s, 38.691 s) |
+| block.spine.sta-vs-sim | met: tt_025C_0v20: sim 2656.7 Hz, STA 2694.7 Hz (period 0.00037111 s), difference 1.4 % (limit 10 %); ss_n40C_0v20: sim 5.0749 Hz, STA 5.6184 Hz (period 0.17799 s), difference 9.7 % (limit 10 %) |
 | block.spine.sta-negative-delay.tt_025C_0v20 | met: every stage delay of OpenSTA's ring trips is positive |
 | block.spine.sta-negative-delay.ss_n40C_0v20 | met: every stage delay of OpenSTA's ring trips is positive |
 | block.timing-setup | met: SDC and corner/RC pairs equal §9.4/§4.3; tt_025C_0v20: derates 0.95/1.05 applied (arrival ratios 0.9500/1.0500), input slew 15, load 7.73572, rules rules.openrcx.sky130A.nom.calibre; ss_n40C_0v20: derates 0.95/1.05 applied (arrival ratios 0.9500/1.0500), input slew 7500, load 7.44264, rules rules.openrcx.sky130A.max.calibre |
 
-Figures of EFLAB specification §6.4 read from this run (`block/figures.tcl` writes them; the kit
-ring is sky130_fd_sc_hd__inv_1 extracted by `compare/extract.tcl` and simulated by `block/sim.tcl`
-in the block's topology, without routing wires, `block/kitring.tcl`):
+Rows of `make figures` (`block/figures.tcl`; the kit ring is sky130_fd_sc_hd__inv_1 extracted by
+`compare/extract.tcl` and simulated by `block/sim.tcl` in the block's topology, without routing
+wires, `block/kitring.tcl`):
 
 | figure | result |
 | --- | --- |
-| figure.inv-ring | **unmet**: energy ratio 1.069 above 0.8: at tt_025C_0v20, 0.20 V: block eflab__inv_1 ring 2656.68 Hz, 8.69737e-15 J per cycle; kit sky130_fd_sc_hd__inv_1 ring 11.9983 Hz, 8.13229e-15 J per cycle (the kit ring has no routing wires, so the ratios are conservative); frequency ratio 221.4 (limit >= 200), energy ratio 1.069 (limit <= 0.8) |
-| figure.slow.eflab__inv_1 | met: function bench at ss_n40C_0v20, 0.20 V: 2 row(s), every output reads the model within the swing limit; worst swing margin 9.9890 % of VDD at inputs 0, Y = 0.199978 V (model 1); routed block ring at ss_n40C_0v20: oscillates with full swing (out: f = 5.07499 Hz over 5 periods, lowest peak 0.2023 V (limit 0.1800), highest trough -0.0028 V (limit 0.0200)) |
+| figure.inv-ring | **unmet**: energy ratio 1.07 above 0.8: at tt_025C_0v20, 0.20 V: block eflab__inv_1 ring 2656.68 Hz, 8.69738e-15 J per cycle; kit sky130_fd_sc_hd__inv_1 ring 11.9983 Hz, 8.13209e-15 J per cycle (the kit ring has no routing wires, so the ratios are conservative); frequency ratio 221.4 (limit >= 200), energy ratio 1.07 (limit <= 0.8) |
+| figure.slow.eflab__inv_1 | met: function bench at ss_n40C_0v20, 0.20 V: 2 row(s), every output reads the model within the swing limit; worst swing margin 9.9890 % of VDD at inputs 0, Y = 0.199978 V (model 1); routed block ring at ss_n40C_0v20: oscillates with full swing (out: f = 5.07491 Hz over 5 periods, lowest peak 0.2023 V (limit 0.1800), highest trough -0.0027 V (limit 0.0200)) |
+| sim.accuracy | **unmet**: the routed ring's and the kit ring's frequency and energy per cycle (figure.inv-ring) are not run again with the simulator options tightened ten-fold (EFLAB specification §4.4) |
+
+Negative delay entries (cell_rise, cell_fall) of the Liberty files the STA read, counted by
+`block/report.tcl` (EFLAB specification §8.7 allows none): tt_025C_0v20 (lib/eflab_tt_025C_0v20.lib): 2: cell(eflab__inv_1)/pin(Y)/timing(A)/cell_rise/values[5,1] = -20.7099, cell(eflab__inv_1)/pin(Y)/timing(A)/cell_rise/values[5,2] = -12.4901; ss_n40C_0v20 (lib/eflab_ss_n40C_0v20.lib): none.
 
 Before the re-size (the inverter of 0.84/0.415 um nfet_01v8 and 0.44/0.150 um pfet_01v8, `make block`
 at e4485f6 and at ebf1de3 on the branch that added the energy measure) the ring ran at 551.5 Hz (tt)
 and 1.366 Hz (ss), 46 times the kit ring at 2.18 times its energy per cycle, and OpenSTA's tt ring
-trips held one negative stage delay from negative cell_rise entries of the tt Liberty file. The
-redrawn cell's tt Liberty file still holds two negative cell_rise entries, at the largest slew
-index (130 us) and the two smallest loads (-20.7 us and -12.5 us, `lib/eflab_tt_025C_0v20.lib`,
-read by hand), which the ring's stages do not reach (every stage delay is positive above); the
-range rule of §8.7 is a later issue. The function bench behind figure.slow.eflab__inv_1 is the one
-`make char` ran at 3380c03 (build/func/eflab__inv_1/func.tsv).
+trips held one negative stage delay from negative cell_rise entries of the tt Liberty file.
 
 ## Simulation
 
 Extracted netlist with capacitance (Magic, hierarchical, coupling included); no resistance:
 `extresist all` on the hierarchical block ended in a segmentation fault (Magic 8.3.629); on a
-flattened copy it ran but renamed the supply port. Corners: tt 25 C and ss -40 C at 0.20 V,
-`.lib ... sky130.lib.spice tt|ss`, options gmin=1e-18 abstol=1e-17 chgtol=1e-20 reltol=1e-4
-vntol=1e-7 method=gear, one thread. `out` carries four `eflab__inv_1` of the same extraction
-(fan-out of 4) on a supply of their own (`Vpwrl`). Energy per cycle: VDD x the charge drawn from
-the block's supply `Vpwr` (the 29 ring stages, the output buffer `xbuf` and the block's wiring)
-between the first and the last of the counted rising crossings of `out`, over those 5 periods. Start: `.ic` with the ring nodes alternately VDD and 0. Run length by count of
-periods: first tstop 25 ms (tt) / 15 s (ss); when fewer than 8 rising crossings of VDD/2 are seen,
-the next run is sized from the period seen (at most 3 runs). Judged on `out` and on ring node n0:
-frequency = 5 / (time of 5 periods after 2 start-up periods); in each of the 5 periods the peak
-must reach 0.9 VDD and the trough 0.1 VDD (§8.4).
+flattened copy it ran but renamed the supply port. Corners: tt_025C_0v20 25 C with `rules.openrcx.sky130A.nom.calibre`, ss_n40C_0v20 -40 C with `rules.openrcx.sky130A.max.calibre`
+at 0.20 V, `.lib ... sky130.lib.spice` with the corner's section, options gmin=1e-18 abstol=1e-17 chgtol=1e-20 reltol=1e-4 vntol=1e-7 method=gear at both corners (the last deck of each corner's run), one thread.
+`out` carries four `eflab__inv_1` of the same extraction (fan-out of 4) on a supply of their own
+(`Vpwrl`). Energy per cycle: VDD x the charge drawn from the block's supply `Vpwr` (the 29 ring
+stages, the output buffer `xbuf` and the block's wiring) between the first and the last of the
+counted rising crossings of `out`, over those 5 periods. Start: `.ic` with the ring nodes
+alternately VDD and 0. Run length by count of periods: first tstop 0.025 s (tt_025C_0v20) / 15.0 s (ss_n40C_0v20); when fewer than
+8 rising crossings of VDD/2 are seen, the next run is sized from the period seen (at most
+3 runs). Judged on `out` and on ring node n0: frequency = 5 / (time of 5 periods after
+2 start-up periods); in each of the 5 periods the peak must reach 0.9 VDD and the trough
+0.1 VDD (§8.4).
 
 ## Ring period by OpenSTA (method)
 
@@ -100,8 +101,7 @@ Derates early 0.95 / late 1.05; input transition = the 3rd input-slew index of t
 Liberty tables (`block/liberty.tcl` reads the file; every delay and transition table must share
 one slew index) on `[all_inputs]` (the ring has no input port, so the list is empty); load on
 `[all_outputs]` = 4 x the capacitance of `eflab__inv_1` pin A. Corner/RC pairs in
-`block/config.tcl`: tt 25 C with `rules.openrcx.sky130A.nom.calibre`, ss -40 C with
-`rules.openrcx.sky130A.max.calibre`.
+`block/config.tcl`: tt_025C_0v20 25 C with `rules.openrcx.sky130A.nom.calibre`, ss_n40C_0v20 -40 C with `rules.openrcx.sky130A.max.calibre`.
 
 ## Not done / open
 
