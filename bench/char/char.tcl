@@ -125,6 +125,18 @@ if {[catch {
     }
     set r1 [::eflab::char::run_jobs $jobs]
     set r2 $r1
+    # Stage 2b: the index values of each corner, the top slew from range probes of the basis cell
+    # (::eflab::char::choose_ranges; EFLAB specification, §8.7).
+    set plan [dict create]
+    foreach cn $corners {
+        dict set plan $cn [dict create corner [dict get $cdict $cn] opts [dict get $copts $cn] pres [dict get $r2 $cn/probe_tran] \
+            dir [file join $out $cn] cell $basis netlist $basisnet info $binfo \
+            arcs [::eflab::char::arcs [dict get $binfo inputs] [dict get $binfo outputs] [dict get $binfo functions]]]
+    }
+    set ranges [::eflab::char::choose_ranges $plan]
+    dict for {cn i} $ranges {
+        foreach p [dict get $i probes] { puts "char.tcl: $cn top slew [expr {[lindex $p 1] ? "kept" : "rejected"}]: [lindex $p 2]" }
+    }
     # Stage 3: table transients.  The manifest (DIR/manifest.tcl) records what each deck is, for
     # the accuracy check (bench/char/accuracy.tcl) that re-runs some of them.
     set manifest [dict create corners {} jobs {} cells {}]
@@ -136,7 +148,7 @@ if {[catch {
     set index [dict create]
     foreach cn $corners {
         set corner [dict get $cdict $cn]
-        set idx [::eflab::char::index_values [dict get $r2 $cn/probe_tran] $corner]
+        set idx [dict get $ranges $cn]
         dict set index $cn $idx
         dict set manifest corners $cn index $idx
         dict for {n i} $cinfo {
@@ -147,10 +159,7 @@ if {[catch {
                 set si 0
                 foreach s [dict get $idx slews] {
                     incr si
-                    set ramp [expr {$s / 0.6}]
-                    # 2 significant digits: the time grid (and so the near-zero internal
-                    # energies, some 1e-3 fJ) does not move with the probe's last digits.
-                    set hold [::eflab::char::round_sig [expr {$ramp + $::eflab::char::hold_mult * [dict get $idx tresp]}] 2]
+                    set hold [::eflab::char::table_hold $idx $s]
                     lassign [::eflab::char::tran_deck $n [dict get $i netlist] $i $corner [dict get $copts $cn] $arc $s [dict get $idx loads] $hold \
                         [expr {[lindex [dict get $idx slews] 0] / $::eflab::char::tmax_div}]] deck expect tm
                     set jn $cn/tran_${n}_[dict get $arc in]_[dict get $arc out]_s$si
@@ -209,7 +218,9 @@ if {[catch {
             }
             lappend libcells $c
         }
-        set text [::eflab::char::liberty_text [dict create corner $corner index $idx cells $libcells options [dict get $copts $cn]]]
+        set libd [dict create corner $corner index $idx cells $libcells options [dict get $copts $cn]]
+        ::eflab::char::check_ranges $libd
+        set text [::eflab::char::liberty_text $libd]
         ::eflab::char::writefile [file join $libdir eflab_$cn.lib] $text
         puts "char.tcl: wrote [file join $libdir eflab_$cn.lib]"
     }

@@ -13,9 +13,20 @@
 #      loads  = Cin x {1, 2, 4, 8, 16} (load index 3 = a fan-out of 4), Cin = the basis cell's
 #               input capacitance;
 #      slews  = 5 values spaced geometrically from the faster output transition at load index 1
-#               to twice the slower output transition at load index 5 (step input), so that the
-#               range spans ring (fan-out 1) and heavily loaded conditions at that corner.
-#    Every index value is rounded to 2 significant digits.
+#               (step input) to the top slew; the top slew (EFLAB specification, §8.7: no delay
+#               or transition entry below zero, the largest slew index at most twice the largest
+#               output transition of the file) is the first kept of at most range_probes
+#               candidates, starting at 8.7.max_slew_over_transition x the slower output
+#               transition at load index 5 (step input) / (1 + range_slew_margin), each next one
+#               range_shrink x the one before.  A candidate is run as the table's transient of
+#               the basis cell at load indices 1 and 5 and kept when every delay at load index 1
+#               is at least range_delay_margin x the candidate and the candidate x
+#               (1 + range_slew_margin) is at most 8.7.max_slew_over_transition x the largest
+#               output transition of those runs (choose_ranges).
+#    Every index value is rounded to 2 significant digits (the top one down).
+#  * Before a file is written, its delay and transition entries are checked (check_ranges): one
+#    below zero, or a largest slew index above 8.7.max_slew_over_transition x the file's largest
+#    output transition, is an error naming it, and the file is not written.
 #  * Tables: one transient per (cell, arc, corner, slew): the arc's input ramps up, holds until
 #    every output has settled, ramps down and holds again; 5 copies of the cell, one per load
 #    index value (an ideal capacitor on the output), each with its own input and supply sources.
@@ -79,6 +90,17 @@ namespace eval ::eflab::char {
     variable hold_mult 10
     # Largest time step of a table transient: the smallest slew index value / tmax_div.
     variable tmax_div 20
+    # Top slew index value (EFLAB specification, §8.7; choose_ranges): at most range_probes
+    # candidates per corner, each range_shrink x the one before (rounded down to 2 significant
+    # digits).  A candidate is kept when, on the basis cell at load indices 1 and 5, every delay
+    # at load index 1 is at least range_delay_margin x the candidate (a delay changes by
+    # slew / 0.6 x the shift of the input's switching point, so 0.05 keeps it positive under a
+    # further shift of 3 % of VDD) and the candidate x (1 + range_slew_margin) is at most
+    # 8.7.max_slew_over_transition x the largest output transition of those runs.
+    variable range_probes 8
+    variable range_shrink 0.7
+    variable range_delay_margin 0.05
+    variable range_slew_margin 0.05
     variable pdk_lib ""
 }
 
@@ -744,11 +766,15 @@ proc ::eflab::char::probe_hold {dcres info corner} {
 
 proc ::eflab::char::lin {ab c ca} { lassign $ab a b; expr {$a + $b * ($c - $ca)} }
 
-# Index values from the probe results P (parse of probe_deck) for the basis arc.
-# Returns dict slews (s) loads (F) cin (F) tresp (s, at load index 5, step input).
-proc ::eflab::char::index_values {pres corner} {
+# Index values from the probe results P (parse of probe_deck) for the basis arc.  TOP: the top
+# slew index value (s, 2 significant digits, from choose_ranges); "" takes the first candidate:
+# hi / (1 + range_slew_margin) rounded down, hi from slew_bounds.
+# Returns dict slews (s) loads (F) cin (F) tresp (s, at load index 5, step input) lo hi (s,
+# slew_bounds of the step probe).
+proc ::eflab::char::index_values {pres corner {top ""}} {
     variable probe_loads
     variable load_mult
+    variable range_slew_margin
     set vdd [dict get $corner vdd]
     lassign $probe_loads ca cb
     # Cin from the probe's first copy: mean of rising and falling input charge / VDD.
@@ -765,14 +791,11 @@ proc ::eflab::char::index_values {pres corner} {
         }
     }
     set l1 [lindex $loads 0]; set l5 [lindex $loads end]
-    set lo [minof [list [lin [dict get $at t1] $l1 $ca] [lin [dict get $at t2] $l1 $ca]]]
-    set hi [expr {2.0 * [maxof [list [lin [dict get $at t1] $l5 $ca] [lin [dict get $at t2] $l5 $ca]]]}]
+    lassign [slew_bounds [list [lin [dict get $at t1] $l1 $ca] [lin [dict get $at t2] $l1 $ca]] \
+        [list [lin [dict get $at t1] $l5 $ca] [lin [dict get $at t2] $l5 $ca]]] lo hi
     if {$lo <= 0 || $hi <= $lo} { error "probe: bad transition range [fmt $lo] .. [fmt $hi] s" }
-    set slews {}
-    for {set k 0} {$k < 5} {incr k} {
-        set s [expr {$lo * pow($hi / $lo, $k / 4.0)}]
-        lappend slews [expr {[round_sig [expr {$s / 1e-6}]] * 1e-6}]
-    }
+    if {$top eq ""} { set top [expr {[round_sig_down [expr {$hi / (1.0 + $range_slew_margin) / 1e-6}]] * 1e-6}] }
+    set slews [slew_grid $lo $top]
     set tresp 0
     foreach w {1 2} {
         set r [expr {[lin [dict get $at d$w] $l5 $ca] + 2.0 * [lin [dict get $at t$w] $l5 $ca]}]
@@ -783,7 +806,240 @@ proc ::eflab::char::index_values {pres corner} {
             if {[lindex $v $k] <= [lindex $v [expr {$k-1}]]} { error "index values not increasing after rounding: $v" }
         }
     }
-    dict create slews $slews loads $loads cin $cin tresp $tresp
+    dict create slews $slews loads $loads cin $cin tresp $tresp lo $lo hi $hi
+}
+
+# Bounds of the slew index from the step probe's output transitions (one per arc of the basis
+# cell, at load index 1 in TR_L1 and at load index 5 in TR_L5): the bottom is the smallest at load
+# index 1, the top estimate hi the largest at load index 5 x the specification's
+# 8.7.max_slew_over_transition.  Returns {lo hi}.
+proc ::eflab::char::slew_bounds {tr_l1 tr_l5} {
+    list [minof $tr_l1] [expr {[spec 8.7.max_slew_over_transition] * [maxof $tr_l5]}]
+}
+
+# 5 slew index values from LO to TOP (s), spaced geometrically, 2 significant digits; the top is
+# TOP itself (choose_ranges probes that value).
+proc ::eflab::char::slew_grid {lo top} {
+    if {$lo <= 0 || $top <= $lo} { error "slew range [fmt $lo] .. [fmt $top] s: the top is not above the bottom" }
+    set slews {}
+    for {set k 0} {$k < 4} {incr k} {
+        set s [expr {$lo * pow($top / $lo, $k / 4.0)}]
+        lappend slews [expr {[round_sig [expr {$s / 1e-6}]] * 1e-6}]
+    }
+    lappend slews $top
+    return $slews
+}
+
+# Round down to N significant digits (deterministic: through a %e string).
+proc ::eflab::char::round_sig_down {x {n 2}} {
+    if {!($x > 0)} { error "round_sig_down: $x is not above zero" }
+    set q [expr {pow(10, int(floor(log10($x))) - ($n - 1))}]
+    set m [expr {floor($x / $q * (1 + 1e-12))}]
+    return [expr {double([format %.[expr {$n-1}]e [expr {$m * $q}]])}]
+}
+
+# Hold after each ramp of a table transient at slew SLEW (s) with index values IDX: the ramp plus
+# hold_mult x t_resp, 2 significant digits (the time grid, and so the near-zero internal energies,
+# some 1e-3 fJ, does not move with the probe's last digits).
+proc ::eflab::char::table_hold {idx slew} {
+    variable hold_mult
+    round_sig [expr {$slew / 0.6 + $hold_mult * [dict get $idx tresp]}] 2
+}
+
+# Range probe deck: the table transient of the basis cell's ARC at the top slew of IDX, with the
+# loads of load indices 1 and 5 only (same ramp, hold and time step as the table's deck).
+proc ::eflab::char::range_deck {cell netlist info corner opts arc idx} {
+    variable tmax_div
+    set slews [dict get $idx slews]
+    set loads [dict get $idx loads]
+    set top [lindex $slews end]
+    tran_deck $cell $netlist $info $corner $opts $arc $top [list [lindex $loads 0] [lindex $loads end]] \
+        [table_hold $idx $top] [expr {[lindex $slews 0] / $tmax_div}]
+}
+
+# Verdict on one top-slew candidate TOP (s).  DELAYS: dict label -> delay at load index 1 (s);
+# TRANS: dict label -> output transition (s), both from the range probe at TOP.  Kept when the
+# smallest delay is at least range_delay_margin x TOP and TOP x (1 + range_slew_margin) is at most
+# 8.7.max_slew_over_transition x the largest transition.  Returns {ok detail}.
+proc ::eflab::char::range_verdict {top delays trans} {
+    variable range_delay_margin
+    variable range_slew_margin
+    if {![dict size $delays] || ![dict size $trans]} { error "range verdict: no delay or no transition" }
+    set dmin [minof [dict values $delays]]
+    set tmax [maxof [dict values $trans]]
+    dict for {k v} $delays { if {$v == $dmin} { set dlab $k; break } }
+    dict for {k v} $trans { if {$v == $tmax} { set tlab $k; break } }
+    set ratio [spec 8.7.max_slew_over_transition]
+    set why {}
+    if {$dmin < $range_delay_margin * $top} {
+        lappend why "smallest delay [fmt [expr {$dmin / 1e-6}]] us ($dlab) below [fmt $range_delay_margin] x the slew"
+    }
+    if {$top * (1.0 + $range_slew_margin) > $ratio * $tmax} {
+        lappend why "slew above [fmt $ratio] x the largest transition [fmt [expr {$tmax / 1e-6}]] us ($tlab) / (1 + [fmt $range_slew_margin])"
+    }
+    set d "slew [fmt [expr {$top / 1e-6}]] us: smallest delay [fmt [expr {$dmin / 1e-6}]] us ($dlab), largest transition [fmt [expr {$tmax / 1e-6}]] us ($tlab)"
+    if {[llength $why]} { return [list 0 "$d: [join $why {; }]"] }
+    list 1 $d
+}
+
+# The index values of each corner (EFLAB specification, §8.7).  PLAN: dict corner name -> dict
+#   corner (corner dict) opts (options) pres (probe_deck results) dir (run folder)
+#   cell netlist info arc (the basis cell, its netlist, cellinfo and arcs: a list of arc dicts)
+# The first candidate for the top slew comes from index_values; each candidate is probed
+# (range_deck, every arc of the basis cell; the corners side by side) and judged by range_verdict;
+# a rejected one is followed by range_shrink x it, rounded down to 2 significant digits, at most
+# range_probes candidates per corner.  Only the basis cell is probed, so that a library of any
+# set of cells carries the same index values.  Returns dict corner name -> index values
+# (index_values) with probes: a list of {top ok detail}, one per candidate (top in us), and
+# probe_tmax: the largest output transition of the kept candidate's runs (s).  An error when a
+# corner has no kept candidate.
+proc ::eflab::char::choose_ranges {plan} {
+    variable range_probes
+    variable range_shrink
+    set idx [dict create]
+    set log [dict create]
+    dict for {cn p} $plan {
+        dict set idx $cn [index_values [dict get $p pres] [dict get $p corner]]
+        dict set log $cn {}
+    }
+    set todo [dict keys $plan]
+    set done [dict create]
+    for {set n 1} {$n <= $range_probes && [llength $todo]} {incr n} {
+        set jobs {}
+        set names [dict create]
+        foreach cn $todo {
+            set p [dict get $plan $cn]
+            foreach arc [dict get $p arcs] {
+                lassign [range_deck [dict get $p cell] [dict get $p netlist] [dict get $p info] [dict get $p corner] \
+                    [dict get $p opts] $arc [dict get $idx $cn]] deck expect
+                set jn $cn/range_[dict get $p cell]_[dict get $arc in]_[dict get $arc out]_p$n
+                lappend jobs [dict create name $jn dir [dict get $p dir] deck $deck expect $expect]
+                dict lappend names $cn [list $jn $arc]
+            }
+        }
+        set res [run_jobs $jobs]
+        set next {}
+        foreach cn $todo {
+            set i [dict get $idx $cn]
+            set top [lindex [dict get $i slews] end]
+            set loads [dict get $i loads]
+            set neg [dict create]
+            set dl [dict create]
+            set tl [dict create]
+            foreach jl [dict get $names $cn] {
+                lassign $jl jn arc
+                set r [dict get $res $jn]
+                set a "[dict get $arc in] -> [dict get $arc out]"
+                set n1 [expr {[dict get $arc sense] eq "negative_unate"}]
+                foreach w {1 2} {
+                    set od [expr {($w == 1) != $n1 ? "rise" : "fall"}]
+                    dict set dl "$a cell_$od, load index 1" [getv $r d${w}_1]
+                    foreach k {1 2} li {1 5} {
+                        dict set tl "$a ${od}_transition, load index $li" [getv $r t${w}_$k]
+                    }
+                }
+            }
+            lassign [range_verdict $top $dl $tl] ok detail
+            dict lappend log $cn [list [fmt [expr {$top / 1e-6}]] $ok $detail]
+            if {$ok} {
+                dict set done $cn [dict merge $i [dict create probes [dict get $log $cn] probe_tmax [maxof [dict values $tl]]]]
+                continue
+            }
+            set nt [expr {[round_sig_down [expr {$top * $range_shrink / 1e-6}]] * 1e-6}]
+            dict set idx $cn [index_values [dict get $plan $cn pres] [dict get $plan $cn corner] $nt]
+            lappend next $cn
+        }
+        set todo $next
+    }
+    if {[llength $todo]} {
+        set m {}
+        foreach cn $todo { lappend m "$cn: [join [lmap x [dict get $log $cn] {lindex $x 2}] {; }]" }
+        error "no top slew index value kept in $range_probes probe runs per corner (EFLAB specification, §8.7): [join $m { / }]"
+    }
+    return $done
+}
+
+# The ranges of EFLAB specification, §8.7 in a library about to be written (LIB as for
+# liberty_text), judged on the figures as written (6 significant digits): no delay or transition
+# entry below zero, and the largest slew index value at most 8.7.max_slew_over_transition x the
+# largest output transition of the file (of the basis cell's range probe at the top slew, kept in
+# the index values, when the file holds no logic cell).  An error names every negative entry by
+# cell, arc, table, slew and load; nothing is to be written then.
+proc ::eflab::char::check_ranges {lib} {
+    variable units
+    set idx [dict get $lib index]
+    set slews [dict get $idx slews]
+    set loads [dict get $idx loads]
+    set ts [dict get $units time]
+    set cs [dict get $units cap]
+    set cname [dict get $lib corner name]
+    regsub {^1} [dict get $units time_name] "" tn
+    set bad {}
+    set trans {}
+    foreach c [dict get $lib cells] {
+        if {[dict get $c kind] ne "logic"} continue
+        foreach at [dict get $c arcs] {
+            lassign $at arc tab
+            foreach t {cell_rise cell_fall rise_transition fall_transition} {
+                set r 0
+                foreach row [dict get $tab $t] {
+                    incr r
+                    set k 0
+                    foreach v $row {
+                        incr k
+                        set w [fmt $v]
+                        if {$w < 0} {
+                            lappend bad "[dict get $c name] arc [dict get $arc in] -> [dict get $arc out] $t at slew index $r\
+                                ([fmt [expr {[lindex $slews $r-1] / $ts}]] $tn), load index $k\
+                                ([fmt [expr {[lindex $loads $k-1] / $cs}]] [dict get $units cap_name]): $w"
+                        }
+                        if {[string match *_transition $t]} { lappend trans $w }
+                    }
+                }
+            }
+        }
+    }
+    if {[llength $bad]} {
+        error "eflab_$cname: [llength $bad] delay or transition entr[expr {[llength $bad] == 1 ? "y" : "ies"}] below zero\
+            (EFLAB specification, §8.7), not written: [join $bad {; }]"
+    }
+    set top [fmt [expr {[maxof $slews] / $ts}]]
+    if {[llength $trans]} {
+        set tmax [maxof $trans]
+        set from "the largest output transition of the file"
+    } else {
+        if {![dict exists $idx probes] || ![llength [dict get $idx probes]] || ![dict exists $idx probe_tmax]} {
+            error "eflab_$cname: no output transition in the file and no range probe: the slew range of §8.7 cannot be judged"
+        }
+        set tmax [fmt [expr {[dict get $idx probe_tmax] / $ts}]]
+        set from "the largest output transition of the basis cell's range probe (no logic cell in the file)"
+    }
+    set ratio [spec 8.7.max_slew_over_transition]
+    if {$top > $ratio * $tmax} {
+        error "eflab_$cname: largest slew index $top $tn is above [fmt $ratio] x $from, $tmax\
+            (EFLAB specification, §8.7), not written"
+    }
+    return [list $top $tmax]
+}
+
+# Internal-power entries below zero in one table (EFLAB specification, §8.7: each is reported with
+# its size against the table's largest entry).  ROWS: the table's rows of numbers.  Returns dict
+# count (entries below zero) n (entries) lowest (the lowest entry) at {row col} (from 1) largest
+# (the largest entry).
+proc ::eflab::char::below_zero {rows} {
+    set all {}
+    set count 0
+    foreach row $rows { foreach v $row { lappend all $v; if {$v < 0} { incr count } } }
+    if {![llength $all]} { error "below_zero: empty table" }
+    set lo [minof $all]
+    set at {}
+    set r 0
+    foreach row $rows {
+        incr r
+        set k 0
+        foreach v $row { incr k; if {$at eq "" && $v == $lo} { set at [list $r $k] } }
+    }
+    dict create count $count n [llength $all] lowest $lo at $at largest [maxof $all]
 }
 
 # ---------------------------------------------------------------- table arithmetic
@@ -904,6 +1160,13 @@ proc ::eflab::char::lib_table {ind name template tab} {
     join $l \n
 }
 
+# The top-slew candidates of index values IDX for the Liberty header: "120 rejected, 84 kept"
+# (the measured figures stay out of the file: they vary in their last digits between runs).
+proc ::eflab::char::range_probe_text {idx} {
+    if {![dict exists $idx probes]} { return "none recorded" }
+    join [lmap p [dict get $idx probes] {expr {"[lindex $p 0] [expr {[lindex $p 1] ? "kept" : "rejected"}]"}}] ", "
+}
+
 # Write the Liberty text of one corner.  LIB: dict
 #   corner (corner dict) index (dict slews loads cin tresp) cells (ordered list of cell dicts)
 # each cell dict: name kind area, and for logic: inputs outputs functions leak (state-> W)
@@ -926,8 +1189,13 @@ proc ::eflab::char::liberty_text {lib} {
     lappend L " * ngspice on each cell's RC-extracted netlist, sky130A combined models, .options [optstring [dict get $lib options]]"
     lappend L " * (abstol and gmin x VDD at most 1/[spec 4.4.abstol_below_current] of the basis cell's smallest off-current, EFLAB specification, 4.4)."
     lappend L " * Index values from a probe of $basis at this corner: loads = Cin x {[join $::eflab::char::load_mult {, }]} with"
-    lappend L " * Cin = [fmt [expr {[dict get $idx cin] / $cs}]] ff; slews geometric from the faster output transition at load index 1 to twice"
-    lappend L " * the slower at load index 5; 2 significant digits.  Delay 50 % to 50 %, transition 20 % to 80 %."
+    lappend L " * Cin = [fmt [expr {[dict get $idx cin] / $cs}]] ff; slews geometric from the faster output transition at load index 1 (step"
+    lappend L " * input) to the top slew, 2 significant digits.  Top slew (EFLAB specification, 8.7): the first kept of at most"
+    lappend L " * $::eflab::char::range_probes candidates, from [fmt [spec 8.7.max_slew_over_transition]] x the slower output transition at load index 5 (step input) / [fmt [expr {1 + $::eflab::char::range_slew_margin}]]"
+    lappend L " * down by x [fmt $::eflab::char::range_shrink], rounded down; kept when, in $basis's table transient at that slew and load indices 1 and 5,"
+    lappend L " * every delay at load index 1 is at least [fmt $::eflab::char::range_delay_margin] x the slew and the slew x [fmt [expr {1 + $::eflab::char::range_slew_margin}]] is at most [fmt [spec 8.7.max_slew_over_transition]] x the"
+    lappend L " * largest output transition.  Candidates (us): [range_probe_text $idx]."
+    lappend L " * Delay 50 % to 50 %, transition 20 % to 80 %."
     lappend L " * Internal energy: supply energy from the input edge to $::eflab::char::settle_k output transitions after the later of the"
     lappend L " * output's 50 % crossing and the input ramp's end, less the DC leakage (initial state up to the output's"
     lappend L " * 50 % crossing, final state after), less C_load VDD dV_out on a rising output; the load's switching"

@@ -211,6 +211,34 @@ proc ::eflab::char::pdk_lib_root {} {
     return $::env(PDK_ROOT)
 }
 
+# Report lines on internal-power entries below zero (EFLAB specification, §8.7: each reported with
+# its size against the table's largest entry), per table of each logic cell in LC (libread cells).
+proc power_below_zero_lines {lc logic} {
+    set L {}
+    foreach cell $logic {
+        set fl [::eflab::libread::flatten [dict get $lc $cell] ""]
+        foreach k [lsort [dict keys $fl {pin(*)/internal_power(*)/*_power(*)/values\[1,1\]}]] {
+            regexp {^(pin\(([^)]*)\)/internal_power\(([^)]*)\)/(\w+)\([^)]*\)/values)} $k -> pre o i t
+            set rows {}
+            for {set r 1} {[dict exists $fl "$pre\[$r,1\]"]} {incr r} {
+                set row {}
+                for {set c 1} {[dict exists $fl "$pre\[$r,$c\]"]} {incr c} { lappend row [lindex [dict get $fl "$pre\[$r,$c\]"] 1] }
+                lappend rows $row
+            }
+            set b [::eflab::char::below_zero $rows]
+            set what "$cell $i -> $o $t"
+            if {![dict get $b count]} { lappend L "- $what: no entry below zero."; continue }
+            set lg [dict get $b largest]
+            set size [expr {$lg > 0 ? "[format %.3g [expr {100.0 * abs([dict get $b lowest]) / $lg}]] % of the table's largest entry, [::eflab::char::fmt $lg] fJ" : "the table's largest entry, [::eflab::char::fmt $lg] fJ, is not above zero"}]
+            lappend L "- $what: [dict get $b count] of [dict get $b n] entries below zero; the lowest, [::eflab::char::fmt [dict get $b lowest]] fJ at slew index [lindex [dict get $b at] 0], load index [lindex [dict get $b at] 1], is $size."
+        }
+        if {![llength [dict keys $fl {pin(*)/internal_power(*)/*_power(*)/values\[1,1\]}]]} { error "$cell has no internal-power table" }
+    }
+    set L [linsert $L 0 "Internal-power entries below zero (EFLAB specification, §8.7):" ""]
+    lappend L ""
+    return $L
+}
+
 # build/char/report.md: the figures of each logic cell at each corner and the run times.
 proc report {steps cells logic secs charsecs} {
     global cdir corners
@@ -262,6 +290,7 @@ proc report {steps cells logic secs charsecs} {
             }
         }
         lappend L "" "Table figures at slew index 3, load index 3." ""
+        lappend L {*}[power_below_zero_lines $lc $logic]
     }
     lappend L "Characterisation of [llength $cells] cells at [llength $corners] corners: [format %.1f $charsecs] s (at most 3 ngspice"
     lappend L "processes, one thread each; per-deck times in build/char/run/char.tsv)." ""
