@@ -5,8 +5,10 @@ source [file join [file dirname [file normalize [info script]]] lib.tcl]
 # reading (the parse of bench/char/libread.tcl; no code of the characteriser's own check), on the
 # cases of tests/cases/ranges (made by tests/cases/ranges/make-cases.tcl), and the characteriser's
 # index choice (bench/char/charlib.tcl: slew_bounds, index_values, range_verdict, choose_ranges,
-# check_ranges, below_zero) on synthetic inputs.  The tests named ranges/probe-* and
-# ranges/char-report-* need `make char` (build/char/run, build/char/report.md).
+# check_ranges, below_zero) on synthetic inputs and, with deliberate test bugs
+# (tests/faults/slew-bounds-min-max-swapped.patch, tests/faults/char-top-slew-130us.patch), on
+# copies.  The tests named ranges/probe-*, ranges/char-* need `make char` (build/char/run,
+# build/char/views, build/char/report.md).
 namespace eval ::rg {
     variable root $::eflab::test::root
     variable build $::eflab::test::build
@@ -237,6 +239,12 @@ test ranges/unpatched-copy-passes "the same mechanism on an unpatched copy passe
     set r
 } -result ok
 
+test ranges/index-values-garbled-probe-fails "index_values on probe results without a transition, or with a zero transition range, is an error" -body {
+    set p [::rg::pres {5 65} {4 94}]
+    set c [::eflab::char::corner tt_025C_0v20]
+    list [catch {::eflab::char::index_values [dict remove $p t1_2] $c} e1] [regexp {no ngspice value t1_2} $e1] \
+        [catch {::eflab::char::index_values [dict merge $p {t1_1 0 t1_2 0 t2_1 0 t2_2 0}] $c} e2] [regexp {bad transition range} $e2]
+} -result {1 1 1 1}
 test ranges/round-sig-down "the top candidates are rounded down to 2 significant digits" -body {
     lmap x {120 119.99 0.0413 43000 43999 1.05} { ::eflab::char::round_sig_down $x }
 } -result {120.0 110.0 0.041 43000.0 43000.0 1.0}
@@ -361,6 +369,23 @@ test ranges/check-missing-table-fails "check_ranges with a table missing is an e
     catch {::eflab::char::check_ranges $l}
 } -result 1
 
+test ranges/char-refuses-negative-table "a copy of char.tcl that skips the range probe and keeps the typical top slew of 130 us (tests/faults/char-top-slew-130us.patch) fails naming the arc, slew and load, and writes no Liberty file" -body {
+    set d [::eflab::test::scratch ranges-char-130us]
+    set copy [::eflab::test::patched_copy [file join $::rg::root bench char char.tcl] [file join $::rg::root tests faults char-top-slew-130us.patch] $d]
+    set real [file join $::rg::root bench char char.tcl]
+    set net [file join $::rg::build char views eflab__inv_1 rc.spice]
+    if {![file exists $net]} { error "missing $net (run make char)" }
+    # the copy runs as if it stood at bench/char/char.tcl, so that it sources the real charlib.tcl
+    set w [file join $d run-copy.tcl]
+    ::eflab::test::writefile $w [join [list \
+        [list set argv [list -out [file join $d run] -libdir [file join $d lib] -corners tt_025C_0v20 -basis $net \
+            -cell eflab__inv_1 $net [file join $::rg::root labs inv eflab__inv_1.mag]]] \
+        [list set argv0 $real] [list info script $real] [list eval [::eflab::test::readfile $copy]]] \n]
+    lassign [::eflab::test::run [info nameofexecutable] $w] rc o
+    list $rc [regexp {char.tcl: FAIL: eflab_tt_025C_0v20: \d+ delay or transition entr(y|ies) below zero \(EFLAB specification, §8.7\), not written: eflab__inv_1 arc A -> Y cell_rise at slew index 5 \(130 us\), load index 1 \(\S+ ff\): -} $o] \
+        [llength [glob -nocomplain -directory [file join $d lib] *.lib]]
+} -result {1 1 0}
+
 # ------------------------------------------------------------------ internal power below zero (report)
 
 test ranges/below-zero-both-orders "below_zero: the lowest entry, its place and the largest entry, whichever order" -body {
@@ -386,20 +411,20 @@ proc ::rg::manifest {} {
     source $f
     return $manifest
 }
-test ranges/probe-candidates-follow-the-rule "each corner's top-slew candidates of the last make char: from hi / 1.05 rounded down, each next 0.7 x the one before rounded down, every one rejected but the last, at most range_probes; the file's top slew is the kept one" -body {
+test ranges/probe-candidates-follow-the-rule "each corner's top-slew candidates of the last make char: from hi / (1 + range_slew_margin) rounded down, each next range_shrink x the one before rounded down, every one rejected but the last, at most range_probes; the file's top slew is the kept one" -body {
     set m [::rg::manifest]
     set r {}
     dict for {cn c} [dict get $m corners] {
         set idx [dict get $c index]
         set p [dict get $idx probes]
         set ok [expr {[llength $p] >= 1 && [llength $p] <= $::eflab::char::range_probes}]
-        set want [::eflab::char::round_sig_down [expr {[dict get $idx hi] / 1.05 / 1e-6}]]
+        set want [::eflab::char::round_sig_down [expr {[dict get $idx hi] / (1.0 + $::eflab::char::range_slew_margin) / 1e-6}]]
         set k 0
         foreach x $p {
             incr k
             if {[lindex $x 0] != $want} { set ok 0 }
             if {[lindex $x 1] != ($k == [llength $p])} { set ok 0 }
-            set want [::eflab::char::round_sig_down [expr {$want * 0.7}]]
+            set want [::eflab::char::round_sig_down [expr {$want * $::eflab::char::range_shrink}]]
         }
         set lib [::eflab::libread::read [dict get $c lib]]
         set top [::eflab::libread::flatten [list group library {} [lsearch -all -inline -not -regexp [lindex $lib 3] {^group cell }]]]
