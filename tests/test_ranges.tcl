@@ -382,7 +382,7 @@ test ranges/char-refuses-negative-table "a copy of char.tcl that skips the range
             -cell eflab__inv_1 $net [file join $::rg::root labs inv eflab__inv_1.mag]]] \
         [list set argv0 $real] [list info script $real] [list eval [::eflab::test::readfile $copy]]] \n]
     lassign [::eflab::test::run [info nameofexecutable] $w] rc o
-    list $rc [regexp {char.tcl: FAIL: eflab_tt_025C_0v20: \d+ delay or transition entr(y|ies) below zero \(EFLAB specification, §8.7\), not written: eflab__inv_1 arc A -> Y cell_rise at slew index 5 \(130 us\), load index 1 \(\S+ ff\): -} $o] \
+    list $rc [regexp {char.tcl: FAIL: eflab_tt_025C_0v20: \d+ delay or transition entr(y|ies) below zero \(EFLAB specification, §8.7\), not written: (\S.*; )?eflab__inv_1 arc A -> Y cell_rise at slew index 5 \(130 us\), load index 1 \(\S+ ff\): -} $o] \
         [llength [glob -nocomplain -directory [file join $d lib] *.lib]]
 } -result {1 1 0}
 
