@@ -125,7 +125,13 @@ if {[catch {
     }
     set r1 [::eflab::char::run_jobs $jobs]
     set r2 $r1
-    # Stage 2b: the index values of each corner, the top slew from range probes of the basis cell
+    # Stage 3: table transients.  The manifest (DIR/manifest.tcl) records what each deck is, for
+    # the accuracy check (bench/char/accuracy.tcl) that re-runs some of them.
+    set manifest [dict create corners {} jobs {} cells {}]
+    foreach cn $corners {
+        dict set manifest corners $cn [dict create options [dict get $copts $cn] corner [dict get $cdict $cn] lib [file join $libdir eflab_$cn.lib]]
+    }
+    # The index values of each corner, the top slew from range probes of the basis cell
     # (::eflab::char::choose_ranges; EFLAB specification, §8.7).
     set plan [dict create]
     foreach cn $corners {
@@ -136,12 +142,6 @@ if {[catch {
     set ranges [::eflab::char::choose_ranges $plan]
     dict for {cn i} $ranges {
         foreach p [dict get $i probes] { puts "char.tcl: $cn top slew [expr {[lindex $p 1] ? "kept" : "rejected"}]: [lindex $p 2]" }
-    }
-    # Stage 3: table transients.  The manifest (DIR/manifest.tcl) records what each deck is, for
-    # the accuracy check (bench/char/accuracy.tcl) that re-runs some of them.
-    set manifest [dict create corners {} jobs {} cells {}]
-    foreach cn $corners {
-        dict set manifest corners $cn [dict create options [dict get $copts $cn] corner [dict get $cdict $cn] lib [file join $libdir eflab_$cn.lib]]
     }
     set jobs {}
     set timings [dict create]

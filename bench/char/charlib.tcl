@@ -90,17 +90,6 @@ namespace eval ::eflab::char {
     variable hold_mult 10
     # Largest time step of a table transient: the smallest slew index value / tmax_div.
     variable tmax_div 20
-    # Top slew index value (EFLAB specification, §8.7; choose_ranges): at most range_probes
-    # candidates per corner, each range_shrink x the one before (rounded down to 2 significant
-    # digits).  A candidate is kept when, on the basis cell at load indices 1 and 5, every delay
-    # at load index 1 is at least range_delay_margin x the candidate (a delay changes by
-    # slew / 0.6 x the shift of the input's switching point, so 0.05 keeps it positive under a
-    # further shift of 3 % of VDD) and the candidate x (1 + range_slew_margin) is at most
-    # 8.7.max_slew_over_transition x the largest output transition of those runs.
-    variable range_probes 8
-    variable range_shrink 0.7
-    variable range_delay_margin 0.05
-    variable range_slew_margin 0.05
     variable pdk_lib ""
 }
 
@@ -765,6 +754,20 @@ proc ::eflab::char::probe_hold {dcres info corner} {
 }
 
 proc ::eflab::char::lin {ab c ca} { lassign $ab a b; expr {$a + $b * ($c - $ca)} }
+
+namespace eval ::eflab::char {
+    # Top slew index value (EFLAB specification, §8.7; choose_ranges): at most range_probes
+    # candidates per corner, each range_shrink x the one before (rounded down to 2 significant
+    # digits).  A candidate is kept when, on the basis cell at load indices 1 and 5, every delay
+    # at load index 1 is at least range_delay_margin x the candidate (a delay changes by
+    # slew / 0.6 x the shift of the input's switching point, so 0.05 keeps it positive under a
+    # further shift of 3 % of VDD) and the candidate x (1 + range_slew_margin) is at most
+    # 8.7.max_slew_over_transition x the largest output transition of those runs.
+    variable range_probes 8
+    variable range_shrink 0.7
+    variable range_delay_margin 0.05
+    variable range_slew_margin 0.05
+}
 
 # Index values from the probe results P (parse of probe_deck) for the basis arc.  TOP: the top
 # slew index value (s, 2 significant digits, from choose_ranges); "" takes the first candidate:
