@@ -438,11 +438,14 @@ test ranges/probe-count-exhausted-fails "choose_ranges with one probe run allowe
     set cn tt_025C_0v20
     set c [dict get $m corners $cn]
     if {[lindex [dict get $c index probes] 0 1]} { error "the first candidate was kept in the last make char: this test needs a rejected one" }
-    set pres [::eflab::char::parse [::eflab::test::readfile [file join $::rg::build char run $cn probe_tran.log]] {}]
+    # the step probe of the last make char, run again (its deck as written)
+    set dir [::eflab::test::scratch ranges-exhausted]
+    set pres [dict get [::eflab::char::run_jobs [list [dict create name probe_tran dir $dir \
+        deck [::eflab::test::readfile [file join $::rg::build char run $cn probe_tran.sp]] expect {qi1_1 qi2_1 t1_1 t1_2 t2_1 t2_2 d1_1 d1_2 d2_1 d2_2}]]] probe_tran]
     set net [file join $::rg::build char run netlists basis_eflab__inv_1.spice]
     set info [::eflab::char::cellinfo eflab__inv_1]
     set plan [dict create $cn [dict create corner [dict get $c corner] opts [dict get $c options] pres $pres \
-        dir [::eflab::test::scratch ranges-exhausted] cell eflab__inv_1 netlist $net info $info \
+        dir $dir cell eflab__inv_1 netlist $net info $info \
         arcs [::eflab::char::arcs A Y {Y {!$A}}]]]
     set old $::eflab::char::range_probes
     set ::eflab::char::range_probes 1
