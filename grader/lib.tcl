@@ -84,6 +84,15 @@ proc eflab::grade::call_check {proc ctx} {
     list $status $detail
 }
 
+# The RC netlist of the views (ctx key spice_rc); an error giving the reason when the views
+# could not build it (ctx key rc_error, grader/views.tcl) or the file is missing.
+proc eflab::grade::rc_netlist {ctx} {
+    if {[dict exists $ctx rc_error]} { error "no RC netlist: [lindex [split [dict get $ctx rc_error] \n] 0]" }
+    set f [dict get $ctx spice_rc]
+    if {![file exists $f]} { error "missing RC netlist $f" }
+    return $f
+}
+
 # Run every registered check selected by EFLAB_CHECKS (comma list or "all"); print
 # CHECK lines and SCORE; return the number of failed checks.
 proc eflab::grade::run_checks {ctx} {

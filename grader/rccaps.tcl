@@ -25,6 +25,12 @@
 namespace eval eflab::rccaps {
     # 1 %: the tolerance of the per-net total comparison (issue 7 of the project: "within 1 %").
     variable max_rel_diff 0.01
+    # 1 aF: the slack of the form check in correct() (an excess equal to a net's coupling total).
+    # ext2spice writes some coupling capacitors of a fraction of an aF as exactly 0 in the C-only
+    # netlist (0.198 aF between VPWR and a diffusion-only node of a planted fill-cell fault, read
+    # from its .ext), while extresist counts them into the excess.  The per-net comparison
+    # (net_faults) has no such slack.
+    variable form_abs_f 1e-18
 }
 
 proc eflab::rccaps::readfile {f} {
@@ -103,7 +109,11 @@ proc eflab::rccaps::find {pv n} {
 }
 
 # Map each node of parsed RC netlist RC to its net: the one node of the C-only netlist's node
-# set CNODES in its resistor-connected group.  Error when a group holds none or several.
+# set CNODES in its resistor-connected group.  A group that holds none is a net whose node
+# extresist removed (a "killnode" record: a net with no wire, such as a diffusion-only node
+# between two gates, keeps only nodes "<name less a trailing #>.t<k>" or ".n<k>"): it maps to the
+# C-only node so named, when exactly one such node exists and appears nowhere else in the RC
+# netlist.  Error when a group holds several nets, or none that can be so named.
 proc eflab::rccaps::net_map {rc cnodes} {
     set parent [dict create]
     foreach n [dict get $rc nodes] { dict set parent $n $n }
@@ -116,10 +126,22 @@ proc eflab::rccaps::net_map {rc cnodes} {
     foreach n [dict get $rc nodes] { dict lappend groups [find parent $n] $n }
     set cset [dict create]
     foreach n $cnodes { dict set cset $n 1 }
+    set rcset [dict create]
+    foreach n [dict get $rc nodes] { dict set rcset $n 1 }
     set map [dict create]
     dict for {root members} $groups {
         set named {}
         foreach m $members { if {[dict exists $cset $m]} { lappend named $m } }
+        if {![llength $named]} {
+            set cand {}
+            foreach m $members {
+                if {![regexp {^(.+)\.[tn][0-9]+$} $m -> base]} continue
+                foreach b [list $base $base#] {
+                    if {[dict exists $cset $b] && ![dict exists $rcset $b] && $b ni $cand} { lappend cand $b }
+                }
+            }
+            if {[llength $cand] == 1} { set named $cand }
+        }
         if {[llength $named] != 1} {
             error "RC netlist: resistor-connected nodes {[lsort $members]} hold [llength $named] nets of the C-only netlist ([lsort $named]), not one"
         }
@@ -180,34 +202,94 @@ proc eflab::rccaps::net_faults {rctext ctext cell} {
 
 # Corrected RC netlist text (see the file header).  RCTEXT, CTEXT: Magic's RC and C-only
 # netlists of CELL from the same extraction.  Returns the corrected text; errors name the fault.
+# A net whose node extresist removed (net_map) loses its coupling capacitors in Magic's RC
+# netlist and keeps their total to the substrate on its remaining nodes: each such coupling
+# capacitor of the C-only netlist is restored, spread over the net's remaining nodes in
+# proportion to their capacitance (to the other net's own node, or to its largest remaining node
+# when that net lost its node too), before the pairs are scaled; a pair whose C-only capacitance
+# is zero or absent is then scaled to nothing and its capacitors are left out.
 proc eflab::rccaps::correct {rctext ctext cell} {
     variable max_rel_diff
+    variable form_abs_f
     set c [parse $ctext $cell]
     set rc [parse $rctext $cell]
     set map [net_map $rc [dict get $c nodes]]
     set pc [pair_sums $c]
     set prc [pair_sums $rc $map]
+    # nets whose node is gone, and the capacitance on each remaining node
+    set present [dict create]
+    foreach n [dict get $rc nodes] { dict set present $n 1 }
+    set members [dict create]
+    dict for {n net} $map { if {![dict exists $present $net]} { dict lappend members $net $n } }
+    set ncap [dict create]
+    foreach x [dict get $rc caps] {
+        lassign $x - a b v
+        foreach n [list $a $b] { dict set ncap $n [expr {([dict exists $ncap $n] ? [dict get $ncap $n] : 0.0) + $v}] }
+    }
+    proc ::eflab::rccaps::largest {ncap nodes} {
+        set best [lindex [lsort $nodes] 0]
+        foreach n [lsort $nodes] {
+            set v [expr {[dict exists $ncap $n] ? [dict get $ncap $n] : 0.0}]
+            set bv [expr {[dict exists $ncap $best] ? [dict get $ncap $best] : 0.0}]
+            if {$v > $bv} { set best $n }
+        }
+        return $best
+    }
+    set extra {}
+    set k 0
+    foreach key [lsort [dict keys $pc]] {
+        if {[dict exists $prc $key]} continue
+        set v [dict get $pc $key]
+        if {$v == 0} continue
+        lassign $key p q
+        if {[dict exists $members $p]} {
+            set gone $p; set other $q
+        } elseif {[dict exists $members $q]} {
+            set gone $q; set other $p
+        } else {
+            error "RC netlist: no capacitance between [join $key { and }], the C-only netlist has [format %.5g [expr {$v*1e15}]] fF"
+        }
+        set onode [expr {[dict exists $members $other] ? [largest $ncap [dict get $members $other]] : $other}]
+        set nodes [lsort [dict get $members $gone]]
+        set w 0.0
+        foreach n $nodes { set w [expr {$w + ([dict exists $ncap $n] ? [dict get $ncap $n] : 0.0)}] }
+        foreach n $nodes {
+            set f [expr {$w > 0 ? ([dict exists $ncap $n] ? [dict get $ncap $n] : 0.0) / $w : 1.0 / [llength $nodes]}]
+            if {$f == 0} continue
+            lappend extra [list Crestored[incr k] $n $onode [expr {$v * $f}]]
+        }
+    }
+    dict set rc caps [concat [dict get $rc caps] $extra]
+    set prc [pair_sums $rc $map]
     # coupling total of each net = its C-only total less its capacitance to the net it pairs with
     set tc [net_totals $pc]
     set scale [dict create]
-    foreach k [lsort [dict keys [dict merge $pc $prc]]] {
-        if {![dict exists $pc $k]} { error "RC netlist: capacitance between [join $k { and }] is absent from the C-only netlist" }
-        if {![dict exists $prc $k]} { error "RC netlist: no capacitance between [join $k { and }], the C-only netlist has [format %.5g [expr {[dict get $pc $k]*1e15}]] fF" }
-        set a [dict get $pc $k]; set b [dict get $prc $k]
+    foreach key [lsort [dict keys [dict merge $pc $prc]]] {
+        if {![dict exists $prc $key]} {
+            if {[dict get $pc $key] == 0} continue
+            error "RC netlist: no capacitance between [join $key { and }], the C-only netlist has [format %.5g [expr {[dict get $pc $key]*1e15}]] fF"
+        }
+        set a [expr {[dict exists $pc $key] ? [dict get $pc $key] : 0.0}]
+        set b [dict get $prc $key]
         if {[reldiff $a $b] > $max_rel_diff} {
             set ok 0
-            foreach n $k {
+            foreach n $key {
+                if {![dict exists $tc $n]} continue
                 set couple [expr {[dict get $tc $n] - $a}]
-                if {$couple > 0 && [reldiff [expr {$b - $a}] $couple] <= $max_rel_diff} { set ok 1 }
+                if {$couple > 0 && ([reldiff [expr {$b - $a}] $couple] <= $max_rel_diff \
+                        || abs($b - $a - $couple) <= $form_abs_f)} { set ok 1 }
             }
             if {!$ok} {
+                if {![dict exists $pc $key]} {
+                    error "RC netlist: capacitance between [join $key { and }] is absent from the C-only netlist"
+                }
                 error [format "RC netlist: capacitance between %s is %.5g fF against %.5g fF in the C-only netlist, and the excess is not the coupling total of either net" \
-                    [join $k { and }] [expr {$b*1e15}] [expr {$a*1e15}]]
+                    [join $key { and }] [expr {$b*1e15}] [expr {$a*1e15}]]
             }
         }
-        dict set scale $k [expr {$a / $b}]
+        dict set scale $key [expr {$b > 0 ? $a / $b : 0.0}]
     }
-    # rewrite the capacitor lines of the body
+    # rewrite the capacitor lines of the body; restored capacitors go before .ends
     set out {}
     set in 0
     regsub -all {\n\+} $rctext " " rctext
@@ -218,12 +300,20 @@ proc eflab::rccaps::correct {rctext ctext cell} {
             lappend out $line
             continue
         }
-        if {[regexp -nocase {^\.ends} $t]} { set in 0; lappend out $line; continue }
+        if {[regexp -nocase {^\.ends} $t]} {
+            foreach x $extra {
+                lassign $x n a b v
+                set key [lsort [list [dict get $map $a] [dict get $map $b]]]
+                set nv [expr {$v * [dict get $scale $key]}]
+                if {$nv > 0} { lappend out [format "%s %s %s %.6gf" $n $a $b [expr {$nv * 1e15}]] }
+            }
+            set in 0; lappend out $line; continue
+        }
         if {[string toupper [string index $t 0]] eq "C"} {
             lassign [regexp -all -inline {\S+} $t] n a b v
-            set k [lsort [list [dict get $map $a] [dict get $map $b]]]
-            set nv [expr {[value $v] * [dict get $scale $k]}]
-            lappend out [format "%s %s %s %.6gf" $n $a $b [expr {$nv * 1e15}]]
+            set key [lsort [list [dict get $map $a] [dict get $map $b]]]
+            set nv [expr {[value $v] * [dict get $scale $key]}]
+            if {$nv > 0 || [value $v] == 0} { lappend out [format "%s %s %s %.6gf" $n $a $b [expr {$nv * 1e15}]] }
             continue
         }
         lappend out $line

@@ -129,10 +129,16 @@ proc eflab::views::build {mag out} {
     }
     # Magic's RC netlist counts each net's coupling capacitance twice (grader/rccaps.tcl says
     # where and why); rc.spice is that netlist with each net's capacitance counted once, checked
-    # net by net against the C-only netlist.
-    eflab::grade::writefile [file join $out rc.spice] [eflab::rccaps::correct \
-        [eflab::grade::readfile [file join $out rc.magic.spice]] \
-        [eflab::grade::readfile [file join $out c.spice]] $cell]
+    # net by net against the C-only netlist.  When it cannot be corrected (Magic's RC netlist of
+    # a faulty layout can join nets that the C-only netlist keeps apart) there is no rc.spice:
+    # the checks that simulate it fail with the reason (eflab::grade::rc_netlist), the others run.
+    file delete [file join $out rc.spice]
+    if {[catch {eflab::rccaps::correct [eflab::grade::readfile [file join $out rc.magic.spice]] \
+            [eflab::grade::readfile [file join $out c.spice]] $cell} text]} {
+        dict set ctx rc_error $text
+    } else {
+        eflab::grade::writefile [file join $out rc.spice] $text
+    }
     dict set ctx spice_rc [file join $out rc.spice]
     # DRC arrangements
     foreach v {taptest array} {

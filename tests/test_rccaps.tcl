@@ -119,4 +119,43 @@ test rccaps/value-suffixes "SPICE values with scale suffixes" -body {
     lmap v {0.5f 2p 3 1e-15 4a 1.5u} { format %.3g [eflab::rccaps::value $v] }
 } -result {5e-16 2e-12 3 1e-15 4e-18 1.5e-06}
 
+# Hand-written cell rck: a net whose node extresist removed (m#, left as m.t0 and m.t1).
+test rccaps/killed-node-restored "a removed node's coupling capacitors are restored over its remaining nodes, its substrate share left out" -body {
+    set t [eflab::rccaps::correct [rd [file join $cases killed-rc.magic.spice]] [rd [file join $cases killed-c.spice]] rck]
+    set r {}
+    foreach x [dict get [eflab::rccaps::parse $t rck] caps] {
+        lassign $x n a b v
+        if {$a in {m.t0 m.t1} || $b in {m.t0 m.t1}} { lappend r [list $a $b [format %.4f [expr {$v * 1e15}]]] }
+    }
+    list [eflab::rccaps::net_faults $t [rd [file join $cases killed-c.spice]] rck] [lsort $r]
+} -result {{} {{m.t0 A 0.0120} {m.t0 G 0.0060} {m.t1 A 0.0080} {m.t1 G 0.0040}}}
+test rccaps/killed-node-uncorrected-fails "the uncorrected netlist with a removed node fails the per-net comparison on A and G (m#'s own total is unchanged: its coupling went to the substrate)" -body {
+    set f [eflab::rccaps::net_faults [rd [file join $cases killed-rc.magic.spice]] [rd [file join $cases killed-c.spice]] rck]
+    lmap m $f { lindex $m 1 }
+} -result {A: G: S:}
+test rccaps/killed-node-ambiguous "a remaining node whose name fits two C-only nets is an error" -body {
+    case_error { eflab::rccaps::correct [rd [file join $cases killed-rc.magic.spice]] \
+        [string map {"C4 G S 0.5f" "C4 G S 0.5f\nC5 m A 0f"} [rd [file join $cases killed-c.spice]]] rck }
+} -match glob -result {RC netlist: resistor-connected nodes {m.t0 m.t1} hold 0 nets of the C-only netlist (), not one}
+test rccaps/unnamed-group "a resistor-connected group that names no C-only net is an error" -body {
+    case_error { eflab::rccaps::correct [string map {m.t0 q.t0 m.t1 q.t1} [rd [file join $cases killed-rc.magic.spice]]] \
+        [rd [file join $cases killed-c.spice]] rck }
+} -result {RC netlist: resistor-connected nodes {q.t0 q.t1} hold 0 nets of the C-only netlist (), not one}
+
+# A layout whose RC netlist cannot be corrected: the inverter with the li1 joining its two drains
+# cut (tests/faults/inner-node-cut.patch).  Magic's RC netlist then joins both drains to the
+# label Y, which the C-only netlist keeps apart; the views are still built, the function check
+# fails naming the reason, and LVS runs and fails on its own.
+test rccaps/uncorrectable-fails-function-only "uncorrectable RC netlist: no rc.spice, the function check fails with the reason, LVS still runs" -body {
+    set d [::eflab::test::scratch rccaps-inner-cut]
+    set mag [::eflab::test::patched_copy [file join $root labs inv eflab__inv_1.mag] [file join $root tests faults inner-node-cut.patch] $d]
+    set rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    lassign [::eflab::test::run env -u EFLAB_REFERENCE -u EFLAB_RESULTS EFLAB_MAG=$mag EFLAB_OUT=[file join $d out] \
+        EFLAB_LAB=[file join $root labs inv] EFLAB_CHECKS=function,lvs \
+        [lindex [auto_execok magic] 0] -dnull -noconsole -rcfile $rcfile [file join $root grader grade.tcl] < /dev/null] rc text
+    list [expr {$rc != 0}] [regexp -line {^CHECK function FAIL 0/\d+ check could not run: no RC netlist: RC netlist: } $text] \
+        [regexp -line {^CHECK lvs FAIL 0/\d+ .*netlists do not match} $text] [file exists [file join $d out rc.spice]] \
+        [file exists [file join $d out rc.magic.spice]]
+} -result {1 1 1 0 1}
+
 cleanupTests

@@ -18,7 +18,8 @@ if {[catch {
         set out [file join $dir $cell]
         file delete -force $out
         file mkdir $out
-        eflab::views::build $mag $out
+        set ctx [eflab::views::build $mag $out]
+        if {[dict exists $ctx rc_error]} { error "$cell: [dict get $ctx rc_error]" }
         puts "views.tcl: $cell -> $out"
     }
 } err]} {

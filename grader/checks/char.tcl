@@ -96,7 +96,7 @@ proc eflab::charcheck::regenerate {ctx} {
     set args [list -out [file join $dir run] -libdir $libdir -corners $corners \
         -basis [basis_netlist $ctx [file join $dir basis]]]
     if {[dict get $ctx kind] eq "logic"} {
-        lappend args -cell $cell [dict get $ctx spice_rc] [dict get $ctx mag]
+        lappend args -cell $cell [eflab::grade::rc_netlist $ctx] [dict get $ctx mag]
     } else {
         lappend args -physical $cell [dict get $ctx mag]
     }
@@ -165,7 +165,7 @@ proc eflab::charcheck::function {ctx} {
     set model [file normalize [file join $lab $cell.v]]
     set dir [file join [dict get $ctx out] func]
     bench func [file join [dict get $ctx out] func.log] $timeout_s [tclsh] \
-        [file join [dict get $ctx root] bench func func.tcl] -cell $cell -netlist [dict get $ctx spice_rc] \
+        [file join [dict get $ctx root] bench func func.tcl] -cell $cell -netlist [eflab::grade::rc_netlist $ctx] \
         -model $model -out $dir
 }
 
