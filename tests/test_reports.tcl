@@ -243,9 +243,13 @@ test reports.build/missing-twin-fails {a twin missing from the build folder: its
 test reports.build/stale-datasheet-fails {a datasheet twin with one figure off: its row unmet, exit 1} -body {
     set b [twin_build stale]
     set f [file join $b char datasheets inv datasheet.md]
-    wr $f [edit [rd $f] "| 1.93 ff |" "| 1.97 ff |"]
+    # the typical row's pin capacitance (the 8th cell of the tt_025C_0v20 row), moved by 2 %
+    set t [rd $f]
+    if {![regexp -line {^\| tt_025C_0v20 \|(?:[^|]*\|){6} ([0-9.]+) ff \|} $t -> cin]} { error "no pin capacitance in $f" }
+    set moved [format %.3g [expr {$cin * 1.02}]]
+    wr $f [edit $t "| $cin ff |" "| $moved ff |"]
     lassign [::eflab::test::run tclsh $::rp_script -build $b -out [file join $b results.tsv]] rc out
-    list $rc [dict get [results [file join $b results.tsv]] report.datasheet.eflab__inv_1] [string match "*committed 1.93, regenerated 1.97*" $out]
+    list $rc [dict get [results [file join $b results.tsv]] report.datasheet.eflab__inv_1] [string match "*committed $cin, regenerated $moved*" $out]
 } -result {1 unmet 1}
 
 # --- the twins' writers ----------------------------------------------------------------------------
@@ -259,7 +263,8 @@ test reports.datasheet/twin-from-lib-dir {scripts/datasheet.tcl -lib -out writes
     lassign [::eflab::test::run tclsh [file join $::rp_root scripts datasheet.tcl] -lib [file join $d lib] -out [file join $d out]] rc1 out1
     set tw [file join $d out inv datasheet.md]
     lassign [::eflab::test::run tclsh $::rp_script -pair datasheet.eflab__inv_1 [file join $::rp_root labs inv datasheet.md] $tw] rc2 out2
-    list $rc1 [file exists $tw] $rc2 [string match "*committed 1.93, regenerated 2.5*" $out2]
+    if {![regexp -line {^\| tt_025C_0v20 \|(?:[^|]*\|){6} ([0-9.]+) ff \|} [rd [file join $::rp_root labs inv datasheet.md]] -> cin]} { error "no pin capacitance in the committed datasheet" }
+    list $rc1 [file exists $tw] $rc2 [string match "*committed $cin, regenerated 2.5*" $out2]
 } -result {0 1 1 1}
 test reports.datasheet/twin-of-committed-lib-equal {scripts/datasheet.tcl -lib lib/ -out writes the committed datasheet} -body {
     set d [::eflab::test::scratch reports/datasheet-same]
