@@ -14,11 +14,15 @@
 #   committed typical file (bench/char/lib2v.tcl); the function bench (bench/func) passes; the
 #   independent re-simulation (bench/resim) of one arc per logic cell lies within 5 % or 2 ps of
 #   the committed tables.  Writes build/char/report.md (figures), build/char/steps.md (the
-#   steps' verdicts) and the rows liberty.<corner> to
-#   RESULTS_TSV (default build/results/char.tsv).  Every step runs; exit 1 when any failed.
+#   steps' verdicts), each lab's datasheet from the regenerated Liberty files
+#   (build/char/datasheets/<lab>/datasheet.md, scripts/datasheet.tcl -lib) and the rows
+#   liberty.<corner> to RESULTS_TSV (default build/results/char.tsv).  The report and the
+#   datasheets are the twins that scripts/reports.tcl (make reports) compares with reports/char.md
+#   and labs/<lab>/datasheet.md.  Every step runs; exit 1 when any failed.
 # update: copies build/char/lib/*.lib to lib/, writes each logic cell's specify block from the
 #   new lib/eflab_tt_025C_0v20.lib, rewrites tests/faults/liberty-delay-halved.patch for the new
-#   file and copies the report to reports/char.md.  Run `make char` after it.
+#   file, rewrites the labs' datasheets from the new lib/ (scripts/datasheet.tcl) and copies the
+#   report to reports/char.md.  Run `make char` after it.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
 source [file join $here charlib.tcl]
@@ -87,6 +91,9 @@ proc update {} {
     lassign [run [file join $cdir fault_patch.log] $tclsh [file join $root tests faults make-liberty-delay-halved.tcl]] rc out
     if {$rc} { error "fault patch: [lastline $out]" }
     say [lastline $out]
+    lassign [run [file join $cdir datasheet_update.log] $tclsh [file join $root scripts datasheet.tcl]] rc out
+    if {$rc} { error "datasheets: [lastline $out]" }
+    say [lastline $out]
     if {[file exists [file join $cdir report.md]]} {
         file mkdir [file join $root reports]
         file copy -force [file join $cdir report.md] [file join $root reports char.md]
@@ -97,6 +104,9 @@ proc update {} {
 proc build {results} {
     global root cdir corners other_rows tclsh env build
     set t0 [clock milliseconds]
+    # the twins of the committed report and datasheets go first: a run that stops early leaves
+    # none from an earlier run for scripts/reports.tcl to compare
+    file delete -force [file join $cdir report.md] [file join $cdir datasheets]
     set fails {}
     set steps {}
     set lc [file join $root bench char libcheck.tcl]
@@ -149,6 +159,13 @@ proc build {results} {
         lappend steps [list "compare $c" $rc 0 [lastline $out]]
         if {$rc} { note $c "committed vs regenerated: [lastline $out]" }
     }
+    # 3b. the labs' datasheets from the regenerated Liberty files: the twins of the committed
+    # datasheets for scripts/reports.tcl
+    set dsdir [file join $cdir datasheets]
+    file delete -force $dsdir
+    lassign [run [file join $cdir datasheets.log] $tclsh [file join $root scripts datasheet.tcl] \
+        -lib [file join $cdir lib] -out $dsdir] rc out
+    lappend steps [list datasheets $rc 0 [lastline $out]]
     # 4. per logic cell: Verilog delays, function, re-simulation
     set py [expr {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne "" ? $env(PYTHON_EXE) : "python3"}]
     foreach cell $logic {
@@ -165,8 +182,9 @@ proc build {results} {
         set t [clock milliseconds]
         set la {}
         foreach f $comm { lappend la --liberty $f }
+        # the re-simulation extracts its own netlist from the layout (bench/resim/resim.py --mag)
         lassign [run [file join $build resim $cell.log] $py [file join $root bench resim resim.py] --cell $cell \
-            --netlist $net --out [file join $build resim $cell] {*}$la] rc out
+            --mag [file join $root [::eflab::cells::get $cell mag]] --out [file join $build resim $cell] {*}$la] rc out
         lappend steps [list "resim $cell" $rc [expr {([clock milliseconds]-$t)/1000.0}] [lastline $out]]
         if {$rc} { foreach c $corners { note $c "$cell re-simulation: [lastline $out]" } }
     }
@@ -209,6 +227,34 @@ proc build {results} {
 proc ::eflab::char::pdk_lib_root {} {
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} { error "PDK_ROOT is not set" }
     return $::env(PDK_ROOT)
+}
+
+# Report lines on internal-power entries below zero (EFLAB specification, §8.7: each reported with
+# its size against the table's largest entry), per table of each logic cell in LC (libread cells).
+proc power_below_zero_lines {lc logic} {
+    set L {}
+    foreach cell $logic {
+        set fl [::eflab::libread::flatten [dict get $lc $cell] ""]
+        foreach k [lsort [dict keys $fl {pin(*)/internal_power(*)/*_power(*)/values\[1,1\]}]] {
+            regexp {^(pin\(([^)]*)\)/internal_power\(([^)]*)\)/(\w+)\([^)]*\)/values)} $k -> pre o i t
+            set rows {}
+            for {set r 1} {[dict exists $fl "$pre\[$r,1\]"]} {incr r} {
+                set row {}
+                for {set c 1} {[dict exists $fl "$pre\[$r,$c\]"]} {incr c} { lappend row [lindex [dict get $fl "$pre\[$r,$c\]"] 1] }
+                lappend rows $row
+            }
+            set b [::eflab::char::below_zero $rows]
+            set what "$cell $i -> $o $t"
+            if {![dict get $b count]} { lappend L "- $what: no entry below zero."; continue }
+            set lg [dict get $b largest]
+            set size [expr {$lg > 0 ? "[format %.3g [expr {100.0 * abs([dict get $b lowest]) / $lg}]] % of the table's largest entry, [::eflab::char::fmt $lg] fJ" : "the table's largest entry, [::eflab::char::fmt $lg] fJ, is not above zero"}]
+            lappend L "- $what: [dict get $b count] of [dict get $b n] entries below zero; the lowest, [::eflab::char::fmt [dict get $b lowest]] fJ at slew index [lindex [dict get $b at] 0], load index [lindex [dict get $b at] 1], is $size."
+        }
+        if {![llength [dict keys $fl {pin(*)/internal_power(*)/*_power(*)/values\[1,1\]}]]} { error "$cell has no internal-power table" }
+    }
+    set L [linsert $L 0 "Internal-power entries below zero (EFLAB specification, §8.7):" ""]
+    lappend L ""
+    return $L
 }
 
 # build/char/report.md: the figures of each logic cell at each corner and the run times.
@@ -271,6 +317,7 @@ proc report {steps cells logic secs charsecs} {
             }
         }
         lappend L "" "Table figures at slew index 3, load index 3." ""
+        lappend L {*}[power_below_zero_lines $lc $logic]
     }
     lappend L "Characterisation of [llength $cells] cells at [llength $corners] corners: [format %.1f $charsecs] s (at most 3 ngspice"
     lappend L "processes, one thread each; per-deck times in build/char/run/char.tsv)." ""
