@@ -159,7 +159,7 @@ test sim.accuracy/options-every-corner {options for every corner of the specific
 test sim.accuracy/options-strings {option strings and control lines of the slow corner} -body {
     list [::eflab::simopts::options slow dc] [::eflab::simopts::options slow tran] [::eflab::simopts::options slow tran fine] \
          [::eflab::simopts::option_line slow dc] [::eflab::simopts::abstol slow dc] [::eflab::simopts::gmin slow tran]
-} -result {{gmin=1e-24 abstol=1e-23 chgtol=1e-20 reltol=1e-4 vntol=1e-7 method=gear} {gmin=1e-19 abstol=1e-18 chgtol=1e-20 reltol=1e-4 vntol=1e-7 method=gear} {gmin=1e-19 abstol=1e-18 chgtol=1e-20 reltol=1e-5 vntol=1e-7 method=gear} {option gmin=1e-24 abstol=1e-23} 1e-23 1e-19}
+} -result {{gmin=1e-24 abstol=1e-23 chgtol=1e-20 reltol=1e-4 vntol=1e-7 method=gear} {gmin=1e-18 abstol=1e-18 chgtol=1e-20 reltol=1e-4 vntol=1e-7 method=gear} {gmin=1e-18 abstol=1e-18 chgtol=1e-20 reltol=1e-5 vntol=1e-7 method=gear} {option gmin=1e-24 abstol=1e-23} 1e-23 1e-18}
 test sim.accuracy/options-unknown-fails {an unknown corner, analysis or precision is an error, not a default} -body {
     list [catch {::eflab::simopts::options nokit dc} m1] $m1 [catch {::eflab::simopts::abstol slow ac} m2] $m2 [catch {::eflab::simopts::options slow dc coarse} m3] $m3
 } -result {1 {simulator options: no corner 'nokit' (known: typical, slow, fast)} 1 {simulator options: no analysis 'ac' (known: dc, tran)} 1 {simulator options: no precision 'coarse' (known: standard, fine)}}
@@ -171,7 +171,7 @@ test sim.accuracy/tightened {the tightened set divides gmin, abstol, chgtol and 
     list [::eflab::simopts::tightened $v [::eflab::test::spec 4.4.tightening_factor]] \
          [dict get [::eflab::simopts::tightened $v 10 {reltol}] reltol] \
          [catch {::eflab::simopts::tightened $v 1}] [catch {::eflab::simopts::tightened {gmin 1} 10}]
-} -result {{gmin 1e-20 abstol 1e-19 chgtol 1e-21 reltol 1e-5 vntol 1e-08 method gear} 1e-06 1 1}
+} -result {{gmin 1e-19 abstol 1e-19 chgtol 1e-21 reltol 1e-5 vntol 1e-08 method gear} 1e-06 1 1}
 test sim.accuracy/format-values-garbled-fails {an option set with a missing or unknown option is refused} -body {
     list [catch {::eflab::simopts::format_values {gmin 1 abstol 1}}] [catch {::eflab::simopts::format_values [dict set v [::eflab::simopts::values slow dc] rshunt 1e17]}]
 } -result {1 1}

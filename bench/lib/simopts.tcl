@@ -3,8 +3,8 @@
 # block simulation (see bench/lib/bench.tcl).
 #   ::eflab::simopts::options slow dc          -> "gmin=1e-24 abstol=1e-23 chgtol=1e-20 reltol=1e-4 vntol=1e-7 method=gear"
 #   ::eflab::simopts::options slow tran fine   -> the same with the transient's gmin and abstol, reltol=1e-5
-#   ::eflab::simopts::abstol slow dc           -> 1e-23 (A);  ::eflab::simopts::gmin slow tran -> 1e-19 (S)
-#   ::eflab::simopts::option_line slow tran    -> "option gmin=1e-19 abstol=1e-18" (control mode)
+#   ::eflab::simopts::abstol slow dc           -> 1e-23 (A);  ::eflab::simopts::gmin slow tran -> 1e-18 (S)
+#   ::eflab::simopts::option_line slow tran    -> "option gmin=1e-18 abstol=1e-18" (control mode)
 #   ::eflab::simopts::corner_of ss -40         -> slow
 # Corners are named as in the specification's 4.2.corners (typical = tt 25 C, slow = ss -40 C,
 # fast = ff 125 C); an analysis is dc (operating points and DC sweeps) or tran; a precision is
@@ -44,10 +44,14 @@
 #          for cells they were not run on.
 #  gmin    ngspice adds gmin across every pn junction (and uses it for op-point stepping): a
 #          junction at VDD then carries gmin x VDD of current that is not the device's.  gmin is
-#          1/10 of the abstol of the same analysis, so that gmin x 0.60 V (the largest supply of
+#          at most the abstol of the same analysis, so that gmin x 0.60 V (the largest supply of
 #          §4.1) stays below that abstol, and so below 1/100 of every current that passes the
-#          abstol check.  The default 1e-12 S clamps off-currents at about 0.2 pA at 0.2 V
-#          (toolchain notes).
+#          abstol check: 1/10 of it, but equal to it for the slow corner's transients, where the
+#          ten-fold tightened run of the eflab inverter's table deck (corrected RC netlist, issue 7)
+#          crawled with gmin below abstol (gmin 1e-20 or 5e-20 S with abstol 1e-19 A: not done in
+#          4 and 2.5 minutes) and ran with gmin = abstol = 1e-19 (16 s, reltol 1e-6 too; the
+#          untightened deck 5 s).  The default 1e-12 S clamps off-currents at about 0.2 pA at
+#          0.2 V (toolchain notes).
 #  chgtol 1e-20 C, vntol 1e-7 V, method=gear: the project's settings (toolchain notes: with gmin
 #          and abstol as low as the off-currents they gave results stable to under 0.1 %).
 #  reltol  standard 1e-4: the kit comparison and the block rings (a ring at 1e-5, the kit ring at
@@ -78,7 +82,7 @@ namespace eval ::eflab::simopts {
     # corner -> analysis -> {abstol A gmin S}
     variable table [dict create \
         typical {dc {abstol 1e-20 gmin 1e-21} tran {abstol 1e-18 gmin 1e-19}} \
-        slow    {dc {abstol 1e-23 gmin 1e-24} tran {abstol 1e-18 gmin 1e-19}} \
+        slow    {dc {abstol 1e-23 gmin 1e-24} tran {abstol 1e-18 gmin 1e-18}} \
         fast    {dc {abstol 1e-18 gmin 1e-19} tran {abstol 1e-17 gmin 1e-18}}]
     variable reltol [dict create standard 1e-4 fine 1e-5]
     variable common {chgtol 1e-20 vntol 1e-7 method gear}
