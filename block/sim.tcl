@@ -99,8 +99,13 @@ foreach line [split $text \n] {
     }
     append out $line \n
 }
+# Every subcircuit's elements in a canonical order (bench/lib/netlist.tcl; instances keep their
+# names): Magic writes the block's capacitors in a varying order from one extraction to the next,
+# and the slow corner's ring moved by 1e-5 of its frequency and its printed trough by 0.1 mV
+# between two extractions of the same layout (issue 7's reports check).
+if {[catch {::eflab::bench::canonical $out * {X}} out]} { fail "extracted netlist $cspice: $out" }
 set net [file join $dir $top.sim.spice]
-set h [open $net w]; puts -nonewline $h $out; close $h
+set h [open $net w]; puts -nonewline $h "$out\n"; close $h
 
 # Port orders and the ring's nodes (input A of stage xI, from the top cell's instance lines).
 if {![regexp -line "^\\.subckt $cell (.*)\$" $out -> invports]} { fail "no $cell subcircuit in $cspice" }

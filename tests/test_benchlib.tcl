@@ -29,6 +29,31 @@ test bench.lib/maxof-minof-empty-fails {the least or greatest of nothing is an e
 
 # ------------------------------------------------------------ netlists
 
+# Canonical order (::eflab::bench::canonical): the same elements in two orders give one text.
+set ::canon_a ".subckt top a b\nXx1 a n1 cell\nC0 a b 1f\nXx0 n1 b cell\nC1 n1 0 2f\n+ \nR0 a n1 5\n.ends\n.subckt cell p q\nC9 p q 3f\nX0 p q 0 0 nfet\n.ends"
+set ::canon_b ".subckt top a b\nC7 n1 0 2f\nR3 a n1 5\nXx0 n1 b cell\n* a comment\nC2 a b 1f\nXx1 a n1 cell\n.ends\n.subckt cell p q\nX0 p q 0 0 nfet\nC4 p q 3f\n.ends"
+test bench.lib/canonical-order-free {two orders and namings of the same elements give the same text, instance names kept} -body {
+    set a [::eflab::bench::canonical $::canon_a * {X}]
+    set b [::eflab::bench::canonical $::canon_b * {X}]
+    list [expr {$a eq $b}] [regexp -all -line {^Xx[01] } $a] [regexp -line {^C1 a b 1f$} $a] [regexp -line {^X0 p q 0 0 nfet$} $b]
+} -result {1 2 1 1}
+test bench.lib/canonical-renames-all "without KEEP every element of the named subcircuit is renamed in order; other subcircuits are left as they are" -body {
+    set t [::eflab::bench::canonical $::canon_b {cell}]
+    list [regexp -line {^C1 p q 3f$} $t] [regexp -line {^X2 p q 0 0 nfet$} $t] [regexp -line {^C7 n1 0 2f$} $t]
+} -result {1 1 1}
+test bench.lib/canonical-unclosed-fails {a subcircuit without .ends is an error naming it} -body {
+    ::eflab::bench::canonical ".subckt top a\nC1 a 0 1f\n" *
+} -returnCodes error -result {.subckt top is not closed}
+test bench.lib/canonical-dot-line-fails {a dot line inside a subcircuit is an error} -body {
+    ::eflab::bench::canonical ".subckt top a\n.include x\n.ends\n" *
+} -returnCodes error -result {unexpected '.include x' inside .subckt top}
+test bench.lib/canonical-no-subckt-fails {no subcircuit of the names given is an error} -body {
+    ::eflab::bench::canonical $::canon_a {other}
+} -returnCodes error -result {no .subckt other}
+test bench.lib/canonical-block-sim-uses-it {block/sim.tcl puts the extracted netlist in canonical order, keeping instance names} -body {
+    regexp {::eflab::bench::canonical \$out \* \{X\}} [::eflab::test::readfile [file join $::bl_root block sim.tcl]]
+} -result 1
+
 set ::bl_net "* x\n.subckt inv A Y VGND VPWR\n+ VNB VPB w=1\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.44 l=0.44\nX1 Y A VPWR VPB\n+ sky130_fd_pr__pfet_01v8 w=0.6 l=0.15\nR0 A A.t0 10\nC0 Y VGND 1f\n.ends\n"
 test bench.lib/subckt-ports {ports in .subckt order, continuation lines joined, parameters left out; a required set in any order} -body {
     list [::eflab::bench::subckt_ports $::bl_net inv] [::eflab::bench::subckt_ports $::bl_net inv {VPB VNB VPWR VGND Y A}]

@@ -159,42 +159,11 @@ proc ::eflab::char::corner {name} {
 
 # ---------------------------------------------------------------- cells and netlists
 
-# Canonical copy of an extracted netlist: Magic writes the same elements in a varying order from
-# one extraction to the next, and ngspice's results move with the order (by up to 0.7 % on the
-# near-zero internal energies); the element lines of .subckt CELL are sorted by type and text and
-# renamed in that order, so equal layouts give equal decks and equal figures.
+# Canonical copy of an extracted netlist SRC in DST (::eflab::bench::canonical: the element lines
+# of .subckt CELL sorted and renamed), so equal layouts give equal decks and equal figures.
 proc ::eflab::char::canonical_netlist {src dst cell} {
-    set s [readfile $src]
-    regsub -all {\n\+} $s " " s
-    set out {}
-    set elems {}
-    set in 0
-    set found 0
-    foreach line [split $s \n] {
-        set t [string trim $line]
-        if {!$in} {
-            if {[regexp -nocase {^\.subckt\s+(\S+)} $t -> name] && $name eq $cell} { set in 1; set found 1 }
-            lappend out $line
-            continue
-        }
-        if {[regexp -nocase {^\.ends} $t]} {
-            set k 0
-            foreach e [lsort $elems] {
-                lassign $e type rest
-                lappend out "${type}[incr k] $rest"
-            }
-            lappend out $line
-            set in 0
-            continue
-        }
-        if {$t eq "" || [string index $t 0] eq "*"} continue
-        if {[string index $t 0] eq "."} { error "$src: unexpected '$t' inside .subckt $cell" }
-        set name [lindex $t 0]
-        lappend elems [list [string toupper [string index $name 0]] [string trim [string range $t [string length $name] end]]]
-    }
-    if {!$found} { error "netlist $src has no .subckt $cell" }
-    if {$in} { error "netlist $src: .subckt $cell is not closed" }
-    writefile $dst "* canonical copy of $src (bench/char: elements sorted and renamed)\n[join $out \n]\n"
+    if {[catch {::eflab::bench::canonical [readfile $src] [list $cell]} text]} { error "netlist $src: $text" }
+    writefile $dst "* canonical copy of $src (bench/char: elements sorted and renamed)\n$text\n"
     return $dst
 }
 

@@ -18,6 +18,50 @@ proc ::eflab::bench::writefile {f s} {
 # The text of a netlist with its continuation lines ("\n+") joined.
 proc ::eflab::bench::joined {text} { regsub -all {\n\+} $text " " }
 
+# Canonical order of netlist TEXT: Magic writes the same elements in a varying order from one
+# extraction to the next, and ngspice's results move with the order (by up to 0.7 % on the
+# characteriser's near-zero internal energies).  In each subcircuit named in CELLS (all when
+# CELLS is *), the element lines are sorted by type, then by the text after the name, then by
+# the name; elements whose type letter is not in KEEP are renamed <type><k>, k the position in
+# that order (from 1), those in KEEP keep their names (block/sim.tcl finds the ring's stages by instance name).
+# Comment and blank lines inside a subcircuit are dropped.  Errors: a dot line inside a
+# subcircuit, a subcircuit not closed, no subcircuit of CELLS.  Returns the text.
+proc ::eflab::bench::canonical {text cells {keep {}}} {
+    set out {}
+    set elems {}
+    set in 0
+    set found 0
+    foreach line [split [joined $text] \n] {
+        set t [string trim $line]
+        if {!$in} {
+            if {[regexp -nocase {^\.subckt\s+(\S+)} $t -> name] && ($cells eq "*" || $name in $cells)} {
+                set in 1; incr found; set sub $name
+            }
+            lappend out $line
+            continue
+        }
+        if {[regexp -nocase {^\.ends} $t]} {
+            set k 0
+            foreach e [lsort $elems] {
+                lassign $e type rest name
+                incr k
+                lappend out [expr {$type in $keep ? "$name $rest" : "${type}$k $rest"}]
+            }
+            set elems {}
+            lappend out $line
+            set in 0
+            continue
+        }
+        if {$t eq "" || [string index $t 0] eq "*"} continue
+        if {[string index $t 0] eq "."} { error "unexpected '$t' inside .subckt $sub" }
+        set name [lindex $t 0]
+        lappend elems [list [string toupper [string index $name 0]] [string trim [string range $t [string length $name] end]] $name]
+    }
+    if {!$found} { error "no .subckt [expr {$cells eq "*" ? "" : [join $cells {, }]}]" }
+    if {$in} { error ".subckt $sub is not closed" }
+    return [join $out \n]
+}
+
 # The ports of ".subckt CELL ..." in netlist TEXT (continuation lines joined; the port list ends
 # at the first name=value parameter).  With REQUIRED (a list), the ports must be that set, in any
 # order.  WHAT names the netlist in an error.  Errors: no such subcircuit; a port set that is not
