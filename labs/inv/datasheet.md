@@ -38,8 +38,8 @@ Table point: input slew index 3, output load index 3 (of 5 x 5). Delays 50 %-50 
 
 | corner | slew idx 3 | load idx 3 | cell_rise | cell_fall | rise_transition | fall_transition | pin cap | leakage (mean; per state) | max_transition | max_capacitance |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss_n40C_0v20 | 7200 us | 6.9 ff | 8.93e+03 us | 7.22e+03 us | 6.37e+03 us | 3.43e+03 us | 1.86 ff | 3.96e-05 (!A 2.54e-05; A 5.39e-05) pW | 43000 us | 28 ff |
-| tt_025C_0v20 | 7.1 us | 7.6 ff | 6.87 us | 18.7 us | 5.51 us | 18.4 us | 1.93 ff | 0.356 (!A 0.0326; A 0.679) pW | 28 us | 30 ff |
+| ss_n40C_0v20 | 6400 us | 6.1 ff | 7.93e+03 us | 6.41e+03 us | 5.62e+03 us | 3.03e+03 us | 1.64 ff | 3.95e-05 (!A 2.53e-05; A 5.38e-05) pW | 38000 us | 25 ff |
+| tt_025C_0v20 | 6.3 us | 6.7 ff | 6.09 us | 16.6 us | 4.85 us | 16.2 us | 1.71 ff | 0.356 (!A 0.0326; A 0.679) pW | 25 us | 27 ff |
 
 Liberty files exist so far for: ss_n40C_0v20, tt_025C_0v20. The other supplies and
 corners of EFLAB specification §8.7 are on the unmet list.
