@@ -444,7 +444,7 @@ test ranges/probe-count-exhausted-fails "choose_ranges with one probe run allowe
         deck [::eflab::test::readfile [file join $::rg::build char run $cn probe_tran.sp]] expect {qi1_1 qi2_1 t1_1 t1_2 t2_1 t2_2 d1_1 d1_2 d2_1 d2_2}]]] probe_tran]
     set net [file join $::rg::build char run netlists basis_eflab__inv_1.spice]
     set info [::eflab::char::cellinfo eflab__inv_1]
-    set plan [dict create $cn [dict create corner [dict get $c corner] opts [dict get $c options] pres $pres \
+    set plan [dict create $cn [dict create corner [dict get $c corner] opts [dict get $c options tran] pres $pres \
         dir $dir cell eflab__inv_1 netlist $net info $info \
         arcs [::eflab::char::arcs A Y {Y {!$A}}]]]
     set old $::eflab::char::range_probes
