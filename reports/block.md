@@ -25,7 +25,7 @@ The judges of every report are in `block/gates.tcl`; tests in `tests/test_block.
 
 ## Results of `make block`
 
-Written by `make figures` at commit 5a272b5 from the rows of the same build's `make block`
+Written by `make figures` at commit 84b38b9 from the rows of the same build's `make block`
 (`build/results/block.tsv`) and `make figures` (`build/results/figures.tsv`). The cell eflab__inv_1
 (devices of its schematic labs/inv/eflab__inv_1.spice: XMN sky130_fd_pr__nfet_01v8_lvt W 0.44 um L 0.44 um; XMP sky130_fd_pr__pfet_01v8 W 0.60 um L 0.15 um); the STA
 reads the committed Liberty files (lib/eflab_tt_025C_0v20.lib, lib/eflab_ss_n40C_0v20.lib). Each gate is written as
@@ -39,12 +39,12 @@ are in it.
 | block.spine.drc-magic | met: Magic drc(full): 0 errors |
 | block.spine.drc-klayout | met: KLayout deck: 0 errors in 236 categories |
 | block.spine.lvs | met: netgen: circuits match uniquely, pins VGND VPWR out |
-| block.spine.sim.tt_025C_0v20 | met: out: f = 2656.68 Hz over 5 periods, lowest peak 0.2022 V (limit 0.1800), highest trough 0.0011 V (limit 0.0200); ring node x0_A: f = 2656.68 Hz over 5 periods, lowest peak 0.2052 V (limit 0.1800), highest trough -0.0002 V (limit 0.0200); energy: 8.69738e-15 J per cycle (0.20 V x 2.17435e-13 C from the ring's supply over 5 periods, 0.000770053 s .. 0.0026521 s); Vpwr feeds 29 ring stages of eflab__inv_1, the output buffer xbuf and the wiring of ring29_inv; the fan-out-of-4 load on out has its own supply (1 run(s), tstop 0.025 s, 76.151 s) |
-| block.spine.sim.ss_n40C_0v20 | met: out: f = 5.07491 Hz over 5 periods, lowest peak 0.2023 V (limit 0.1800), highest trough -0.0027 V (limit 0.0200); ring node x0_A: f = 5.07491 Hz over 5 periods, lowest peak 0.2073 V (limit 0.1800), highest trough -0.0074 V (limit 0.0200); energy: 4.98727e-15 J per cycle (0.20 V x 1.24682e-13 C from the ring's supply over 5 periods, 0.402245 s .. 1.38748 s); Vpwr feeds 29 ring stages of eflab__inv_1, the output buffer xbuf and the wiring of ring29_inv; the fan-out-of-4 load on out has its own supply (1 run(s), tstop 15.0 s, 38.691 s) |
-| block.spine.sta-vs-sim | met: tt_025C_0v20: sim 2656.7 Hz, STA 2694.7 Hz (period 0.00037111 s), difference 1.4 % (limit 10 %); ss_n40C_0v20: sim 5.0749 Hz, STA 5.6184 Hz (period 0.17799 s), difference 9.7 % (limit 10 %) |
+| block.spine.sim.tt_025C_0v20 | met: out: f = 2656.93 Hz over 5 periods, lowest peak 0.2022 V (limit 0.1800), highest trough 0.0011 V (limit 0.0200); ring node x0_A: f = 2656.93 Hz over 5 periods, lowest peak 0.2052 V (limit 0.1800), highest trough -0.0002 V (limit 0.0200); energy: 8.69678e-15 J per cycle (0.20 V x 2.17419e-13 C from the ring's supply over 5 periods, 0.000769986 s .. 0.00265186 s); Vpwr feeds 29 ring stages of eflab__inv_1, the output buffer xbuf and the wiring of ring29_inv; the fan-out-of-4 load on out has its own supply and ground (1 run(s), tstop 0.025 s, 75.263 s) |
+| block.spine.sim.ss_n40C_0v20 | met: out: f = 5.07617 Hz over 5 periods, lowest peak 0.2025 V (limit 0.1800), highest trough -0.0029 V (limit 0.0200); ring node x0_A: f = 5.07617 Hz over 5 periods, lowest peak 0.2075 V (limit 0.1800), highest trough -0.0080 V (limit 0.0200); energy: 4.99325e-15 J per cycle (0.20 V x 1.24831e-13 C from the ring's supply over 5 periods, 0.402149 s .. 1.38714 s); Vpwr feeds 29 ring stages of eflab__inv_1, the output buffer xbuf and the wiring of ring29_inv; the fan-out-of-4 load on out has its own supply and ground (1 run(s), tstop 15.0 s, 77.053 s) |
+| block.spine.sta-vs-sim | **unmet**: tt_025C_0v20: sim 2656.9 Hz, STA 2944.1 Hz (period 0.00033966 s), difference 9.8 % (limit 10 %); ss_n40C_0v20: sim 5.0762 Hz, STA 6.2494 Hz (period 0.16001 s), difference 18.8 % (limit 10 %) |
 | block.spine.sta-negative-delay.tt_025C_0v20 | met: every stage delay of OpenSTA's ring trips is positive |
 | block.spine.sta-negative-delay.ss_n40C_0v20 | met: every stage delay of OpenSTA's ring trips is positive |
-| block.timing-setup | met: SDC and corner/RC pairs equal §9.4/§4.3; tt_025C_0v20: derates 0.95/1.05 applied (arrival ratios 0.9500/1.0500), input slew 15, load 7.73572, rules rules.openrcx.sky130A.nom.calibre; ss_n40C_0v20: derates 0.95/1.05 applied (arrival ratios 0.9500/1.0500), input slew 7500, load 7.44264, rules rules.openrcx.sky130A.max.calibre |
+| block.timing-setup | met: SDC and corner/RC pairs equal §9.4/§4.3; tt_025C_0v20: derates 0.95/1.05 applied (arrival ratios 0.9500/1.0500), input slew 6.3, load 6.8596, rules rules.openrcx.sky130A.nom.calibre; ss_n40C_0v20: derates 0.95/1.05 applied (arrival ratios 0.9500/1.0500), input slew 6400, load 6.56648, rules rules.openrcx.sky130A.max.calibre |
 
 Rows of `make figures` (`block/figures.tcl`; the kit ring is sky130_fd_sc_hd__inv_1 extracted by
 `compare/extract.tcl` and simulated by `block/sim.tcl` in the block's topology, without routing
@@ -52,12 +52,12 @@ wires, `block/kitring.tcl`):
 
 | figure | result |
 | --- | --- |
-| figure.inv-ring | **unmet**: energy ratio 1.07 above 0.8: at tt_025C_0v20, 0.20 V: block eflab__inv_1 ring 2656.68 Hz, 8.69738e-15 J per cycle; kit sky130_fd_sc_hd__inv_1 ring 11.9983 Hz, 8.13209e-15 J per cycle (the kit ring has no routing wires, so the ratios are conservative); frequency ratio 221.4 (limit >= 200), energy ratio 1.07 (limit <= 0.8) |
-| figure.slow.eflab__inv_1 | met: function bench at ss_n40C_0v20, 0.20 V: 2 row(s), every output reads the model within the swing limit; worst swing margin 9.9890 % of VDD at inputs 0, Y = 0.199978 V (model 1); routed block ring at ss_n40C_0v20: oscillates with full swing (out: f = 5.07491 Hz over 5 periods, lowest peak 0.2023 V (limit 0.1800), highest trough -0.0027 V (limit 0.0200)) |
-| sim.accuracy | **unmet**: the routed ring's and the kit ring's frequency and energy per cycle (figure.inv-ring) are not run again with the simulator options tightened ten-fold (EFLAB specification §4.4) |
+| figure.inv-ring | **unmet**: energy ratio 1.07 above 0.8: at tt_025C_0v20, 0.20 V: block eflab__inv_1 ring 2656.93 Hz, 8.69678e-15 J per cycle; kit sky130_fd_sc_hd__inv_1 ring 11.9884 Hz, 8.13024e-15 J per cycle (the kit ring has no routing wires, so the ratios are conservative); frequency ratio 221.6 (limit >= 200), energy ratio 1.07 (limit <= 0.8) |
+| figure.slow.eflab__inv_1 | met: function bench at ss_n40C_0v20, 0.20 V: 2 row(s), every output reads the model within the swing limit; worst swing margin 9.9890 % of VDD at inputs 0, Y = 0.199978 V (model 1); routed block ring at ss_n40C_0v20: oscillates with full swing (out: f = 5.07617 Hz over 5 periods, lowest peak 0.2025 V (limit 0.1800), highest trough -0.0029 V (limit 0.0200)) |
+| sim.accuracy | met: ring frequency and energy per cycle with gmin, abstol, chgtol and vntol tightened 10-fold (EFLAB specification §4.4): largest change block ring at ss_n40C_0v20 freq_hz 5.07617 -> 5.07704 (0.017 %), limit 1.0 %; block ring at tt_025C_0v20 freq_hz 2656.93 -> 2657.09 (0.006 %); block ring at tt_025C_0v20 energy_per_cycle_j 8.69678e-15 -> 8.69626e-15 (0.006 %); block ring at ss_n40C_0v20 freq_hz 5.07617 -> 5.07704 (0.017 %); block ring at ss_n40C_0v20 energy_per_cycle_j 4.99325e-15 -> 4.9929e-15 (0.007 %); kit ring at tt_025C_0v20 freq_hz 11.9884 -> 11.9879 (0.004 %); kit ring at tt_025C_0v20 energy_per_cycle_j 8.13024e-15 -> 8.13106e-15 (0.010 %) |
 
 Negative delay entries (cell_rise, cell_fall) of the Liberty files the STA read, counted by
-`block/report.tcl` (EFLAB specification §8.7 allows none): tt_025C_0v20 (lib/eflab_tt_025C_0v20.lib): 2: cell(eflab__inv_1)/pin(Y)/timing(A)/cell_rise/values[5,1] = -20.7099, cell(eflab__inv_1)/pin(Y)/timing(A)/cell_rise/values[5,2] = -12.4901; ss_n40C_0v20 (lib/eflab_ss_n40C_0v20.lib): none.
+`block/report.tcl` (EFLAB specification §8.7 allows none): tt_025C_0v20 (lib/eflab_tt_025C_0v20.lib): none; ss_n40C_0v20 (lib/eflab_ss_n40C_0v20.lib): none.
 
 Before the re-size (the inverter of 0.84/0.415 um nfet_01v8 and 0.44/0.150 um pfet_01v8, `make block`
 at e4485f6 and at ebf1de3 on the branch that added the energy measure) the ring ran at 551.5 Hz (tt)
@@ -69,11 +69,14 @@ trips held one negative stage delay from negative cell_rise entries of the tt Li
 Extracted netlist with capacitance (Magic, hierarchical, coupling included); no resistance:
 `extresist all` on the hierarchical block ended in a segmentation fault (Magic 8.3.629); on a
 flattened copy it ran but renamed the supply port. Corners: tt_025C_0v20 25 C with `rules.openrcx.sky130A.nom.calibre`, ss_n40C_0v20 -40 C with `rules.openrcx.sky130A.max.calibre`
-at 0.20 V, `.lib ... sky130.lib.spice` with the corner's section, options gmin=1e-18 abstol=1e-17 chgtol=1e-20 reltol=1e-4 vntol=1e-7 method=gear at both corners (the last deck of each corner's run), one thread.
-`out` carries four `eflab__inv_1` of the same extraction (fan-out of 4) on a supply of their own
-(`Vpwrl`). Energy per cycle: VDD x the charge drawn from the block's supply `Vpwr` (the 29 ring
+at 0.20 V, `.lib ... sky130.lib.spice` with the corner's section, options tt_025C_0v20: gmin=1e-19 abstol=1e-18 chgtol=1e-20 reltol=1e-4 vntol=1e-7 method=gear; ss_n40C_0v20: gmin=1e-18 abstol=1e-18 chgtol=1e-20 reltol=1e-4 vntol=1e-7 method=gear (the last deck of each corner's run), one thread.
+`out` carries four `eflab__inv_1` of the same extraction (fan-out of 4) on a supply and a ground of their
+own (`Vpwrl`, `Vgndl`). Energy per cycle: VDD x the charge of the block's supply (the 29 ring
 stages, the output buffer `xbuf` and the block's wiring) between the first and the last of the
-counted rising crossings of `out`, over those 5 periods. Start: `.ic` with the ring nodes
+counted rising crossings of `out`, over those 5 periods, read on the ground side at `Vgnd`
+(over whole periods what enters by VPWR leaves by VGND; bench/lib/simopts.tcl says why).
+The last run is made again with gmin, abstol, chgtol and vntol divided by 10
+(EFLAB specification §4.4; judged by `block/figures.tcl`, row sim.accuracy). Start: `.ic` with the ring nodes
 alternately VDD and 0. Run length by count of periods: first tstop 0.025 s (tt_025C_0v20) / 15.0 s (ss_n40C_0v20); when fewer than
 8 rising crossings of VDD/2 are seen, the next run is sized from the period seen (at most
 3 runs). Judged on `out` and on ring node n0: frequency = 5 / (time of 5 periods after
