@@ -7,6 +7,7 @@
 # to "path -> value" pairs, e.g.
 #   cell(eflab__inv_1)/pin(Y)/timing(A)/cell_rise/values[3,3]  ->  16.4591
 namespace eval ::eflab::libread {}
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] template spec.tcl]
 
 # Tokens: list of {kind text line}, kind in str word punct.
 proc ::eflab::libread::tokens {text} {
@@ -267,8 +268,11 @@ proc ::eflab::libread::within {c r rel abs_s tu is_time} {
 
 # Compare the library-level figures (units, thresholds, templates, operating conditions) and
 # the groups of CELLS of two Liberty files.  Returns {ok report} with report lines for each
-# difference (every one is listed) and a summary line naming the worst figure.
-proc ::eflab::libread::compare {committed regenerated cells {rel 0.01} {abs_s 0.5e-12}} {
+# difference (every one is listed) and a summary line naming the worst figure.  REL and ABS_S
+# default to the specification's 8.5.liberty_rel_tol and 8.5.liberty_abs_tol_s.
+proc ::eflab::libread::compare {committed regenerated cells {rel ""} {abs_s ""}} {
+    if {$rel eq ""} { set rel [::eflab::spec 8.5.liberty_rel_tol] }
+    if {$abs_s eq ""} { set abs_s [::eflab::spec 8.5.liberty_abs_tol_s] }
     set lc [read $committed]
     set lr [read $regenerated]
     set tuc [time_unit $lc]
