@@ -25,11 +25,12 @@
 namespace eval eflab::rccaps {
     # 1 %: the tolerance of the per-net total comparison (issue 7 of the project: "within 1 %").
     variable max_rel_diff 0.01
-    # 1 aF: the slack of the form check in correct() (an excess equal to a net's coupling total).
-    # ext2spice writes some coupling capacitors of a fraction of an aF as exactly 0 in the C-only
-    # netlist (0.198 aF between VPWR and a diffusion-only node of a planted fill-cell fault, read
-    # from its .ext), while extresist counts them into the excess.  The per-net comparison
-    # (net_faults) has no such slack.
+    # 1 aF: the slack of the form check in correct() (an excess equal to a net's coupling total),
+    # per coupling capacitor of the net that the C-only netlist writes as exactly 0 (at least one).
+    # ext2spice writes coupling capacitors under 1 aF as 0 (0.198 aF and 0.620 aF, read from the
+    # .ext files of a planted fill-cell fault and of the inverter lab's starting layout, came out
+    # as 0; 1.15 aF as 0.00115f), while extresist counts them into the excess.  The per-net
+    # comparison (net_faults) has no such slack.
     variable form_abs_f 1e-18
 }
 
@@ -263,6 +264,12 @@ proc eflab::rccaps::correct {rctext ctext cell} {
     set prc [pair_sums $rc $map]
     # coupling total of each net = its C-only total less its capacitance to the net it pairs with
     set tc [net_totals $pc]
+    # coupling capacitors written as 0, per net (the form check's slack)
+    set nzero [dict create]
+    foreach x [dict get $c caps] {
+        lassign $x - a b v
+        if {$v == 0} { dict incr nzero $a; dict incr nzero $b }
+    }
     set scale [dict create]
     foreach key [lsort [dict keys [dict merge $pc $prc]]] {
         if {![dict exists $prc $key]} {
@@ -276,8 +283,9 @@ proc eflab::rccaps::correct {rctext ctext cell} {
             foreach n $key {
                 if {![dict exists $tc $n]} continue
                 set couple [expr {[dict get $tc $n] - $a}]
+                set slack [expr {$form_abs_f * max(1, [dict exists $nzero $n] ? [dict get $nzero $n] : 0)}]
                 if {$couple > 0 && ([reldiff [expr {$b - $a}] $couple] <= $max_rel_diff \
-                        || abs($b - $a - $couple) <= $form_abs_f)} { set ok 1 }
+                        || abs($b - $a - $couple) <= $slack)} { set ok 1 }
             }
             if {!$ok} {
                 if {![dict exists $pc $key]} {

@@ -34,6 +34,12 @@
 #   an opening bracket precedes it.  It is a time when a unit ps, ns, us, ms or s follows it after
 #   at most one blank; only then does the absolute floor of 8.5.liberty_abs_tol_s apply (converted
 #   to that unit).  A number text that Tcl cannot read as a finite double is a finding.
+#   Near zero (the rule of EFLAB specification §4.4 for figures near zero): a figure followed by a
+#   unit word (letters or %, e.g. V, fJ, %), whose committed and regenerated values are both at
+#   most 8.5.liberty_rel_tol x the largest magnitude of the figures with the same unit word on the
+#   two lines, is judged against 8.5.liberty_rel_tol x that largest magnitude instead (a ring's
+#   trough of a few mV beside its peak, a tightened run's change of 0.006 % beside its limit of
+#   1 %, where the last printed digit is noise).
 #
 # Lines that differ between two runs of the same commit and inputs are masked, on both sides, by
 # these rules and no others (each one has tests in tests/test_reports.tcl: the masked part may
@@ -145,7 +151,8 @@ proc ::eflab::reports::lines {name text} {
 }
 
 # The figures of a (masked) line: {skeleton figures}; figures a list of {text value unit_s
-# is_time}.  value is "" when the text is not a finite double.
+# is_time unit_word}.  value is "" when the text is not a finite double; unit_word is the word of
+# letters or % that follows the number after at most one blank ("" when none).
 proc ::eflab::reports::figures {line} {
     variable units
     set skel ""
@@ -170,12 +177,41 @@ proc ::eflab::reports::figures {line} {
         if {[regexp {^ ?(ps|ns|us|ms|s)(?![[:alnum:]_])} [string range $line [expr {$b + 1}] end] -> u]} {
             set unit [dict get $units $u]; set is_time 1
         }
+        # the unit word (letters or %) after the number, at most one blank between; "" if none
+        set uword ""
+        regexp {^ ?([[:alpha:]%]+)} [string range $line [expr {$b + 1}] end] -> uword
         append skel [string range $line $pos [expr {$a - 1}]] "\u00a4"
         set pos [expr {$b + 1}]
-        lappend figs [list $text $val $unit $is_time]
+        lappend figs [list $text $val $unit $is_time $uword]
     }
     append skel [string range $line $pos end]
     list $skel $figs
+}
+
+# The largest magnitude per unit word among FIGS (figures of both sides of one line pair):
+# dict unit_word -> value; figures without a unit word or value are left out.
+proc ::eflab::reports::largest_per_unit {figs} {
+    set big [dict create]
+    foreach f $figs {
+        lassign $f t v u tm w
+        if {$w eq "" || $v eq ""} continue
+        if {![dict exists $big $w] || abs($v) > [dict get $big $w]} { dict set big $w [expr {abs($v)}] }
+    }
+    return $big
+}
+
+# The near-zero rule (the one of EFLAB specification §4.4 for a figure near zero, applied to a
+# line of a report): a figure with unit word W whose committed and regenerated values are both
+# at most rel x the largest magnitude of a W figure on the same line pair (BIG) is judged against
+# rel x that largest magnitude.  Returns {near_zero ok excess}; near_zero 0 leaves the figure to
+# the Liberty tolerance.
+proc ::eflab::reports::near_zero {vc vr w big} {
+    variable rel
+    if {$w eq "" || ![dict exists $big $w]} { return {0 0 0} }
+    set lim [expr {$rel * [dict get $big $w]}]
+    if {$lim <= 0 || abs($vc) > $lim || abs($vr) > $lim} { return {0 0 0} }
+    set d [expr {abs($vc - $vr)}]
+    list 1 [expr {$d <= $lim}] [expr {$d / $lim}]
 }
 
 # Longest common subsequence of two lists of strings: list of {i j} index pairs.
@@ -275,11 +311,12 @@ proc ::eflab::reports::compare {name c r cf rf} {
             }
             if {$qi >= [llength $la]} break
             set lc [lindex $la $qi]; set lr [lindex $lb $qj]
+            set big [largest_per_unit [concat [lindex $fa $qi 1] [lindex $fb $qj 1]]]
             set k 0
             foreach gc [lindex $fa $qi 1] gr [lindex $fb $qj 1] {
                 incr k
-                lassign $gc tc vc uc tmc
-                lassign $gr tr vr ur tmr
+                lassign $gc tc vc uc tmc wc
+                lassign $gr tr vr ur tmr wr
                 if {$vc eq "" || $vr eq ""} {
                     lappend bad "$cf line [lindex $lc 0], figure $k: not a number: committed '$tc', regenerated '$tr' ($rf line [lindex $lr 0])"
                     continue
@@ -287,11 +324,13 @@ proc ::eflab::reports::compare {name c r cf rf} {
                 incr nfig
                 # a time compares in the regenerated figure's unit (the units are words of the
                 # skeleton, so they are equal here)
-                lassign [::eflab::libread::within $vc $vr $rel $abs_s $ur $tmr] ok ex
+                lassign [near_zero $vc $vr $wr $big] nz ok ex
+                if {!$nz} { lassign [::eflab::libread::within $vc $vr $rel $abs_s $ur $tmr] ok ex }
                 if {![llength $worst] || $ex > [lindex $worst 0]} { set worst [list $ex [lindex $lc 0] $tc $tr] }
                 if {!$ok} {
                     set off [expr {$vr == 0 ? "from 0" : "off by [format %.3g [expr {100.0 * abs($vc - $vr) / abs($vr)}]] %"}]
-                    lappend bad "$cf line [lindex $lc 0], figure $k: committed $tc, regenerated $tr ($rf line [lindex $lr 0]): $off, allowed [format %g [expr {100 * $rel}]] %[expr {$tmr ? " or [format %g $abs_s] s" : ""}]: \"[short [lindex $lc 1]]\""
+                    set allowed [expr {$nz ? "[format %g [expr {100 * $rel}]] % of the line's largest $wr figure, [format %g [dict get $big $wr]] (near zero)" : "[format %g [expr {100 * $rel}]] %[expr {$tmr ? " or [format %g $abs_s] s" : ""}]"}]
+                    lappend bad "$cf line [lindex $lc 0], figure $k: committed $tc, regenerated $tr ($rf line [lindex $lr 0]): $off, allowed $allowed: \"[short [lindex $lc 1]]\""
                 }
             }
             incr x; incr y

@@ -158,4 +158,16 @@ test rccaps/uncorrectable-fails-function-only "uncorrectable RC netlist: no rc.s
         [file exists [file join $d out rc.magic.spice]]
 } -result {1 1 1 0 1}
 
+# The form check's slack: 1 aF per coupling capacitor the C-only netlist writes as 0 (at least 1 aF).
+# Case rct with two zero-written capacitors on G (to A and to Y): G's excess to S may exceed its
+# coupling total (0.05 fF) by up to 2 aF.
+foreach {name extra fails} {inside-two-zeros 1.9 0 past-two-zeros 2.1 1} {
+    test rccaps/form-slack-$name "G's excess over its coupling total by $extra aF with two zero-written couplings: [expr {$fails ? {an error} : {corrected}}]" -body {
+        set cz [string map {"C4 A G 0.05f" "C4 A G 0.05f\nC5 G Y 0\nC6 G A 0"} [rd [file join $cases c.spice]]]
+        set rz [string map [list "C8 G.t0 S 0.05f" "C8 G.t0 S [format %.6gf [expr {0.05 + $extra * 1e-3}]]"] [rd [file join $cases rc.magic.spice]]]
+        set rc [catch {eflab::rccaps::correct $rz $cz rct} e]
+        list $rc [expr {$rc ? [string match "*between G and S*not the coupling total*" $e] : 1}]
+    } -result [list $fails 1]
+}
+
 cleanupTests

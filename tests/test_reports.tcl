@@ -355,4 +355,41 @@ test reports.fresh/compare-and-coc-twins-removed-first {make compare and make co
     set coc [lsearch -regexp $lines {bench/coc/coc\.tcl}]
     list $rc [expr {$rmc >= 0 && $rmc < $cmp}] [expr {$rmo >= 0 && $rmo < $coc}]
 } -result {0 1 1}
+# --- the near-zero rule (a figure at most rel x the line's largest figure of its unit) -----------------
+# One line: a ring's peak of 0.2052 V and a trough; the near-zero limit is rel x 0.2052 V.
+proc nzline {trough {peak 0.2052} {order pt}} {
+    set p "lowest peak $peak V"; set t "highest trough $trough V"
+    return "# Ring\n\n[expr {$order eq {pt} ? "$p, $t" : "$t, $p"}], limit 0.0200 V.\n"
+}
+set ::nzlim [expr {$::rel * 0.2052}]
+foreach {name c r pass} [list \
+    inside      0.0001 [format %.4f [expr {0.95 * $::nzlim}]] 1 \
+    sign-flip   [format %.4f [expr {-0.6 * $::nzlim}]] [format %.4f [expr {0.6 * $::nzlim}]] 0 \
+    above-limit [format %.4f [expr {1.05 * $::nzlim}]] 0.0001 0 \
+] {
+    foreach order {pt tp} {
+        test reports.near-zero/$name-$order "near-zero rule, trough committed $c V against $r V beside a 0.2052 V peak ($order): [expr {$pass ? {passes} : {fails}}]" -body {
+            lassign [verdict [pair nz-$name-$order block {} {} [nzline $c 0.2052 $order] [nzline $r 0.2052 $order]]] rc ok v
+            list $rc $v
+        } -result [list [expr {!$pass}] [expr {$pass ? "PASS" : "FAIL"}]]
+    }
+}
+test reports.near-zero/largest-of-both-sides "the near-zero limit is taken from the larger peak of the two lines, in either order" -body {
+    # committed peak 0.2052 V, regenerated peak 0.2050 V (0.1 %: within the Liberty tolerance)
+    set a [verdict [pair nz-both-a block {} {} [nzline 0.0001 0.2052] [nzline 0.00205 0.2050]]]
+    set b [verdict [pair nz-both-b block {} {} [nzline 0.00205 0.2050] [nzline 0.0001 0.2052]]]
+    list [lindex $a 2] [lindex $b 2]
+} -result {PASS PASS}
+test reports.near-zero/no-unit-not-near-zero "a figure without a unit word is never judged near zero: 1 against 2 beside 1000 fails" -body {
+    lindex [verdict [pair nz-nounit block {} {} "# Ring\n\nCounts 1 and 1000.\n" "# Ring\n\nCounts 2 and 1000.\n"]] 2
+} -result FAIL
+test reports.near-zero/other-unit-not-used "the limit comes from figures of the same unit only: a 0.0001 V trough against 0.0020 V beside 100 fJ fails" -body {
+    lindex [verdict [pair nz-unit block {} {} "# Ring\n\nTrough 0.0001 V, energy 100 fJ.\n" "# Ring\n\nTrough 0.0020 V, energy 100 fJ.\n"]] 2
+} -result FAIL
+test reports.near-zero/largest-per-unit-both-orders "the largest magnitude per unit word, inputs in both orders" -body {
+    source $::rp_script
+    set f1 {{a 0.2 1.0 0 V} {b -0.5 1.0 0 V} {c 3 1.0 0 fJ}}
+    list [::eflab::reports::largest_per_unit $f1] [::eflab::reports::largest_per_unit [lreverse $f1]]
+} -result {{V 0.5 fJ 3} {fJ 3 V 0.5}}
+
 cleanupTests
