@@ -201,6 +201,18 @@ proc eflab::rccaps::net_faults {rctext ctext cell} {
     return $faults
 }
 
+# The node of NODES with the largest capacitance in NCAP (node -> F; absent counts 0); the first
+# in sorted order among equals.
+proc eflab::rccaps::largest {ncap nodes} {
+    set best [lindex [lsort $nodes] 0]
+    foreach n [lsort $nodes] {
+        set v [expr {[dict exists $ncap $n] ? [dict get $ncap $n] : 0.0}]
+        set bv [expr {[dict exists $ncap $best] ? [dict get $ncap $best] : 0.0}]
+        if {$v > $bv} { set best $n }
+    }
+    return $best
+}
+
 # Corrected RC netlist text (see the file header).  RCTEXT, CTEXT: Magic's RC and C-only
 # netlists of CELL from the same extraction.  Returns the corrected text; errors name the fault.
 # A net whose node extresist removed (net_map) loses its coupling capacitors in Magic's RC
@@ -226,15 +238,6 @@ proc eflab::rccaps::correct {rctext ctext cell} {
     foreach x [dict get $rc caps] {
         lassign $x - a b v
         foreach n [list $a $b] { dict set ncap $n [expr {([dict exists $ncap $n] ? [dict get $ncap $n] : 0.0) + $v}] }
-    }
-    proc ::eflab::rccaps::largest {ncap nodes} {
-        set best [lindex [lsort $nodes] 0]
-        foreach n [lsort $nodes] {
-            set v [expr {[dict exists $ncap $n] ? [dict get $ncap $n] : 0.0}]
-            set bv [expr {[dict exists $ncap $best] ? [dict get $ncap $best] : 0.0}]
-            if {$v > $bv} { set best $n }
-        }
-        return $best
     }
     set extra {}
     set k 0

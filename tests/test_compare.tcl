@@ -292,31 +292,9 @@ test compare.eflab__inv_1/ring-energy {ring energy per cycle = VDD x supply char
 
 # ------------------------------------------------------------ simulator resolution (§4.4)
 
-test compare.eflab__inv_1/resolution-abstol-limit {a current just below 100 x abstol fails, naming the figure and the current; just above passes; for each analysis} -body {
-    set ab [dict create dc 1e-23 tran 1e-19]; set gm [dict create dc 1e-24 tran 1e-20]
-    set f [::eflab::test::spec 4.4.abstol_below_current]
-    set r {}
-    foreach an {dc tran} {
-        set lim [expr {$f * [dict get $ab $an]}]
-        lappend r [llength [cmp::resolution_faults W [list [list leak_in1_w "supply current" [expr {$lim * 1.01}] $an]] $ab $gm 0.2 $f]]
-        lappend r [cmp::resolution_faults W [list [list leak_in1_w "supply current" [expr {$lim * 0.99}] $an]] $ab $gm 0.2 $f]
-    }
-    set r
-} -result {0 {{W: leak_in1_w rests on supply current = 9.9e-22 A, below 100 x abstol (1e-23 A, dc) (EFLAB specification §4.4)}} 0 {{W: leak_in1_w rests on supply current = 9.9e-18 A, below 100 x abstol (1e-19 A, tran) (EFLAB specification §4.4)}}}
-test compare.eflab__inv_1/resolution-sign-free {a current is judged by its size, whichever way it flows} -body {
-    set ab [dict create dc 1e-23]; set gm [dict create dc 1e-24]
-    list [llength [cmp::resolution_faults W {{f n -1.01e-21 dc}} $ab $gm 0.2 100]] [llength [cmp::resolution_faults W {{f n -0.99e-21 dc}} $ab $gm 0.2 100]]
-} -result {0 1}
-test compare.eflab__inv_1/resolution-gmin-limit {gmin x VDD just above 1/100 of a current fails, just below passes} -body {
-    # gmin 1e-20 S x 0.5 V = 5e-21 A: the current must be at least 5e-19 A
-    set ab [dict create dc 1e-23]; set gm [dict create dc 1e-20]
-    list [llength [cmp::resolution_faults W {{e_cycle_j "DC current" 5.01e-19 dc}} $ab $gm 0.5 100]] \
-         [cmp::resolution_faults W {{e_cycle_j "DC current" 4.99e-19 dc}} $ab $gm 0.5 100]
-} -result {0 {{W: e_cycle_j rests on DC current = 4.99e-19 A, less than 100 x gmin x VDD (1e-20 S x 0.5 V, dc) (EFLAB specification §4.4)}}}
-test compare.eflab__inv_1/resolution-cannot-judge-fails {a current that is not a number, or from an analysis without options, is a fault} -body {
-    set ab [dict create dc 1e-23]; set gm [dict create dc 1e-24]
-    list [cmp::resolution_faults W {{f n failed dc}} $ab $gm 0.2 100] [cmp::resolution_faults W {{f n 1e-12 ac}} $ab $gm 0.2 100]
-} -result {{{W: f rests on n, which is not a number ('failed')}} {{W: f rests on n from analysis 'ac', which has no abstol or gmin}}}
+# The resolution check itself (::eflab::simopts::resolution_faults, imported here as
+# cmp::resolution_faults) is tested in tests/test_benchlib.tcl (sim.accuracy/resolution-*): each
+# limit on both sides, the sign, and currents it cannot judge.
 test compare.eflab__inv_1/resolution-row-currents {the currents of a row: both leakage currents; with swing also the DUT's DC currents and the mean currents of the cycle and the ring} -body {
     set pm [dict create lk0 1e-15 lk1 2e-15 fi0 3e-15 fi1 4e-15]
     list [lmap c [cmp::row_currents $pm 0 "" ""] {lindex $c 0}] [lmap c [cmp::row_currents $pm 1 5e-14 6e-14] {list [lindex $c 0] [lindex $c 2] [lindex $c 3]}]
